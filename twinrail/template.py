@@ -1,0 +1,51 @@
+# ==============================================================================
+# template.py: row cell template numbers
+# ==============================================================================
+# Lengths in um unless named otherwise. Every number here is checked by the
+# kit's DRC on the drawn cells and by tests/test_template.py.
+
+# grid and row
+GRID            = 0.005
+SITE_WIDTH      = 0.48
+ROW_HEIGHT      = 30.24
+SITE_NAME       = "CmlSite"
+
+# supply rails, centred on the bottom and top edges
+RAIL_WIDTH      = 2.0
+RAIL_LAYERS     = ("Metal1", "Metal3")
+VEE_Y           = 0.0
+VCC_Y           = ROW_HEIGHT
+
+# tail bias rail, at half height so that it stays put in flipped rows
+VB_LAYER        = "Metal5"
+VB_WIDTH        = 0.84
+VB_Y            = ROW_HEIGHT / 2
+
+# signal pins
+PIN_LAYER       = "Metal2"
+PIN_WIDTH       = 0.30
+PIN_Y_LOW       = 5.0
+PIN_Y_HIGH      = 25.0
+PIN_X_OFFSET    = SITE_WIDTH / 2
+
+# hardening
+RING_WIDTH          = 1.0
+COLLECTOR_SPACING   = 2.0
+
+# current density, derated to half of the kit's figure for 125 C
+J_METAL1_MA_PER_UM  = 0.5
+J_METAL_MA_PER_UM   = 1.0
+J_TOPMETAL_MA_PER_UM = 7.5
+I_CONT_MA           = 0.15
+I_VIA_MA            = 0.2
+J_RPPD_MA_PER_UM    = 0.6
+RAIL_CURRENT_MA     = 1.8
+
+
+def pin_x(track):
+    """Centre of Metal2 pin track number `track`, counted from the cell's left edge."""
+    return round(PIN_X_OFFSET + track * SITE_WIDTH, 3)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
