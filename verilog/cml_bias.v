@@ -1,0 +1,12 @@
+// ==============================================================================
+// cml_bias.v: tail bias generator, supply and bias ports only
+// ==============================================================================
+
+module cml_bias (
+    inout  wire IREF,
+    inout  wire VB,
+    inout  wire VCC,
+    inout  wire VEE
+);
+
+endmodule
