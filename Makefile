@@ -58,7 +58,7 @@ test: views
 	$(PYTHON) -m pytest -q tests
 
 lvs-kit: views
-	$(PYTHON) scripts/lvs_kit.py $(CELLS)
+	$(PYTHON) -m twinrail.kitlvs $(CELLS)
 
 extract: views
 	signoff extract signoff/cml.toml

@@ -57,6 +57,7 @@ def read_cell(path, name):
 
 def abstract(path, name):
     """One MACRO for cell `name` from the GDS at `path`."""
+    expected = {port.name: port for port in ports(name)}
     layout, cell = read_cell(path, name)
     dbu = layout.dbu
 
@@ -79,7 +80,6 @@ def abstract(path, name):
         raise LefError("%s: width %g is no multiple of the site" % (name, width))
 
     # pins from the labels on each metal's text purpose
-    expected = {port.name: port for port in ports(name)}
     pin_boxes = {port: [] for port in expected}
     pin_regions = {}
     for layer_name, number in METALS:
@@ -186,8 +186,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = library(args.layouts)
-    except (LefError, KeyError) as error:
+    except LefError as error:
         sys.stderr.write("error: %s\n" % error)
+        return 1
+    except KeyError as error:
+        sys.stderr.write("error: %s\n" % error.args[0])
         return 1
     write(args.out, text)
     if args.site:

@@ -1,0 +1,139 @@
+# ==============================================================================
+# test_lef.py: LEF abstracts against the template and bad inputs
+# ==============================================================================
+
+import re
+import subprocess
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from twinrail import lef
+from twinrail import template as tp
+from twinrail.cells import CELLS
+
+ROOT = lef.os.path.dirname(lef.os.path.dirname(lef.os.path.abspath(lef.__file__)))
+
+
+def gds(cell):
+    path = lef.os.path.join(ROOT, "build", "gds", cell + ".gds")
+    if not lef.os.path.isfile(path):
+        subprocess.run(["make", "-C", ROOT, "--no-print-directory", "gds"], check=True)
+    return path
+
+
+def macro(cell):
+    return lef.abstract(gds(cell), cell)
+
+
+# ------------------------------------------------------------------------------
+# Abstracts of the drawn cells
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_size_and_site(cell):
+    text = macro(cell)
+    width, height = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", text).groups())
+    assert height == pytest.approx(tp.ROW_HEIGHT)
+    assert round(width / tp.SITE_WIDTH, 6) == int(round(width / tp.SITE_WIDTH))
+    assert "SITE %s ;" % tp.SITE_NAME in text
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_every_port_once_with_its_use(cell):
+    text = macro(cell)
+    names = re.findall(r"^  PIN (\S+)$", text, re.M)
+    assert names == [port.name for port in CELLS[cell]]
+    for port in CELLS[cell]:
+        block = text.split("  PIN %s\n" % port.name)[1].split("  END %s" % port.name)[0]
+        assert "USE %s ;" % port.use in block
+        assert "DIRECTION %s ;" % port.direction in block
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_rails_and_signal_pins(cell):
+    text = macro(cell)
+    for port in CELLS[cell]:
+        block = text.split("  PIN %s\n" % port.name)[1].split("  END %s" % port.name)[0]
+        rects = [tuple(map(float, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block)]
+        if port.use in ("POWER", "GROUND"):
+            centre = tp.VCC_Y if port.use == "POWER" else tp.VEE_Y
+            layers = re.findall(r"LAYER (\S+) ;", block)
+            assert sorted(layers) == sorted(tp.RAIL_LAYERS)
+            for x1, y1, x2, y2 in rects:
+                assert (y1 + y2) / 2 == pytest.approx(centre)
+                assert y2 - y1 == pytest.approx(tp.RAIL_WIDTH)
+        elif port.name == "VB":
+            (x1, y1, x2, y2), = rects
+            assert "LAYER %s ;" % tp.VB_LAYER in block
+            assert (y1 + y2) / 2 == pytest.approx(tp.VB_Y)
+        else:
+            assert "LAYER %s ;" % tp.PIN_LAYER in block
+            for x1, y1, x2, y2 in rects:
+                assert y1 >= tp.PIN_Y_LOW - 1e-9 and y2 <= tp.PIN_Y_HIGH + 1e-9
+                track = ((x1 + x2) / 2 - tp.PIN_X_OFFSET) / tp.SITE_WIDTH
+                assert track == pytest.approx(round(track))
+
+
+def test_site_lef():
+    text = lef.site()
+    assert "SITE CmlSite" in text
+    assert "SIZE 0.48 BY 30.24 ;" in text
+
+
+# ------------------------------------------------------------------------------
+# Bad inputs
+# ------------------------------------------------------------------------------
+
+def run(args):
+    return subprocess.run([sys.executable, "-m", "twinrail.lef"] + args, cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_missing_layout_fails(tmp_path):
+    out = tmp_path / "x.lef"
+    result = run([str(tmp_path / "cml_buf_2.gds"), "--out", str(out)])
+    assert result.returncode != 0
+    assert "no such layout" in result.stderr
+    assert not out.exists()
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = tmp_path / "cml_buf_2.gds"
+    path.write_bytes(b"this is no GDS\n" * 10)
+    result = run([str(path), "--out", str(tmp_path / "x.lef")])
+    assert result.returncode != 0
+    assert "unreadable" in result.stderr
+
+
+def test_unknown_cell_fails(tmp_path):
+    path = tmp_path / "nokit_inv.gds"
+    layout = kdb.Layout()
+    layout.create_cell("nokit_inv")
+    layout.write(str(path))
+    result = run([str(path), "--out", str(tmp_path / "x.lef")])
+    assert result.returncode != 0
+    assert "unknown cell" in result.stderr
+
+
+def test_missing_pin_label_fails(tmp_path):
+    """A copy of cml_buf_2 without the label of Y must not give an abstract."""
+    layout = kdb.Layout()
+    layout.read(gds("cml_buf_2"))
+    cell = layout.cell("cml_buf_2")
+    index = layout.find_layer(10, 25)
+    for shape in list(cell.shapes(index).each()):
+        if shape.is_text() and shape.text_string == "Y":
+            cell.shapes(index).erase(shape)
+    path = tmp_path / "cml_buf_2.gds"
+    layout.write(str(path))
+    with pytest.raises(lef.LefError, match="no pin shape for Y"):
+        lef.abstract(str(path), "cml_buf_2")
+
+
+def test_committed_lef_untouched_on_failure(tmp_path):
+    out = tmp_path / "kept.lef"
+    out.write_text("kept\n")
+    run([str(tmp_path / "cml_buf_2.gds"), "--out", str(out)])
+    assert out.read_text() == "kept\n"

@@ -1,0 +1,42 @@
+# twinrail
+
+twinrail is a row-based library of differential current-mode logic cells for the IHP SG13G2 SiGe BiCMOS process, hardened for optical links that are exposed to radiation and run from -40 C to 125 C. Each logic cell is an E2CL gate: emitter followers take the inputs down one base-emitter drop, series-gated current switches steer a tail current into a pair of rppd loads, and cascaded followers feed the lower gating levels. Every signal is a pair of rails at the collector level L0, so any output can drive any input. The switching and follower devices are the kit's npn13G2, the loads, pull-downs and degeneration are rppd, and substrate ties are ptap1, so that the kit's LVS sees every tie.
+
+The library runs from one 3.6 V supply (3.42 V to 3.78 V) with the substrate at ground. The single-ended swing is 400 mV, the tails run at 0.5 mA per emitter and the switches at 1 mA per emitter. Every tail is biased from the VB rail, which is driven by the cell cml_bias from an external 500 uA reference current. Each differential pair sits in a closed ptap1 guard ring, and collectors of different nets are kept 2.0 um apart.
+
+## 1. Cells
+
+The table lists the cells that are drawn. Every other cell of the plan stands on the pending list until it is drawn.
+
+| Cell | Function | Tail | Pins | Size (um) |
+|---|---|---|---|---|
+| cml_bias | tail bias VB from the reference current IREF | | IREF, VB, VCC, VEE | 21.60 x 30.24 |
+| cml_buf_2 | buffer, Y = A | 1 mA | A A_N, Y Y_N, VB, VCC, VEE | 23.52 x 30.24 |
+
+## 2. Building and checking
+
+Two commands do all the set-up on a fresh machine of the project's kind and build or check everything:
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python packages the project imports, then writes every view of every drawn cell: the xschem netlists (build/spice, build/lvs), the layouts (build/gds) and the LEF abstracts (build/lef) |
+| `make check` | builds as `make` does, then runs pytest, the kit's KLayout LVS on every cell (`make lvs-kit`) and `signoff run signoff/cml.toml`, and prints each stage's time and run count |
+
+CI runs `.ci/run`, which installs what the checks use and calls `make check` with an empty HOME.
+
+The project needs the machine's sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on the pending list (signoff/pending), and no release is cut while that list holds a row. The locked specification is signoff/cml.limits.toml, a copy of the project's lock, which signoff holds equal to the original.
+
+The tools are used where the machine has them: KLayout with the kit's PCells and decks, xschem, ngspice with the kit's models and Magic and netgen through signoff. The plan names xschem 3.4, and the served xschem 3.4.7 stands in for it.
+
+## 3. Layout of the repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | schematics and symbols, the source of every circuit |
+| layout/ | one klayout.db generator for each cell |
+| twinrail/ | the Python package: template numbers, drawing helpers, LEF writer, bench post-processing, kit LVS runner |
+| benches/ | ngspice decks that signoff runs on the extracted netlists |
+| lef/, verilog/ | committed views; lef/ is written by twinrail/lef.py and held equal to the rebuilt one |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet sections and the design review table |
+| tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
