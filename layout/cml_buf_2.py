@@ -43,8 +43,8 @@ qds = cell.npn("QDS", X_DIODE, Y_BOTTOM)
 
 rfa = cell.rppd("RFA", 0.6, 0.93, **FOLLOWER_PD)
 rfan = cell.rppd("RFAN", 21.7, 0.93, **FOLLOWER_PD)
-rl1 = cell.rppd("RL1", 9.2, 25.1, **LOAD)
-rl2 = cell.rppd("RL2", 12.05, 25.1, **LOAD)
+rl2 = cell.rppd("RL2", 9.2, 25.1, **LOAD)
+rl1 = cell.rppd("RL1", 12.05, 25.1, **LOAD)
 ret = cell.rppd("RET", 2.45, 0.93, **DEGENERATION)
 
 # ------------------------------------------------------------------------------
@@ -90,19 +90,28 @@ def load_pad(load):
 head_yn = load_pad(rl1)
 head_y = load_pad(rl2)
 
-# Y_N climbs beside the follower and turns east to its load
-yn_track = 15
-yn_x = tp.pin_x(yn_track)
-cell.rect("Metal2", Box(pad_yn.x1, pad_yn.y2 - 0.6, yn_x + 0.5, pad_yn.y2))
-cell.rect("Metal2", Box(yn_x - 0.5, pad_yn.y2 - 0.6, yn_x + 0.5, head_yn.y2))
-cell.rect("Metal2", Box(yn_x - 0.5, head_yn.y1, head_yn.x2, head_yn.y2))
-cell.pin("Y_N", "Metal2", Box(yn_x - 0.15, pad_yn.y2 - 0.6, yn_x + 0.15, head_yn.y1))
+# The left switch carries Y_N, but the true output must lie left of its
+# complement, so the two outputs cross: Y_N runs east on Metal3 under the
+# loads, and Y comes back west on Metal3 higher up.
+yn_x = tp.pin_x(24)
+cell.via_stack(Box(pad_yn.x1, pad_yn.y2 - 0.6, pad_yn.x2, pad_yn.y2), "Metal2", "Metal3")
+cell.rect("Metal3", Box(pad_yn.x1, pad_yn.y2 - 0.6, yn_x + 0.3, pad_yn.y2))
+cell.via_stack(Box(yn_x - 0.3, pad_yn.y2 - 0.6, yn_x + 0.3, pad_yn.y2), "Metal2", "Metal3")
+cell.rect("Metal2", Box(yn_x - 0.3, pad_yn.y2 - 0.6, yn_x + 0.3, head_yn.y2))
+cell.rect("Metal2", Box(yn_x - 0.3, head_yn.y1, head_yn.x2, head_yn.y2))
+cell.pin("Y_N", "Metal2", Box(yn_x - 0.15, pad_yn.y2, yn_x + 0.15, head_yn.y1))
 
-y_track = 28
-y_x = tp.pin_x(y_track)
-cell.rect("Metal2", Box(y_x - 0.5, pad_y.y2 - 0.6, y_x + 0.5, head_y.y2))
-cell.rect("Metal2", Box(min(pad_y.x1, y_x - 0.5), pad_y.y2 - 0.6, pad_y.x2, pad_y.y2))
-cell.pin("Y", "Metal2", Box(y_x - 0.15, pad_y.y2 - 0.6, y_x + 0.15, head_y.y1))
+y_x = tp.pin_x(20)
+riser_x = tp.pin_x(28)
+cross = Box(y_x - 0.3, 21.5, riser_x + 0.3, 22.1)
+cell.rect("Metal2", Box(riser_x - 0.3, pad_y.y2 - 0.6, riser_x + 0.3, cross.y2))
+cell.rect("Metal2", Box(min(pad_y.x1, riser_x - 0.3), pad_y.y2 - 0.6, pad_y.x2, pad_y.y2))
+cell.rect("Metal3", cross)
+cell.via_stack(Box(riser_x - 0.3, cross.y1, riser_x + 0.3, cross.y2), "Metal2", "Metal3")
+cell.via_stack(Box(y_x - 0.3, cross.y1, y_x + 0.3, cross.y2), "Metal2", "Metal3")
+cell.rect("Metal2", Box(y_x - 0.3, cross.y1, y_x + 0.3, head_y.y2))
+cell.rect("Metal2", Box(head_y.x1, head_y.y1, y_x + 0.3, head_y.y2))
+cell.pin("Y", "Metal2", Box(y_x - 0.15, cross.y2, y_x + 0.15, head_y.y1))
 
 # ------------------------------------------------------------------------------
 # Input followers

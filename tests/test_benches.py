@@ -21,9 +21,16 @@ BENCHES    = ROOT / "benches"
 CASES      = ROOT / "tests/cases/benches"
 SCHEMATICS = [ROOT / "build/spice/cml_bias.spice", ROOT / "build/spice/cml_buf_2.spice"]
 
-needs_schematics = pytest.mark.skipif(
-    not all(path.is_file() for path in SCHEMATICS) or not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-    reason="needs ngspice, PDK_ROOT and build/spice/*.spice (make -f mk/schematics.mk)")
+@pytest.fixture
+def schematics():
+    """The simulations below need these; a missing one fails, never skips."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    missing = [str(path) for path in SCHEMATICS if not path.is_file()]
+    assert not missing, "not built (make views): " + ", ".join(missing)
+
+
+needs_schematics = pytest.mark.usefixtures("schematics")
 
 
 # ------------------------------------------------------------------------------
@@ -135,8 +142,8 @@ def test_instances_map_ports_and_inner_nets(toy):
 
 @pytest.mark.parametrize("netlists", [[CASES / "dc/cells.spice"], SCHEMATICS], ids=["captured", "schematic"])
 def test_instances_find_every_npn13g2_of_the_netlist(netlists):
-    if not all(path.is_file() for path in netlists):
-        pytest.skip("build/spice/*.spice is not built (make -f mk/schematics.mk)")
+    missing = [str(path) for path in netlists if not path.is_file()]
+    assert not missing, "not built (make views): " + ", ".join(missing)
     text = "\n".join(path.read_text() for path in netlists)
     found = headroom.instances(read_circuit((BENCHES / "dc.sp").read_text()), read_circuit(text))
     assert {instance.cell.lower() for instance in found} == {"cml_bias", "cml_buf_2"}

@@ -1,0 +1,747 @@
+# ==============================================================================
+# test_template.py: row cell template on the drawn layouts
+# ==============================================================================
+import ast
+import functools
+import itertools
+import operator
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from twinrail import template as tp  # noqa: E402
+
+CELLS = ("cml_bias", "cml_buf_2")
+RINGED = ("cml_buf_2",)
+
+# layers as (layer, datatype)
+METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
+ACTIV = (1, 0)
+SUBSTRATE = (40, 0)
+TRANS = (26, 0)
+BOUNDARY = (189, 4)
+DRAWING, PIN, TEXT = 0, 2, 25
+
+# Nothing but the rails may come this close to a side edge, so that abutted
+# cells keep twice this distance between their own shapes.
+EDGE_CLEARANCE = 0.15
+
+NPN = "npn13G2"
+FAR = 10 ** 7
+
+
+class TemplateError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Layout reading
+# ------------------------------------------------------------------------------
+
+class Drawn:
+    """A cell read from GDS, with its shapes merged per layer."""
+
+    def __init__(self, path, name):
+        path = Path(path)
+        if not path.is_file():
+            raise TemplateError("layout %s not found" % path)
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise TemplateError("cannot read %s: %s" % (path, str(error).splitlines()[0]))
+        self.top = self.layout.cell(name)
+        if self.top is None:
+            raise TemplateError("%s holds no cell %s" % (path, name))
+        self.name = name
+        self.dbu = self.layout.dbu
+
+    def units(self, value):
+        return int(round(value / self.dbu))
+
+    def microns(self, value):
+        return value * self.dbu
+
+    def region(self, layer, datatype=DRAWING):
+        index = self.layout.find_layer(layer, datatype)
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def texts(self, layer, datatype):
+        index = self.layout.find_layer(layer, datatype)
+        if index is None:
+            return []
+        return [shape.text for shape in self.top.shapes(index).each() if shape.is_text()]
+
+    def metal(self, name, datatypes=(DRAWING,)):
+        region = db.Region()
+        for datatype in datatypes:
+            region += self.region(METALS[name], datatype)
+        return region.merged()
+
+    def outline(self):
+        region = self.region(*BOUNDARY)
+        boxes = list(region.each())
+        if len(boxes) != 1 or not boxes[0].is_box():
+            raise TemplateError("%s: prBoundary is not a single box" % self.name)
+        return boxes[0].bbox()
+
+    def where(self, box):
+        return "(%.3f, %.3f; %.3f, %.3f)" % tuple(
+            self.microns(value) for value in (box.left, box.bottom, box.right, box.top))
+
+
+# ------------------------------------------------------------------------------
+# Building
+# ------------------------------------------------------------------------------
+
+def build(cell):
+    """The cell's GDS, drawn again when missing or older than its generator."""
+    path = ROOT / "build" / "gds" / ("%s.gds" % cell)
+    generator = ROOT / "layout" / ("%s.py" % cell)
+    if not generator.is_file():
+        raise TemplateError("generator %s not found" % generator.relative_to(ROOT))
+    sources = [generator, ROOT / "twinrail" / "layout.py", ROOT / "twinrail" / "template.py"]
+    if path.is_file() and all(path.stat().st_mtime >= source.stat().st_mtime for source in sources):
+        return path
+
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise TemplateError("%s needs drawing, but PDK_ROOT is not set" % path)
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = os.path.join(kit, "ihp-sg13g2", "libs.tech", "klayout")
+    environment["PYTHONPATH"] = str(ROOT)
+    environment.pop("TWINRAIL_GDS", None)
+    command = ["klayout", "-zz", "-r", str(generator.relative_to(ROOT))]
+    try:
+        run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise TemplateError("%s needs drawing, but klayout is not on PATH" % path)
+    if run.returncode != 0 or not path.is_file():
+        # Drop what a failed run wrote, as make's .DELETE_ON_ERROR does, so
+        # that the next run does not take it for a fresh layout.
+        path.unlink(missing_ok=True)
+        raise TemplateError("drawing %s failed (exit %d): %s"
+                            % (cell, run.returncode, run.stderr.strip()[-400:]))
+    return path
+
+
+@functools.lru_cache(maxsize=None)
+def drawn(cell):
+    return Drawn(build(cell), cell)
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def check_boundary(cell):
+    box = cell.outline()
+    if box.left != 0 or box.bottom != 0:
+        raise TemplateError("%s: prBoundary starts at %s, not at the origin"
+                            % (cell.name, cell.where(box)))
+    if box.height() != cell.units(tp.ROW_HEIGHT):
+        raise TemplateError("%s: prBoundary is %.3f um high, the row is %.3f um"
+                            % (cell.name, cell.microns(box.height()), tp.ROW_HEIGHT))
+    if box.width() <= 0 or box.width() % cell.units(tp.SITE_WIDTH) != 0:
+        raise TemplateError("%s: width %.3f um is not a multiple of the %.3f um site"
+                            % (cell.name, cell.microns(box.width()), tp.SITE_WIDTH))
+
+
+def rail_boxes(cell, rails):
+    """Full-width boxes of the rails given as (centre, width) in um."""
+    width = cell.outline().width()
+    return [db.Box(0, cell.units(y - size / 2), width, cell.units(y + size / 2))
+            for y, size in rails]
+
+
+def check_rails(cell, layer, rails):
+    """Every rail covered end to end, and exactly the rails at both side edges."""
+    metal = cell.metal(layer)
+    boxes = rail_boxes(cell, rails)
+    for (y, size), box in zip(rails, boxes):
+        uncovered = db.Region(box) - metal
+        if not uncovered.is_empty():
+            raise TemplateError("%s: %s rail at y = %.3f um (%.3f um wide) is not drawn over %s"
+                                % (cell.name, layer, y, size, cell.where(uncovered.bbox())))
+    width = cell.outline().width()
+    for column in (db.Box(0, -FAR, 1, FAR), db.Box(width - 1, -FAR, width, FAR)):
+        wanted = db.Region(boxes) & db.Region(column)
+        found = metal & db.Region(column)
+        extra = found ^ wanted
+        if not extra.is_empty():
+            raise TemplateError("%s: %s at the edge x = %.3f um differs from the rails over %s"
+                                % (cell.name, layer, cell.microns(column.left),
+                                   cell.where(extra.bbox())))
+
+
+def supply_rails():
+    return [(tp.VEE_Y, tp.RAIL_WIDTH), (tp.VCC_Y, tp.RAIL_WIDTH)]
+
+
+def vb_rail():
+    return [(tp.VB_Y, tp.VB_WIDTH)]
+
+
+def allowed_rails(layer):
+    rails = []
+    if layer in tp.RAIL_LAYERS:
+        rails += supply_rails()
+    if layer == tp.VB_LAYER:
+        rails += vb_rail()
+    return rails
+
+
+def check_edge_clearance(cell):
+    width = cell.outline().width()
+    reach = cell.units(EDGE_CLEARANCE)
+    bands = db.Region([db.Box(-FAR, -FAR, reach, FAR), db.Box(width - reach, -FAR, FAR, FAR)])
+    for layer in METALS:
+        shapes = cell.metal(layer, (DRAWING, PIN))
+        stray = (shapes - db.Region(rail_boxes(cell, allowed_rails(layer)))) & bands
+        if not stray.is_empty():
+            raise TemplateError("%s: %s within %.2f um of a side edge at %s"
+                                % (cell.name, layer, EDGE_CLEARANCE, cell.where(stray.bbox())))
+
+
+def signal_pins(cell):
+    """Name to box of every labelled Metal2 pin."""
+    layer = METALS[tp.PIN_LAYER]
+    shapes = cell.region(layer, PIN)
+    pins = {}
+    for text in cell.texts(layer, TEXT):
+        spot = db.Region(db.Box(text.trans.disp, text.trans.disp).enlarged(1, 1))
+        under = list(shapes.interacting(spot).each())
+        if len(under) != 1:
+            raise TemplateError("%s: label %s lies on %d %s pin shapes, not one"
+                                % (cell.name, text.string, len(under), tp.PIN_LAYER))
+        if not under[0].is_box():
+            raise TemplateError("%s: pin %s is not a rectangle" % (cell.name, text.string))
+        if text.string in pins:
+            raise TemplateError("%s: pin %s is labelled twice" % (cell.name, text.string))
+        pins[text.string] = under[0].bbox()
+    return pins
+
+
+def check_pin(cell, name, box):
+    offset, pitch = cell.units(tp.PIN_X_OFFSET), cell.units(tp.SITE_WIDTH)
+    doubled = box.left + box.right - 2 * offset
+    where = "%s: pin %s at %s" % (cell.name, name, cell.where(box))
+    if doubled % (2 * pitch) != 0:
+        raise TemplateError("%s is not centred on the %.2f + k * %.2f um grid"
+                            % (where, tp.PIN_X_OFFSET, tp.SITE_WIDTH))
+    if not 0 <= doubled // (2 * pitch) < cell.outline().width() // pitch:
+        raise TemplateError("%s lies outside the cell's tracks" % where)
+    if box.width() != cell.units(tp.PIN_WIDTH):
+        raise TemplateError("%s is not %.2f um wide" % (where, tp.PIN_WIDTH))
+    if box.bottom < cell.units(tp.PIN_Y_LOW) or box.top > cell.units(tp.PIN_Y_HIGH):
+        raise TemplateError("%s leaves the pin band %.1f um to %.1f um"
+                            % (where, tp.PIN_Y_LOW, tp.PIN_Y_HIGH))
+
+
+def check_pairs(cell, pins):
+    for complement, box in pins.items():
+        true = complement[:-2]
+        if not complement.endswith("_N") or true not in pins:
+            continue
+        if pins[true].center().x >= box.center().x:
+            raise TemplateError("%s: %s at x = %.3f um is not left of %s at x = %.3f um"
+                                % (cell.name, true, cell.microns(pins[true].center().x),
+                                   complement, cell.microns(box.center().x)))
+
+
+def check_guard_ring(cell):
+    ring = cell.region(*SUBSTRATE)
+    holes = sum(polygon.holes() for polygon in ring.each())
+    if holes != 1:
+        raise TemplateError("%s: Substrate has %d holes, a closed ring has exactly one"
+                            % (cell.name, holes))
+    polygon = next(polygon for polygon in ring.each() if polygon.holes() == 1)
+    if polygon.num_points_hull() != 4 or polygon.num_points_hole(0) != 4:
+        raise TemplateError("%s: guard ring is not rectangular" % cell.name)
+    outer = polygon.bbox()
+    inner = db.Polygon([point for point in polygon.each_point_hole(0)]).bbox()
+    sides = (inner.left - outer.left, inner.bottom - outer.bottom,
+             outer.right - inner.right, outer.top - inner.top)
+    if any(side != cell.units(tp.RING_WIDTH) for side in sides):
+        raise TemplateError("%s: guard ring sides are %s um, not %.2f um"
+                            % (cell.name, ", ".join("%.3f" % cell.microns(side) for side in sides),
+                               tp.RING_WIDTH))
+    ring = db.Region(polygon)
+    activ = cell.region(*ACTIV).interacting(ring)
+    mismatch = activ ^ ring
+    if not mismatch.is_empty():
+        raise TemplateError("%s: guard ring Activ differs from the %.2f um ring at %s"
+                            % (cell.name, tp.RING_WIDTH, cell.where(mismatch.bbox())))
+
+
+def spacing(first, second):
+    """Squared edge to edge distance of two boxes, in database units."""
+    dx = max(0, second.left - first.right, first.left - second.right)
+    dy = max(0, second.bottom - first.top, first.bottom - second.top)
+    return dx * dx + dy * dy
+
+
+def check_collector_spacing(cell, npns):
+    """npns: (name, collector net, TRANS box) of every npn13G2."""
+    limit = cell.units(tp.COLLECTOR_SPACING)
+    for first, second in itertools.combinations(npns, 2):
+        if first[1] == second[1]:
+            continue
+        if spacing(first[2], second[2]) < limit * limit:
+            raise TemplateError("%s: TRANS of %s (%s) and %s (%s) are %.3f um apart, under %.2f um"
+                                % (cell.name, first[0], first[1], second[0], second[1],
+                                   cell.microns(spacing(first[2], second[2]) ** 0.5),
+                                   tp.COLLECTOR_SPACING))
+
+
+# ------------------------------------------------------------------------------
+# Devices: collector nets from the netlist, places from the generator
+# ------------------------------------------------------------------------------
+
+def collectors(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TemplateError("netlist %s not found; build it with `make schematics`" % path)
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    nets = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 6 and fields[0].upper().startswith("X") and fields[5] == NPN:
+            nets[fields[0][1:]] = fields[1]
+    if not nets:
+        raise TemplateError("netlist %s holds no %s" % (path, NPN))
+    return nets
+
+
+OPERATIONS = {ast.Add: operator.add, ast.Sub: operator.sub,
+              ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def evaluate(node, names):
+    """Value of a constant expression of numbers, strings and known names."""
+    if isinstance(node, ast.Constant):
+        return node.value
+    if isinstance(node, ast.Name) and node.id in names:
+        return names[node.id]
+    if isinstance(node, ast.Tuple):
+        return tuple(evaluate(item, names) for item in node.elts)
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+        return -evaluate(node.operand, names)
+    if isinstance(node, ast.BinOp) and type(node.op) in OPERATIONS:
+        return OPERATIONS[type(node.op)](evaluate(node.left, names), evaluate(node.right, names))
+    raise ValueError(ast.dump(node))
+
+
+def placements(source):
+    """Device name to emitter centre of every npn placed by a generator."""
+    tree = ast.parse(source)
+    names = {}
+    for statement in tree.body:
+        if not isinstance(statement, ast.Assign):
+            continue
+        try:
+            value = evaluate(statement.value, names)
+        except (ValueError, TypeError):
+            continue
+        for target in statement.targets:
+            if isinstance(target, ast.Name):
+                names[target.id] = value
+            elif isinstance(target, ast.Tuple) and isinstance(value, tuple):
+                for item, part in zip(target.elts, value):
+                    if isinstance(item, ast.Name):
+                        names[item.id] = part
+
+    places = {}
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute) \
+                and node.func.attr == "npn":
+            try:
+                name, x, y = (evaluate(argument, names) for argument in node.args[:3])
+            except (ValueError, TypeError):
+                raise TemplateError("npn on line %d is placed by a value that cannot be read"
+                                    % node.lineno)
+            places[name] = (x, y)
+    return places
+
+
+def devices(cell, nets, places):
+    boxes = [polygon.bbox() for polygon in cell.region(*TRANS).each()]
+    if set(nets) != set(places):
+        raise TemplateError("%s: netlist npn %s and placed npn %s differ"
+                            % (cell.name, sorted(nets), sorted(places)))
+    found = []
+    for name, (x, y) in sorted(places.items()):
+        point = db.Point(cell.units(x), cell.units(y))
+        around = [box for box in boxes if box.contains(point)]
+        if len(around) != 1:
+            raise TemplateError("%s: %s lies in %d TRANS boxes, not one" % (cell.name, name, len(around)))
+        found.append((name, nets[name], around[0]))
+    if len({str(item[2]) for item in found}) != len(boxes):
+        raise TemplateError("%s: %d TRANS boxes for %d npn, not one each"
+                            % (cell.name, len(boxes), len(found)))
+    return found
+
+
+def cell_devices(name):
+    generator = ROOT / "layout" / ("%s.py" % name)
+    places = placements(generator.read_text())
+    return devices(drawn(name), collectors(ROOT / "build" / "spice" / ("%s.spice" % name)), places)
+
+
+# ------------------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", CELLS)
+def test_boundary(name):
+    check_boundary(drawn(name))
+
+
+@pytest.mark.parametrize("name", CELLS)
+@pytest.mark.parametrize("layer", tp.RAIL_LAYERS)
+def test_supply_rails(name, layer):
+    check_rails(drawn(name), layer, supply_rails())
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_vb_rail(name):
+    check_rails(drawn(name), tp.VB_LAYER, vb_rail())
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_signal_pins(name):
+    cell = drawn(name)
+    pins = signal_pins(cell)
+    assert pins, "%s has no labelled %s pin" % (name, tp.PIN_LAYER)
+    for pin, box in pins.items():
+        check_pin(cell, pin, box)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pair_order(name):
+    cell = drawn(name)
+    check_pairs(cell, signal_pins(cell))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_edge_clearance(name):
+    check_edge_clearance(drawn(name))
+
+
+@pytest.mark.parametrize("name", RINGED)
+def test_guard_ring(name):
+    check_guard_ring(drawn(name))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_collector_spacing(name):
+    check_collector_spacing(drawn(name), cell_devices(name))
+
+
+# ------------------------------------------------------------------------------
+# Made-up layouts just past each limit
+# ------------------------------------------------------------------------------
+
+SITES = 10
+
+
+def made_up(folder, rail_width=tp.RAIL_WIDTH, vb_width=tp.VB_WIDTH, pins=(), metal=(),
+            substrate=(), activ=()):
+    """A cell with the template's outline and rails; extra shapes as (x1, y1, x2, y2) in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("made_up")
+
+    def put(layer, datatype, box):
+        top.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+
+    width = SITES * tp.SITE_WIDTH
+    put(*BOUNDARY, (0, 0, width, tp.ROW_HEIGHT))
+    for name in tp.RAIL_LAYERS:
+        for y in (tp.VEE_Y, tp.VCC_Y):
+            put(METALS[name], DRAWING, (0, y - rail_width / 2, width, y + rail_width / 2))
+    put(METALS[tp.VB_LAYER], DRAWING, (0, tp.VB_Y - vb_width / 2, width, tp.VB_Y + vb_width / 2))
+    layer = METALS[tp.PIN_LAYER]
+    for name, x, y1, y2 in pins:
+        put(layer, PIN, (x - tp.PIN_WIDTH / 2, y1, x + tp.PIN_WIDTH / 2, y2))
+        text = db.DText(name, db.DTrans(db.DVector(x, (y1 + y2) / 2)))
+        top.shapes(layout.layer(layer, TEXT)).insert(text)
+    for name, box in metal:
+        put(METALS[name], DRAWING, box)
+    for box in substrate:
+        put(*SUBSTRATE, box)
+    for box in activ:
+        put(*ACTIV, box)
+
+    path = Path(folder) / "made_up.gds"
+    layout.write(str(path))
+    return Drawn(path, "made_up")
+
+
+def ring(x1, y1, x2, y2, width, gap=0.0):
+    """Four boxes of a rectangular ring, the top side split by `gap`."""
+    middle = (x1 + x2) / 2
+    return [(x1, y1, x2, y1 + width),
+            (x1, y2 - width, middle - gap / 2, y2), (middle + gap / 2, y2 - width, x2, y2),
+            (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
+
+
+def test_made_up_cell_passes(tmp_path):
+    cell = made_up(tmp_path, pins=[("A", tp.pin_x(2), 6.0, 9.0), ("A_N", tp.pin_x(5), 6.0, 9.0)])
+    check_boundary(cell)
+    for layer in tp.RAIL_LAYERS:
+        check_rails(cell, layer, supply_rails())
+    check_rails(cell, tp.VB_LAYER, vb_rail())
+    check_edge_clearance(cell)
+    pins = signal_pins(cell)
+    for name, box in pins.items():
+        check_pin(cell, name, box)
+    check_pairs(cell, pins)
+
+
+@pytest.mark.parametrize("change", [-0.005, 0.005])
+def test_rail_width_off(tmp_path, change):
+    cell = made_up(tmp_path, rail_width=tp.RAIL_WIDTH + change)
+    with pytest.raises(TemplateError, match="Metal1"):
+        check_rails(cell, "Metal1", supply_rails())
+
+
+def test_vb_rail_too_narrow(tmp_path):
+    cell = made_up(tmp_path, vb_width=tp.VB_WIDTH - 0.005)
+    with pytest.raises(TemplateError, match=tp.VB_LAYER):
+        check_rails(cell, tp.VB_LAYER, vb_rail())
+
+
+def test_rail_short_of_an_edge(tmp_path):
+    cell = made_up(tmp_path)
+    check_rails(cell, "Metal3", supply_rails())
+    layout = cell.layout
+    index = layout.find_layer(METALS["Metal3"], DRAWING)
+    layout.clear_layer(index)
+    width = SITES * tp.SITE_WIDTH
+    for y in (tp.VEE_Y, tp.VCC_Y):
+        cell.top.shapes(index).insert(db.DBox(0.005, y - 1.0, width, y + 1.0))
+    with pytest.raises(TemplateError, match="not drawn over"):
+        check_rails(cell, "Metal3", supply_rails())
+
+
+@pytest.mark.parametrize("shift", [-0.005, 0.005])
+def test_pin_off_grid(tmp_path, shift):
+    cell = made_up(tmp_path, pins=[("A", tp.pin_x(3) + shift, 6.0, 9.0)])
+    with pytest.raises(TemplateError, match="grid"):
+        check_pin(cell, "A", signal_pins(cell)["A"])
+
+
+@pytest.mark.parametrize("y1, y2", [(tp.PIN_Y_LOW - 0.005, 9.0), (9.0, tp.PIN_Y_HIGH + 0.005)])
+def test_pin_out_of_band(tmp_path, y1, y2):
+    cell = made_up(tmp_path, pins=[("A", tp.pin_x(3), y1, y2)])
+    with pytest.raises(TemplateError, match="pin band"):
+        check_pin(cell, "A", signal_pins(cell)["A"])
+
+
+def test_pin_band_edges_pass(tmp_path):
+    cell = made_up(tmp_path, pins=[("A", tp.pin_x(3), tp.PIN_Y_LOW, tp.PIN_Y_HIGH)])
+    check_pin(cell, "A", signal_pins(cell)["A"])
+
+
+def test_pin_past_last_track(tmp_path):
+    cell = made_up(tmp_path, pins=[("A", tp.pin_x(SITES), 6.0, 9.0)])
+    with pytest.raises(TemplateError, match="tracks"):
+        check_pin(cell, "A", signal_pins(cell)["A"])
+
+
+def test_label_off_its_pin(tmp_path):
+    cell = made_up(tmp_path, pins=[("A", tp.pin_x(3), 6.0, 9.0)])
+    text = db.DText("B", db.DTrans(db.DVector(tp.pin_x(6), 7.0)))
+    cell.top.shapes(cell.layout.find_layer(METALS[tp.PIN_LAYER], TEXT)).insert(text)
+    with pytest.raises(TemplateError, match="label B"):
+        signal_pins(cell)
+
+
+@pytest.mark.parametrize("true_track, complement_track, fails", [(2, 5, False), (5, 2, True)])
+def test_pair_order_both_ways(tmp_path, true_track, complement_track, fails):
+    cell = made_up(tmp_path, pins=[("Y", tp.pin_x(true_track), 6.0, 9.0),
+                                   ("Y_N", tp.pin_x(complement_track), 6.0, 9.0)])
+    if fails:
+        with pytest.raises(TemplateError, match="Y at x = .* is not left of Y_N"):
+            check_pairs(cell, signal_pins(cell))
+    else:
+        check_pairs(cell, signal_pins(cell))
+
+
+@pytest.mark.parametrize("x1, fails", [(EDGE_CLEARANCE, False), (EDGE_CLEARANCE - 0.005, True)])
+def test_edge_clearance_limit(tmp_path, x1, fails):
+    cell = made_up(tmp_path, metal=[("Metal2", (x1, 8.0, x1 + 0.3, 9.0))])
+    if fails:
+        with pytest.raises(TemplateError, match="Metal2 within"):
+            check_edge_clearance(cell)
+    else:
+        check_edge_clearance(cell)
+
+
+def test_edge_clearance_right_side(tmp_path):
+    right = SITES * tp.SITE_WIDTH - EDGE_CLEARANCE + 0.005
+    cell = made_up(tmp_path, metal=[("Metal4", (right - 0.3, 8.0, right, 9.0))])
+    with pytest.raises(TemplateError, match="Metal4 within"):
+        check_edge_clearance(cell)
+
+
+def test_boundary_off_site(tmp_path):
+    cell = made_up(tmp_path)
+    index = cell.layout.find_layer(*BOUNDARY)
+    cell.layout.clear_layer(index)
+    cell.top.shapes(index).insert(db.DBox(0, 0, SITES * tp.SITE_WIDTH + 0.005, tp.ROW_HEIGHT))
+    with pytest.raises(TemplateError, match="multiple of"):
+        check_boundary(cell)
+
+
+def test_boundary_short(tmp_path):
+    cell = made_up(tmp_path)
+    index = cell.layout.find_layer(*BOUNDARY)
+    cell.layout.clear_layer(index)
+    cell.top.shapes(index).insert(db.DBox(0, 0, SITES * tp.SITE_WIDTH, tp.ROW_HEIGHT - 0.005))
+    with pytest.raises(TemplateError, match="high"):
+        check_boundary(cell)
+
+
+@pytest.mark.parametrize("width, fails", [(tp.RING_WIDTH, False), (tp.RING_WIDTH - 0.005, True),
+                                          (tp.RING_WIDTH + 0.005, True)])
+def test_ring_width_limit(tmp_path, width, fails):
+    sides = ring(0.5, 5.0, 4.0, 12.0, width)
+    cell = made_up(tmp_path, substrate=sides, activ=sides)
+    if fails:
+        with pytest.raises(TemplateError, match="sides"):
+            check_guard_ring(cell)
+    else:
+        check_guard_ring(cell)
+
+
+def test_ring_open(tmp_path):
+    sides = ring(0.5, 5.0, 4.0, 12.0, tp.RING_WIDTH, gap=0.005)
+    cell = made_up(tmp_path, substrate=sides, activ=sides)
+    with pytest.raises(TemplateError, match="0 holes"):
+        check_guard_ring(cell)
+
+
+def test_ring_activ_too_narrow(tmp_path):
+    cell = made_up(tmp_path, substrate=ring(0.5, 5.0, 4.0, 12.0, tp.RING_WIDTH),
+                   activ=ring(0.5, 5.0, 4.0, 12.0, tp.RING_WIDTH - 0.005))
+    with pytest.raises(TemplateError, match="Activ"):
+        check_guard_ring(cell)
+
+
+@pytest.mark.parametrize("gap, fails", [(tp.COLLECTOR_SPACING, False),
+                                        (tp.COLLECTOR_SPACING - 0.005, True)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_collector_spacing_limit(tmp_path, gap, fails, order):
+    cell = made_up(tmp_path)
+    left = db.Box(0, 0, 4900, 5310)
+    right = left.moved(4900 + cell.units(gap), 0)
+    npns = [("QS1", "Y_N", left), ("QS2", "Y", right)][::order]
+    if fails:
+        with pytest.raises(TemplateError, match="apart"):
+            check_collector_spacing(cell, npns)
+    else:
+        check_collector_spacing(cell, npns)
+
+
+def test_collector_spacing_diagonal(tmp_path):
+    cell = made_up(tmp_path)
+    first = db.Box(0, 0, 4900, 5310)
+    second = first.moved(4900 + 1415, 5310 + 1415)
+    check_collector_spacing(cell, [("QA", "a", first), ("QB", "b", second)])
+    second = first.moved(4900 + 1410, 5310 + 1410)
+    with pytest.raises(TemplateError, match="apart"):
+        check_collector_spacing(cell, [("QA", "a", first), ("QB", "b", second)])
+
+
+def test_shared_collector_may_be_close(tmp_path):
+    cell = made_up(tmp_path)
+    first = db.Box(0, 0, 4900, 5310)
+    check_collector_spacing(cell, [("QFA", "VCC", first), ("QFAN", "VCC", first.moved(5000, 0))])
+
+
+# ------------------------------------------------------------------------------
+# Bad inputs
+# ------------------------------------------------------------------------------
+
+def test_missing_gds(tmp_path):
+    with pytest.raises(TemplateError, match="not found"):
+        Drawn(tmp_path / "cml_buf_2.gds", "cml_buf_2")
+
+
+def test_garbled_gds(tmp_path):
+    path = tmp_path / "cml_buf_2.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58 this is no stream file")
+    with pytest.raises(TemplateError, match="cannot read"):
+        Drawn(path, "cml_buf_2")
+
+
+def test_truncated_gds(tmp_path):
+    path = tmp_path / "cml_buf_2.gds"
+    path.write_bytes(build("cml_buf_2").read_bytes()[:4000])
+    with pytest.raises(TemplateError, match="cannot read"):
+        Drawn(path, "cml_buf_2")
+
+
+def test_wrong_cell(tmp_path):
+    made_up(tmp_path)
+    with pytest.raises(TemplateError, match="holds no cell nocell"):
+        Drawn(tmp_path / "made_up.gds", "nocell")
+
+
+def test_unknown_generator():
+    with pytest.raises(TemplateError, match="generator layout/nocell.py not found"):
+        build("nocell")
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(TemplateError, match="not found"):
+        collectors(tmp_path / "cml_buf_2.spice")
+
+
+def test_garbled_netlist(tmp_path):
+    path = tmp_path / "cml_buf_2.spice"
+    path.write_text(".subckt cml_buf_2 A\n garbage\n.ends\n")
+    with pytest.raises(TemplateError, match="holds no"):
+        collectors(path)
+
+
+def test_unreadable_placement():
+    with pytest.raises(TemplateError, match="line 2"):
+        placements("import random\nq = cell.npn('QX', random.random(), 3.5)\n")
+
+
+def test_placement_outside_trans(tmp_path):
+    cell = made_up(tmp_path)
+    with pytest.raises(TemplateError, match="QX lies in 0 TRANS"):
+        devices(cell, {"QX": "a"}, {"QX": (1.0, 1.0)})
+
+
+def test_two_npn_in_one_trans(tmp_path):
+    path = tmp_path / "made_up.gds"
+    made_up(tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("made_up")
+    top.shapes(layout.layer(*TRANS)).insert(db.DBox(1.0, 3.0, 4.0, 6.0))
+    top.shapes(layout.layer(*TRANS)).insert(db.DBox(1.0, 20.0, 4.0, 23.0))
+    layout.write(str(path))
+    cell = Drawn(path, "made_up")
+    with pytest.raises(TemplateError, match="not one each"):
+        devices(cell, {"QA": "a", "QB": "b"}, {"QA": (2.0, 4.0), "QB": (3.0, 5.0)})
