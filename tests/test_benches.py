@@ -282,7 +282,11 @@ def test_ripple_needs_the_whole_window():
 # ------------------------------------------------------------------------------
 
 def copy_case(name, folder):
+    # Captured raw files are kept as .raw.txt, because raw files are built
+    # output that the repository never holds.
     shutil.copytree(CASES / name, folder, dirs_exist_ok=True)
+    for kept in Path(folder).glob("*.raw.txt"):
+        kept.rename(kept.with_suffix(""))
     return folder
 
 

@@ -54,7 +54,7 @@ Each differential pair sits inside a closed ptap1 guard ring of Activ, pSD and t
 
 ## 5 Current density
 
-The current-density limits of the template are half of the kit's figures (SG13G2 Process Specification, Section 2.15). The derating covers operation at 125 °C. The limits are listed below.
+The current-density limits of the template are half of the kit's figures (SG13G2 Process Specification, Sections 2.8 and 2.15). The kit's figures hold for 11 years at 105 °C, and by Black's law the lifetime at 125 °C is a quarter of that, so every wire and resistor is held to half. The limits are listed below.
 
 | Conductor             | Limit           |
 |-----------------------|-----------------|
@@ -66,7 +66,7 @@ The current-density limits of the template are half of the kit's figures (SG13G2
 | rppd resistor         | 0.6 mA/um       |
 | Supply rail           | 1.8 mA          |
 
-The limits set the widths of the high-current paths in a cell. The width of the supply rails is fixed by the template, so the current along a rail is held instead. The consequences for the paths of a 1 mA cell are given below.
+The limits set the widths of the high-current paths in a cell. The width of the supply rails is fixed by the template, so the current along a rail is held instead. The two layers of a rail share its current by their sheet resistance and Metal1 takes up to 55% of it, so a rail reaches Metal1's limit at 1.8 mA in all rather than at the 3 mA that the two layers would carry apart. One cml_buf_2 draws 1.86 mA from VCC at 27 C and 3.6 V, so a row of buffers needs the straps and via stacks of the routed block at a pitch of about one cell. The consequences for the paths of a 1 mA cell are given below.
 
 | Path                                  | Consequence              |
 |---------------------------------------|--------------------------|
@@ -87,4 +87,4 @@ Drawing `cml_bias` and `cml_buf_2` brought up the kit rules below, which the gen
 | LU.d1               | Substrate tie Activ at most 6 um from a contact              | Puts contacts on the top and bottom sides of each guard ring |
 | pSD space           | 0.31 um                                                      | Narrower pSD gaps are closed by the generator                |
 
-With these rules the kit's DRC (`run_drc.py`, full deck without the density checks) reports no violation in either cell, and the sign-off checks drc, abutment, lvs, pex, lef and original pass on both.
+With these rules the kit's DRC (`run_drc.py`, full deck without the density checks) reports no violation in either cell, and the sign-off checks drc, abutment, lvs, pex, lef and original pass on both (`signoff run signoff/cml.toml`, 2026-12-19).
