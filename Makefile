@@ -51,7 +51,7 @@ $(LEF_BUILT) &: $(GDS) twinrail/lef.py twinrail/cells.py
 # Checks
 # ------------------------------------------------------------------------------
 
-check: views
+check:
 	bash scripts/check.sh
 
 test: views
