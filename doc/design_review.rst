@@ -18,9 +18,10 @@ as Section 2 gives.
 -------------------------------
 
 Table 1 gives each finding with the fix now in the plan and what covers it in
-the project. The figures of the built parts were measured by
-``signoff sim --schematic`` on the xschem netlists, over the CI corners
-tt_27 and ss_125 at the temperatures and supplies of each row. A part that
+the project. The figures of the built parts are those of
+``signoff run signoff/cml.toml`` on the extracted netlists (CI run on a clean
+clone, 2026-12-19), over the CI corners tt_27 and ss_125 at the temperatures
+and supplies of each row. A part that
 is not built yet is held by its row on the pending list.
 
 .. list-table:: Table 1. Findings of the first review
@@ -54,7 +55,7 @@ is not built yet is held by its row on the pending list.
      - 300 ohm rppd between the follower and the VB rail, the replica's base on
        the follower's side, a fan-out limit of 16 tails and 1 pF.
      - biasload bench, row bias_ripple. The ripple 2 ns after the kick is
-       0.007 mV to 0.014 mV against 2 mV, at -40 C and 125 C.
+       0.009 mV to 0.019 mV against 2 mV, at -40 C and 125 C.
    * - DR-4
      - An Nx = 1 tail at 1 mA fed from a replica at 100 uA carries 0.47 mA, and
        the swing falls to about 190 mV.
@@ -161,9 +162,9 @@ Table 2 gives each case, the run that decides it and the row that holds it.
    * - 2
      - An undriven terminated input puts switches above the 1.6 V VCE limit.
      - The undriven bench holds both inputs of a cml_buf_2 at VCC, with a
-       second cml_buf_2 after it. At ss_125, -40 C and 3.42 V the second
-       buffer's switch is at 1.806 V VCE and its tail at 0.548 V forward VBC
-       (``signoff sim --schematic``).
+       second cml_buf_2 after it. At ss_125 and -40 C the second buffer's
+       switch is at 1.806 V VCE (3.78 V) and its tail at 0.548 V forward VBC
+       (3.42 V), by ``signoff run`` on the extracted netlists.
      - Still open, and listed. The fix is a static offset in cml_term50, which
        is not drawn yet.
      - Rows undriven_vce and undriven_vbc, failing and pending

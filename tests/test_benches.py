@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import require
 
 from twinrail.benches import bias, biasload, dc, headroom, post, runner, undriven
 from twinrail.benches.headroom import Stress
@@ -21,13 +22,10 @@ BENCHES    = ROOT / "benches"
 CASES      = ROOT / "tests/cases/benches"
 SCHEMATICS = [ROOT / "build/spice/cml_bias.spice", ROOT / "build/spice/cml_buf_2.spice"]
 
+
 @pytest.fixture
 def schematics():
-    """The simulations below need these; a missing one fails, never skips."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    missing = [str(path) for path in SCHEMATICS if not path.is_file()]
-    assert not missing, "not built (make views): " + ", ".join(missing)
+    require(["ngspice"], SCHEMATICS)
 
 
 needs_schematics = pytest.mark.usefixtures("schematics")

@@ -4,12 +4,12 @@
 
 import contextlib
 import io
-import os
 import re
 import shutil
 from pathlib import Path
 
 import pytest
+from conftest import require
 
 from twinrail import kitlvs
 from twinrail.kitlvs import KitLvsError
@@ -22,13 +22,10 @@ LVS   = ROOT / "build/lvs"
 
 VIEWS = [GDS / "cml_bias.gds", GDS / "cml_buf_2.gds", LVS / "cml_bias.cdl", LVS / "cml_buf_2.cdl"]
 
+
 @pytest.fixture
 def views():
-    """The real deck runs need these; a missing one fails, never skips."""
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    missing = [str(path) for path in VIEWS if not path.is_file()]
-    assert not missing, "not built (make views): " + ", ".join(missing)
+    require(["klayout"], VIEWS)
 
 
 needs_views = pytest.mark.usefixtures("views")

@@ -40,3 +40,11 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet sections and the design review table |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
+
+## 4. Documents
+
+| Document | Contents |
+|---|---|
+| doc/cells.md | function, pins and DC figures of each drawn cell |
+| doc/template.md | the row template, its rails, pins, rings and current-density limits |
+| doc/design_review.rst | the findings of the plan's reviews and what covers each one |
