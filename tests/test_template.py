@@ -1,25 +1,22 @@
 # ==============================================================================
 # test_template.py: row cell template on the drawn layouts
 # ==============================================================================
-import ast
+
 import functools
 import itertools
-import operator
-import os
+import json
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from twinrail import template as tp
+from twinrail.cells import CELLS as DRAWN
+
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
 
-from twinrail import template as tp  # noqa: E402
-
-CELLS = ("cml_bias", "cml_buf_2")
+CELLS = tuple(sorted(DRAWN))
 RINGED = ("cml_buf_2",)
 
 # layers as (layer, datatype)
@@ -105,33 +102,13 @@ class Drawn:
 # ------------------------------------------------------------------------------
 
 def build(cell):
-    """The cell's GDS, drawn again when missing or older than its generator."""
+    """The cell's GDS, drawn again by make when missing or out of date."""
     path = ROOT / "build" / "gds" / ("%s.gds" % cell)
-    generator = ROOT / "layout" / ("%s.py" % cell)
-    if not generator.is_file():
-        raise TemplateError("generator %s not found" % generator.relative_to(ROOT))
-    sources = [generator, ROOT / "twinrail" / "layout.py", ROOT / "twinrail" / "template.py"]
-    if path.is_file() and all(path.stat().st_mtime >= source.stat().st_mtime for source in sources):
-        return path
-
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise TemplateError("%s needs drawing, but PDK_ROOT is not set" % path)
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(kit, "ihp-sg13g2", "libs.tech", "klayout")
-    environment["PYTHONPATH"] = str(ROOT)
-    environment.pop("TWINRAIL_GDS", None)
-    command = ["klayout", "-zz", "-r", str(generator.relative_to(ROOT))]
-    try:
-        run = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise TemplateError("%s needs drawing, but klayout is not on PATH" % path)
+    run = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "build/gds/%s.gds" % cell],
+                         capture_output=True, text=True)
     if run.returncode != 0 or not path.is_file():
-        # Drop what a failed run wrote, as make's .DELETE_ON_ERROR does, so
-        # that the next run does not take it for a fresh layout.
-        path.unlink(missing_ok=True)
         raise TemplateError("drawing %s failed (exit %d): %s"
-                            % (cell, run.returncode, run.stderr.strip()[-400:]))
+                            % (cell, run.returncode, (run.stdout + run.stderr).strip()[-400:]))
     return path
 
 
@@ -328,55 +305,17 @@ def collectors(path):
     return nets
 
 
-OPERATIONS = {ast.Add: operator.add, ast.Sub: operator.sub,
-              ast.Mult: operator.mul, ast.Div: operator.truediv}
-
-
-def evaluate(node, names):
-    """Value of a constant expression of numbers, strings and known names."""
-    if isinstance(node, ast.Constant):
-        return node.value
-    if isinstance(node, ast.Name) and node.id in names:
-        return names[node.id]
-    if isinstance(node, ast.Tuple):
-        return tuple(evaluate(item, names) for item in node.elts)
-    if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
-        return -evaluate(node.operand, names)
-    if isinstance(node, ast.BinOp) and type(node.op) in OPERATIONS:
-        return OPERATIONS[type(node.op)](evaluate(node.left, names), evaluate(node.right, names))
-    raise ValueError(ast.dump(node))
-
-
-def placements(source):
-    """Device name to emitter centre of every npn placed by a generator."""
-    tree = ast.parse(source)
-    names = {}
-    for statement in tree.body:
-        if not isinstance(statement, ast.Assign):
-            continue
-        try:
-            value = evaluate(statement.value, names)
-        except (ValueError, TypeError):
-            continue
-        for target in statement.targets:
-            if isinstance(target, ast.Name):
-                names[target.id] = value
-            elif isinstance(target, ast.Tuple) and isinstance(value, tuple):
-                for item, part in zip(target.elts, value):
-                    if isinstance(item, ast.Name):
-                        names[item.id] = part
-
-    places = {}
-    for node in ast.walk(tree):
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute) \
-                and node.func.attr == "npn":
-            try:
-                name, x, y = (evaluate(argument, names) for argument in node.args[:3])
-            except (ValueError, TypeError):
-                raise TemplateError("npn on line %d is placed by a value that cannot be read"
-                                    % node.lineno)
-            places[name] = (x, y)
-    return places
+def placements(path):
+    """Device name to emitter centre of every npn13G2 that the generator placed."""
+    path = Path(path)
+    if not path.is_file():
+        raise TemplateError("device list %s not found; build it with `make gds`" % path)
+    try:
+        placed = json.loads(path.read_text())["devices"]
+        return {device["name"]: (float(device["x"]), float(device["y"]))
+                for device in placed if device["kind"] == NPN}
+    except (ValueError, KeyError, TypeError) as error:
+        raise TemplateError("device list %s cannot be read: %s" % (path, error))
 
 
 def devices(cell, nets, places):
@@ -398,9 +337,9 @@ def devices(cell, nets, places):
 
 
 def cell_devices(name):
-    generator = ROOT / "layout" / ("%s.py" % name)
-    places = placements(generator.read_text())
-    return devices(drawn(name), collectors(ROOT / "build" / "spice" / ("%s.spice" % name)), places)
+    cell = drawn(name)
+    places = placements(ROOT / "build" / "gds" / ("%s.devices.json" % name))
+    return devices(cell, collectors(ROOT / "build" / "spice" / ("%s.spice" % name)), places)
 
 
 # ------------------------------------------------------------------------------
@@ -706,7 +645,7 @@ def test_wrong_cell(tmp_path):
 
 
 def test_unknown_generator():
-    with pytest.raises(TemplateError, match="generator layout/nocell.py not found"):
+    with pytest.raises(TemplateError, match="drawing nocell failed"):
         build("nocell")
 
 
@@ -722,9 +661,16 @@ def test_garbled_netlist(tmp_path):
         collectors(path)
 
 
-def test_unreadable_placement():
-    with pytest.raises(TemplateError, match="line 2"):
-        placements("import random\nq = cell.npn('QX', random.random(), 3.5)\n")
+def test_missing_placement(tmp_path):
+    with pytest.raises(TemplateError, match="not found"):
+        placements(tmp_path / "cml_buf_2.devices.json")
+
+
+def test_garbled_placement(tmp_path):
+    path = tmp_path / "cml_buf_2.devices.json"
+    path.write_text('{"cell": "cml_buf_2", "devices": [{"name": "QX", "kind": "npn13G2"}]}')
+    with pytest.raises(TemplateError, match="cannot be read"):
+        placements(path)
 
 
 def test_placement_outside_trans(tmp_path):

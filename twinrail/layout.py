@@ -4,6 +4,7 @@
 # Runs inside `klayout -zz`, where pya and the kit's SG13_dev PCell library are
 # loaded. Coordinates are in um.
 
+import json
 import os
 import sys
 
@@ -137,6 +138,7 @@ class CellBuilder:
                  "to the kit's klayout folder")
         self.layer_index = {}
         self.pins = []
+        self.placed = []
 
     # -- layers ---------------------------------------------------------------
 
@@ -217,6 +219,7 @@ class CellBuilder:
     def npn(self, name, x, y, nx=1):
         """npn13G2 with its first emitter centred at (x, y)."""
         _, instance = self.pcell("npn13G2", {"Nx": nx}, x, y, name)
+        self.placed.append({"name": name, "kind": "npn13G2", "x": x, "y": y, "nx": nx})
         span = (nx - 1) * NPN_PITCH
         pins = {
             "C": Box(x - 0.925, y + 1.01, x + 0.925 + span, y + 1.25 if nx == 1 else y + 1.46),
@@ -236,6 +239,7 @@ class CellBuilder:
         Terminal M1 heads lie 0.13 um to 0.43 um beyond each end of the body.
         """
         _, instance = self.pcell("rppd", {"w": "%gu" % w, "l": "%gu" % l}, x, y, name)
+        self.placed.append({"name": name, "kind": "rppd", "x": x, "y": y, "w": w, "l": l})
         pins = {
             "1": Box(x + 0.02, y - 0.43, x + w - 0.02, y - 0.13),
             "2": Box(x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43),
@@ -351,6 +355,13 @@ class CellBuilder:
             os.makedirs(directory, exist_ok=True)
         temporary = path + ".part.gds"
         self.layout.write(temporary)
+
+        # The places of the devices go beside the GDS for the template tests,
+        # which match each one to its TRANS box and its schematic device.
+        devices = os.path.splitext(path)[0] + ".devices.json"
+        with open(devices + ".part", "w") as handle:
+            json.dump({"cell": self.name, "devices": self.placed}, handle, indent=1)
+        os.replace(devices + ".part", devices)
         os.replace(temporary, path)
 
 
