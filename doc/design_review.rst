@@ -71,8 +71,10 @@ is not built yet is held by its row on the pending list.
      - serious
      - Followers and tails at 0.5 mA per emitter or less.
      - dc bench, row vbc_cml_buf_2. Worst forward VBC 0.372 V (ss_125, -40 C,
-       3.42 V). The worst VCE of a conducting switch is 1.425 V (tt_27, -40 C),
-       row vce_cml_buf_2.
+       3.42 V), taken at the terminals as the plan defines it. The tail's
+       intrinsic junction reaches 0.428 V at that point, which stands open as
+       twinrail:review:vbc_intrinsic. The worst VCE of a conducting switch is
+       1.425 V (tt_27, -40 C), row vce_cml_buf_2.
    * - DR-6
      - The charge-injection study as planned needs 4,608 transients for
        cml_dff_2 alone and would run twice, so CI cannot end within 60 min.
