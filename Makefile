@@ -2,7 +2,7 @@
 # Makefile: build and check every view of the twinrail cells
 # ==============================================================================
 
-CELLS      := cml_bias cml_buf_2
+CELLS      := $(sort $(basename $(notdir $(wildcard layout/*.py))))
 PYTHON     ?= python3
 KIT        := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT    ?= klayout

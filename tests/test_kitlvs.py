@@ -139,20 +139,14 @@ def test_unknown_cell_fails(tmp_path):
     assert "kit lvs: 0 runs" in output
 
 
-def test_missing_gds_fails(inputs):
+@pytest.mark.parametrize("index, name, message", [(0, "cml_bias.gds", "no such layout"),
+                                                  (1, "cml_bias.cdl", "no such netlist")])
+def test_missing_input_fails(inputs, index, name, message):
     gds, netlists, runs = inputs
-    (gds / "cml_bias.gds").unlink()
+    (inputs[index] / name).unlink()
     code, output = run("cml_bias", "--gds", gds, "--netlists", netlists, "--runs", runs)
     assert code == 1
-    assert "no such layout" in line_of(output, "cml_bias")
-
-
-def test_missing_netlist_fails(inputs):
-    gds, netlists, runs = inputs
-    (netlists / "cml_bias.cdl").unlink()
-    code, output = run("cml_bias", "--gds", gds, "--netlists", netlists, "--runs", runs)
-    assert code == 1
-    assert "no such netlist" in line_of(output, "cml_bias")
+    assert message in line_of(output, "cml_bias")
 
 
 def test_deck_crash_fails(inputs, tmp_path):

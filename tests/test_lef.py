@@ -5,6 +5,7 @@
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -13,14 +14,13 @@ from twinrail import lef
 from twinrail import template as tp
 from twinrail.cells import CELLS
 
-ROOT = lef.os.path.dirname(lef.os.path.dirname(lef.os.path.abspath(lef.__file__)))
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def gds(cell):
-    path = lef.os.path.join(ROOT, "build", "gds", cell + ".gds")
-    if not lef.os.path.isfile(path):
-        subprocess.run(["make", "-C", ROOT, "--no-print-directory", "gds"], check=True)
-    return path
+    path = ROOT / "build" / "gds" / (cell + ".gds")
+    subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "build/gds/%s.gds" % cell], check=True)
+    return str(path)
 
 
 def macro(cell):
