@@ -12,7 +12,7 @@ export PYTHONPATH   := $(CURDIR)
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEF_BUILT  := build/lef/twinrail.lef build/lef/twinrail_site.lef
 
-.PHONY: all views gds lef setup check test lvs-kit signoff extract clean
+.PHONY: all views gds lef setup check test lvs-kit density signoff extract clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -59,6 +59,20 @@ test: views
 
 lvs-kit: views
 	$(PYTHON) -m twinrail.kitlvs $(CELLS)
+
+# The dc bench at 125 C and 3.78 V on the extracted netlists, at both CI
+# corners. signoff sim exits 1 while any locked row is unmet or not measured
+# yet, so only its exit 2 (a configuration it cannot read) stops here; a run
+# that failed leaves no raw file, and density.py fails on that.
+DENSITY_SIM  := build/signoff/cml.sim.dc
+DENSITY_RUNS := $(foreach corner,tt_27 ss_125,$(DENSITY_SIM)/spec/dc/$(corner)_temp_125.0_vdd_3.78)
+
+density: views
+	@rm -rf $(DENSITY_SIM)
+	@mkdir -p build/density
+	@status=0; signoff sim signoff/cml.toml dc --at temp=125 --at vdd=3.78 > build/density/sim.log 2>&1 || status=$$?; \
+	  test $$status -le 1 || { tail -5 build/density/sim.log >&2; echo "error: signoff sim exited $$status" >&2; exit 1; }
+	$(PYTHON) -m twinrail.density $(CELLS) $(DENSITY_RUNS:%=--run %)
 
 extract: views
 	signoff extract signoff/cml.toml

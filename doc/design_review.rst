@@ -5,14 +5,15 @@
 Design review
 =============
 
-The library plan (*twinrail: hardened CML/ECL cells for IHP SG13G2*) was put
-through two reviews. The first came before any design work, in three
-independent passes that had no part in the plan and that worked their cases
-with the kit's ngspice models. Its findings DR-1 to DR-11 are those of the
-design review of the library plan (Section 1). The second review read its
-cases from the plan and the specification without simulation. Each of its
-cases has since been decided by the shortest simulation on the drawn cells,
-as Section 2 gives.
+The library plan (*twinrail: hardened CML/ECL cells for IHP SG13G2*) was
+reviewed before any design work, in three independent passes that had no
+part in the plan and that worked their cases with the kit's ngspice models.
+Its findings DR-1 to DR-11 are those of the design review of the library plan
+(Section 1). A second review read its cases from the plan and the
+specification without simulation, and each of its cases has since been
+decided by the shortest simulation on the drawn cells (Section 2). The plan's
+later findings DR-12 to DR-24 are in Section 3, and the review of the revised
+row template as drawn in Section 4.
 
 1. Findings of the first review
 -------------------------------
@@ -71,9 +72,10 @@ is not built yet is held by its row on the pending list.
      - serious
      - Followers and tails at 0.5 mA per emitter or less.
      - dc bench, row vbc_cml_buf_2. Worst forward VBC 0.372 V (ss_125, -40 C,
-       3.42 V), taken at the terminals as the plan defines it. The tail's
-       intrinsic junction reaches 0.428 V at that point, which stands open as
-       twinrail:review:vbc_intrinsic. The worst VCE of a conducting switch is
+       3.42 V), taken at the terminals. The tail's intrinsic junction, inside
+       the collector series resistance, reaches 0.427 V at that point against
+       0.5 V, row vbc_int_cml_buf_2 (``signoff sim`` of the dc bench on the
+       extracted netlists). The worst VCE of a conducting switch is
        1.425 V (tt_27, -40 C), row vce_cml_buf_2.
    * - DR-6
      - The charge-injection study as planned needs 4,608 transients for
@@ -204,3 +206,239 @@ Table 2 gives each case, the run that decides it and the row that holds it.
        than stated.
      - cml:routed and twinrail:demonstrator.
 
+
+3. Findings of the later reviews
+--------------------------------
+
+The second review of the plan turned its cases into findings DR-12 to DR-15,
+and the review of the voted storage and the template revision gave DR-16 to
+DR-24 (design review of the library plan, Sections 3 and 4). Table 3 gives
+each with what covers it in the project. The template figures are those of
+``make density`` and of ``signoff run signoff/cml.toml`` on the cells as
+redrawn on the revised template, on 2026-12-20.
+
+.. list-table:: Table 3. Findings of the later reviews
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - DR-12
+     - 100 fC on the high output of cml_buf_2 crosses the differential zero,
+       and a plain 1 mA latch flips at 29.5 fC.
+     - serious
+     - Storage cells are triple current-voted. The 0.5 mA and 1 mA
+       combinational cells stay listed with their figures.
+     - Case 1 of Table 2. Not built: the seu benches of the voted cells.
+       Pending rows cml:spec:qcrit_cml_latch_2, cml:spec:qcrit_cml_dff_2,
+       cml:spec:qcrit_cml_buf_2 and twinrail:review:qcrit.
+   * - DR-13
+     - An unplugged link leaves both inputs of a buffer at VCC, and the next
+       buffer's switch reaches 1.81 V VCE and its tail 0.55 V forward VBC.
+     - serious
+     - cml_term50 gives an undriven pair a static offset of at least 150 mV.
+     - Case 2 of Table 2. The undriven bench runs in CI, and its rows
+       undriven_vce and undriven_vbc fail and stand pending with
+       twinrail:cell:cml_term50.
+   * - DR-14
+     - 100 fC on IREF holds every tail on the rail more than 15% low for
+       414 ps.
+     - serious
+     - seu_cml_bias bench with voted flip-flops in hold on the rail, and cmim
+       on VB where it needs one.
+     - Case 3 of Table 2. Not built: pending row cml:spec:qcrit_cml_bias.
+   * - DR-15
+     - One cml_buf_2 draws 1.86 mA from VCC, above what a Metal1 and Metal3
+       rail carries, and nothing measures current density.
+     - serious
+     - TopMetal1 rails and Metal1 to TopMetal1 stacks in every cell, and
+       twinrail/density.py.
+     - Built. Both cells carry 4.0 um TopMetal1 rails and stacks on site
+       centres, and ``make density`` runs in ``make check`` and in CI. Its
+       worst figures are a VEE Metal1 segment of cml_buf_2 at 0.936 mA
+       against 1.0 mA, a VCC stack at 2.676 mA against 2.8 mA and a TopMetal1
+       span at 19.39 mA against 30 mA (tests/test_density.py).
+   * - DR-16
+     - Two interlocked copies flip at 31.7 fC, no better than a plain latch.
+     - serious
+     - Three copies, each holding in thirds from all three.
+     - Not built: pending rows twinrail:cell:cml_latch_2 and
+       cml:spec:qcrit_cml_latch_2.
+   * - DR-17
+     - A strike on the 1 mA clock driver's output flips every copy at 71 to
+       100 fC.
+     - serious
+     - Voted cells are clocked by cml_ckbuf_4, and their seu benches drive
+       the clock pins from it.
+     - Not built: pending rows twinrail:cell:cml_ckbuf_4,
+       cml:spec:qcrit_cml_latch_2 and cml:spec:qcrit_cml_dff_2.
+   * - DR-18
+     - A voted cml_dff_2 has 18 third-tails, above the fan-out of one
+       cml_bias, and a row's VB rail is one wire.
+     - serious
+     - Fan-out stated as 16 mA of tails plus the isolation branches,
+       cml_vbcut between VB domains, biasload with two voted flip-flops.
+     - The bias and biasload benches run at 16 tails and 1 pF. Not built:
+       the voted load, pending rows twinrail:cell:cml_dff_2,
+       twinrail:cell:cml_vbcut and cml:routed.
+   * - DR-19
+     - The voted cml_dff_2 screen takes about 85 core-minutes against 52 for
+       the whole sign-off stage.
+     - serious
+     - One strike on the extracted voted latch is timed and the budget
+       rebuilt before the flip-flop is drawn.
+     - Not built: pending rows twinrail:seu and cml:spec:qcrit_cml_dff_2.
+   * - DR-20
+     - A cell narrower than 1.64 um cannot hold TopMetal1 or a TopVia1
+       stack, so a gap of one to three Metal2 pitches breaks the rails.
+     - moderate
+     - The site is 1.92 um, four Metal2 pitches.
+     - Built. CmlSite is 1.92 um, cml_bias is 12 sites and cml_buf_2 13, and
+       tests/test_template.py holds every cell to the site. A one-site tile
+       holds TopMetal1 but no stack, which twinrail:cell:cml_filltap lists.
+   * - DR-21
+     - Flipped rows share each inner rail, so a strap pitch set from one row
+       loads TopMetal1 to twice its limit.
+     - moderate
+     - density.py sums both rows on a shared rail, with the TopVia1 limit.
+     - Built. Every segment, stack and span figure of density.py counts two
+       rows, each cell in its own worst state
+       (test_each_row_copy_takes_its_own_worst_state and the span test
+       against a hand sum of the buffer's branch currents).
+   * - DR-22
+     - Hold followers shared by the matching thirds of all copies flip them
+       all at 66.6 fC, and a shared clock follower at 40 to 52 fC.
+     - serious
+     - A hold follower pair for every third and a clock follower chain for
+       every copy.
+     - Not built: pending rows twinrail:cell:cml_latch_2 and
+       cml:spec:qcrit_cml_latch_2.
+   * - DR-23
+     - A strike on one copy's isolated VB node flips all copies at 105 fC.
+     - moderate
+     - About 100 fF of cmim on each copy's VB node.
+     - Not built: pending rows twinrail:cell:cml_latch_2 and
+       cml:spec:qcrit_cml_latch_2.
+   * - DR-24
+     - At 125 C a strike on one copy's own clock chain flips all copies at
+       47 fC.
+     - serious
+     - Open in the plan. The voted-latch design measures each remedy at
+       125 C.
+     - Not built: pending row cml:spec:qcrit_cml_latch_2.
+
+4. Review of the template as built
+----------------------------------
+
+The revised template was drawn on cml_bias and cml_buf_2 and then reviewed
+once by a reviewer who had no part in it, with the plan, the specification
+and the template's datasheet section, who worked cases with the kit's DRC
+deck, ngspice and OpenROAD. Its findings, with those of the template check
+and of the drawing itself, are given in Table 4 (TR for template revision).
+
+.. list-table:: Table 4. Findings on the template as built
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR-1
+     - Metal1 and Metal3 of a rail meet only at the stacks, so a tap on
+       Metal1 runs along Metal1 alone, and a Metal1 segment carries 1.0 mA,
+       not the 1.8 mA of a shared rail. A 1 mA load of two rows puts 2 mA
+       into it.
+     - serious
+     - Each layer is held to its own width times its limit besides the
+       1.8 mA of both, and stacks sit under every 1 mA tap.
+     - density.py, test_metal1_segment_limit and
+       test_rail_sum_limit_with_a_metal3_tap.
+   * - TR-2
+     - Stacks at arbitrary places in two flipped rows put cut arrays of
+       different cells beside or over each other.
+     - serious
+     - Every stack is one shape, centred on a site centre and on the rail.
+       Three-row layouts of both cells in all four orientations at site
+       offsets of 0, 1, 3, 5, 7 and 11 sites are clean in the kit's DRC, and
+       two rows shifted by 0.48 um against each other are not (review runs of
+       2026-12-20).
+     - tests/test_template.py (stack shape, place and pitch).
+   * - TR-3
+     - A shape of one cell that touches its rail band beside no stack of
+       its own can meet the stack pad of a flipped row (Metal2 at y = 1.0 um
+       against a neighbour's pad on site 4).
+     - moderate
+     - Nothing on Metal2, Metal4, Metal5 or a via layer within 0.24 um of a
+       band except over the cell's own stacks.
+     - test_shape_beside_a_rail_band and test_shape_beside_its_own_stack.
+   * - TR-4
+     - A lone cell's TopMetal1 ends at its side edge, and a stack on the
+       outermost site leaves 0.33 um of TopMetal1 beside its TopVia1, under
+       the 0.42 um of TV1.d.
+     - moderate
+     - No stack on a cell's outermost sites. A one-site tile holds no stack.
+     - test_stack_on_outer_site, test_top_via_edge_limit, and the pending
+       rows twinrail:cell:cml_filltap and twinrail:cell:cml_vbcut.
+   * - TR-5
+     - The edge segment was figured with the cell's own other edge as its
+       neighbour, but a mirrored copy puts a right edge against a right
+       edge: 0.45 mA beyond the last stack reads 0.90 mA alone and carries
+       1.80 mA beside its mirror image.
+     - moderate
+     - Each side edge takes the worst edge of any drawn cell either way
+       round, and an outer stack takes that neighbour's edge too.
+     - test_cell_beside_its_mirror_image and
+       test_edge_and_outer_stacks_take_the_library_neighbour.
+   * - TR-6
+     - The span figure counted whole cells, so it never fell below twice a
+       cell's current. A voted flip-flop, estimated from the plan at about
+       400 um and 31.6 mA, would read 63 mA against 30 mA at any feed pitch.
+     - moderate
+     - The span takes the stacks within half the feed pitch of a feed
+       wherever the feed falls.
+     - test_span_of_a_cell_wider_than_half_the_feed_pitch and
+       test_span_against_hand_figure.
+   * - TR-7
+     - The check runs at the CI corners only. With HBT and rppd at bcs a VCC
+       stack of cml_buf_2 reached 2.788 mA against 2.8 mA.
+     - moderate
+     - The follower collectors turn onto their stacks, which brings that
+       stack to 2.009 mA at tt_27. On the bcs runs the worst stack is
+       2.195 mA.
+     - make density in CI at tt_27 and ss_125. The other corners wait for
+       the corner sweep, pending row twinrail:datasheets.
+   * - TR-8
+     - pdngen draws TopMetal2 stripes only in the direction of the kit's
+       technology LEF (horizontal), and connecting them to the TopMetal1
+       rails fails with PDN-0179. The platform's own TopMetal1 stripes would
+       cross the rails of the other net. The platform's track script puts
+       Metal2 at 0.42 um, 0.06 to 0.24 um off the pins.
+     - moderate
+     - The routed block sets TopMetal2 vertical before pdngen and makes its
+       tracks from the template (Metal2 at 0.48 um from 0.24 um).
+     - Not built: pending row cml:routed.
+   * - TR-9
+     - The terminal check counts every metal past a terminal's edge as a way
+       out, also where it narrows again or leads to a base (the collector of
+       QDS and the load tops), and it does not hold the contact bars inside
+       the PCells.
+     - minor
+     - The diode pad now wraps both ends of its collector strip. The rest
+       is listed.
+     - Pending rows twinrail:density:wires and twinrail:density:contacts.
+   * - TR-10
+     - The 1 mA output wires of cml_buf_2 were 0.6 um wide on Metal2 and
+       Metal3 (1.67 mA/um) with four cuts, the tail's emitter wire left the
+       emitter over 0.885 um, and the collector of QD2 in cml_bias was
+       reached through 0.24 um of Metal1 (1.36 mA/um).
+     - serious
+     - Outputs 1.2 um wide with at least six cuts a via, the tail's emitter
+       wire as tall as the emitter, and a pad over the collector strip of
+       each diode of cml_bias.
+     - density.py for the terminals. The output wires beyond the
+       terminals stand in twinrail:density:wires.

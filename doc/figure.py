@@ -12,7 +12,7 @@ sys.path.insert(0, os.getcwd())
 from twinrail import template as tp
 
 WIDTH_PX    = 1100
-MARGIN_UM   = 7.5
+MARGIN_UM   = 11.0
 NOTE_LAYER  = (255, 0)
 NOTE_SIZE   = 0.6
 SMALL_SIZE  = 0.45
@@ -20,7 +20,7 @@ SMALL_SIZE  = 0.45
 # layers shown, as layer/datatype
 SHOWN = {
     "1/0", "14/0", "26/0", "40/0", "128/0",
-    "8/0", "10/0", "10/2", "30/0", "50/0", "67/0", "189/4",
+    "8/0", "10/0", "10/2", "30/0", "50/0", "67/0", "125/0", "189/4",
 }
 
 
@@ -93,11 +93,11 @@ def note(text, x, y, size=NOTE_SIZE, halign=pya.HAlign.HAlignLeft):
 # rails
 right = width + 0.6
 note("VCC", right, tp.VCC_Y)
-note("Metal1, Metal3", right, tp.VCC_Y - 1.5, SMALL_SIZE)
+note("Metal1, Metal3, TopMetal1", right, tp.VCC_Y - 2.5, SMALL_SIZE)
 note("VB", right, tp.VB_Y)
 note("Metal5", right, tp.VB_Y - 1.5, SMALL_SIZE)
 note("VEE", right, tp.VEE_Y)
-note("Metal1, Metal3", right, tp.VEE_Y + 1.5, SMALL_SIZE)
+note("Metal1, Metal3, TopMetal1", right, tp.VEE_Y + 2.5, SMALL_SIZE)
 
 # signal pins, outlined and named
 pin_layer = layout.find_layer(10, 2)

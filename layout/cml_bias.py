@@ -11,7 +11,7 @@ from twinrail import template as tp
 from twinrail.layout import Box, CellBuilder, output_path
 
 CELL = "cml_bias"
-SITES = 45
+SITES = 12
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -22,6 +22,8 @@ Y_TOP    = 20.15        # follower and its collector diodes
 
 X_LEFT, X_MIDDLE, X_RIGHT = 3.65, 10.55, 17.45
 
+# The replica's degeneration sits on the last VEE stack, because two flipped
+# rows put 1 mA into it.
 cell = CellBuilder(CELL, SITES)
 cell.rails()
 vb = cell.vb_rail()
@@ -33,17 +35,22 @@ qdr = cell.npn("QDR", X_LEFT, Y_BOTTOM)
 qr = cell.npn("QR", X_MIDDLE, Y_BOTTOM)
 
 rpd = cell.rppd("RPD", 14.4, 0.93, w=1.0, l=10.0)
-rer = cell.rppd("RER", 16.5, 0.93, w=1.0, l=0.5)
+rer = cell.rppd("RER", 17.74, 0.93, w=1.0, l=0.5)
 riso = cell.rppd("RISO", 9.0, 11.9, w=1.0, l=0.89)
 
-tap = Box(18.0, 1.4, 21.0, 2.2)
+tap = Box(19.5, 1.4, 22.5, 2.2)
 tap_area, tap_perimeter = cell.ptap_strip(tap)
 cell.rect("Metal1", Box(tap.x1 + 0.05, 0.0, tap.x2 - 0.05, tap.y2 - 0.05))
 
 
 def diode(device, bar_x1, bar_x2):
-    """Join base to collector with a Metal1 bar beside the device."""
+    """Join base to collector with a Metal1 bar beside the device.
+
+    The collector strip alone is 0.24 um wide towards the bar, so a pad over
+    the strip carries the collector current across.
+    """
     base, collector = device["B"], device["C"]
+    cell.rect("Metal1", Box(min(collector.x1, bar_x1), collector.y1, max(collector.x2, bar_x2), collector.y2 + 0.5))
     cell.rect("Metal1", Box(min(base.x1, bar_x1), base.y1, max(base.x2, bar_x2), base.y2))
     cell.rect("Metal1", Box(min(collector.x1, bar_x1), collector.y1,
                             max(collector.x2, bar_x2), collector.y2))
@@ -107,8 +114,10 @@ cell.via_stack(Box(trunk.x1, 1.9, trunk.x2, base.y2 + 0.1), "Metal1", "Metal2")
 
 spine = Box(trunk.x1, 10.9, rpd["2"].x2, 11.9)
 cell.rect("Metal2", spine)
-for head in (rpd["2"], riso["1"]):
-    cell.via_stack(head, "Metal1", "Metal2")
+# the pull-down's head pad reaches 0.4 um past the head to hold four cuts
+head = rpd["2"]
+cell.via_stack(Box(head.x1, head.y1, head.x2, head.y2 + 0.4), "Metal1", "Metal2")
+cell.via_stack(riso["1"], "Metal1", "Metal2")
 
 # isolation resistor to the VB rail
 head = riso["2"]
@@ -133,7 +142,7 @@ emitter = qr["E"]
 head = rer["2"]
 cell.rect("Metal1", Box(head.x1, head.y1, head.x2, 2.4))
 cell.via_stack(Box(head.x1, head.y1, head.x2, 2.4), "Metal1", "Metal2")
-cell.rect("Metal2", Box(emitter.x1, emitter.y1, head.x2, 3.4))
+cell.rect("Metal2", Box(emitter.x1, emitter.y1, head.x2, emitter.y2))
 cell.rect("Metal2", Box(head.x1, head.y1, head.x2, 3.4))
 
 cell.write(output_path(CELL))

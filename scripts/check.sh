@@ -32,6 +32,8 @@ stage pytest  "grep -oE '[0-9]+ passed' $log/pytest.log | tail -1 | cut -d' ' -f
       $MAKE --no-print-directory test
 stage lvs-kit "grep -oE 'kit lvs: [0-9]+ runs' $log/lvs-kit.log | grep -oE '[0-9]+'" \
       $MAKE --no-print-directory lvs-kit
+stage density "ls -d build/signoff/cml.sim.dc/spec/dc/*/ | wc -l" \
+      $MAKE --no-print-directory density
 stage signoff "find build/signoff/cml -name run.log | wc -l" \
       $MAKE --no-print-directory signoff
 

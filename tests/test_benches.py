@@ -64,11 +64,14 @@ VOLTS = {"vcc": 3.6, "a": 3.6, "a_n": 3.2, "y": 3.6, "y_n": 3.2, "z": 3.6, "z_n"
          "xtoy.la": 2.75, "xtoy.ne": 1.9, "xtoy.nte": 1.0, "xother.la": 2.75, "xother.ne": 1.9, "xother.nte": 1.0}
 AMPS = {"xtoy.xqfa": 0.5e-3, "xtoy.xqs1": 1e-3, "xtoy.xqs2": 1e-9, "xtoy.xqt": 1e-3,
         "xother.xqfa": 0.5e-3, "xother.xqs1": 1e-3, "xother.xqs2": 1e-9, "xother.xqt": 1e-3, "xtoybias.xqr": 0.5e-3, "xtoybias.xqe": 1e-9}
+INNER = {"xtoy.xqfa": 3.55, "xtoy.xqs1": 3.15, "xtoy.xqs2": 3.6, "xtoy.xqt": 1.85,
+         "xother.xqfa": 3.55, "xother.xqs1": 3.15, "xother.xqs2": 3.6, "xother.xqt": 1.85, "xtoybias.xqr": 1.75, "xtoybias.xqe": 3.6}
 
 
-def toy_plot(volts=None, amps=None, name="one"):
+def toy_plot(volts=None, amps=None, name="one", inner=None):
     vectors = {f"v({node})": [value] for node, value in (VOLTS | (volts or {})).items()}
     vectors |= {f"i(@q.{path}.qnpn13g2[ic])": [value] for path, value in (AMPS | (amps or {})).items()}
+    vectors |= {f"v(q.{path}.qnpn13g2#collci)": [value] for path, value in (INNER | (inner or {})).items()}
     vectors["i(@iref[current])"] = [500e-6]
     return Plot(Path(f"{name}.raw"), "Operating Point", vectors)
 
@@ -116,6 +119,26 @@ def test_rules_take_the_worst_device_in_either_order(order):
     assert headroom.vce_on_max(found, 1e-3) == 1.5
     assert headroom.vcb_max(found) == 0.4
     assert headroom.vbc_fwd_max(found, 1e-3) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("share, expected", [(0.0101, 0.45), (0.0099, 0.2)])
+def test_intrinsic_vbc_counts_only_above_one_percent_of_tail(share, expected):
+    found = [Stress("on", 1.2, -0.1, 1e-3, 0.2), Stress("edge", 1.0, -0.3, share * 1e-3, 0.45)]
+    assert headroom.vbc_int_fwd_max(found, 1e-3) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_intrinsic_vbc_takes_the_greater_device_in_either_order(order):
+    # The terminal VBC ranks the two devices the other way round, so that
+    # a figure read from the wrong field fails.
+    found = [Stress("first", 1.1, -0.3, 1e-3, 0.43), Stress("second", 1.1, -0.35, 1e-3, 0.38)][::order]
+    assert headroom.vbc_int_fwd_max(found, 1e-3) == pytest.approx(0.43)
+    assert headroom.vbc_fwd_max(found, 1e-3) == pytest.approx(0.35)
+
+
+def test_intrinsic_vbc_that_was_not_read_is_an_error():
+    with pytest.raises(BenchError, match="intrinsic VBC of on was not read"):
+        headroom.vbc_int_fwd_max([Stress("on", 1.2, -0.1, 1e-3)], 1e-3)
 
 
 def test_no_conducting_device_is_an_error():
@@ -202,6 +225,38 @@ def test_dc_bias_device_counts_above_one_percent_of_iref(toy, share, expected):
     figures = figure_map(dc.cell_figures({"one": plot}, deck, found["xtoybias"]))
     assert "toybias_tail_ua" not in figures
     assert figures["toybias_vce_on_max_v"] == [pytest.approx(expected)]
+
+
+@pytest.mark.parametrize("share, expected", [(0.0101, 3.2 - 2.6), (0.0099, 3.6 - 3.55)])
+def test_dc_intrinsic_vbc_counts_above_one_percent_of_its_tail(toy, share, expected):
+    deck, found = toy
+    plot = toy_plot(amps={"xtoy.xqs2": share * 1e-3}, inner={"xtoy.xqs2": 2.6})
+    figures = figure_map(dc.cell_figures({"one": plot}, deck, found["xtoy"]))
+    assert figures["toy_vbc_int_fwd_max_v"] == [pytest.approx(expected)]
+
+
+@pytest.mark.parametrize("follower, tail", [(0.45, 0.42), (0.42, 0.45)])
+def test_dc_intrinsic_vbc_takes_the_greater_device(toy, follower, tail):
+    deck, found = toy
+    plot = toy_plot(inner={"xtoy.xqfa": VOLTS["a"] - follower, "xtoy.xqt": VOLTS["vb"] - tail})
+    figures = figure_map(dc.cell_figures({"one": plot}, deck, found["xtoy"]))
+    assert figures["toy_vbc_int_fwd_max_v"] == [pytest.approx(0.45)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dc_takes_highest_intrinsic_vbc_over_states(toy, order):
+    deck, found = toy
+    states = [toy_plot(inner={"xtoy.xqt": 0.5}), toy_plot(inner={"xtoy.xqt": 0.55})][::order]
+    figures = figure_map(dc.cell_figures(dict(zip(["first", "second"], states)), deck, found["xtoy"]))
+    assert figures["toy_vbc_int_fwd_max_v"] == [pytest.approx(0.95 - 0.5)]
+
+
+def test_dc_without_an_internal_collector_is_an_error(toy):
+    deck, found = toy
+    plot = toy_plot()
+    del plot.vectors["v(q.xtoy.xqt.qnpn13g2#collci)"]
+    with pytest.raises(BenchError, match=r"no vector v\(q\.xtoy\.xqt\.qnpn13g2#collci\)"):
+        dc.cell_figures({"one": plot}, deck, found["xtoy"])
 
 
 def test_dc_needs_a_cell_under_test(tmp_path):
@@ -298,11 +353,16 @@ def test_dc_post_on_captured_run(tmp_path, capsys):
     assert code == 0
     lines = printed.out.strip().split("\n")
     assert [line.split(" = ")[0] for line in lines] == [
-        "cml_bias_vce_on_max_v", "cml_bias_vcb_max_v", "cml_bias_vbc_fwd_max_v", "cml_buf_2_swing_mv",
-        "cml_buf_2_tail_ua", "cml_buf_2_tail_ua", "cml_buf_2_vce_on_max_v", "cml_buf_2_vcb_max_v", "cml_buf_2_vbc_fwd_max_v"]
+        "cml_bias_vce_on_max_v", "cml_bias_vcb_max_v", "cml_bias_vbc_fwd_max_v", "cml_bias_vbc_int_fwd_max_v",
+        "cml_buf_2_swing_mv", "cml_buf_2_tail_ua", "cml_buf_2_tail_ua", "cml_buf_2_vce_on_max_v", "cml_buf_2_vcb_max_v",
+        "cml_buf_2_vbc_fwd_max_v", "cml_buf_2_vbc_int_fwd_max_v"]
     values = figure_map((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lines)
     assert 300 < values["cml_buf_2_swing_mv"][0] < 500
     assert 850 < min(values["cml_buf_2_tail_ua"]) <= max(values["cml_buf_2_tail_ua"]) < 1150
+
+    # collector current through rcx and rci puts collCI below the collector
+    for cell in ("cml_bias", "cml_buf_2"):
+        assert values[f"{cell}_vbc_int_fwd_max_v"][0] > values[f"{cell}_vbc_fwd_max_v"][0]
 
 
 def test_undriven_post_on_captured_run(tmp_path, capsys):
@@ -315,6 +375,15 @@ def test_undriven_post_on_captured_run(tmp_path, capsys):
 
 def garble(text):
     return text.replace("e-0", "e~0", 1)
+
+
+def garble_vector(text, name):
+    """One point's raw text with the value of one vector made unreadable."""
+    head, values = text.split("Values:\n")
+    index = int(re.search(rf"(?m)^\s+(\d+)\s+{re.escape(name)}\s", head)[1])
+    lines = values.split("\n")
+    lines[index] = lines[index].replace("e", "~", 1)
+    return head + "Values:\n" + "\n".join(lines)
 
 
 def non_converged(text):
@@ -333,6 +402,12 @@ def truncated(text):
     (lambda folder: (folder / "dc_a_low.raw").write_text(garble((folder / "dc_a_low.raw").read_text())), "not a number"),
     (lambda folder: (folder / "dc_a_low.raw").write_text(truncated((folder / "dc_a_low.raw").read_text())), "numbers where"),
     (lambda folder: (folder / "dc_a_low.raw").write_text(non_converged((folder / "dc_a_low.raw").read_text())), "did not converge"),
+    (lambda folder: (folder / "dc_a_low.raw").write_text((folder / "dc_a_low.raw").read_text().replace(
+        "v(q.xcml_buf_2.xqt.qnpn13g2#collci)", "v(q.xcml_buf_2.xqt.qnpn13g2#collcx)")),
+     "no vector v(q.xcml_buf_2.xqt.qnpn13g2#collci)"),
+    (lambda folder: (folder / "dc_a_low.raw").write_text(garble_vector((folder / "dc_a_low.raw").read_text(),
+                                                                       "v(q.xcml_buf_2.xqt.qnpn13g2#collci)")),
+     "not a number"),
     (lambda folder: (folder / "cells.spice").unlink(), "no such netlist"),
     (lambda folder: (folder / "cells.spice").write_text(".subckt cml_buf_2 A A_N Y Y_N VB VCC VEE\n"), "has no .ends"),
     (lambda folder: (folder / "dc.sp").write_text("* no states\n.end\n"), "writes no raw file"),
@@ -366,7 +441,7 @@ def test_raw_with_two_plots_is_refused(tmp_path):
 def test_post_as_a_command_exits_nonzero_without_its_folder():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, "-m", "twinrail.benches.dc", str(BENCHES / "dc.sp")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
+                          env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
     assert done.stdout == ""
     assert "SIGNOFF_DIR" in done.stderr
@@ -480,3 +555,26 @@ def test_ripple_holds_at_half_the_time_step(tmp_path):
         full, half = pool.map(ripple, ["1p", "0.5p"])
     assert 0 < full < 2
     assert full == pytest.approx(half, rel=0.05)
+
+
+@needs_schematics
+def test_intrinsic_vbc_matches_the_model_at_the_cold_slow_corner(tmp_path):
+    # ngspice's own vbc of the tail's VBIC instance is the junction voltage
+    # between BI and CI. The figure reads the base terminal instead, so it
+    # may lie above it by the base current's drop across rbx and rbi.
+    deck = (BENCHES / "dc.sp").read_text()
+    cells = read_circuit("\n".join(path.read_text() for path in SCHEMATICS))
+    instance = next(one for one in headroom.instances(read_circuit(deck), cells) if one.name == "xcml_buf_2")
+    (tail,) = instance.tails
+    asked, count = re.subn(r"(?m)^(write \S+\.raw)$", rf"\1\nprint @{tail.device}[vbc]", deck)
+    assert count == 2
+
+    corner = runner.Corner(process="ss", vdd=3.42, temp=-40, res="wcs", cap="wcs", hbt="wcs")
+    log = runner.run(asked, tmp_path, SCHEMATICS, corner)
+    printed = [float(value) for value in re.findall(rf"(?m)^@{re.escape(tail.device)}\[vbc\] = (\S+)$", log)]
+    assert len(printed) == 2, f"ngspice printed {len(printed)} of 2 values of @{tail.device}[vbc]"
+
+    (tmp_path / "deck.sp").write_text(asked)
+    figure = figure_map(dc.figures(post.Run(tmp_path / "deck.sp", tmp_path, tmp_path / "cells.spice")))
+    excess = figure["cml_buf_2_vbc_int_fwd_max_v"][0] - max(printed)
+    assert 0 <= excess < 1e-3, f"figure {figure['cml_buf_2_vbc_int_fwd_max_v'][0]:.6f} V, model {max(printed):.6f} V"

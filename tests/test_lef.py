@@ -60,10 +60,13 @@ def test_rails_and_signal_pins(cell):
         if port.use in ("POWER", "GROUND"):
             centre = tp.VCC_Y if port.use == "POWER" else tp.VEE_Y
             layers = re.findall(r"LAYER (\S+) ;", block)
-            assert sorted(layers) == sorted(tp.RAIL_LAYERS)
-            for x1, y1, x2, y2 in rects:
-                assert (y1 + y2) / 2 == pytest.approx(centre)
-                assert y2 - y1 == pytest.approx(tp.RAIL_WIDTH)
+            assert sorted(layers) == sorted(tp.RAIL_LAYERS + (tp.TOP_LAYER,))
+            sections = re.split(r"LAYER (\S+) ;", block)[1:]
+            for layer, body in zip(sections[::2], sections[1::2]):
+                width = tp.TOP_WIDTH if layer == tp.TOP_LAYER else tp.RAIL_WIDTH
+                for x1, y1, x2, y2 in (tuple(map(float, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", body)):
+                    assert (y1 + y2) / 2 == pytest.approx(centre)
+                    assert y2 - y1 == pytest.approx(width)
         elif port.name == "VB":
             (x1, y1, x2, y2), = rects
             assert "LAYER %s ;" % tp.VB_LAYER in block
@@ -72,14 +75,14 @@ def test_rails_and_signal_pins(cell):
             assert "LAYER %s ;" % tp.PIN_LAYER in block
             for x1, y1, x2, y2 in rects:
                 assert y1 >= tp.PIN_Y_LOW - 1e-9 and y2 <= tp.PIN_Y_HIGH + 1e-9
-                track = ((x1 + x2) / 2 - tp.PIN_X_OFFSET) / tp.SITE_WIDTH
+                track = ((x1 + x2) / 2 - tp.PIN_X_OFFSET) / tp.TRACK_PITCH
                 assert track == pytest.approx(round(track))
 
 
 def test_site_lef():
     text = lef.site()
     assert "SITE CmlSite" in text
-    assert "SIZE 0.48 BY 30.24 ;" in text
+    assert "SIZE 1.92 BY 30.24 ;" in text
 
 
 # ------------------------------------------------------------------------------

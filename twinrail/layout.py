@@ -10,6 +10,7 @@ import sys
 
 import pya
 
+from twinrail import pcells
 from twinrail import template as tp
 
 
@@ -32,6 +33,8 @@ LAYERS = {
     "Metal4":    (50, 0),
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
     "Substrate": (40, 0),
     "TEXT":      (63, 0),
     "prBoundary": (189, 4),
@@ -40,9 +43,10 @@ LAYERS = {
 PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
-        ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+        ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
+        ("Metal5", "TopMetal1"): "TopVia1"}
 
 # cut size, cut space, metal enclosure, array size above which the wider
 # array space holds (rows and columns), array space
@@ -52,13 +56,11 @@ CUT_RULES = {
     "Via2": (0.19, 0.22, 0.05, 3, 0.29),
     "Via3": (0.19, 0.22, 0.05, 3, 0.29),
     "Via4": (0.19, 0.22, 0.05, 3, 0.29),
+    "TopVia1": (0.42, 0.42, 0.10, 99, 0.42),
 }
 
-# npn13G2 PCell geometry about its origin (emitter centre), one emitter
-NPN_PITCH = 1.85
-NPN_ACTIV = (-3.15, -3.13, 3.15, 3.58)
-NPN_TRANS = (-2.45, -2.43, 2.45, 2.88)
-NPN_PSD = (-3.35, -3.33, 3.35, 3.78)
+# TopMetal1 enclosure of TopVia1 (TV1.d)
+TOPVIA_ENCLOSURE_ABOVE = 0.42
 
 
 def fail(message):
@@ -220,16 +222,11 @@ class CellBuilder:
         """npn13G2 with its first emitter centred at (x, y)."""
         _, instance = self.pcell("npn13G2", {"Nx": nx}, x, y, name)
         self.placed.append({"name": name, "kind": "npn13G2", "x": x, "y": y, "nx": nx})
-        span = (nx - 1) * NPN_PITCH
-        pins = {
-            "C": Box(x - 0.925, y + 1.01, x + 0.925 + span, y + 1.25 if nx == 1 else y + 1.46),
-            "B": Box(x - 0.975, y - 1.26, x + 0.975 + span, y - 1.02),
-            "E": Box(x - 0.925, y - 0.785, x + 0.925 + span, y + 0.77),
-        }
+        span = (nx - 1) * pcells.NPN_PITCH
+        pins = {pin: Box(*box) for pin, (_, box) in pcells.npn_terminals(x, y, nx).items()}
         extent = {
-            "activ": Box(x + NPN_ACTIV[0], y + NPN_ACTIV[1], x + NPN_ACTIV[2] + span, y + NPN_ACTIV[3]),
-            "trans": Box(x + NPN_TRANS[0], y + NPN_TRANS[1], x + NPN_TRANS[2] + span, y + NPN_TRANS[3]),
-            "psd": Box(x + NPN_PSD[0], y + NPN_PSD[1], x + NPN_PSD[2] + span, y + NPN_PSD[3]),
+            layer: Box(x + box[0], y + box[1], x + box[2] + span, y + box[3])
+            for layer, box in (("activ", pcells.NPN_ACTIV), ("trans", pcells.NPN_TRANS), ("psd", pcells.NPN_PSD))
         }
         return Device(name, instance, pins, extent)
 
@@ -240,31 +237,57 @@ class CellBuilder:
         """
         _, instance = self.pcell("rppd", {"w": "%gu" % w, "l": "%gu" % l}, x, y, name)
         self.placed.append({"name": name, "kind": "rppd", "x": x, "y": y, "w": w, "l": l})
-        pins = {
-            "1": Box(x + 0.02, y - 0.43, x + w - 0.02, y - 0.13),
-            "2": Box(x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43),
-        }
+        pins = {pin: Box(*box) for pin, (_, box) in pcells.rppd_terminals(x, y, w, l).items()}
         extent = {"body": Box(x - 0.2, y - 0.61, x + w + 0.2, y + l + 0.61)}
         return Device(name, instance, pins, extent)
 
     # -- template -------------------------------------------------------------
 
-    def rails(self):
+    def rails(self, vcc_stacks=None, vee_stacks=None):
+        """Supply rails on Metal1, Metal3 and TopMetal1, with a via stack on
+        each listed site of each rail (evenly spread sites when none are given)."""
         half = tp.RAIL_WIDTH / 2
-        for layer in tp.RAIL_LAYERS:
-            self.rect(layer, Box(0, tp.VEE_Y - half, self.width, tp.VEE_Y + half))
-            self.rect(layer, Box(0, tp.VCC_Y - half, self.width, tp.VCC_Y + half))
-        # rail vias at the ends are left off to keep them clear of the neighbour's
-        for y in (tp.VEE_Y, tp.VCC_Y):
-            self.rail_vias(Box(0.3, y - half, self.width - 0.3, y + half))
-        self.pin("VEE", "Metal1", Box(0, tp.VEE_Y - half, self.width, tp.VEE_Y + half))
-        self.pin("VCC", "Metal1", Box(0, tp.VCC_Y - half, self.width, tp.VCC_Y + half))
-        self.pin("VEE", "Metal3", Box(0, tp.VEE_Y - half, self.width, tp.VEE_Y + half))
-        self.pin("VCC", "Metal3", Box(0, tp.VCC_Y - half, self.width, tp.VCC_Y + half))
+        top_half = tp.TOP_WIDTH / 2
+        for name, y, stacks in (("VEE", tp.VEE_Y, vee_stacks), ("VCC", tp.VCC_Y, vcc_stacks)):
+            band = Box(0, y - half, self.width, y + half)
+            for layer in tp.RAIL_LAYERS:
+                self.rect(layer, band)
+                self.pin(name, layer, band)
+            top = Box(0, y - top_half, self.width, y + top_half)
+            self.rect(tp.TOP_LAYER, top)
+            self.pin(name, tp.TOP_LAYER, top)
 
-    def rail_vias(self, box):
-        """Metal1 to Metal3 through a Metal2 pad, along a rail."""
-        self.via_stack(box, "Metal1", "Metal3")
+            if stacks is None:
+                stacks = stack_sites(self.sites)
+            problem = stack_problem(self.sites, list(stacks))
+            if problem:
+                fail("%s: %s stacks on sites %s: %s" % (self.name, name, list(stacks), problem))
+            for site in stacks:
+                self.rail_stack(tp.site_centre(site), y)
+
+    def rail_stack(self, x, y):
+        """Metal1 to TopMetal1 under a rail, only as wide as its cut arrays."""
+        columns, rows = tp.STACK_VIAS
+        size, space, enclosure = CUT_RULES["Via1"][:3]
+        half = (columns * size + (columns - 1) * space) / 2 + enclosure
+        pad = Box(x - half, y - tp.RAIL_WIDTH / 2, x + half, y + tp.RAIL_WIDTH / 2)
+        for lower, upper in zip(METALS[:4], METALS[1:5]):
+            if upper not in tp.RAIL_LAYERS:
+                self.rect(upper, pad)
+            placed = self.cut_array(CUTS[(lower, upper)], pad.grown(-enclosure))
+            if placed != columns * rows:
+                fail("%s: rail stack at x = %g holds %d cuts between %s and %s, not %d"
+                     % (self.name, x, placed, lower, upper, columns * rows))
+
+        columns, rows = tp.STACK_TOP_VIAS
+        size, space, enclosure = CUT_RULES["TopVia1"][:3]
+        half_x = (columns * size + (columns - 1) * space) / 2
+        half_y = (rows * size + (rows - 1) * space) / 2
+        self.rect("Metal5", Box(x - half_x - enclosure, y - tp.RAIL_WIDTH / 2,
+                                x + half_x + enclosure, y + tp.RAIL_WIDTH / 2))
+        placed = self.cut_array("TopVia1", Box(x - half_x, y - half_y, x + half_x, y + half_y))
+        if placed != columns * rows:
+            fail("%s: rail stack at x = %g holds %d TopVia1 cuts, not %d" % (self.name, x, placed, columns * rows))
 
     def vb_rail(self):
         half = tp.VB_WIDTH / 2
@@ -368,3 +391,49 @@ class CellBuilder:
 def output_path(cell):
     """The GDS path from $TWINRAIL_GDS, else build/gds/CELL.gds."""
     return os.environ.get("TWINRAIL_GDS", os.path.join("build", "gds", cell + ".gds"))
+
+
+# ------------------------------------------------------------------------------
+# Rail stack sites
+# ------------------------------------------------------------------------------
+
+def stack_problem(sites, stacks):
+    """Why stacks on these site numbers break the template, or None."""
+    if not stacks:
+        return "a rail needs at least one stack"
+    if sorted(set(stacks)) != stacks:
+        return "sites must be given once each, in increasing order"
+    if stacks[0] < 0 or stacks[-1] >= sites:
+        return "a site lies outside the cell's %d sites" % sites
+    width = sites * tp.SITE_WIDTH
+    centres = [tp.site_centre(site) for site in stacks]
+    # TopMetal1 ends at a lone cell's side edge and must still enclose the
+    # TopVia1 array by TV1.d, which rules out the outermost sites
+    columns = tp.STACK_TOP_VIAS[0]
+    size, space = CUT_RULES["TopVia1"][:2]
+    reach = (columns * size + (columns - 1) * space) / 2 + TOPVIA_ENCLOSURE_ABOVE
+    if centres[0] < reach - 1e-6 or width - centres[-1] < reach - 1e-6:
+        return "a stack's TopVia1 array would lie within %.2f um of a side edge" % TOPVIA_ENCLOSURE_ABOVE
+    if centres[0] > tp.STACK_EDGE_MAX + 1e-6:
+        return "the first stack is %.3f um from the left edge" % centres[0]
+    if width - centres[-1] > tp.STACK_EDGE_MAX + 1e-6:
+        return "the last stack is %.3f um from the right edge" % (width - centres[-1])
+    for left, right in zip(centres, centres[1:]):
+        if right - left > tp.STACK_PITCH_MAX + 1e-6:
+            return "stacks at x = %.3f and %.3f um are %.3f um apart" % (left, right, right - left)
+    return None
+
+
+def stack_sites(sites):
+    """Evenly spread stack sites for a cell of `sites` sites."""
+    reach = int(tp.STACK_EDGE_MAX / tp.SITE_WIDTH - 0.5 + 1e-9)
+    step = int(tp.STACK_PITCH_MAX / tp.SITE_WIDTH + 1e-9)
+    first, last = min(reach, sites - 2), max(sites - 1 - reach, 1)
+    if sites < 3:
+        return []
+    chosen = [first]
+    while last - chosen[-1] > step:
+        chosen.append(chosen[-1] + step)
+    if last > chosen[-1]:
+        chosen.append(last)
+    return chosen

@@ -18,7 +18,7 @@ def cells_under_test(run):
 
 def cell_figures(plots, deck, instance):
     cell = instance.cell
-    stresses = {state: headroom.stresses(plot, instance) for state, plot in plots.items()}
+    stresses = {state: headroom.stresses(plot, instance, intrinsic=True) for state, plot in plots.items()}
     references = {state: headroom.reference_current(plot, deck, instance) for state, plot in plots.items()}
 
     figures = []
@@ -31,6 +31,7 @@ def cell_figures(plots, deck, instance):
         (f"{cell}_vce_on_max_v", max(headroom.vce_on_max(stresses[state], references[state]) for state in plots)),
         (f"{cell}_vcb_max_v", max(headroom.vcb_max(stresses[state]) for state in plots)),
         (f"{cell}_vbc_fwd_max_v", max(headroom.vbc_fwd_max(stresses[state], references[state]) for state in plots)),
+        (f"{cell}_vbc_int_fwd_max_v", max(headroom.vbc_int_fwd_max(stresses[state], references[state]) for state in plots)),
     ]
     return figures
 

@@ -48,7 +48,7 @@ def deck_text(deck, corner):
     return "\n".join([lines[0], header(corner), ".include cells.spice", *body, ".end", ""])
 
 
-def run(deck, folder, netlists, corner=Corner()):
+def run(deck, folder, netlists, corner=Corner(), timeout=900):
     """Run a deck's text in its own folder on one thread, and return the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -66,7 +66,11 @@ def run(deck, folder, netlists, corner=Corner()):
         handle.write("\nset num_threads=1\n")
 
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{folder / 'run.sp'}: ngspice did not finish within {timeout} s") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or (found := ERRORS.search(log)):

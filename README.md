@@ -2,7 +2,7 @@
 
 twinrail is a row-based library of differential current-mode logic cells for the IHP SG13G2 SiGe BiCMOS process, hardened for optical links that are exposed to radiation and run from -40 C to 125 C. Each logic cell is an E2CL gate: emitter followers take the inputs down one base-emitter drop, series-gated current switches steer a tail current into a pair of rppd loads, and cascaded followers feed the lower gating levels. Every signal is a pair of rails at the collector level L0, so any output can drive any input. The switching and follower devices are the kit's npn13G2, the loads, pull-downs and degeneration are rppd, and substrate ties are ptap1, so that the kit's LVS sees every tie.
 
-The library runs from one 3.6 V supply (3.42 V to 3.78 V) with the substrate at ground. The single-ended swing is 400 mV, the tails run at 0.5 mA per emitter and the switches at 1 mA per emitter. Every tail is biased from the VB rail, which is driven by the cell cml_bias from an external 500 uA reference current. Each differential pair sits in a closed ptap1 guard ring, and collectors of different nets are kept 2.0 um apart.
+The library runs from one 3.6 V supply (3.42 V to 3.78 V) with the substrate at ground. The single-ended swing is 400 mV, the tails run at 0.5 mA per emitter and the switches at 1 mA per emitter. Every tail is biased from the VB rail, which is driven by the cell cml_bias from an external 500 uA reference current. Each differential pair sits in a closed ptap1 guard ring, and collectors of different nets are kept 2.0 um apart. Cells stand on a 1.92 um site in rows of 30.24 um and share VCC and VEE rails on Metal1, Metal3 and TopMetal1, which every cell joins through its own via stacks, so that a block feeds its rows from TopMetal2 straps.
 
 ## 1. Cells
 
@@ -10,8 +10,8 @@ The table lists the cells that are drawn. Every other cell of the plan stands on
 
 | Cell | Function | Tail | Pins | Size (um) |
 |---|---|---|---|---|
-| cml_bias | tail bias VB from the reference current IREF | | IREF, VB, VCC, VEE | 21.60 x 30.24 |
-| cml_buf_2 | buffer, Y = A | 1 mA | A A_N, Y Y_N, VB, VCC, VEE | 23.52 x 30.24 |
+| cml_bias | tail bias VB from the reference current IREF | | IREF, VB, VCC, VEE | 23.04 x 30.24 |
+| cml_buf_2 | buffer, Y = A | 1 mA | A A_N, Y Y_N, VB, VCC, VEE | 24.96 x 30.24 |
 
 ## 2. Building and checking
 
@@ -20,7 +20,7 @@ Two commands do all the set-up on a fresh machine of the project's kind and buil
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages the project imports, then writes every view of every drawn cell: the xschem netlists (build/spice, build/lvs), the layouts (build/gds) and the LEF abstracts (build/lef) |
-| `make check` | builds as `make` does, then runs pytest, the kit's KLayout LVS on every cell (`make lvs-kit`) and `signoff run signoff/cml.toml`, and prints each stage's time and run count |
+| `make check` | builds as `make` does, then runs pytest, the kit's KLayout LVS on every cell (`make lvs-kit`), the current-density check (`make density`) and `signoff run signoff/cml.toml`, and prints each stage's time and run count |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make check` with an empty HOME.
 
@@ -34,7 +34,7 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 |---|---|
 | xschem/ | schematics and symbols, the source of every circuit |
 | layout/ | one klayout.db generator for each cell |
-| twinrail/ | the Python package: template numbers, drawing helpers, LEF writer, bench post-processing, kit LVS runner |
+| twinrail/ | the Python package: template numbers, drawing helpers, LEF writer, bench post-processing, kit LVS runner, current-density check |
 | benches/ | ngspice decks that signoff runs on the extracted netlists |
 | lef/, verilog/ | committed views; lef/ is written by twinrail/lef.py and held equal to the rebuilt one |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -46,5 +46,5 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 | Document | Contents |
 |---|---|
 | doc/cells.md | function, pins and DC figures of each drawn cell |
-| doc/template.md | the row template, its rails, pins, rings and current-density limits |
+| doc/template.md | the row template, its rails and via stacks, pins, rings and current-density limits and figures |
 | doc/design_review.rst | the findings of the plan's reviews and what covers each one |

@@ -1,6 +1,6 @@
 # Cells
 
-The figures in this section come from `signoff run signoff/cml.toml` on the netlists that `signoff extract` writes from the layouts, in the CI run on a clean clone of 2026-12-19, unless a row says otherwise. Each figure is the value of the dc or bias bench at the corner, temperature and supply named in its row.
+The figures in this section come from `signoff run signoff/cml.toml` on the netlists that `signoff extract` writes from the layouts, in the run of 2026-12-20 on the cells as redrawn on the 1.92 um site with TopMetal1 rails, unless a row says otherwise. The figures of the earlier layouts (CI run of 2026-12-19) agree with them to the digits given. Each figure is the value of the dc or bias bench at the corner, temperature and supply named in its row.
 
 ## 1 cml_bias
 
@@ -8,33 +8,33 @@ cml_bias turns the external reference current IREF into the tail bias VB. IREF f
 
 The pins are listed below.
 
-| Pin  | Direction | Use    | Layer  | Function                          |
-|------|-----------|--------|--------|-----------------------------------|
-| IREF | input     | analog | Metal2 | 500 uA reference current from VCC |
-| VB   | output    | analog | Metal5 | tail bias rail at half height     |
-| VCC  | inout     | power  | Metal1, Metal3 | supply rail, top edge     |
-| VEE  | inout     | ground | Metal1, Metal3 | ground rail, bottom edge  |
+| Pin  | Direction | Use    | Layer                     | Function                          |
+|------|-----------|--------|---------------------------|-----------------------------------|
+| IREF | input     | analog | Metal2                    | 500 uA reference current from VCC |
+| VB   | output    | analog | Metal5                    | tail bias rail at half height     |
+| VCC  | inout     | power  | Metal1, Metal3, TopMetal1 | supply rail, top edge             |
+| VEE  | inout     | ground | Metal1, Metal3, TopMetal1 | ground rail, bottom edge          |
 
 The bias figures over the CI corners are given below. VB and the ratio of an Nx = 2 tail's collector current to IREF are taken at 16 tails with 1 pF, the load that sets the value nearest a bound, and the headroom figures are the worst over the cell's devices.
 
-| Corner | Temp (C) | VCC (V) | VB (V) | Tail / IREF | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) |
-|--------|----------|---------|--------|-------------|---------------|---------------|-----------------|
-| tt_27  | -40      | 3.42    | 0.996  | 1.927       | 0.898         | 0.000         | 0.249           |
-| tt_27  | -40      | 3.78    | 0.996  | 1.951       | 1.002         | 0.113         | 0.009           |
-| tt_27  | 27       | 3.42    | 0.938  | 1.903       | 0.845         | 0.000         | 0.020           |
-| tt_27  | 27       | 3.78    | 0.938  | 1.925       | 1.172         | 0.341         | 0.014           |
-| tt_27  | 125      | 3.42    | 0.846  | 1.873       | 1.086         | 0.348         | 0.021           |
-| tt_27  | 125      | 3.78    | 0.846  | 1.901       | 1.446         | 0.709         | 0.023           |
-| ss_125 | -40      | 3.42    | 1.010  | 1.891       | 0.909         | 0.000         | 0.287           |
-| ss_125 | -40      | 3.78    | 1.010  | 1.911       | 0.971         | 0.074         | 0.013           |
-| ss_125 | 27       | 3.42    | 0.951  | 1.837       | 0.857         | 0.000         | 0.064           |
-| ss_125 | 27       | 3.78    | 0.951  | 1.855       | 1.137         | 0.297         | 0.017           |
-| ss_125 | 125      | 3.42    | 0.859  | 1.771       | 1.044         | 0.295         | 0.025           |
-| ss_125 | 125      | 3.78    | 0.859  | 1.791       | 1.403         | 0.656         | 0.026           |
+| Corner | Temp (C) | VCC (V) | VB (V) | Tail / IREF | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
+|--------|----------|---------|--------|-------------|---------------|---------------|-----------------|-------------------|
+| tt_27  | -40      | 3.42    | 0.996  | 1.927       | 0.898         | 0.000         | 0.249           | 0.287             |
+| tt_27  | -40      | 3.78    | 0.996  | 1.951       | 1.002         | 0.113         | 0.009           | 0.060             |
+| tt_27  | 27       | 3.42    | 0.938  | 1.903       | 0.845         | 0.000         | 0.020           | 0.064             |
+| tt_27  | 27       | 3.78    | 0.938  | 1.925       | 1.172         | 0.341         | 0.014           | 0.066             |
+| tt_27  | 125      | 3.42    | 0.846  | 1.873       | 1.086         | 0.348         | 0.021           | 0.075             |
+| tt_27  | 125      | 3.78    | 0.846  | 1.901       | 1.446         | 0.709         | 0.023           | 0.076             |
+| ss_125 | -40      | 3.42    | 1.010  | 1.891       | 0.909         | 0.000         | 0.287           | 0.326             |
+| ss_125 | -40      | 3.78    | 1.010  | 1.911       | 0.971         | 0.074         | 0.013           | 0.068             |
+| ss_125 | 27       | 3.42    | 0.951  | 1.837       | 0.857         | 0.000         | 0.064           | 0.103             |
+| ss_125 | 27       | 3.78    | 0.951  | 1.855       | 1.137         | 0.297         | 0.017           | 0.074             |
+| ss_125 | 125      | 3.42    | 0.859  | 1.771       | 1.044         | 0.295         | 0.025           | 0.084             |
+| ss_125 | 125      | 3.78    | 0.859  | 1.791       | 1.403         | 0.656         | 0.026           | 0.085             |
 
 The project's limits are VB between 0.81 V and 1.04 V and a ratio between 1.7 and 2.3, the tail rows' 850 uA to 1150 uA over the ideal 500 uA reference. At 16 tails the base currents drop about 18 mV across RISO, so the lowest ratio, 1.771 at ss_125 and 125 C, lies 0.07 above its bound.
 
-The VB ripple 2 ns after a 0.2 mA, 20 ps kick into the rail at 16 tails and 1 pF is 0.013 mV and 0.009 mV at tt_27 (-40 C and 125 C) and 0.019 mV and 0.012 mV at ss_125, against a limit of 2 mV. The cell is 21.60 um by 30.24 um (45 sites) and draws 0.36 mA from VCC besides IREF (xschem netlist, 27 C, 3.6 V).
+The VB ripple 2 ns after a 0.2 mA, 20 ps kick into the rail at 16 tails and 1 pF is 0.013 mV and 0.009 mV at tt_27 (-40 C and 125 C) and 0.019 mV and 0.012 mV at ss_125, against a limit of 2 mV. The cell is 23.04 um by 30.24 um (12 sites) and draws 0.36 mA from VCC besides IREF (xschem netlist, 27 C, 3.6 V).
 
 ## 2 cml_buf_2
 
@@ -42,33 +42,33 @@ cml_buf_2 is an E2CL buffer with a 1 mA tail, Y = A. The input followers QFA and
 
 The pins are listed below. The true rail of each pair lies on the left of its complement.
 
-| Pin  | Direction | Use    | Layer          | Function                   |
-|------|-----------|--------|----------------|----------------------------|
-| A    | input     | signal | Metal2         | true input, level L0       |
-| A_N  | input     | signal | Metal2         | complement input           |
-| Y    | output    | signal | Metal2         | true output, Y = A         |
-| Y_N  | output    | signal | Metal2         | complement output          |
-| VB   | input     | analog | Metal5         | tail bias from cml_bias    |
-| VCC  | inout     | power  | Metal1, Metal3 | supply rail, top edge      |
-| VEE  | inout     | ground | Metal1, Metal3 | ground rail, bottom edge   |
+| Pin | Direction | Use    | Layer                     | Function                 |
+|-----|-----------|--------|---------------------------|--------------------------|
+| A   | input     | signal | Metal2                    | true input, level L0     |
+| A_N | input     | signal | Metal2                    | complement input         |
+| Y   | output    | signal | Metal2                    | true output, Y = A       |
+| Y_N | output    | signal | Metal2                    | complement output        |
+| VB  | input     | analog | Metal5                    | tail bias from cml_bias  |
+| VCC | inout     | power  | Metal1, Metal3, TopMetal1 | supply rail, top edge    |
+| VEE | inout     | ground | Metal1, Metal3, TopMetal1 | ground rail, bottom edge |
 
-The DC figures over the CI corners are given below, each the worst over both input states. The forward VBC is that of the tail QT, the device closest to its limit.
+The DC figures over the CI corners are given below, each the worst over both input states. The forward VBC figures are those of the tail QT, the device closest to its limits, except where a diode-connected device reads higher at the intrinsic junction.
 
-| Corner | Temp (C) | VCC (V) | Swing (mV) | Tail (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) |
-|--------|----------|---------|------------|-----------|---------------|---------------|-----------------|
-| tt_27  | -40      | 3.42    | 390.3      | 982.8     | 1.425         | 1.277         | 0.321           |
-| tt_27  | -40      | 3.78    | 395.4      | 995.6     | 1.425         | 1.286         | 0.000           |
-| tt_27  | 27       | 3.42    | 392.6      | 986.1     | 1.319         | 1.224         | 0.112           |
-| tt_27  | 27       | 3.78    | 397.6      | 998.9     | 1.320         | 1.234         | 0.000           |
-| tt_27  | 125      | 3.42    | 398.7      | 992.3     | 1.149         | 1.142         | 0.000           |
-| tt_27  | 125      | 3.78    | 404.2      | 1006.0    | 1.328         | 1.154         | 0.000           |
-| ss_125 | -40      | 3.42    | 423.4      | 978.3     | 1.413         | 1.315         | 0.372           |
-| ss_125 | -40      | 3.78    | 428.4      | 989.7     | 1.413         | 1.325         | 0.018           |
-| ss_125 | 27       | 3.42    | 424.1      | 977.5     | 1.311         | 1.262         | 0.167           |
-| ss_125 | 27       | 3.78    | 428.9      | 988.6     | 1.312         | 1.272         | 0.000           |
-| ss_125 | 125      | 3.42    | 428.0      | 977.5     | 1.180         | 1.180         | 0.000           |
-| ss_125 | 125      | 3.78    | 433.0      | 989.0     | 1.279         | 1.191         | 0.000           |
+| Corner | Temp (C) | VCC (V) | Swing (mV) | Tail (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
+|--------|----------|---------|------------|-----------|---------------|---------------|-----------------|-------------------|
+| tt_27  | -40      | 3.42    | 390.3      | 982.8     | 1.425         | 1.277         | 0.321           | 0.370             |
+| tt_27  | -40      | 3.78    | 395.4      | 995.6     | 1.425         | 1.286         | 0.000           | 0.101             |
+| tt_27  | 27       | 3.42    | 392.6      | 986.1     | 1.319         | 1.224         | 0.112           | 0.163             |
+| tt_27  | 27       | 3.78    | 397.6      | 998.9     | 1.320         | 1.234         | 0.000           | 0.104             |
+| tt_27  | 125      | 3.42    | 398.7      | 992.3     | 1.149         | 1.142         | 0.000           | 0.107             |
+| tt_27  | 125      | 3.78    | 404.2      | 1006.0    | 1.328         | 1.154         | 0.000           | 0.108             |
+| ss_125 | -40      | 3.42    | 423.4      | 978.3     | 1.413         | 1.315         | 0.372           | 0.427             |
+| ss_125 | -40      | 3.78    | 428.4      | 989.7     | 1.413         | 1.325         | 0.018           | 0.110             |
+| ss_125 | 27       | 3.42    | 424.1      | 977.5     | 1.311         | 1.262         | 0.167           | 0.223             |
+| ss_125 | 27       | 3.78    | 428.9      | 988.6     | 1.312         | 1.272         | 0.000           | 0.114             |
+| ss_125 | 125      | 3.42    | 428.0      | 977.5     | 1.180         | 1.180         | 0.000           | 0.116             |
+| ss_125 | 125      | 3.78    | 433.0      | 989.0     | 1.279         | 1.191         | 0.000           | 0.118             |
 
-The limits are a swing of at least 300 mV, a tail of 850 uA to 1150 uA, a VCE of a conducting device of at most 1.6 V, a VCB of at most 3.0 V and a forward VBC of at most 0.4 V. The worst VCE belongs to the conducting switch at -40 C, and it misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. A forward VBC of zero is that of a diode-connected device, where base and collector are one node.
+The limits are a swing of at least 300 mV, a tail of 850 uA to 1150 uA, a VCE of a conducting device of at most 1.6 V, a VCB of at most 3.0 V, a forward VBC of at most 0.4 V at the terminals and of at most 0.5 V at the model's intrinsic junction, inside the collector resistance. The intrinsic figure is read as the base terminal against the model's internal collector node, which the base current across the base resistance makes at most 0.47 mV too forward (schematic, every CI corner, temperature and supply). The worst VCE belongs to the conducting switch at -40 C, and it misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. A forward VBC of zero is that of a diode-connected device, where base and collector are one node.
 
-The cell is 23.52 um by 30.24 um (49 sites) and draws 1.86 mA from VCC at 27 C and 3.6 V (6.7 mW), 1.94 mA at 3.78 V and 125 C (xschem netlist).
+The cell is 24.96 um by 30.24 um (13 sites) and draws 1.86 mA from VCC at 27 C and 3.6 V (6.7 mW), 1.94 mA at 3.78 V and 125 C (xschem netlist).
