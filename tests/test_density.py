@@ -72,6 +72,15 @@ class Drawing:
         return density.Layout(path, "made_up"), devices
 
 
+def stacked(sites=(1, 6), count=8):
+    """A made-up cell with template stacks on the given sites of both rails."""
+    drawing = Drawing(count)
+    for site in sites:
+        drawing.stack(tp.site_centre(site), tp.VEE_Y)
+        drawing.stack(tp.site_centre(site), tp.VCC_Y)
+    return drawing
+
+
 def resistor(name, x, y, w=0.9, l=2.0):
     return {"name": name, "kind": "rppd", "x": x, "y": y, "w": w, "l": l}
 
@@ -130,10 +139,7 @@ def stacks_of(figures, rail="VEE"):
 
 def two_stacks(tmp_path):
     """Stacks on sites 1 and 6 of an 8-site cell, one resistor head between them in the VEE band."""
-    drawing = Drawing(8)
-    for site in (1, 6):
-        drawing.stack(tp.site_centre(site), tp.VEE_Y)
-        drawing.stack(tp.site_centre(site), tp.VCC_Y)
+    drawing = stacked()
     device = resistor("R1", 6.0, 0.6)
     heads(drawing, device)
     return drawing.write(tmp_path, [device])
@@ -156,10 +162,7 @@ def test_metal1_segment_limit(tmp_path, current, fails):
 # Metal3 tap reaches the sum's limit first.
 @pytest.mark.parametrize("current, fails", [(0.9005, True), (0.8995, False)])
 def test_rail_sum_limit_with_a_metal3_tap(tmp_path, current, fails):
-    drawing = Drawing(8)
-    for site in (1, 6):
-        drawing.stack(tp.site_centre(site), tp.VEE_Y)
-        drawing.stack(tp.site_centre(site), tp.VCC_Y)
+    drawing = stacked()
     device = resistor("R1", 6.0, 3.0)
     heads(drawing, device)
     foot_on_metal3(drawing, device, 7.0)
@@ -174,10 +177,7 @@ def test_rail_sum_limit_with_a_metal3_tap(tmp_path, current, fails):
 
 @pytest.mark.parametrize("current, fails", [(1.4005, True), (1.3995, False)])
 def test_stack_limit(tmp_path, current, fails):
-    drawing = Drawing(8)
-    for site in (1, 6):
-        drawing.stack(tp.site_centre(site), tp.VEE_Y)
-        drawing.stack(tp.site_centre(site), tp.VCC_Y)
+    drawing = stacked()
     device = resistor("R1", tp.site_centre(1) - 0.45, 0.6)
     heads(drawing, device)
     layout, devices = drawing.write(tmp_path, [device])
@@ -291,10 +291,7 @@ def test_worst_corner_in_either_order(tmp_path, order):
 
 def test_each_row_copy_takes_its_own_worst_state(tmp_path):
     # two heads in one segment, each high in another state
-    drawing = Drawing(8)
-    for site in (1, 6):
-        drawing.stack(tp.site_centre(site), tp.VEE_Y)
-        drawing.stack(tp.site_centre(site), tp.VCC_Y)
+    drawing = stacked()
     first, second = resistor("R1", 5.0, 0.6), resistor("R2", 7.0, 0.6)
     for device in (first, second):
         heads(drawing, device)
@@ -306,10 +303,7 @@ def test_each_row_copy_takes_its_own_worst_state(tmp_path):
 def edge_cell(tmp_path, left_current=None):
     """Stacks on sites 2 and 5 of an 8-site cell, one head before the first
     stack (R1) and one after the last (R2)."""
-    drawing = Drawing(8)
-    for site in (2, 5):
-        drawing.stack(tp.site_centre(site), tp.VEE_Y)
-        drawing.stack(tp.site_centre(site), tp.VCC_Y)
+    drawing = stacked((2, 5))
     left, right = resistor("R1", 1.0, 0.6), resistor("R2", 13.0, 0.6)
     for device in (left, right):
         heads(drawing, device)
@@ -363,10 +357,7 @@ def test_split_of_a_tap(left, right, expected):
 # ------------------------------------------------------------------------------
 
 def npn_cell(tmp_path, wrap):
-    drawing = Drawing(8)
-    for site in (1, 6):
-        drawing.stack(tp.site_centre(site), tp.VEE_Y)
-        drawing.stack(tp.site_centre(site), tp.VCC_Y)
+    drawing = stacked()
     device = {"name": "Q1", "kind": "npn13G2", "x": 7.0, "y": 12.0, "nx": 1}
     terminals = pcells.npn_terminals(7.0, 12.0)
     for layer, box in terminals.values():
