@@ -5,6 +5,8 @@
 import os
 import shutil
 
+from twinrail import template as tp
+
 
 def require(tools, paths):
     """Fail, never skip, when a tool, PDK_ROOT or a built view is missing."""
@@ -13,3 +15,39 @@ def require(tools, paths):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     missing = [str(path) for path in paths if not path.is_file()]
     assert not missing, "not built (make views): " + ", ".join(missing)
+
+
+# ------------------------------------------------------------------------------
+# Rail stacks of the template
+# ------------------------------------------------------------------------------
+
+# cut size, space and pad enclosure (SG13G2 Layout Rules, Sections 5.19 to
+# 5.21, with the endcap enclosure on Via1 to Via4)
+CUT_RULES = {
+    "Via1":    (0.19, 0.22, 0.05),
+    "Via2":    (0.19, 0.22, 0.05),
+    "Via3":    (0.19, 0.22, 0.05),
+    "Via4":    (0.19, 0.22, 0.05),
+    "TopVia1": (0.42, 0.42, 0.10),
+}
+STACK_PADS = {"Metal2": ("Via1", "Via2"), "Metal4": ("Via3", "Via4"), "Metal5": ("Via4", "TopVia1")}
+
+
+def cut_counts(cut):
+    return tp.STACK_TOP_VIAS if cut == "TopVia1" else tp.STACK_VIAS
+
+
+def template_stack(x, y):
+    """Layer name to boxes in um of a template rail stack centred at (x, y)."""
+    parts = {}
+    for cut, (size, space, _) in CUT_RULES.items():
+        columns, rows = cut_counts(cut)
+        pitch = size + space
+        left = x - ((columns - 1) * pitch + size) / 2
+        bottom = y - ((rows - 1) * pitch + size) / 2
+        parts[cut] = [(left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+                      for i in range(columns) for j in range(rows)]
+    for pad, cuts in STACK_PADS.items():
+        reach = max((parts[cut][-1][2] - parts[cut][0][0]) / 2 + CUT_RULES[cut][2] for cut in cuts)
+        parts[pad] = [(x - reach, y - tp.RAIL_WIDTH / 2, x + reach, y + tp.RAIL_WIDTH / 2)]
+    return parts

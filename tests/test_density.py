@@ -16,6 +16,8 @@ from twinrail import density, pcells
 from twinrail import template as tp
 from twinrail.benches.spice import read_raw
 
+from conftest import template_stack
+
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/density"
 
@@ -55,16 +57,10 @@ class Drawing:
 
     def stack(self, x, y, skip=()):
         """A rail stack as the template draws it, without the levels in skip."""
-        columns, rows = tp.STACK_VIAS
-        half = (columns * 0.19 + (columns - 1) * 0.22) / 2 + 0.05
-        for metal in ("Metal2", "Metal4"):
-            self.rect(LAYERS[metal], x - half, y - 1, x + half, y + 1)
-        self.rect(LAYERS["Metal5"], x - 0.73, y - 1, x + 0.73, y + 1)
-        for cut in ("Via1", "Via2", "Via3", "Via4"):
-            if cut not in skip:
-                self.cuts(cut, x, y, columns, rows, 0.19, 0.22)
-        if "TopVia1" not in skip:
-            self.cuts("TopVia1", x, y, *tp.STACK_TOP_VIAS, 0.42, 0.42)
+        for name, boxes in template_stack(x, y).items():
+            if name not in skip:
+                for box in boxes:
+                    self.rect(LAYERS[name], *box)
 
     def write(self, folder, devices):
         path = Path(folder) / "made_up.gds"

@@ -15,6 +15,8 @@ import pytest
 from twinrail import template as tp
 from twinrail.cells import CELLS as DRAWN
 
+from conftest import CUT_RULES, STACK_PADS, cut_counts, template_stack as stack
+
 ROOT = Path(__file__).resolve().parents[1]
 
 CELLS = tuple(sorted(DRAWN))
@@ -34,16 +36,6 @@ DRAWING, PIN, TEXT = 0, 2, 25
 # cells keep twice this distance between their own shapes.
 EDGE_CLEARANCE = 0.15
 
-# rail stack cuts: size, space and pad enclosure (SG13G2 Layout Rules,
-# Sections 5.19 to 5.21, with the endcap enclosure on Via1 to Via4)
-CUT_RULES = {
-    "Via1":    (0.19, 0.22, 0.05),
-    "Via2":    (0.19, 0.22, 0.05),
-    "Via3":    (0.19, 0.22, 0.05),
-    "Via4":    (0.19, 0.22, 0.05),
-    "TopVia1": (0.42, 0.42, 0.10),
-}
-STACK_PADS = {"Metal2": ("Via1", "Via2"), "Metal4": ("Via3", "Via4"), "Metal5": ("Via4", "TopVia1")}
 STACK_LAYERS = tuple(STACK_PADS) + tuple(CUTS)
 
 # A lone cell's TopMetal1 ends at its side edge and must still enclose every
@@ -341,10 +333,6 @@ def check_collector_spacing(cell, npns):
 Stack = collections.namedtuple("Stack", "rail x layers")
 
 
-def cut_counts(cut):
-    return tp.STACK_TOP_VIAS if cut == "TopVia1" else tp.STACK_VIAS
-
-
 def stack_layer(cell, name):
     if name in CUTS:
         return cell.region(CUTS[name])
@@ -632,22 +620,6 @@ STACK_SITES = (2, 7)
 def on_sites(sites, rails=(tp.VEE_Y, tp.VCC_Y)):
     """Stack centres on the given sites of each rail."""
     return [(tp.site_centre(site), y) for y in rails for site in sites]
-
-
-def stack(x, y):
-    """Layer name to boxes of a template rail stack centred at (x, y)."""
-    parts = {}
-    for cut, (size, space, _) in CUT_RULES.items():
-        columns, rows = cut_counts(cut)
-        pitch = size + space
-        left = x - ((columns - 1) * pitch + size) / 2
-        bottom = y - ((rows - 1) * pitch + size) / 2
-        parts[cut] = [(left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
-                      for i in range(columns) for j in range(rows)]
-    for pad, cuts in STACK_PADS.items():
-        reach = max((parts[cut][-1][2] - parts[cut][0][0]) / 2 + CUT_RULES[cut][2] for cut in cuts)
-        parts[pad] = [(x - reach, y - tp.RAIL_WIDTH / 2, x + reach, y + tp.RAIL_WIDTH / 2)]
-    return parts
 
 
 def flat(parts):
