@@ -44,8 +44,8 @@ def test_size_and_site(cell):
 def test_every_port_once_with_its_use(cell):
     text = macro(cell)
     names = re.findall(r"^  PIN (\S+)$", text, re.M)
-    assert names == [port.name for port in CELLS[cell]]
-    for port in CELLS[cell]:
+    assert names == [port.name for port in CELLS[cell].ports]
+    for port in CELLS[cell].ports:
         block = text.split("  PIN %s\n" % port.name)[1].split("  END %s" % port.name)[0]
         assert "USE %s ;" % port.use in block
         assert "DIRECTION %s ;" % port.direction in block
@@ -54,7 +54,7 @@ def test_every_port_once_with_its_use(cell):
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_rails_and_signal_pins(cell):
     text = macro(cell)
-    for port in CELLS[cell]:
+    for port in CELLS[cell].ports:
         block = text.split("  PIN %s\n" % port.name)[1].split("  END %s" % port.name)[0]
         rects = [tuple(map(float, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block)]
         if port.use in ("POWER", "GROUND"):
