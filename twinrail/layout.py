@@ -2,7 +2,7 @@
 # layout.py: drawing helpers for the row cell generators
 # ==============================================================================
 # Runs inside `klayout -zz`, where pya and the kit's SG13_dev PCell library are
-# loaded. Coordinates are in um.
+# loaded. Coordinates are in um, boxes are pya.DBox and places pya.DTrans.
 
 import json
 import os
@@ -10,57 +10,36 @@ import sys
 
 import pya
 
-from twinrail import pcells
+from twinrail import layers as ly
 from twinrail import template as tp
-
-
-# ------------------------------------------------------------------------------
-# Layers
-# ------------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ":     (1, 0),
-    "GatPoly":   (5, 0),
-    "Cont":      (6, 0),
-    "nSD":       (7, 0),
-    "Metal1":    (8, 0),
-    "pSD":       (14, 0),
-    "Via1":      (19, 0),
-    "Metal2":    (10, 0),
-    "Via2":      (29, 0),
-    "Metal3":    (30, 0),
-    "Via3":      (49, 0),
-    "Metal4":    (50, 0),
-    "Via4":      (66, 0),
-    "Metal5":    (67, 0),
-    "TopVia1":   (125, 0),
-    "TopMetal1": (126, 0),
-    "Substrate": (40, 0),
-    "TEXT":      (63, 0),
-    "prBoundary": (189, 4),
-}
-
-PIN_PURPOSE = 2
-TEXT_PURPOSE = 25
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
-        ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
-        ("Metal5", "TopMetal1"): "TopVia1"}
 
 # cut size, cut space, metal enclosure, array size above which the wider
 # array space holds (rows and columns), array space
 CUT_RULES = {
-    "Cont": (0.16, 0.18, 0.07, 4, 0.20),
-    "Via1": (0.19, 0.22, 0.05, 3, 0.29),
-    "Via2": (0.19, 0.22, 0.05, 3, 0.29),
-    "Via3": (0.19, 0.22, 0.05, 3, 0.29),
-    "Via4": (0.19, 0.22, 0.05, 3, 0.29),
+    "Cont":    (0.16, 0.18, 0.07, 4, 0.20),
+    "Via1":    (0.19, 0.22, 0.05, 3, 0.29),
+    "Via2":    (0.19, 0.22, 0.05, 3, 0.29),
+    "Via3":    (0.19, 0.22, 0.05, 3, 0.29),
+    "Via4":    (0.19, 0.22, 0.05, 3, 0.29),
     "TopVia1": (0.42, 0.42, 0.10, 99, 0.42),
 }
 
 # TopMetal1 enclosure of TopVia1 (TV1.d)
 TOPVIA_ENCLOSURE_ABOVE = 0.42
+
+# pSD gaps narrower than this are filled in (pSD.b, 0.31 um)
+PSD_GAP_FILL = 0.32
+
+# ptap1 Activ inside its pSD (pSD.c) and contacts inside the Activ
+TAP_PSD_ENCLOSURE  = 0.03
+TAP_CONT_INSET     = 0.12
+METAL_INSET        = 0.05
+
+# label of the kit's substrate net
+SUBSTRATE_NET = "sub!"
+
+# PCell labels of the npn13G2 terminals and the layer that each lies on
+NPN_LABELS = {"C": "Metal1", "B": "Metal1", "E": "Metal2"}
 
 
 def fail(message):
@@ -72,58 +51,237 @@ def snap(value):
     return round(round(value / tp.GRID) * tp.GRID, 3)
 
 
-class Box:
-    """Axis-parallel rectangle in um."""
+def box(x1, y1, x2, y2):
+    """A DBox on the layout grid, whatever order its corners come in."""
+    return pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
 
-    def __init__(self, x1, y1, x2, y2):
-        self.x1, self.y1 = snap(min(x1, x2)), snap(min(y1, y2))
-        self.x2, self.y2 = snap(max(x1, x2)), snap(max(y1, y2))
 
-    @property
-    def cx(self):
-        return (self.x1 + self.x2) / 2
+def grown(shape, dx, dy=None):
+    return box(shape.left - dx, shape.bottom - (dx if dy is None else dy),
+               shape.right + dx, shape.top + (dx if dy is None else dy))
 
-    @property
-    def cy(self):
-        return (self.y1 + self.y2) / 2
 
-    @property
-    def width(self):
-        return self.x2 - self.x1
+def mirrored(axis):
+    """Mirror about the vertical line x = axis."""
+    return pya.DTrans(pya.DTrans.M90, pya.DVector(2 * axis, 0))
 
-    @property
-    def height(self):
-        return self.y2 - self.y1
 
-    def moved(self, dx, dy):
-        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+def at(x, y=0.0):
+    return pya.DTrans(pya.DVector(x, y))
 
-    def grown(self, dx, dy=None):
-        dy = dx if dy is None else dy
-        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
 
-    def __repr__(self):
-        return "Box(%g, %g, %g, %g)" % (self.x1, self.y1, self.x2, self.y2)
+def flipped(x, y):
+    """At (x, y), mirrored about the vertical line through it."""
+    return pya.DTrans(pya.DTrans.M90, pya.DVector(x, y))
 
 
 class Device:
-    """A placed PCell and its terminal boxes in cell coordinates."""
+    """A placed PCell and its terminal boxes in the frame it was drawn in."""
 
-    def __init__(self, name, instance, pins, extent):
+    def __init__(self, name, kind, origin, terminals, params):
         self.name = name
-        self.instance = instance
-        self.pins = pins
-        self.extent = extent
+        self.kind = kind
+        self.origin = origin
+        self.terminals = terminals
+        self.params = params
 
     def __getitem__(self, pin):
-        return self.pins[pin]
+        return self.terminals[pin]
+
+    def transformed(self, trans):
+        device = Device(self.name, self.kind, trans * self.origin,
+                        {pin: shape.transformed(trans) for pin, shape in self.terminals.items()},
+                        self.params)
+        if self.kind == "rppd":
+            # the origin stays the body's lower left corner under a mirror
+            body = pya.DBox(self.origin, self.origin + pya.DVector(self.params["w"], self.params["l"]))
+            device.origin = body.transformed(trans).p1
+        return device
+
+
+# ------------------------------------------------------------------------------
+# Canvas: shapes and devices in one cell
+# ------------------------------------------------------------------------------
+
+class Canvas:
+
+    def __init__(self, builder, cell):
+        self.builder = builder
+        self.cell = cell
+        self.name = builder.name
+        self.devices = []
+
+    def layer(self, name, purpose=None):
+        return self.builder.layer(name, purpose)
+
+    # -- shapes ---------------------------------------------------------------
+
+    def rect(self, layer, shape, purpose=None):
+        shape = box(shape.left, shape.bottom, shape.right, shape.top)
+        self.cell.shapes(self.layer(layer, purpose)).insert(shape)
+        return shape
+
+    def text(self, layer, label, x, y, purpose=None):
+        self.cell.shapes(self.layer(layer, purpose)).insert(
+            pya.DText(label, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+    def cut_array(self, cut, region):
+        """Fill `region` (the cut region, enclosure already taken off) with cuts."""
+        size, space, _, most, array_space = CUT_RULES[cut]
+        if region.width() < size - 1e-6 or region.height() < size - 1e-6:
+            fail("%s: no room for a %s cut in %s" % (self.name, cut, region))
+
+        def count(pitch):
+            return (int((region.width() - size) / pitch + 1e-6) + 1,
+                    int((region.height() - size) / pitch + 1e-6) + 1)
+
+        pitch = size + space
+        columns, rows = count(pitch)
+        if columns > most and rows > most:
+            pitch = size + array_space
+            columns, rows = count(pitch)
+        centre = region.center()
+        x0 = snap(centre.x - ((columns - 1) * pitch + size) / 2)
+        y0 = snap(centre.y - ((rows - 1) * pitch + size) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = snap(x0 + i * pitch), snap(y0 + j * pitch)
+                self.rect(cut, box(x, y, x + size, y + size))
+        return columns * rows
+
+    def via_stack(self, shape, bottom, top):
+        """Metal on every layer from `bottom` to `top` over `shape`, joined by cut arrays."""
+        first, last = ly.METALS.index(bottom), ly.METALS.index(top)
+        cuts = []
+        for index in range(first, last + 1):
+            self.rect(ly.METALS[index], shape)
+        for index in range(first, last):
+            cut = ly.CUTS[(ly.METALS[index], ly.METALS[index + 1])]
+            cuts.append(self.cut_array(cut, grown(shape, -CUT_RULES[cut][2])))
+        return min(cuts) if cuts else 0
+
+    def wire(self, layer, x1, y1, x2, y2, width):
+        """A straight wire of `width` from (x1, y1) to (x2, y2), horizontal or vertical."""
+        half = width / 2
+        if y1 == y2:
+            return self.rect(layer, box(x1, y1 - half, x2, y1 + half))
+        if x1 == x2:
+            return self.rect(layer, box(x1 - half, y1, x1 + half, y2))
+        fail("%s: a %s wire from (%g, %g) to (%g, %g) is neither horizontal nor vertical"
+             % (self.name, layer, x1, y1, x2, y2))
+
+    # -- devices --------------------------------------------------------------
+
+    def pcell(self, kind, params, trans):
+        cell = self.builder.library_cell(kind, params)
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def npn(self, name, x, y, nx=1):
+        """npn13G2 with its first emitter centre at (x, y)."""
+        trans = at(x, y)
+        terminals = self.builder.npn_terminals(nx)
+        self.pcell("npn13G2", {"Nx": nx}, trans)
+        device = Device(name, "npn13G2", pya.DPoint(x, y),
+                        {pin: shape.transformed(trans) for pin, shape in terminals.items()}, {"nx": nx})
+        self.devices.append(device)
+        return device
+
+    def rppd(self, name, x, y, w, l):
+        """Vertical rppd with the lower left corner of its body at (x, y).
+
+        Head 1 lies below the body and head 2 above it.
+        """
+        trans = at(x, y)
+        params = {"w": "%gu" % w, "l": "%gu" % l}
+        terminals = self.builder.rppd_terminals(params)
+        self.pcell("rppd", params, trans)
+        device = Device(name, "rppd", pya.DPoint(x, y),
+                        {pin: shape.transformed(trans) for pin, shape in terminals.items()}, {"w": w, "l": l})
+        self.devices.append(device)
+        return device
+
+    # -- substrate ties -------------------------------------------------------
+
+    def ptap_ring(self, outer):
+        """Closed ptap1 ring of the template width, with the kit's marker and label.
+
+        Returns the ring's area and perimeter, which the schematic's ptap1 must match.
+        """
+        width = tp.RING_WIDTH
+        inner = grown(outer, -width)
+        for layer in ("Activ", "Substrate"):
+            self.ring(layer, outer, inner)
+        self.ring("pSD", grown(outer, TAP_PSD_ENCLOSURE), grown(inner, -TAP_PSD_ENCLOSURE))
+        centre = outer.center().x
+        for layer in ("TEXT", "Substrate"):
+            self.text(layer, SUBSTRATE_NET, centre, outer.bottom + width / 2)
+        area = outer.area() - inner.area()
+        perimeter = outer.perimeter() + inner.perimeter()
+        return area, perimeter
+
+    def ptap_strip(self, shape, rail_y=None):
+        """Straight ptap1 with contacts and Metal1, for a substrate tie, its
+        Metal1 drawn on to the rail at rail_y when given."""
+        self.rect("Activ", shape)
+        self.rect("Substrate", shape)
+        self.rect("pSD", grown(shape, TAP_PSD_ENCLOSURE))
+        centre = shape.center()
+        for layer in ("TEXT", "Substrate"):
+            self.text(layer, SUBSTRATE_NET, centre.x, centre.y)
+        self.ring_contacts(shape)
+        if rail_y is not None:
+            metal = grown(shape, -METAL_INSET)
+            self.rect("Metal1", box(metal.left, min(rail_y, metal.bottom), metal.right, max(rail_y, metal.top)))
+        return shape.area(), shape.perimeter()
+
+    def ring(self, layer, outer, inner):
+        self.rect(layer, box(outer.left, outer.bottom, outer.right, inner.bottom))
+        self.rect(layer, box(outer.left, inner.top, outer.right, outer.top))
+        self.rect(layer, box(outer.left, inner.bottom, inner.left, inner.top))
+        self.rect(layer, box(inner.right, inner.bottom, outer.right, inner.top))
+
+    def ring_contacts(self, shape):
+        """Contacts and Metal1 on one side of a ptap ring."""
+        self.rect("Metal1", grown(shape, -METAL_INSET))
+        self.cut_array("Cont", grown(shape, -TAP_CONT_INSET))
+
+
+# ------------------------------------------------------------------------------
+# Blocks: a subcell drawn in its own frame and placed by a transformation
+# ------------------------------------------------------------------------------
+
+class Block(Canvas):
+
+    def __init__(self, builder, name):
+        super().__init__(builder, builder.layout.create_cell(name))
+        self.ports = {}
+
+    def port(self, name, shape):
+        self.ports[name] = shape
+        return shape
+
+
+class Placed:
+    """A block placed in the cell: ports and devices in cell coordinates."""
+
+    def __init__(self, block, trans):
+        self.block = block
+        self.trans = trans
+        self.devices = {device.name: device.transformed(trans) for device in block.devices}
+
+    def __getitem__(self, port):
+        return self.block.ports[port].transformed(self.trans)
+
+    def device(self, name):
+        return self.devices[name]
 
 
 # ------------------------------------------------------------------------------
 # Cell builder
 # ------------------------------------------------------------------------------
 
-class CellBuilder:
+class CellBuilder(Canvas):
 
     def __init__(self, name, sites):
         self.name = name
@@ -133,113 +291,80 @@ class CellBuilder:
         self.layout = pya.Layout()
         self.layout.technology_name = "sg13g2"
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
         self.library = pya.Library.library_by_name("SG13_dev")
         if self.library is None:
             fail("the kit's PCell library SG13_dev is not loaded; set KLAYOUT_PATH "
                  "to the kit's klayout folder")
+        super().__init__(self, self.layout.create_cell(name))
         self.layer_index = {}
+        self.pcells = {}
         self.pins = []
-        self.placed = []
-
-    # -- layers ---------------------------------------------------------------
+        self.blocks = 0
 
     def layer(self, name, purpose=None):
-        number, datatype = LAYERS[name]
-        if purpose is not None:
-            datatype = purpose
-        key = (number, datatype)
+        number, datatype = ly.LAYERS[name]
+        key = (number, datatype if purpose is None else purpose)
         if key not in self.layer_index:
-            self.layer_index[key] = self.layout.layer(number, datatype)
+            self.layer_index[key] = self.layout.layer(*key)
         return self.layer_index[key]
 
-    @staticmethod
-    def dbu(value):
-        return int(round(value * 1000))
+    # -- PCells ---------------------------------------------------------------
 
-    # -- shapes ---------------------------------------------------------------
+    def library_cell(self, kind, params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(kind, "SG13_dev", params)
+            if cell is None:
+                fail("PCell %s with %r could not be made" % (kind, params))
+            self.pcells[key] = cell
+        return self.pcells[key]
 
-    def rect(self, layer, box, purpose=None):
-        self.top.shapes(self.layer(layer, purpose)).insert(
-            pya.Box(self.dbu(box.x1), self.dbu(box.y1), self.dbu(box.x2), self.dbu(box.y2)))
-        return box
+    def pcell_shapes(self, cell, layer, purpose=None):
+        index = self.layout.find_layer(*ly.LAYERS[layer]) if purpose is None else \
+            self.layout.find_layer(ly.number(layer), purpose)
+        if index is None:
+            return []
+        return [shape for shape in cell.shapes(index).each()]
 
-    def polygon(self, layer, points):
-        pts = [pya.Point(self.dbu(x), self.dbu(y)) for x, y in points]
-        self.top.shapes(self.layer(layer)).insert(pya.Polygon(pts))
+    def npn_terminals(self, nx):
+        """Terminal boxes of an npn13G2, read from the PCell's own shapes at
+        its C, B and E labels."""
+        cell = self.library_cell("npn13G2", {"Nx": nx})
+        labels = {shape.text_string: pya.DPoint() + shape.dtext.trans.disp
+                  for shape in self.pcell_shapes(cell, "TEXT")
+                  if shape.is_text() and shape.text_string in NPN_LABELS}
+        terminals = {}
+        for pin, layer in NPN_LABELS.items():
+            if pin not in labels:
+                fail("the npn13G2 PCell has no %s label" % pin)
+            found = [shape.dbox for shape in self.pcell_shapes(cell, layer)
+                     if shape.is_box() and shape.dbox.contains(labels[pin])]
+            if len(found) != 1:
+                fail("the npn13G2 PCell has %d %s shapes at its %s label" % (len(found), layer, pin))
+            terminals[pin] = found[0]
+        return terminals
 
-    def text(self, layer, label, x, y, purpose=None):
-        self.top.shapes(self.layer(layer, purpose)).insert(
-            pya.Text(label, pya.Trans(pya.Point(self.dbu(x), self.dbu(y)))))
+    def rppd_terminals(self, params):
+        """The two Metal1 heads of an rppd, read from the PCell's pin shapes."""
+        cell = self.library_cell("rppd", params)
+        heads = sorted((shape.dbox for shape in self.pcell_shapes(cell, "Metal1", ly.PIN) if shape.is_box()),
+                       key=lambda shape: shape.bottom)
+        if len(heads) != 2:
+            fail("the rppd PCell has %d Metal1 pins, not two" % len(heads))
+        return {"1": heads[0], "2": heads[1]}
 
-    def cut_array(self, cut, box):
-        """Fill `box` (the cut region, enclosure already taken off) with cuts."""
-        size, space, _, most, array_space = CUT_RULES[cut]
-        if box.width < size - 1e-6 or box.height < size - 1e-6:
-            fail("%s: no room for a %s cut in %r" % (self.name, cut, box))
+    # -- blocks ---------------------------------------------------------------
 
-        def count(pitch):
-            return (int((box.width - size) / pitch + 1e-6) + 1,
-                    int((box.height - size) / pitch + 1e-6) + 1)
+    def block(self, kind):
+        self.blocks += 1
+        return Block(self, "%s_%s_%d" % (self.name, kind, self.blocks))
 
-        pitch = size + space
-        nx, ny = count(pitch)
-        if nx > most and ny > most:
-            pitch = size + array_space
-            nx, ny = count(pitch)
-        x0 = snap(box.cx - ((nx - 1) * pitch + size) / 2)
-        y0 = snap(box.cy - ((ny - 1) * pitch + size) / 2)
-        for i in range(nx):
-            for j in range(ny):
-                x = snap(x0 + i * pitch)
-                y = snap(y0 + j * pitch)
-                self.rect(cut, Box(x, y, x + size, y + size))
-        return nx * ny
-
-    def via_stack(self, box, bottom, top):
-        """Metal on every layer from `bottom` to `top` over `box`, joined by cut arrays."""
-        first, last = METALS.index(bottom), METALS.index(top)
-        cuts = []
-        for index in range(first, last + 1):
-            self.rect(METALS[index], box)
-        for index in range(first, last):
-            cut = CUTS[(METALS[index], METALS[index + 1])]
-            enclosure = CUT_RULES[cut][2]
-            cuts.append(self.cut_array(cut, box.grown(-enclosure)))
-        return min(cuts) if cuts else 0
-
-    # -- devices --------------------------------------------------------------
-
-    def pcell(self, kind, params, x, y, name):
-        cell = self.layout.create_cell(kind, "SG13_dev", params)
-        if cell is None:
-            fail("PCell %s with %r could not be made" % (kind, params))
-        instance = self.top.insert(pya.CellInstArray(
-            cell.cell_index(), pya.Trans(pya.Point(self.dbu(x), self.dbu(y)))))
-        return cell, instance
-
-    def npn(self, name, x, y, nx=1):
-        """npn13G2 with its first emitter centred at (x, y)."""
-        _, instance = self.pcell("npn13G2", {"Nx": nx}, x, y, name)
-        self.placed.append({"name": name, "kind": "npn13G2", "x": x, "y": y, "nx": nx})
-        span = (nx - 1) * pcells.NPN_PITCH
-        pins = {pin: Box(*box) for pin, (_, box) in pcells.npn_terminals(x, y, nx).items()}
-        extent = {
-            layer: Box(x + box[0], y + box[1], x + box[2] + span, y + box[3])
-            for layer, box in (("activ", pcells.NPN_ACTIV), ("trans", pcells.NPN_TRANS), ("psd", pcells.NPN_PSD))
-        }
-        return Device(name, instance, pins, extent)
-
-    def rppd(self, name, x, y, w, l):
-        """Vertical rppd with the lower left corner of its body at (x, y).
-
-        Terminal M1 heads lie 0.13 um to 0.43 um beyond each end of the body.
-        """
-        _, instance = self.pcell("rppd", {"w": "%gu" % w, "l": "%gu" % l}, x, y, name)
-        self.placed.append({"name": name, "kind": "rppd", "x": x, "y": y, "w": w, "l": l})
-        pins = {pin: Box(*box) for pin, (_, box) in pcells.rppd_terminals(x, y, w, l).items()}
-        extent = {"body": Box(x - 0.2, y - 0.61, x + w + 0.2, y + l + 0.61)}
-        return Device(name, instance, pins, extent)
+    def place(self, block, trans=None):
+        trans = trans or pya.DTrans()
+        self.cell.insert(pya.DCellInstArray(block.cell.cell_index(), trans))
+        placed = Placed(block, trans)
+        self.devices += placed.devices.values()
+        return placed
 
     # -- template -------------------------------------------------------------
 
@@ -249,11 +374,11 @@ class CellBuilder:
         half = tp.RAIL_WIDTH / 2
         top_half = tp.TOP_WIDTH / 2
         for name, y, stacks in (("VEE", tp.VEE_Y, vee_stacks), ("VCC", tp.VCC_Y, vcc_stacks)):
-            band = Box(0, y - half, self.width, y + half)
+            band = box(0, y - half, self.width, y + half)
             for layer in tp.RAIL_LAYERS:
                 self.rect(layer, band)
                 self.pin(name, layer, band)
-            top = Box(0, y - top_half, self.width, y + top_half)
+            top = box(0, y - top_half, self.width, y + top_half)
             self.rect(tp.TOP_LAYER, top)
             self.pin(name, tp.TOP_LAYER, top)
 
@@ -270,11 +395,11 @@ class CellBuilder:
         columns, rows = tp.STACK_VIAS
         size, space, enclosure = CUT_RULES["Via1"][:3]
         half = (columns * size + (columns - 1) * space) / 2 + enclosure
-        pad = Box(x - half, y - tp.RAIL_WIDTH / 2, x + half, y + tp.RAIL_WIDTH / 2)
-        for lower, upper in zip(METALS[:4], METALS[1:5]):
+        pad = box(x - half, y - tp.RAIL_WIDTH / 2, x + half, y + tp.RAIL_WIDTH / 2)
+        for lower, upper in zip(ly.METALS[:4], ly.METALS[1:5]):
             if upper not in tp.RAIL_LAYERS:
                 self.rect(upper, pad)
-            placed = self.cut_array(CUTS[(lower, upper)], pad.grown(-enclosure))
+            placed = self.cut_array(ly.CUTS[(lower, upper)], grown(pad, -enclosure))
             if placed != columns * rows:
                 fail("%s: rail stack at x = %g holds %d cuts between %s and %s, not %d"
                      % (self.name, x, placed, lower, upper, columns * rows))
@@ -283,109 +408,89 @@ class CellBuilder:
         size, space, enclosure = CUT_RULES["TopVia1"][:3]
         half_x = (columns * size + (columns - 1) * space) / 2
         half_y = (rows * size + (rows - 1) * space) / 2
-        self.rect("Metal5", Box(x - half_x - enclosure, y - tp.RAIL_WIDTH / 2,
+        self.rect("Metal5", box(x - half_x - enclosure, y - tp.RAIL_WIDTH / 2,
                                 x + half_x + enclosure, y + tp.RAIL_WIDTH / 2))
-        placed = self.cut_array("TopVia1", Box(x - half_x, y - half_y, x + half_x, y + half_y))
+        placed = self.cut_array("TopVia1", box(x - half_x, y - half_y, x + half_x, y + half_y))
         if placed != columns * rows:
             fail("%s: rail stack at x = %g holds %d TopVia1 cuts, not %d" % (self.name, x, placed, columns * rows))
 
     def vb_rail(self):
         half = tp.VB_WIDTH / 2
-        box = Box(0, tp.VB_Y - half, self.width, tp.VB_Y + half)
-        self.rect(tp.VB_LAYER, box)
-        self.pin("VB", tp.VB_LAYER, box)
-        return box
+        rail = box(0, tp.VB_Y - half, self.width, tp.VB_Y + half)
+        self.rect(tp.VB_LAYER, rail)
+        self.pin("VB", tp.VB_LAYER, rail)
+        return rail
 
-    def pin(self, name, layer, box):
-        self.pins.append((layer, box))
-        self.text(layer, name, box.cx, box.cy, TEXT_PURPOSE)
+    def pin(self, name, layer, shape):
+        self.pins.append((layer, shape))
+        centre = shape.center()
+        self.text(layer, name, centre.x, centre.y, ly.TEXT)
 
-    def signal_pin(self, name, track, y1=tp.PIN_Y_LOW, y2=tp.PIN_Y_HIGH):
-        x = tp.pin_x(track)
-        half = tp.PIN_WIDTH / 2
-        box = Box(x - half, y1, x + half, y2)
-        if y1 < tp.PIN_Y_LOW - 1e-6 or y2 > tp.PIN_Y_HIGH + 1e-6:
+    def signal_pin(self, name, shape):
+        """A Metal2 pin on the track at the centre of `shape`, over its height."""
+        x = shape.center().x
+        track = (x - tp.PIN_X_OFFSET) / tp.TRACK_PITCH
+        if abs(track - round(track)) > 1e-6:
+            fail("%s: pin %s at x = %.3f um is off the %.2f um track grid" % (self.name, name, x, tp.TRACK_PITCH))
+        if shape.bottom < tp.PIN_Y_LOW - 1e-6 or shape.top > tp.PIN_Y_HIGH + 1e-6:
             fail("%s: pin %s leaves the pin band" % (self.name, name))
-        self.rect(tp.PIN_LAYER, box)
-        self.pin(name, tp.PIN_LAYER, box)
-        return box
-
-    def ptap_ring(self, outer):
-        """Closed ptap1 ring of the template width, with the kit's marker and label.
-
-        Returns the ring's area and perimeter, which the schematic's ptap1 must match.
-        """
-        width = tp.RING_WIDTH
-        inner = outer.grown(-width)
-        for layer in ("Activ", "Substrate"):
-            self.ring(layer, outer, inner)
-        self.ring("pSD", outer.grown(0.03), inner.grown(-0.03))
-        self.text("TEXT", "sub!", outer.cx, outer.y1 + width / 2)
-        self.text("Substrate", "sub!", outer.cx, outer.y1 + width / 2)
-        area = outer.width * outer.height - inner.width * inner.height
-        perimeter = 2 * (outer.width + outer.height) + 2 * (inner.width + inner.height)
-        return area, perimeter
-
-    def ptap_strip(self, box):
-        """Straight ptap1 with contacts and Metal1, for a substrate tie."""
-        self.rect("Activ", box)
-        self.rect("Substrate", box)
-        self.rect("pSD", box.grown(0.03))
-        self.text("TEXT", "sub!", box.cx, box.cy)
-        self.text("Substrate", "sub!", box.cx, box.cy)
-        self.rect("Metal1", box.grown(-0.05))
-        self.cut_array("Cont", box.grown(-0.12))
-        return box.width * box.height, 2 * (box.width + box.height)
-
-    def ring(self, layer, outer, inner):
-        self.rect(layer, Box(outer.x1, outer.y1, outer.x2, inner.y1))
-        self.rect(layer, Box(outer.x1, inner.y2, outer.x2, outer.y2))
-        self.rect(layer, Box(outer.x1, inner.y1, inner.x1, inner.y2))
-        self.rect(layer, Box(inner.x2, inner.y1, outer.x2, inner.y2))
-
-    def ring_contacts(self, box):
-        """Contacts and Metal1 on one side of a ptap ring."""
-        self.rect("Metal1", box.grown(-0.05))
-        self.cut_array("Cont", box.grown(-0.12))
+        half = tp.PIN_WIDTH / 2
+        pin = self.rect(tp.PIN_LAYER, box(x - half, shape.bottom, x + half, shape.top))
+        self.pin(name, tp.PIN_LAYER, pin)
+        return pin
 
     # -- output ---------------------------------------------------------------
 
-    def boundary(self):
-        self.rect("prBoundary", Box(0, 0, self.width, self.height))
-
     def write(self, path):
-        self.boundary()
-        self.top.flatten(-1, True)
+        self.rect("prBoundary", box(0, 0, self.width, self.height))
+        self.cell.flatten(-1, True)
 
-        for layer, box in self.pins:
-            self.rect(layer, box, PIN_PURPOSE)
+        for layer, shape in self.pins:
+            self.rect(layer, shape, ly.PIN)
         psd = self.layer("pSD")
-        closed = pya.Region(self.top.shapes(psd)).sized(160).sized(-160)
-        self.top.shapes(psd).insert(closed)
+        fill = self.builder.layout.dbu
+        gap = int(round(PSD_GAP_FILL / 2 / fill))
+        closed = pya.Region(self.cell.shapes(psd)).sized(gap).sized(-gap)
+        self.cell.shapes(psd).insert(closed)
+
         # merge shapes per layer so that the GDS holds no overlapping pieces
+        labels = ly.number("TEXT")
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
-            if info.datatype in (PIN_PURPOSE, TEXT_PURPOSE) or info.layer == 63:
+            if info.datatype in (ly.PIN, ly.TEXT) or info.layer == labels:
                 continue
-            region = pya.Region(self.top.shapes(index))
-            texts = [shape.text for shape in self.top.shapes(index).each() if shape.is_text()]
-            self.top.shapes(index).clear()
-            self.top.shapes(index).insert(region.merged())
+            region = pya.Region(self.cell.shapes(index))
+            texts = [shape.text for shape in self.cell.shapes(index).each() if shape.is_text()]
+            self.cell.shapes(index).clear()
+            self.cell.shapes(index).insert(region.merged())
             for text in texts:
-                self.top.shapes(index).insert(text)
+                self.cell.shapes(index).insert(text)
         directory = os.path.dirname(path)
         if directory:
             os.makedirs(directory, exist_ok=True)
         temporary = path + ".part.gds"
         self.layout.write(temporary)
 
-        # The places of the devices go beside the GDS for the template tests,
-        # which match each one to its TRANS box and its schematic device.
+        # The places and terminals of the devices go beside the GDS for the
+        # template and current-density checks.
         devices = os.path.splitext(path)[0] + ".devices.json"
         with open(devices + ".part", "w") as handle:
-            json.dump({"cell": self.name, "devices": self.placed}, handle, indent=1)
+            json.dump({"cell": self.name, "devices": [record(device) for device in self.devices]},
+                      handle, indent=1)
         os.replace(devices + ".part", devices)
         os.replace(temporary, path)
+
+
+def record(device):
+    """A device as the device list holds it, with its terminals' layers and boxes."""
+    layers = NPN_LABELS if device.kind == "npn13G2" else {"1": "Metal1", "2": "Metal1"}
+    entry = {"name": device.name, "kind": device.kind,
+             "x": round(device.origin.x, 3), "y": round(device.origin.y, 3)}
+    entry.update(device.params)
+    entry["terminals"] = {pin: [layers[pin], [round(value, 3) for value in
+                                              (shape.left, shape.bottom, shape.right, shape.top)]]
+                          for pin, shape in device.terminals.items()}
+    return entry
 
 
 def output_path(cell):
