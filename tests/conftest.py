@@ -6,6 +6,7 @@ import os
 import shutil
 
 from twinrail import template as tp
+from twinrail.templatecheck import CUT_RULES, STACK_PADS, cut_counts
 
 
 def require(tools, paths):
@@ -20,22 +21,6 @@ def require(tools, paths):
 # ------------------------------------------------------------------------------
 # Rail stacks of the template
 # ------------------------------------------------------------------------------
-
-# cut size, space and pad enclosure (SG13G2 Layout Rules, Sections 5.19 to
-# 5.21, with the endcap enclosure on Via1 to Via4)
-CUT_RULES = {
-    "Via1":    (0.19, 0.22, 0.05),
-    "Via2":    (0.19, 0.22, 0.05),
-    "Via3":    (0.19, 0.22, 0.05),
-    "Via4":    (0.19, 0.22, 0.05),
-    "TopVia1": (0.42, 0.42, 0.10),
-}
-STACK_PADS = {"Metal2": ("Via1", "Via2"), "Metal4": ("Via3", "Via4"), "Metal5": ("Via4", "TopVia1")}
-
-
-def cut_counts(cut):
-    return tp.STACK_TOP_VIAS if cut == "TopVia1" else tp.STACK_VIAS
-
 
 def template_stack(x, y):
     """Layer name to boxes in um of a template rail stack centred at (x, y)."""

@@ -2,117 +2,35 @@
 # test_template.py: row cell template on the drawn layouts
 # ==============================================================================
 
-import collections
 import functools
-import itertools
-import json
+import os
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from twinrail import layers
 from twinrail import template as tp
-from twinrail.cells import CELLS as DRAWN
+from twinrail.cells import CELLS as DRAWN, Cell
+from twinrail.layers import DRAWING, PIN, TEXT
+from twinrail.templatecheck import (CUT_RULES, EDGE_CLEARANCE, RAIL_NAMES, STACK_CUTS, STACK_LAYERS,
+                                    STACK_PADS, TOPVIA_EDGE, Drawn, TemplateError, cell_checks,
+                                    cell_devices, check_boundary, check_collector_spacing,
+                                    check_edge_clearance, check_guard_ring, check_pairs, check_pin,
+                                    check_rail_pins, check_rails, check_stacks, check_top_via_edges,
+                                    collectors, devices, placements, signal_pins, supply_rails,
+                                    top_rails, vb_rail)
 
-from conftest import CUT_RULES, STACK_PADS, cut_counts, template_stack as stack
+from conftest import cut_counts, template_stack as stack
 
 ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build" / "gds"
+SPICE = ROOT / "build" / "spice"
 
 CELLS = tuple(sorted(DRAWN))
-RINGED = ("cml_buf_2",)
-
-# layers as (layer, datatype)
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
-CUTS = {"Via1": 19, "Via2": 29, "Via3": 49, "Via4": 66, "TopVia1": 125}
-LAYERS = {**METALS, **CUTS}
-ACTIV = (1, 0)
-SUBSTRATE = (40, 0)
-TRANS = (26, 0)
-BOUNDARY = (189, 4)
-DRAWING, PIN, TEXT = 0, 2, 25
-
-# Nothing but the rails may come this close to a side edge, so that abutted
-# cells keep twice this distance between their own shapes.
-EDGE_CLEARANCE = 0.15
-
-STACK_LAYERS = tuple(STACK_PADS) + tuple(CUTS)
-
-# A lone cell's TopMetal1 ends at its side edge and must still enclose every
-# TopVia1 by TV1.d.
-TOPVIA_EDGE = 0.42
-
-# A flipped row may put a stack on any site, so beside a rail band only the
-# cell's own stacks may reach closer than the wide-metal space of Metal2 to
-# Metal5 (M2.b to M5.b for wires of 0.39 um and more).
-BAND_MARGIN = 0.24
-
-RAIL_NAMES = ("VEE", "VCC")
-
-NPN = "npn13G2"
-FAR = 10 ** 7
-
-
-class TemplateError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Layout reading
-# ------------------------------------------------------------------------------
-
-class Drawn:
-    """A cell read from GDS, with its shapes merged per layer."""
-
-    def __init__(self, path, name):
-        path = Path(path)
-        if not path.is_file():
-            raise TemplateError("layout %s not found" % path)
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise TemplateError("cannot read %s: %s" % (path, str(error).splitlines()[0]))
-        self.top = self.layout.cell(name)
-        if self.top is None:
-            raise TemplateError("%s holds no cell %s" % (path, name))
-        self.name = name
-        self.dbu = self.layout.dbu
-
-    def units(self, value):
-        return int(round(value / self.dbu))
-
-    def microns(self, value):
-        return value * self.dbu
-
-    def region(self, layer, datatype=DRAWING):
-        index = self.layout.find_layer(layer, datatype)
-        if index is None:
-            return db.Region()
-        return db.Region(self.top.begin_shapes_rec(index)).merged()
-
-    def texts(self, layer, datatype):
-        index = self.layout.find_layer(layer, datatype)
-        if index is None:
-            return []
-        return [shape.text for shape in self.top.shapes(index).each() if shape.is_text()]
-
-    def metal(self, name, datatypes=(DRAWING,)):
-        region = db.Region()
-        for datatype in datatypes:
-            region += self.region(LAYERS[name], datatype)
-        return region.merged()
-
-    def outline(self):
-        region = self.region(*BOUNDARY)
-        boxes = list(region.each())
-        if len(boxes) != 1 or not boxes[0].is_box():
-            raise TemplateError("%s: prBoundary is not a single box" % self.name)
-        return boxes[0].bbox()
-
-    def where(self, box):
-        return "(%.3f, %.3f; %.3f, %.3f)" % tuple(
-            self.microns(value) for value in (box.left, box.bottom, box.right, box.top))
+RINGED = tuple(name for name in CELLS if DRAWN[name].ring)
 
 
 # ------------------------------------------------------------------------------
@@ -124,7 +42,7 @@ BUILD_TIMEOUT = 600
 
 def build(cell):
     """The cell's GDS, drawn again by make when missing or out of date."""
-    path = ROOT / "build" / "gds" / ("%s.gds" % cell)
+    path = GDS / ("%s.gds" % cell)
     try:
         run = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "build/gds/%s.gds" % cell],
                              capture_output=True, text=True, timeout=BUILD_TIMEOUT)
@@ -141,408 +59,8 @@ def drawn(cell):
     return Drawn(build(cell), cell)
 
 
-# ------------------------------------------------------------------------------
-# Checks
-# ------------------------------------------------------------------------------
-
-def check_boundary(cell):
-    box = cell.outline()
-    if box.left != 0 or box.bottom != 0:
-        raise TemplateError("%s: prBoundary starts at %s, not at the origin"
-                            % (cell.name, cell.where(box)))
-    if box.height() != cell.units(tp.ROW_HEIGHT):
-        raise TemplateError("%s: prBoundary is %.3f um high, the row is %.3f um"
-                            % (cell.name, cell.microns(box.height()), tp.ROW_HEIGHT))
-    if box.width() <= 0 or box.width() % cell.units(tp.SITE_WIDTH) != 0:
-        raise TemplateError("%s: width %.3f um is not a multiple of the %.3f um site"
-                            % (cell.name, cell.microns(box.width()), tp.SITE_WIDTH))
-
-
-def rail_boxes(cell, rails):
-    """Full-width boxes of the rails given as (centre, width) in um."""
-    width = cell.outline().width()
-    return [db.Box(0, cell.units(y - size / 2), width, cell.units(y + size / 2))
-            for y, size in rails]
-
-
-def check_rails(cell, layer, rails):
-    """Every rail covered end to end, and exactly the rails at both side edges."""
-    metal = cell.metal(layer)
-    boxes = rail_boxes(cell, rails)
-    for (y, size), box in zip(rails, boxes):
-        uncovered = db.Region(box) - metal
-        if not uncovered.is_empty():
-            raise TemplateError("%s: %s rail at y = %.3f um (%.3f um wide) is not drawn over %s"
-                                % (cell.name, layer, y, size, cell.where(uncovered.bbox())))
-    width = cell.outline().width()
-    for column in (db.Box(0, -FAR, 1, FAR), db.Box(width - 1, -FAR, width, FAR)):
-        wanted = db.Region(boxes) & db.Region(column)
-        found = metal & db.Region(column)
-        extra = found ^ wanted
-        if not extra.is_empty():
-            raise TemplateError("%s: %s at the edge x = %.3f um differs from the rails over %s"
-                                % (cell.name, layer, cell.microns(column.left),
-                                   cell.where(extra.bbox())))
-
-
-def supply_rails():
-    return [(tp.VEE_Y, tp.RAIL_WIDTH), (tp.VCC_Y, tp.RAIL_WIDTH)]
-
-
-def top_rails():
-    return [(tp.VEE_Y, tp.TOP_WIDTH), (tp.VCC_Y, tp.TOP_WIDTH)]
-
-
-def check_rail_pins(cell, layer, rails):
-    """Pin purpose over every rail end to end, labelled VEE or VCC in turn."""
-    pins = cell.region(METALS[layer], PIN)
-    texts = cell.texts(METALS[layer], TEXT)
-    for name, (y, size), box in zip(RAIL_NAMES, rails, rail_boxes(cell, rails)):
-        uncovered = db.Region(box) - pins
-        if not uncovered.is_empty():
-            raise TemplateError("%s: %s pin of the %s rail does not cover %s"
-                                % (cell.name, layer, name, cell.where(uncovered.bbox())))
-        labels = sorted({text.string for text in texts if box.contains(text.trans.disp)})
-        if labels != [name]:
-            raise TemplateError("%s: %s rail at y = %.3f um is labelled %s, not %s"
-                                % (cell.name, layer, y, ", ".join(labels) or "nothing", name))
-
-
-def vb_rail():
-    return [(tp.VB_Y, tp.VB_WIDTH)]
-
-
-def allowed_rails(layer):
-    rails = []
-    if layer in tp.RAIL_LAYERS:
-        rails += supply_rails()
-    if layer == tp.TOP_LAYER:
-        rails += top_rails()
-    if layer == tp.VB_LAYER:
-        rails += vb_rail()
-    return rails
-
-
-def check_edge_clearance(cell):
-    width = cell.outline().width()
-    reach = cell.units(EDGE_CLEARANCE)
-    bands = db.Region([db.Box(-FAR, -FAR, reach, FAR), db.Box(width - reach, -FAR, FAR, FAR)])
-    for layer in METALS:
-        shapes = cell.metal(layer, (DRAWING, PIN))
-        stray = (shapes - db.Region(rail_boxes(cell, allowed_rails(layer)))) & bands
-        if not stray.is_empty():
-            raise TemplateError("%s: %s within %.2f um of a side edge at %s"
-                                % (cell.name, layer, EDGE_CLEARANCE, cell.where(stray.bbox())))
-
-
-def signal_pins(cell):
-    """Name to box of every labelled Metal2 pin."""
-    layer = METALS[tp.PIN_LAYER]
-    shapes = cell.region(layer, PIN)
-    pins = {}
-    for text in cell.texts(layer, TEXT):
-        spot = db.Region(db.Box(text.trans.disp, text.trans.disp).enlarged(1, 1))
-        under = list(shapes.interacting(spot).each())
-        if len(under) != 1:
-            raise TemplateError("%s: label %s lies on %d %s pin shapes, not one"
-                                % (cell.name, text.string, len(under), tp.PIN_LAYER))
-        if not under[0].is_box():
-            raise TemplateError("%s: pin %s is not a rectangle" % (cell.name, text.string))
-        if text.string in pins:
-            raise TemplateError("%s: pin %s is labelled twice" % (cell.name, text.string))
-        pins[text.string] = under[0].bbox()
-    return pins
-
-
-def check_pin(cell, name, box):
-    offset, pitch = cell.units(tp.PIN_X_OFFSET), cell.units(tp.TRACK_PITCH)
-    doubled = box.left + box.right - 2 * offset
-    where = "%s: pin %s at %s" % (cell.name, name, cell.where(box))
-    if doubled % (2 * pitch) != 0:
-        raise TemplateError("%s is not centred on the %.2f + k * %.2f um grid"
-                            % (where, tp.PIN_X_OFFSET, tp.TRACK_PITCH))
-    if not 0 <= doubled // (2 * pitch) < cell.outline().width() // pitch:
-        raise TemplateError("%s lies outside the cell's tracks" % where)
-    if box.width() != cell.units(tp.PIN_WIDTH):
-        raise TemplateError("%s is not %.2f um wide" % (where, tp.PIN_WIDTH))
-    if box.bottom < cell.units(tp.PIN_Y_LOW) or box.top > cell.units(tp.PIN_Y_HIGH):
-        raise TemplateError("%s leaves the pin band %.1f um to %.1f um"
-                            % (where, tp.PIN_Y_LOW, tp.PIN_Y_HIGH))
-
-
-def check_pairs(cell, pins):
-    for complement, box in pins.items():
-        true = complement[:-2]
-        if not complement.endswith("_N") or true not in pins:
-            continue
-        if pins[true].center().x >= box.center().x:
-            raise TemplateError("%s: %s at x = %.3f um is not left of %s at x = %.3f um"
-                                % (cell.name, true, cell.microns(pins[true].center().x),
-                                   complement, cell.microns(box.center().x)))
-
-
-def check_guard_ring(cell):
-    ring = cell.region(*SUBSTRATE)
-    holes = sum(polygon.holes() for polygon in ring.each())
-    if holes != 1:
-        raise TemplateError("%s: Substrate has %d holes, a closed ring has exactly one"
-                            % (cell.name, holes))
-    polygon = next(polygon for polygon in ring.each() if polygon.holes() == 1)
-    if polygon.num_points_hull() != 4 or polygon.num_points_hole(0) != 4:
-        raise TemplateError("%s: guard ring is not rectangular" % cell.name)
-    outer = polygon.bbox()
-    inner = db.Polygon([point for point in polygon.each_point_hole(0)]).bbox()
-    sides = (inner.left - outer.left, inner.bottom - outer.bottom,
-             outer.right - inner.right, outer.top - inner.top)
-    if any(side != cell.units(tp.RING_WIDTH) for side in sides):
-        raise TemplateError("%s: guard ring sides are %s um, not %.2f um"
-                            % (cell.name, ", ".join("%.3f" % cell.microns(side) for side in sides),
-                               tp.RING_WIDTH))
-    ring = db.Region(polygon)
-    activ = cell.region(*ACTIV).interacting(ring)
-    mismatch = activ ^ ring
-    if not mismatch.is_empty():
-        raise TemplateError("%s: guard ring Activ differs from the %.2f um ring at %s"
-                            % (cell.name, tp.RING_WIDTH, cell.where(mismatch.bbox())))
-
-
-def spacing(first, second):
-    """Squared edge to edge distance of two boxes, in database units."""
-    dx = max(0, second.left - first.right, first.left - second.right)
-    dy = max(0, second.bottom - first.top, first.bottom - second.top)
-    return dx * dx + dy * dy
-
-
-def check_collector_spacing(cell, npns):
-    """npns: (name, collector net, TRANS box) of every npn13G2."""
-    limit = cell.units(tp.COLLECTOR_SPACING)
-    for first, second in itertools.combinations(npns, 2):
-        if first[1] == second[1]:
-            continue
-        if spacing(first[2], second[2]) < limit * limit:
-            raise TemplateError("%s: TRANS of %s (%s) and %s (%s) are %.3f um apart, under %.2f um"
-                                % (cell.name, first[0], first[1], second[0], second[1],
-                                   cell.microns(spacing(first[2], second[2]) ** 0.5),
-                                   tp.COLLECTOR_SPACING))
-
-
-# ------------------------------------------------------------------------------
-# Rail via stacks
-# ------------------------------------------------------------------------------
-
-Stack = collections.namedtuple("Stack", "rail x layers")
-
-
-def stack_layer(cell, name):
-    if name in CUTS:
-        return cell.region(CUTS[name])
-    return cell.metal(name, (DRAWING, PIN))
-
-
-def rail_band(cell, y):
-    half = tp.RAIL_WIDTH / 2
-    return db.Box(-FAR, cell.units(y - half), FAR, cell.units(y + half))
-
-
-def rail_stacks(cell, rail, y):
-    """Stacks under one rail, left to right, each with its shapes moved to its centre."""
-    # Shapes are grouped where they touch inside the band, so a stray shape
-    # either forms a group of its own or changes the stack that it touches.
-    band = db.Region(rail_band(cell, y))
-    parts = {name: (stack_layer(cell, name) & band).merged() for name in STACK_LAYERS}
-    groups = db.Region()
-    for region in parts.values():
-        groups += region
-    stacks = []
-    for group in sorted(groups.merged().each(), key=lambda polygon: polygon.bbox().left):
-        outline = db.Region(group)
-        layers = {name: (region & outline).merged() for name, region in parts.items()}
-        missing = [name for name in CUTS if layers[name].is_empty()]
-        if missing:
-            found = [name for name in STACK_LAYERS if not layers[name].is_empty()]
-            raise TemplateError("%s: %s at %s in the %s rail band stand outside any via stack"
-                                % (cell.name, ", ".join(found), cell.where(group.bbox()), rail))
-        stacks.append(stack_shape(cell, rail, y, layers))
-    return stacks
-
-
-def stack_shape(cell, rail, y, layers):
-    middle = cell.units(y)
-    arrays = layers["TopVia1"].bbox()
-    doubled = arrays.left + arrays.right
-    where = "%s: %s stack at x = %.3f um" % (cell.name, rail, cell.microns(doubled / 2))
-
-    # cut arrays
-    for cut in CUTS:
-        columns, rows = cut_counts(cut)
-        cuts = list(layers[cut].each())
-        if not all(polygon.is_box() for polygon in cuts):
-            raise TemplateError("%s holds a %s cut that is not a rectangle" % (where, cut))
-        boxes = [polygon.bbox() for polygon in cuts]
-        found = (len(boxes), len({box.left for box in boxes}), len({box.bottom for box in boxes}))
-        if found != (columns * rows, columns, rows):
-            raise TemplateError("%s holds %d %s cuts in %d columns and %d rows, not %d by %d"
-                                % (where, found[0], cut, found[1], found[2], columns, rows))
-
-    # centre
-    for name in STACK_LAYERS:
-        box = layers[name].bbox()
-        if box.bottom + box.top != 2 * middle:
-            raise TemplateError("%s: %s is not centred on the rail at y = %.3f um"
-                                % (where, name, y))
-        if box.left + box.right != doubled:
-            raise TemplateError("%s: %s is not centred on the stack's TopVia1 array"
-                                % (where, name))
-        flipped = layers[name].transformed(db.Trans(0, True, db.Vector(0, 2 * middle)))
-        if not (flipped ^ layers[name]).is_empty():
-            raise TemplateError("%s: %s is not symmetric about the rail's centre line"
-                                % (where, name))
-    site = cell.units(tp.SITE_WIDTH)
-    if (doubled - site) % (2 * site) != 0:
-        raise TemplateError("%s is not on a site centre (%.2f + k * %.2f um)"
-                            % (where, tp.SITE_WIDTH / 2, tp.SITE_WIDTH))
-
-    # pads as wide as their cut arrays
-    for pad, cuts in STACK_PADS.items():
-        shapes = list(layers[pad].each())
-        if len(shapes) != 1 or not shapes[0].is_box():
-            raise TemplateError("%s: %s pad is not a single rectangle" % (where, pad))
-        box = shapes[0].bbox()
-        reach = [(layers[cut].bbox().left - cell.units(CUT_RULES[cut][2]),
-                  layers[cut].bbox().right + cell.units(CUT_RULES[cut][2])) for cut in cuts]
-        left, right = min(edge[0] for edge in reach), max(edge[1] for edge in reach)
-        if (box.left, box.right) != (left, right):
-            raise TemplateError("%s: %s pad spans x = %.3f to %.3f um, its cut arrays with "
-                                "their enclosure x = %.3f to %.3f um"
-                                % (where, pad, cell.microns(box.left), cell.microns(box.right),
-                                   cell.microns(left), cell.microns(right)))
-
-    centre = db.Vector(-doubled // 2, -middle)
-    return Stack(rail, doubled // 2, {name: region.moved(centre) for name, region in layers.items()})
-
-
-def check_stack_places(cell, rail, stacks):
-    width = cell.outline().width()
-    if not stacks:
-        raise TemplateError("%s: no via stack under the %s rail" % (cell.name, rail))
-    centres = [stack.x for stack in stacks]
-    for x in centres:
-        if not 0 < x < width:
-            raise TemplateError("%s: %s stack at x = %.3f um lies outside the cell"
-                                % (cell.name, rail, cell.microns(x)))
-    limit = cell.units(tp.STACK_EDGE_MAX)
-    for side, distance in (("left", centres[0]), ("right", width - centres[-1])):
-        if distance > limit:
-            raise TemplateError("%s: outermost %s stack is %.3f um from the %s edge, over %.1f um"
-                                % (cell.name, rail, cell.microns(distance), side, tp.STACK_EDGE_MAX))
-    for left, right in zip(centres, centres[1:]):
-        if right - left > cell.units(tp.STACK_PITCH_MAX):
-            raise TemplateError("%s: %s stacks at x = %.3f and %.3f um are %.3f um apart, over %.1f um"
-                                % (cell.name, rail, cell.microns(left), cell.microns(right),
-                                   cell.microns(right - left), tp.STACK_PITCH_MAX))
-
-
-def check_band_margins(cell, rail, y, stacks):
-    half = tp.RAIL_WIDTH / 2
-    margins = db.Region([db.Box(-FAR, cell.units(y + half), FAR, cell.units(y + half + BAND_MARGIN)),
-                         db.Box(-FAR, cell.units(y - half - BAND_MARGIN), FAR, cell.units(y - half))])
-    own = db.Region()
-    for stack in stacks:
-        reach = stack.layers["Metal5"].bbox()
-        own.insert(db.Box(stack.x + reach.left, -FAR, stack.x + reach.right, FAR))
-    for name in STACK_LAYERS:
-        stray = (stack_layer(cell, name) & margins) - own
-        if not stray.is_empty():
-            raise TemplateError("%s: %s at %s lies within %.2f um of the %s rail band beside no stack of the cell"
-                                % (cell.name, name, cell.where(stray.bbox()), BAND_MARGIN, rail))
-
-
-def check_stacks(cell):
-    """Stacks under both rails: shape, place, pitch, and nothing else in or beside the rail bands."""
-    found = []
-    for rail, y in zip(RAIL_NAMES, (tp.VEE_Y, tp.VCC_Y)):
-        stacks = rail_stacks(cell, rail, y)
-        check_stack_places(cell, rail, stacks)
-        check_band_margins(cell, rail, y, stacks)
-        found += stacks
-    first = found[0]
-    for stack in found[1:]:
-        for name in STACK_LAYERS:
-            if not (stack.layers[name] ^ first.layers[name]).is_empty():
-                raise TemplateError("%s: %s stack at x = %.3f um differs on %s from the %s stack at x = %.3f um"
-                                    % (cell.name, stack.rail, cell.microns(stack.x), name,
-                                       first.rail, cell.microns(first.x)))
-
-
-def check_top_via_edges(cell):
-    width = cell.outline().width()
-    reach = cell.units(TOPVIA_EDGE)
-    bands = db.Region([db.Box(-FAR, -FAR, reach, FAR), db.Box(width - reach, -FAR, FAR, FAR)])
-    close = cell.region(CUTS["TopVia1"]) & bands
-    if not close.is_empty():
-        raise TemplateError("%s: TopVia1 within %.2f um of a side edge at %s"
-                            % (cell.name, TOPVIA_EDGE, cell.where(close.bbox())))
-
-
-# ------------------------------------------------------------------------------
-# Devices: collector nets from the netlist, places from the generator
-# ------------------------------------------------------------------------------
-
-def collectors(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TemplateError("netlist %s not found; build it with `make schematics`" % path)
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    nets = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) >= 6 and fields[0].upper().startswith("X") and fields[5] == NPN:
-            nets[fields[0][1:]] = fields[1]
-    if not nets:
-        raise TemplateError("netlist %s holds no %s" % (path, NPN))
-    return nets
-
-
-def placements(path):
-    """Device name to emitter centre of every npn13G2 that the generator placed."""
-    path = Path(path)
-    if not path.is_file():
-        raise TemplateError("device list %s not found; build it with `make gds`" % path)
-    try:
-        placed = json.loads(path.read_text())["devices"]
-        return {device["name"]: (float(device["x"]), float(device["y"]))
-                for device in placed if device["kind"] == NPN}
-    except (ValueError, KeyError, TypeError) as error:
-        raise TemplateError("device list %s cannot be read: %s" % (path, error))
-
-
-def devices(cell, nets, places):
-    boxes = [polygon.bbox() for polygon in cell.region(*TRANS).each()]
-    if set(nets) != set(places):
-        raise TemplateError("%s: netlist npn %s and placed npn %s differ"
-                            % (cell.name, sorted(nets), sorted(places)))
-    found = []
-    for name, (x, y) in sorted(places.items()):
-        point = db.Point(cell.units(x), cell.units(y))
-        around = [box for box in boxes if box.contains(point)]
-        if len(around) != 1:
-            raise TemplateError("%s: %s lies in %d TRANS boxes, not one" % (cell.name, name, len(around)))
-        found.append((name, nets[name], around[0]))
-    if len({str(item[2]) for item in found}) != len(boxes):
-        raise TemplateError("%s: %d TRANS boxes for %d npn, not one each"
-                            % (cell.name, len(boxes), len(found)))
-    return found
-
-
-def cell_devices(name):
-    cell = drawn(name)
-    places = placements(ROOT / "build" / "gds" / ("%s.devices.json" % name))
-    return devices(cell, collectors(ROOT / "build" / "spice" / ("%s.spice" % name)), places)
+def drawn_devices(name):
+    return cell_devices(drawn(name), SPICE / ("%s.spice" % name), GDS / ("%s.devices.json" % name))
 
 
 # ------------------------------------------------------------------------------
@@ -606,7 +124,7 @@ def test_guard_ring(name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_collector_spacing(name):
-    check_collector_spacing(drawn(name), cell_devices(name))
+    check_collector_spacing(drawn(name), drawn_devices(name))
 
 
 # ------------------------------------------------------------------------------
@@ -628,60 +146,61 @@ def flat(parts):
 
 def made_up(folder, sites=SITES, rail_width=tp.RAIL_WIDTH, top_width=tp.TOP_WIDTH,
             top_labels=RAIL_NAMES, vb_width=tp.VB_WIDTH, stacks=None, pins=(), shapes=(),
-            substrate=(), activ=()):
+            substrate=(), activ=(), trans=(), name="made_up"):
     """A cell with the template's outline, rails and stacks; extra shapes as (x1, y1, x2, y2) in um."""
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("made_up")
+    top = layout.create_cell(name)
 
-    def put(layer, datatype, box):
-        top.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+    def put(layer, box, purpose=None):
+        number, datatype = layers.LAYERS[layer]
+        top.shapes(layout.layer(number, datatype if purpose is None else purpose)).insert(db.DBox(*box))
 
-    def label(layer, name, x, y):
-        top.shapes(layout.layer(layer, TEXT)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+    def label(layer, text, x, y):
+        top.shapes(layout.layer(*layers.text(layer))).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
     # outline and rails
     width = sites * tp.SITE_WIDTH
-    put(*BOUNDARY, (0, 0, width, tp.ROW_HEIGHT))
-    for name in tp.RAIL_LAYERS:
+    put("prBoundary", (0, 0, width, tp.ROW_HEIGHT))
+    for layer in tp.RAIL_LAYERS:
         for y in (tp.VEE_Y, tp.VCC_Y):
-            put(METALS[name], DRAWING, (0, y - rail_width / 2, width, y + rail_width / 2))
-    layer = METALS[tp.TOP_LAYER]
-    for name, y in zip(top_labels, (tp.VEE_Y, tp.VCC_Y)):
+            put(layer, (0, y - rail_width / 2, width, y + rail_width / 2))
+    for rail, y in zip(top_labels, (tp.VEE_Y, tp.VCC_Y)):
         box = (0, y - top_width / 2, width, y + top_width / 2)
-        put(layer, DRAWING, box)
-        put(layer, PIN, box)
-        if name:
-            label(layer, name, width / 2, y)
-    put(METALS[tp.VB_LAYER], DRAWING, (0, tp.VB_Y - vb_width / 2, width, tp.VB_Y + vb_width / 2))
+        put(tp.TOP_LAYER, box)
+        put(tp.TOP_LAYER, box, PIN)
+        if rail:
+            label(tp.TOP_LAYER, rail, width / 2, y)
+    put(tp.VB_LAYER, (0, tp.VB_Y - vb_width / 2, width, tp.VB_Y + vb_width / 2))
 
     # rail stacks
     if stacks is None:
         stacks = on_sites(STACK_SITES)
     for x, y in stacks:
-        for name, box in flat(stack(x, y)):
-            put(LAYERS[name], DRAWING, box)
+        for layer, box in flat(stack(x, y)):
+            put(layer, box)
 
     # pins and extra shapes
-    layer = METALS[tp.PIN_LAYER]
-    for name, x, y1, y2 in pins:
-        put(layer, PIN, (x - tp.PIN_WIDTH / 2, y1, x + tp.PIN_WIDTH / 2, y2))
-        label(layer, name, x, (y1 + y2) / 2)
-    for name, box in shapes:
-        put(LAYERS[name], DRAWING, box)
+    for pin, x, y1, y2 in pins:
+        put(tp.PIN_LAYER, (x - tp.PIN_WIDTH / 2, y1, x + tp.PIN_WIDTH / 2, y2), PIN)
+        label(tp.PIN_LAYER, pin, x, (y1 + y2) / 2)
+    for layer, box in shapes:
+        put(layer, box)
     for box in substrate:
-        put(*SUBSTRATE, box)
+        put("Substrate", box)
     for box in activ:
-        put(*ACTIV, box)
+        put("Activ", box)
+    for box in trans:
+        put("TRANS", box)
 
-    path = Path(folder) / "made_up.gds"
+    path = Path(folder) / ("%s.gds" % name)
     layout.write(str(path))
-    return Drawn(path, "made_up")
+    return Drawn(path, name)
 
 
-def redraw(cell, layer, datatype, boxes):
-    """Replace the shapes of one layer of a made-up cell."""
-    index = cell.layout.layer(layer, datatype)
+def redraw(cell, layer, purpose, boxes):
+    """Replace the shapes of one layer and purpose of a made-up cell."""
+    index = cell.layout.layer(layers.number(layer), purpose)
     cell.layout.clear_layer(index)
     for box in boxes:
         cell.top.shapes(index).insert(db.DBox(*box))
@@ -729,7 +248,7 @@ def test_rail_short_of_an_edge(tmp_path):
     cell = made_up(tmp_path)
     check_rails(cell, "Metal3", supply_rails())
     width = SITES * tp.SITE_WIDTH
-    redraw(cell, METALS["Metal3"], DRAWING, [(0.005, y - 1.0, width, y + 1.0) for y in (tp.VEE_Y, tp.VCC_Y)])
+    redraw(cell, "Metal3", DRAWING, [(0.005, y - 1.0, width, y + 1.0) for y in (tp.VEE_Y, tp.VCC_Y)])
     with pytest.raises(TemplateError, match="not drawn over"):
         check_rails(cell, "Metal3", supply_rails())
 
@@ -772,7 +291,7 @@ def test_pin_past_last_track(tmp_path, track, fails):
 def test_label_off_its_pin(tmp_path):
     cell = made_up(tmp_path, pins=[("A", tp.pin_x(3), 6.0, 9.0)])
     text = db.DText("B", db.DTrans(db.DVector(tp.pin_x(6), 7.0)))
-    cell.top.shapes(cell.layout.find_layer(METALS[tp.PIN_LAYER], TEXT)).insert(text)
+    cell.top.shapes(cell.layout.find_layer(*layers.text(tp.PIN_LAYER))).insert(text)
     with pytest.raises(TemplateError, match="label B"):
         signal_pins(cell)
 
@@ -808,7 +327,7 @@ def test_edge_clearance_right_side(tmp_path):
 
 def test_boundary_off_site(tmp_path):
     cell = made_up(tmp_path)
-    index = cell.layout.find_layer(*BOUNDARY)
+    index = cell.layout.find_layer(*layers.LAYERS["prBoundary"])
     cell.layout.clear_layer(index)
     cell.top.shapes(index).insert(db.DBox(0, 0, SITES * tp.SITE_WIDTH + 0.005, tp.ROW_HEIGHT))
     with pytest.raises(TemplateError, match="multiple of"):
@@ -817,14 +336,14 @@ def test_boundary_off_site(tmp_path):
 
 def test_boundary_one_track_over(tmp_path):
     cell = made_up(tmp_path)
-    redraw(cell, BOUNDARY[0], BOUNDARY[1], [(0, 0, SITES * tp.SITE_WIDTH + tp.TRACK_PITCH, tp.ROW_HEIGHT)])
+    redraw(cell, "prBoundary", layers.LAYERS["prBoundary"][1], [(0, 0, SITES * tp.SITE_WIDTH + tp.TRACK_PITCH, tp.ROW_HEIGHT)])
     with pytest.raises(TemplateError, match="multiple of the 1.920 um site"):
         check_boundary(cell)
 
 
 def test_boundary_short(tmp_path):
     cell = made_up(tmp_path)
-    index = cell.layout.find_layer(*BOUNDARY)
+    index = cell.layout.find_layer(*layers.LAYERS["prBoundary"])
     cell.layout.clear_layer(index)
     cell.top.shapes(index).insert(db.DBox(0, 0, SITES * tp.SITE_WIDTH, tp.ROW_HEIGHT - 0.005))
     with pytest.raises(TemplateError, match="high"):
@@ -903,7 +422,7 @@ def test_top_rail_width_off(tmp_path, change):
 def test_top_rail_off_centre(tmp_path, shift):
     cell = made_up(tmp_path)
     width, half = SITES * tp.SITE_WIDTH, tp.TOP_WIDTH / 2
-    redraw(cell, METALS[tp.TOP_LAYER], DRAWING,
+    redraw(cell, tp.TOP_LAYER, DRAWING,
            [(0, y - half + shift, width, y + half + shift) for y in (tp.VEE_Y, tp.VCC_Y)])
     with pytest.raises(TemplateError, match=tp.TOP_LAYER):
         check_rails(cell, tp.TOP_LAYER, top_rails())
@@ -913,14 +432,14 @@ def test_top_rail_off_centre(tmp_path, shift):
 def test_top_rail_short_of_an_edge(tmp_path, x1, x2):
     cell = made_up(tmp_path)
     half = tp.TOP_WIDTH / 2
-    redraw(cell, METALS[tp.TOP_LAYER], DRAWING, [(x1, y - half, x2, y + half) for y in (tp.VEE_Y, tp.VCC_Y)])
+    redraw(cell, tp.TOP_LAYER, DRAWING, [(x1, y - half, x2, y + half) for y in (tp.VEE_Y, tp.VCC_Y)])
     with pytest.raises(TemplateError, match="not drawn over"):
         check_rails(cell, tp.TOP_LAYER, top_rails())
 
 
 def test_top_rail_missing(tmp_path):
     cell = made_up(tmp_path)
-    redraw(cell, METALS[tp.TOP_LAYER], DRAWING, [])
+    redraw(cell, tp.TOP_LAYER, DRAWING, [])
     with pytest.raises(TemplateError, match="TopMetal1 rail at y = 0.000 um .* is not drawn over"):
         check_rails(cell, tp.TOP_LAYER, top_rails())
 
@@ -936,7 +455,7 @@ def test_top_rail_labels(tmp_path, labels, shown):
 def test_top_rail_pin_short(tmp_path):
     cell = made_up(tmp_path)
     width, half = SITES * tp.SITE_WIDTH, tp.TOP_WIDTH / 2
-    redraw(cell, METALS[tp.TOP_LAYER], PIN, [(0, y - half, width - 0.005, y + half) for y in (tp.VEE_Y, tp.VCC_Y)])
+    redraw(cell, tp.TOP_LAYER, PIN, [(0, y - half, width - 0.005, y + half) for y in (tp.VEE_Y, tp.VCC_Y)])
     with pytest.raises(TemplateError, match="pin of the VEE rail does not cover"):
         check_rail_pins(cell, tp.TOP_LAYER, top_rails())
 
@@ -1009,7 +528,7 @@ def test_no_stacks(tmp_path, rails, rail):
         check_stacks(cell)
 
 
-@pytest.mark.parametrize("cut", list(CUTS))
+@pytest.mark.parametrize("cut", STACK_CUTS)
 def test_stack_cut_missing(tmp_path, cut):
     centres = on_sites(STACK_SITES)
     parts = stack(*centres[1])
@@ -1159,26 +678,26 @@ def test_unknown_generator():
 
 def test_missing_netlist(tmp_path):
     with pytest.raises(TemplateError, match="not found"):
-        collectors(tmp_path / "cml_buf_2.spice")
+        collectors(tmp_path / "cml_buf_2.spice", "cml_buf_2")
 
 
 def test_garbled_netlist(tmp_path):
     path = tmp_path / "cml_buf_2.spice"
     path.write_text(".subckt cml_buf_2 A\n garbage\n.ends\n")
     with pytest.raises(TemplateError, match="holds no"):
-        collectors(path)
+        collectors(path, "cml_buf_2")
 
 
 def test_missing_placement(tmp_path):
     with pytest.raises(TemplateError, match="not found"):
-        placements(tmp_path / "cml_buf_2.devices.json")
+        placements(tmp_path / "cml_buf_2.devices.json", "cml_buf_2")
 
 
 def test_garbled_placement(tmp_path):
     path = tmp_path / "cml_buf_2.devices.json"
     path.write_text('{"cell": "cml_buf_2", "devices": [{"name": "QX", "kind": "npn13G2"}]}')
     with pytest.raises(TemplateError, match="cannot be read"):
-        placements(path)
+        placements(path, "cml_buf_2")
 
 
 def test_placement_outside_trans(tmp_path):
@@ -1193,8 +712,8 @@ def test_two_npn_in_one_trans(tmp_path):
     layout = db.Layout()
     layout.read(str(path))
     top = layout.cell("made_up")
-    top.shapes(layout.layer(*TRANS)).insert(db.DBox(1.0, 3.0, 4.0, 6.0))
-    top.shapes(layout.layer(*TRANS)).insert(db.DBox(1.0, 20.0, 4.0, 23.0))
+    top.shapes(layout.layer(*layers.LAYERS["TRANS"])).insert(db.DBox(1.0, 3.0, 4.0, 6.0))
+    top.shapes(layout.layer(*layers.LAYERS["TRANS"])).insert(db.DBox(1.0, 20.0, 4.0, 23.0))
     layout.write(str(path))
     cell = Drawn(path, "made_up")
     with pytest.raises(TemplateError, match="not one each"):
