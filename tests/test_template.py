@@ -3,7 +3,9 @@
 # ==============================================================================
 
 import functools
+import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +16,7 @@ import pytest
 from twinrail import layers
 from twinrail import template as tp
 from twinrail.cells import CELLS as DRAWN, Cell
-from twinrail.layers import DRAWING, PIN, TEXT
+from twinrail.layers import DRAWING, PIN
 from twinrail.templatecheck import (CUT_RULES, EDGE_CLEARANCE, RAIL_NAMES, STACK_CUTS, STACK_LAYERS,
                                     STACK_PADS, TOPVIA_EDGE, Drawn, TemplateError, cell_checks,
                                     cell_devices, check_boundary, check_collector_spacing,
@@ -718,3 +720,215 @@ def test_two_npn_in_one_trans(tmp_path):
     cell = Drawn(path, "made_up")
     with pytest.raises(TemplateError, match="not one each"):
         devices(cell, {"QA": "a", "QB": "b"}, {"QA": (2.0, 4.0), "QB": (3.0, 5.0)})
+
+
+def test_netlist_without_ends(tmp_path):
+    path = tmp_path / "cml_buf_2.spice"
+    path.write_text(".subckt cml_buf_2 A Y\nXQ1 Y A e sub! npn13G2 Nx=1\n")
+    with pytest.raises(TemplateError, match="has no .ends"):
+        collectors(path, "cml_buf_2")
+
+
+def test_netlist_of_another_cell(tmp_path):
+    path = tmp_path / "cml_buf_2.spice"
+    path.write_text(".subckt cml_bias IREF VB\nXQ1 VB IREF e sub! npn13G2 Nx=1\n.ends\n")
+    with pytest.raises(TemplateError, match="holds no subcircuit cml_buf_2"):
+        collectors(path, "cml_buf_2")
+
+
+def test_npn_without_enough_nodes(tmp_path):
+    path = tmp_path / "cml_buf_2.spice"
+    path.write_text(".subckt cml_buf_2 A Y\nXQ1 Y npn13G2 Nx=1\n.ends\n")
+    with pytest.raises(TemplateError, match="XQ1 has 1 nodes"):
+        collectors(path, "cml_buf_2")
+
+
+def test_collector_is_first_node(tmp_path):
+    path = tmp_path / "cml_buf_2.spice"
+    path.write_text(".subckt cml_buf_2 A Y\nXQ1 Y A e sub! npn13G2 Nx=1\n"
+                    "XR1 Y VCC sub! rppd w=1e-6 l=2e-6 m=1 b=0\n.ends\n")
+    assert collectors(path, "cml_buf_2") == {"Q1": "Y"}
+
+
+def test_placement_extra_keys(tmp_path):
+    path = tmp_path / "cml_buf_2.devices.json"
+    path.write_text(json.dumps({"cell": "cml_buf_2", "devices": [
+        {"name": "QX", "kind": "npn13G2", "x": 1.5, "y": 2.5, "nx": 1,
+         "terminals": {"C": [1.0, 2.0, 2.0, 3.0]}},
+        {"name": "RX", "kind": "rppd", "x": 4.0, "y": 5.0, "w": 1.0, "l": 2.0}]}))
+    assert placements(path, "cml_buf_2") == {"QX": (1.5, 2.5)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("not json", "cannot be read"),
+    ('{"devices": []}', "cannot be read"),
+    ('{"cell": "cml_buf_2", "devices": {"name": "QX"}}', "cannot be read"),
+    ('{"cell": "cml_buf_2", "devices": [{"name": "RX", "kind": "rppd", "x": 1.0}]}', "cannot be read"),
+    ('{"cell": "cml_buf_2", "devices": [{"name": "QX", "kind": "npn13G2", "x": "left", "y": 1.0}]}',
+     "cannot be read"),
+    ('{"cell": "cml_buf_2", "devices": [{"name": "QX", "kind": "npn13G2", "x": NaN, "y": 1.0}]}',
+     "places QX at"),
+    ('{"cell": "cml_bias", "devices": []}', "of cell cml_bias, not cml_buf_2"),
+    ('{"cell": "cml_buf_2", "devices": [{"name": "QX", "kind": "npn13G2", "x": 1.0, "y": 1.0},'
+     ' {"name": "QX", "kind": "npn13G2", "x": 2.0, "y": 1.0}]}', "lists QX twice"),
+])
+def test_garbled_placements(tmp_path, text, message):
+    path = tmp_path / "cml_buf_2.devices.json"
+    path.write_text(text)
+    with pytest.raises(TemplateError, match=message):
+        placements(path, "cml_buf_2")
+
+
+# ------------------------------------------------------------------------------
+# Checks that apply to each cell
+# ------------------------------------------------------------------------------
+
+def check_names(entry):
+    return [name for name, _ in cell_checks(entry, Path("x.spice"), Path("x.devices.json"))]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_checks_follow_the_table(name):
+    names = check_names(DRAWN[name])
+    assert "boundary" in names and "stacks" in names and "collectors" in names
+    assert ("guard-ring" in names) == DRAWN[name].ring
+
+
+@pytest.mark.parametrize("ring", [False, True])
+def test_block_keeps_the_hardening_checks(ring):
+    block = Cell(name="block", function="", tail="", ports=(), ring=ring, benches=(), signoff={}, row=False)
+    assert check_names(block) == (["guard-ring"] if ring else []) + ["collectors"]
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+COMMAND_TIMEOUT = 300
+
+
+def command(*args):
+    """Exit status of the command and its lines keyed by cell and check."""
+    run = subprocess.run([sys.executable, "-m", "twinrail.templatecheck", *map(str, args)],
+                         cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
+                         capture_output=True, text=True, timeout=COMMAND_TIMEOUT)
+    lines = run.stdout.splitlines()
+    results = {}
+    for line in lines[:-1]:
+        cell, _, rest = line.partition(": ")
+        check, _, outcome = rest.partition(" ")
+        results[cell, check] = outcome
+    return run, results
+
+
+def summary(run):
+    return run.stdout.splitlines()[-1]
+
+
+def test_command_passes_drawn_cells():
+    for name in CELLS:
+        build(name)
+    run, results = command(*CELLS)
+    assert run.returncode == 0, run.stdout + run.stderr
+    expected = sum(len(check_names(DRAWN[name])) for name in CELLS)
+    assert len(results) == expected
+    assert all(outcome == "ok" for outcome in results.values()), run.stdout
+    assert summary(run) == "templatecheck: %d checks run, 0 failed" % expected
+
+
+def test_command_missing_gds(tmp_path):
+    run, results = command("cml_buf_2", "--gds", tmp_path)
+    assert run.returncode == 1
+    assert len(results) == len(check_names(DRAWN["cml_buf_2"]))
+    for outcome in results.values():
+        assert outcome.startswith("FAIL layout ") and outcome.endswith("cml_buf_2.gds not found")
+    assert summary(run) == "templatecheck: %d checks run, %d failed" % (len(results), len(results))
+
+
+def test_command_garbled_gds(tmp_path):
+    (tmp_path / "cml_bias.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58 this is no stream file")
+    run, results = command("cml_bias", "--gds", tmp_path)
+    assert run.returncode == 1
+    assert results and all(outcome.startswith("FAIL cannot read") for outcome in results.values())
+
+
+def test_command_missing_netlist(tmp_path):
+    build("cml_buf_2")
+    run, results = command("cml_buf_2", "--netlists", tmp_path)
+    assert run.returncode == 1
+    assert results.pop(("cml_buf_2", "collectors")).startswith("FAIL netlist")
+    assert "not found" in run.stdout
+    assert all(outcome == "ok" for outcome in results.values()), run.stdout
+
+
+def test_command_garbled_device_list(tmp_path):
+    (tmp_path / "cml_buf_2.gds").write_bytes(build("cml_buf_2").read_bytes())
+    (tmp_path / "cml_buf_2.devices.json").write_text('{"cell": "cml_buf_2", "devices": [{"name": "QS1"}]}')
+    run, results = command("cml_buf_2", "--gds", tmp_path)
+    assert run.returncode == 1
+    assert results.pop(("cml_buf_2", "collectors")).startswith("FAIL device list")
+    assert "cannot be read" in run.stdout
+    assert all(outcome == "ok" for outcome in results.values()), run.stdout
+
+
+def test_command_unknown_cell():
+    build("cml_bias")
+    run, results = command("nocell", "cml_bias")
+    assert run.returncode == 1
+    assert results.pop(("nocell", "cell")).startswith("FAIL unknown cell nocell")
+    assert results and all(outcome == "ok" for outcome in results.values()), run.stdout
+    assert summary(run) == "templatecheck: %d checks run, 1 failed" % (len(results) + 1)
+
+
+@pytest.mark.parametrize("args", [(), ("cml_bias", "--bogus"), ("cml_bias", "--gds")])
+def test_command_bad_usage(args):
+    run, _ = command(*args)
+    assert run.returncode == 2, run.stdout + run.stderr
+    assert "usage:" in run.stderr
+
+
+# A made-up cml_bias with two npn13G2 on their own TRANS boxes, and its
+# netlist and device list beside it.
+FAKE_NETLIST = """\
+.subckt cml_bias IREF VB VCC VEE
+XQ1 VCC IREF n1 sub! npn13G2 Nx=1
+XQ2 n1 n1 VEE sub! npn13G2 Nx=1
+XR1 n1 VEE sub! rppd w=1e-6 l=10e-6 m=1 b=0
+.ends
+"""
+FAKE_TRANS = [(3.0, 8.0, 5.0, 10.0), (10.0, 8.0, 12.0, 10.0)]
+FAKE_DEVICES = {"cell": "cml_bias", "devices": [
+    {"name": "Q1", "kind": "npn13G2", "x": 4.0, "y": 9.0, "nx": 1},
+    {"name": "Q2", "kind": "npn13G2", "x": 11.0, "y": 9.0, "nx": 1},
+    {"name": "R1", "kind": "rppd", "x": 7.0, "y": 15.0, "w": 1.0, "l": 10.0}]}
+
+
+def fake_bias(folder, pins=(("IREF", tp.pin_x(2)), ("VB", tp.pin_x(5))), trans=FAKE_TRANS, stacks=None):
+    made_up(folder, name="cml_bias", stacks=stacks, trans=trans,
+            pins=[(pin, x, 6.0, 9.0) for pin, x in pins])
+    (folder / "cml_bias.spice").write_text(FAKE_NETLIST)
+    (folder / "cml_bias.devices.json").write_text(json.dumps(FAKE_DEVICES))
+
+
+def test_command_passes_made_up_cell(tmp_path):
+    fake_bias(tmp_path)
+    run, results = command("cml_bias", "--gds", tmp_path, "--netlists", tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert len(results) == len(check_names(DRAWN["cml_bias"]))
+    assert all(outcome == "ok" for outcome in results.values()), run.stdout
+
+
+@pytest.mark.parametrize("fault, check, message", [
+    (dict(pins=(("IREF", tp.pin_x(2) + 0.005), ("VB", tp.pin_x(5)))), "pins", "pin IREF .* not centred on"),
+    (dict(pins=(("A", tp.pin_x(5)), ("A_N", tp.pin_x(2)))), "pairs", "A at .* is not left of A_N"),
+    (dict(trans=[(3.0, 8.0, 5.0, 10.0), (6.995, 8.0, 12.0, 10.0)]), "collectors", "Q1 .* Q2 .* 1.995 um apart"),
+    (dict(stacks=on_sites((2, 7), (tp.VEE_Y,))), "stacks", "no via stack under the VCC rail"),
+], ids=["pins", "pairs", "collectors", "stacks"])
+def test_command_fails_made_up_fault(tmp_path, fault, check, message):
+    fake_bias(tmp_path, **fault)
+    run, results = command("cml_bias", "--gds", tmp_path, "--netlists", tmp_path)
+    assert run.returncode == 1, run.stdout + run.stderr
+    outcome = results.pop(("cml_bias", check))
+    assert re.match("FAIL .*" + message, outcome), outcome
+    assert all(outcome == "ok" for outcome in results.values()), run.stdout
+    assert summary(run) == "templatecheck: %d checks run, 1 failed" % (len(results) + 1)
