@@ -2,22 +2,35 @@
 # Makefile: build and check every view of the twinrail cells
 # ==============================================================================
 
-CELLS      := $(sort $(basename $(notdir $(wildcard layout/*.py))))
 PYTHON     ?= python3
 KIT        := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT    ?= klayout
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export PYTHONPATH   := $(CURDIR)
 
+# cells of the table
+CELLS := $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -m twinrail.cells)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(PYTHON) -m twinrail.cells failed, so the cell list is unknown)
+endif
+ifeq ($(strip $(CELLS)),)
+$(error $(PYTHON) -m twinrail.cells printed no cells)
+endif
+
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEF_BUILT  := build/lef/twinrail.lef build/lef/twinrail_site.lef
+CELL_TOML  := build/config/cells.toml
 
-.PHONY: all views gds lef setup check test lvs-kit density signoff extract clean
+# layout modules of the package, blocks.py where it exists
+LAYOUT_PY  := twinrail/layout.py twinrail/layers.py twinrail/pcells.py twinrail/template.py \
+              $(wildcard twinrail/blocks.py)
+
+.PHONY: all views gds lef config setup check test lvs-kit density signoff extract clean
 .DELETE_ON_ERROR:
 
 all: views
 
-views: setup schematics gds lef
+views: setup schematics gds lef config
 
 include mk/schematics.mk
 
@@ -38,14 +51,24 @@ build/setup.stamp: pyproject.toml
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.py twinrail/layout.py twinrail/template.py
+build/gds/%.gds: layout/%.py $(LAYOUT_PY)
 	@test -d "$(KIT)" || { echo "error: kit not found at $(KIT)" >&2; exit 1; }
 	$(KLAYOUT) -zz -r $<
 
 lef: $(LEF_BUILT)
 
-$(LEF_BUILT) &: $(GDS) twinrail/lef.py twinrail/cells.py
+$(LEF_BUILT) &: $(GDS) twinrail/lef.py twinrail/cells.py twinrail/layers.py
 	$(PYTHON) -m twinrail.lef $(GDS) --out build/lef/twinrail.lef --site build/lef/twinrail_site.lef
+
+# ------------------------------------------------------------------------------
+# Cell part of the sign-off configuration
+# ------------------------------------------------------------------------------
+# signoff's rebuilt check holds signoff/cells.toml equal to this one.
+
+config: $(CELL_TOML)
+
+$(CELL_TOML): twinrail/cells.py
+	$(PYTHON) -m twinrail.cells --toml $@
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -2,7 +2,7 @@
 # schematics.mk: xschem netlists for simulation and LVS
 # ==============================================================================
 
-CELLS       ?= cml_bias cml_buf_2
+# CELLS comes from the including Makefile, which reads the cell table.
 XSCHEM      ?= xschem
 XSCHEMRC    ?= xschem/xschemrc
 SPICE_DIR   ?= build/spice
@@ -18,13 +18,18 @@ XSCHEM_HOME      := $(if $(HOME),$(HOME),$(CURDIR)/build/xschem-home)
 XSCHEM_SPICE_TCL := set undo_type memory; set top_is_subckt 1
 XSCHEM_LVS_TCL   := set undo_type memory; set lvs_netlist 1
 
-.PHONY: schematics spice-netlists lvs-netlists clean-schematics
+.PHONY: schematics spice-netlists lvs-netlists clean-schematics cell-list
 
 schematics: spice-netlists lvs-netlists
 
-spice-netlists: $(SPICE_NETLISTS)
+spice-netlists: cell-list $(SPICE_NETLISTS)
 
-lvs-netlists: $(LVS_NETLISTS)
+lvs-netlists: cell-list $(LVS_NETLISTS)
+
+# A single netlist can be made by name without the list.
+cell-list:
+	@test -n "$(strip $(CELLS))" || \
+	  { echo "error: no CELLS given; the Makefile reads them from twinrail/cells.py" >&2; exit 1; }
 
 # netlist rule body
 # $(1) tcl settings, $(2) cell name. xschem writes to a temporary name first
@@ -60,5 +65,5 @@ $(LVS_DIR)/%.cdl: xschem/%.sch xschem/%.sym $(XSCHEMRC)
 	$(call xschem_netlist,$(XSCHEM_LVS_TCL),$*)
 	@sed -E -i 's/^(Q[^ ]+( [^ ]+){4} npn13G2 le=[^ ]+ we=[^ ]+) m=([0-9]+)$$/\1 Nx=\3 m=1/' $@
 
-clean-schematics:
+clean-schematics: cell-list
 	rm -f $(SPICE_NETLISTS) $(LVS_NETLISTS)

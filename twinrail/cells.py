@@ -2,7 +2,11 @@
 # cells.py: the table of drawn cells
 # ==============================================================================
 
+import argparse
 import dataclasses
+import json
+import os
+import re
 import sys
 from collections import namedtuple
 
@@ -75,5 +79,87 @@ def names():
     return [cell.name for cell in TABLE]
 
 
+# ------------------------------------------------------------------------------
+# Cell part of the sign-off configuration
+# ------------------------------------------------------------------------------
+
+TOML_BANNER = """\
+# ==============================================================================
+# cells.toml: written by twinrail/cells.py from its cell table
+# ==============================================================================
+# Regenerate with `python3 -m twinrail.cells --toml signoff/cells.toml`.
+"""
+
+
+def toml_key(name):
+    return name if re.fullmatch(r"[A-Za-z0-9_-]+", name) else json.dumps(name)
+
+
+def toml_value(value):
+    # JSON's string escapes are a subset of those of a TOML basic string
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value, ensure_ascii=False)
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float) and value == value and abs(value) != float("inf"):
+        return repr(value)
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join("%s = %s" % (toml_key(key), toml_value(item)) for key, item in value.items()) + "}"
+    raise ValueError("no TOML form for %r" % (value,))
+
+
+def signoff_table(cell):
+    """The cell's [[cell]] table of the sign-off configuration."""
+    clashes = sorted({"name", "row"} & set(cell.signoff))
+    if clashes:
+        raise ValueError("%s: signoff keys %s come from the table's own fields" % (cell.name, ", ".join(clashes)))
+    table = {"name": cell.name}
+    table.update(cell.signoff)
+    if not cell.row:
+        table["row"] = False
+    return table
+
+
+def signoff_toml(table=TABLE):
+    lines = [TOML_BANNER, "[library]", "cells = " + toml_value([cell.name for cell in table])]
+    for cell in table:
+        entries = signoff_table(cell)
+        width = max(len(toml_key(key)) for key in entries)
+        lines += ["", "[[cell]]"]
+        lines += ["%-*s = %s" % (width, toml_key(key), toml_value(value)) for key, value in entries.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write(path, text):
+    directory = os.path.dirname(path)
+    if directory:
+        os.makedirs(directory, exist_ok=True)
+    temporary = path + ".part"
+    with open(temporary, "w") as handle:
+        handle.write(text)
+    os.replace(temporary, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m twinrail.cells",
+                                     description="Print the drawn cells, or write their part of the sign-off configuration.")
+    parser.add_argument("--toml", metavar="PATH", help="write the cell list and [[cell]] tables to PATH")
+    arguments = parser.parse_args(argv)
+    if arguments.toml:
+        try:
+            text = signoff_toml()
+        except ValueError as error:
+            sys.stderr.write("error: %s\n" % error)
+            return 1
+        write(arguments.toml, text)
+    else:
+        sys.stdout.write(" ".join(names()) + "\n")
+    return 0
+
+
 if __name__ == "__main__":
-    sys.stdout.write(" ".join(names()) + "\n")
+    sys.exit(main())
