@@ -3,8 +3,8 @@
 // ==============================================================================
 
 module cml_bias (
-    inout  wire IREF,
-    inout  wire VB,
+    input  wire IREF,
+    output wire VB,
     inout  wire VCC,
     inout  wire VEE
 );

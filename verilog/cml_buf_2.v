@@ -7,7 +7,7 @@ module cml_buf_2 (
     input  wire A_N,
     output wire Y,
     output wire Y_N,
-    inout  wire VB,
+    input  wire VB,
     inout  wire VCC,
     inout  wire VEE
 );
