@@ -9,6 +9,7 @@ import pya
 
 sys.path.insert(0, os.getcwd())
 
+from twinrail import layers
 from twinrail import template as tp
 
 WIDTH_PX    = 1100
@@ -18,10 +19,10 @@ NOTE_SIZE   = 0.6
 SMALL_SIZE  = 0.45
 
 # layers shown, as layer/datatype
-SHOWN = {
-    "1/0", "14/0", "26/0", "40/0", "128/0",
-    "8/0", "10/0", "10/2", "30/0", "50/0", "67/0", "125/0", "189/4",
-}
+SHOWN = {"%d/%d" % layers.LAYERS[name] for name in (
+    "Activ", "pSD", "TRANS", "Substrate", "PolyRes",
+    "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopVia1", "prBoundary",
+)} | {"%d/%d" % layers.pin("Metal2")}
 
 
 def fail(message):
@@ -100,8 +101,8 @@ note("VEE", right, tp.VEE_Y)
 note("Metal1, Metal3, TopMetal1", right, tp.VEE_Y + 2.5, SMALL_SIZE)
 
 # signal pins, outlined and named
-pin_layer = layout.find_layer(10, 2)
-text_layer = layout.find_layer(10, 25)
+pin_layer = layout.find_layer(*layers.pin("Metal2"))
+text_layer = layout.find_layer(*layers.text("Metal2"))
 pins = pya.Region(top.shapes(pin_layer)) if pin_layer is not None else pya.Region()
 if text_layer is not None:
     for shape in top.shapes(text_layer).each():
@@ -114,7 +115,7 @@ if text_layer is not None:
                  pya.HAlign.HAlignCenter)
 
 # guard rings
-substrate = layout.find_layer(40, 0)
+substrate = layout.find_layer(*layers.LAYERS["Substrate"])
 if substrate is not None:
     for ring in pya.Region(top.shapes(substrate)).merged().each():
         if ring.holes() > 0:

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from twinrail import layers
 from twinrail import pcells
 from twinrail import template as tp
 from twinrail.benches import headroom
@@ -26,13 +27,9 @@ ROWS = 2
 TEMPERATURE = 125.0
 SUPPLY = 3.78
 
-LAYERS = {
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = list(layers.METALS)
+CUTS = [layers.CUTS[(lower, upper)] for lower, upper in zip(METALS, METALS[1:])]
+LAYERS = {name: layers.LAYERS[name] for name in METALS + CUTS}
 
 WIRE_LIMIT = {"Metal1": tp.J_METAL1_MA_PER_UM, "Metal2": tp.J_METAL_MA_PER_UM, "Metal3": tp.J_METAL_MA_PER_UM,
               "Metal4": tp.J_METAL_MA_PER_UM, "Metal5": tp.J_METAL_MA_PER_UM, "TopMetal1": tp.J_TOPMETAL_MA_PER_UM}
@@ -91,7 +88,7 @@ class Layout:
             index = self.layout.find_layer(layer, datatype)
             region = kdb.Region() if index is None else kdb.Region(self.top.begin_shapes_rec(index))
             self.regions[name] = region.merged()
-        boundary = self.layout.find_layer(189, 4)
+        boundary = self.layout.find_layer(*layers.LAYERS["prBoundary"])
         outline = kdb.Region() if boundary is None else kdb.Region(self.top.begin_shapes_rec(boundary))
         if outline.is_empty():
             raise DensityError(f"{path}: {cell} has no prBoundary")
