@@ -6,128 +6,94 @@ import os
 import shutil
 import stat
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from twinrail.benches.spice import number, read_netlist
+from twinrail.cells import CELLS, names
+
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/schematics"
 SUBSTRATE = "sub!"
 
-# expected devices
-# Nodes are C B E for npn13G2 and P M for rppd and ptap1, without the
-# substrate node that the checks add.
 NPN = "npn13G2"
 RPPD = "rppd"
 PTAP = "ptap1"
 
-CELLS = {
-    "cml_bias": {
-        "ports": ["IREF", "VB", "VCC", "VEE"],
-        "devices": {
-            "QD1":  (NPN,  ("VCC", "VCC", "nd1"),   {"Nx": 1}),
-            "QD2":  (NPN,  ("nd1", "nd1", "nfc"),   {"Nx": 1}),
-            "QF":   (NPN,  ("nfc", "IREF", "nvbf"), {"Nx": 1}),
-            "RPD":  (RPPD, ("nvbf", "VEE"),         {"w": 1e-6, "l": 10e-6, "b": 0, "m": 1}),
-            "RISO": (RPPD, ("nvbf", "VB"),          {"w": 1e-6, "l": 0.89e-6, "b": 0, "m": 1}),
-            "QDR":  (NPN,  ("IREF", "IREF", "nrc"), {"Nx": 1}),
-            "QR":   (NPN,  ("nrc", "nvbf", "nre"),  {"Nx": 1}),
-            "RER":  (RPPD, ("nre", "VEE"),          {"w": 1e-6, "l": 0.5e-6, "b": 0, "m": 1}),
-            "TAP":  (PTAP, ("VEE", SUBSTRATE),      {"w": 0.8e-6, "l": 3e-6}),
-        },
-    },
-    "cml_buf_2": {
-        "ports": ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"],
-        "devices": {
-            "QFA":  (NPN,  ("VCC", "A", "la"),      {"Nx": 1}),
-            "QFAN": (NPN,  ("VCC", "A_N", "lan"),   {"Nx": 1}),
-            "RFA":  (RPPD, ("la", "VEE"),           {"w": 1e-6, "l": 22.9e-6, "b": 0, "m": 1}),
-            "RFAN": (RPPD, ("lan", "VEE"),          {"w": 1e-6, "l": 22.9e-6, "b": 0, "m": 1}),
-            "QS1":  (NPN,  ("Y_N", "la", "ne"),     {"Nx": 1}),
-            "QS2":  (NPN,  ("Y", "lan", "ne"),      {"Nx": 1}),
-            "RL1":  (RPPD, ("VCC", "Y_N"),          {"w": 2e-6, "l": 2.815e-6, "b": 0, "m": 1}),
-            "RL2":  (RPPD, ("VCC", "Y"),            {"w": 2e-6, "l": 2.815e-6, "b": 0, "m": 1}),
-            "QDS":  (NPN,  ("ne", "ne", "nt"),      {"Nx": 1}),
-            "QT":   (NPN,  ("nt", "VB", "nte"),     {"Nx": 2}),
-            "RET":  (RPPD, ("nte", "VEE"),          {"w": 2e-6, "l": 0.5e-6, "b": 0, "m": 1}),
-            "TAP":  (PTAP, ("VEE", SUBSTRATE),      {"w": 1.0222e-6, "l": 45.9978e-6}),
-        },
-    },
-}
+
+def expected_devices(cell, folder=CASES):
+    """Name -> (model, nodes, params) of tests/cases/schematics/CELL.toml."""
+    path = folder / f"{cell}.toml"
+    assert path.is_file(), f"{cell} has no expected devices in {path}"
+    devices = tomllib.loads(path.read_text())["devices"]
+    return {name: (entry["model"], tuple(entry["nodes"]), entry["params"]) for name, entry in devices.items()}
+
+
+def table_ports(cell):
+    return [port.name for port in CELLS[cell].ports]
 
 
 # ------------------------------------------------------------------------------
 # netlist reading
 # ------------------------------------------------------------------------------
-def read_subckt(path, cell):
-    """Ports and element lines of .subckt `cell`, continuation lines joined."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        elif raw.strip() and not raw.lstrip().startswith("*"):
-            lines.append(raw.strip())
-
-    headers = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt ")]
-    assert len(headers) == 1, f"{path}: expected one .subckt, found {len(headers)}"
-    start = headers[0]
-    header = lines[start].split()
-    assert header[1] == cell, f"{path}: .subckt {header[1]}, expected {cell}"
-    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
-    return header[2:], lines[start + 1:end]
+def subcircuit(path, cell):
+    """The netlist's one .subckt, which must be `cell`."""
+    circuit = read_netlist(path)
+    found = [part.name for part in circuit.subcircuits.values()]
+    assert found == [cell], f"{path}: .subckt {', '.join(found)}, expected {cell}"
+    assert not circuit.elements, f"{path}: elements outside .subckt {cell}"
+    return circuit.subcircuits[cell.lower()]
 
 
 def split_params(fields):
     words = [field for field in fields if "=" not in field]
-    params = dict(field.split("=", 1) for field in fields if "=" in field)
+    params = {key.lower(): value for key, value in (field.split("=", 1) for field in fields if "=" in field)}
     return words, params
-
-
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    text = text.strip().lower()
-    if text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
 
 
 def assert_params(where, found, expected, rel_tol=1e-9):
     for key, value in expected.items():
+        key = key.lower()
         assert key in found, f"{where}: parameter {key} missing"
         assert math.isclose(number(found[key]), value, rel_tol=rel_tol, abs_tol=1e-18), \
             f"{where}: {key}={found[key]}, expected {value}"
 
 
 def parse_spice(path, cell):
-    """Devices of the simulation netlist as name -> (model, nodes, params)."""
-    ports, elements = read_subckt(path, cell)
+    """Ports, and devices of the simulation netlist as name -> (model, nodes, params)."""
+    part = subcircuit(path, cell)
     devices = {}
-    for line in elements:
-        fields = line.split()
-        assert fields[0].startswith("X"), f"{path}: unexpected element {fields[0]}"
-        words, params = split_params(fields[1:])
-        devices[fields[0][1:]] = (words[-1], tuple(words[:-1]), params)
-    return ports, devices
+    for element in part.elements:
+        assert element.name.startswith("X"), f"{path}: unexpected element {element.name}"
+        devices[element.name[1:]] = (element.model, tuple(element.nodes), element.values)
+    return part.ports, devices
 
 
 def parse_cdl(path, cell):
-    """Devices of the LVS netlist as name -> (model, nodes, params)."""
-    ports, elements = read_subckt(path, cell)
+    """Ports, and devices of the LVS netlist as name -> (model, nodes, params).
+
+    The bench reader keeps only the line of a Q or R element, so its fields
+    are split here.
+    """
+    part = subcircuit(path, cell)
     devices = {}
-    for line in elements:
-        fields = line.split()
+    for element in part.elements:
+        fields = element.text.split()
         name = fields[0]
         words, params = split_params(fields[1:])
         if name.startswith("Q"):
             devices[name[1:]] = (words[-1], tuple(words[:-1]), params)
-        elif name.startswith("R") and "$SUB" in params:
+        elif name.startswith("R") and "$sub" in params:
             model = next(word for word in words if word.startswith("$["))
-            nodes = tuple(words[:2]) + (params.pop("$SUB"),)
+            nodes = tuple(words[:2]) + (params.pop("$sub"),)
             devices[name[1:]] = (model.strip("$[]"), nodes, params)
         elif name.startswith("R"):
             devices[name[1:]] = (words[-1], tuple(words[:-1]), params)
         else:
             pytest.fail(f"{path}: unexpected element {name}")
-    return ports, devices
+    return part.ports, devices
 
 
 # ------------------------------------------------------------------------------
@@ -152,7 +118,8 @@ def netlists(tmp_path_factory):
     base = tmp_path_factory.mktemp("netlists")
     home = base / "home"
     home.mkdir()
-    result = make(ROOT, home, "schematics", f"SPICE_DIR={base}/spice", f"LVS_DIR={base}/lvs")
+    result = make(ROOT, home, "schematics", "CELLS=" + " ".join(names()),
+                  f"SPICE_DIR={base}/spice", f"LVS_DIR={base}/lvs")
     assert result.returncode == 0, result.stdout + result.stderr
     assert (home / ".xschem").is_dir()
     return base
@@ -161,16 +128,16 @@ def netlists(tmp_path_factory):
 # ------------------------------------------------------------------------------
 # simulation netlists
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", names())
 def test_spice_ports(netlists, cell):
     ports, _ = parse_spice(netlists / "spice" / f"{cell}.spice", cell)
-    assert ports == CELLS[cell]["ports"]
+    assert ports == table_ports(cell)
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", names())
 def test_spice_devices(netlists, cell):
     _, devices = parse_spice(netlists / "spice" / f"{cell}.spice", cell)
-    expected = CELLS[cell]["devices"]
+    expected = expected_devices(cell)
     assert sorted(devices) == sorted(expected)
 
     for name, (model, nodes, params) in expected.items():
@@ -178,17 +145,17 @@ def test_spice_devices(netlists, cell):
         assert found_model == model, f"X{name}: model {found_model}"
         if model == NPN:
             assert found_nodes == nodes + (SUBSTRATE,), f"X{name}: nodes {found_nodes}"
-            assert set(found_params) == {"Nx"}
+            assert set(found_params) == {"nx"}
         elif model == RPPD:
             assert found_nodes == nodes + (SUBSTRATE,), f"X{name}: nodes {found_nodes}"
             assert set(found_params) == {"w", "l", "b", "m"}
         else:
             assert found_nodes == nodes, f"X{name}: nodes {found_nodes}"
-            assert set(found_params) == {"R", "w", "l"}
+            assert set(found_params) == {"r", "w", "l"}
         assert_params(f"X{name}", found_params, params)
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", names())
 def test_substrate_reaches_vee_only_through_tap(netlists, cell):
     ports, devices = parse_spice(netlists / "spice" / f"{cell}.spice", cell)
     assert SUBSTRATE not in ports
@@ -204,11 +171,11 @@ def test_substrate_reaches_vee_only_through_tap(netlists, cell):
 # ------------------------------------------------------------------------------
 # LVS netlists
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", names())
 def test_cdl_matches_table(netlists, cell):
     ports, devices = parse_cdl(netlists / "lvs" / f"{cell}.cdl", cell)
-    assert ports == CELLS[cell]["ports"]
-    expected = CELLS[cell]["devices"]
+    assert ports == table_ports(cell)
+    expected = expected_devices(cell)
     assert sorted(devices) == sorted(expected)
 
     for name, (model, nodes, params) in expected.items():
@@ -228,14 +195,13 @@ def test_cdl_matches_table(netlists, cell):
             assert_params(name, found_params, {"A": area, "P": perimeter}, rel_tol=1e-3)
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", names())
 def test_cdl_element_prefixes(netlists, cell):
     """Element letters that the kit's LVS reader sorts devices by."""
-    _, elements = read_subckt(netlists / "lvs" / f"{cell}.cdl", cell)
-    for line in elements:
-        name = line.split()[0]
-        model = CELLS[cell]["devices"][name[1:]][0]
-        assert name[0] == ("Q" if model == NPN else "R"), line
+    expected = expected_devices(cell)
+    for element in subcircuit(netlists / "lvs" / f"{cell}.cdl", cell).elements:
+        model = expected[element.name[1:]][0]
+        assert element.name[0] == ("Q" if model == NPN else "R"), element.text
 
 
 # ------------------------------------------------------------------------------
@@ -243,7 +209,25 @@ def test_cdl_element_prefixes(netlists, cell):
 # ------------------------------------------------------------------------------
 def test_reader_rejects_wrong_cell(netlists):
     with pytest.raises(AssertionError):
-        read_subckt(netlists / "spice" / "cml_bias.spice", "cml_buf_2")
+        subcircuit(netlists / "spice" / "cml_bias.spice", "cml_buf_2")
+
+
+def test_every_table_cell_has_expected_devices():
+    missing = [cell for cell in names() if not (CASES / f"{cell}.toml").is_file()]
+    assert not missing, f"no expected devices in {CASES} for " + ", ".join(missing)
+    strays = sorted(path.stem for path in CASES.glob("*.toml") if path.stem not in CELLS)
+    assert not strays, "expected devices of cells outside the table: " + ", ".join(strays)
+
+
+def test_cell_without_expected_devices_fails():
+    with pytest.raises(AssertionError, match="no expected devices"):
+        expected_devices("cml_nokit_9")
+
+
+def test_garbled_expected_devices_fail(tmp_path):
+    (tmp_path / "cml_bias.toml").write_text('[devices]\nQD1 = {model = "npn13G2", nodes = [\n')
+    with pytest.raises(tomllib.TOMLDecodeError):
+        expected_devices("cml_bias", tmp_path)
 
 
 def test_parameter_check_catches_both_directions():
@@ -277,6 +261,14 @@ def test_missing_schematic_fails(tmp_path, target):
 def test_unknown_cell_fails(tmp_path):
     root = copy_project(tmp_path / "project")
     assert_make_fails(root, tmp_path, "build/spice/nosuch.spice", "nosuch")
+
+
+def test_list_targets_need_the_cells(tmp_path):
+    root = copy_project(tmp_path / "project")
+    result = make(root, tmp_path, "schematics")
+    assert result.returncode != 0, result.stdout
+    assert "no CELLS given" in result.stderr, result.stderr
+    assert not (root / "build").exists()
 
 
 @pytest.mark.parametrize("target", ["build/spice/cml_buf_2.spice", "build/lvs/cml_buf_2.cdl"])
@@ -324,12 +316,15 @@ def fake_xschem(folder, body):
     return script
 
 
+BIAS_HEADER = ".subckt cml_bias " + " ".join(table_ports("cml_bias")) + "\\n"
+
+
 @pytest.mark.parametrize("body, message", [
     (None, "no netlist"),
     ("", "no netlist"),
     ("* only a comment\\n", "no .subckt"),
-    (".subckt cml_bias IREF VB VCC VEE\\n", "no .ends"),
-    (".subckt cml_bias IREF VB VCC VEE\\n*  QD1 -  npn13G2  IS MISSING !!!!\\n.ends\\n", "missing symbols"),
+    (BIAS_HEADER, "no .ends"),
+    (BIAS_HEADER + "*  QD1 -  npn13G2  IS MISSING !!!!\\n.ends\\n", "missing symbols"),
 ])
 def test_bad_xschem_output_fails(tmp_path, body, message):
     root = copy_project(tmp_path / "project")
@@ -343,7 +338,7 @@ def test_bad_xschem_output_fails(tmp_path, body, message):
 def test_fake_xschem_good_output_passes(tmp_path):
     """The stand-in passes the checks when its netlist is whole."""
     root = copy_project(tmp_path / "project")
-    xschem = fake_xschem(tmp_path, ".subckt cml_bias IREF VB VCC VEE\\n.ends\\n")
+    xschem = fake_xschem(tmp_path, BIAS_HEADER + ".ends\\n")
     result = make(root, tmp_path, f"XSCHEM={xschem}", "build/spice/cml_bias.spice")
     assert result.returncode == 0, result.stderr
     assert (root / "build" / "spice" / "cml_bias.spice").exists()
