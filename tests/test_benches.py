@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,11 +17,24 @@ from conftest import require
 from twinrail.benches import bias, biasload, dc, headroom, post, runner, undriven
 from twinrail.benches.headroom import Stress
 from twinrail.benches.spice import BenchError, Plot, number, read_circuit, read_netlist, read_raw
+from twinrail.cells import CELLS, TABLE, names
 
 ROOT       = Path(__file__).resolve().parents[1]
 BENCHES    = ROOT / "benches"
 CASES      = ROOT / "tests/cases/benches"
-SCHEMATICS = [ROOT / "build/spice/cml_bias.spice", ROOT / "build/spice/cml_buf_2.spice"]
+SCHEMATICS = [ROOT / f"build/spice/{cell}.spice" for cell in names()]
+
+# cells under test in the dc bench
+DC_CELLS   = [cell.name for cell in TABLE if "dc" in cell.benches]
+
+
+def expected_figures(cell, bench, folder=CASES / "figures"):
+    """Figure names of tests/cases/benches/figures/CELL.toml, with the cell's prefix."""
+    path = folder / f"{cell}.toml"
+    assert path.is_file(), f"{cell} has no expected figures in {path}"
+    found = tomllib.loads(path.read_text())
+    assert bench in found, f"{path}: no figures of the {bench} bench"
+    return [f"{cell}_{name}" for name in found[bench]]
 
 
 @pytest.fixture
@@ -167,7 +181,7 @@ def test_instances_find_every_npn13g2_of_the_netlist(netlists):
     assert not missing, "not built (make views): " + ", ".join(missing)
     text = "\n".join(path.read_text() for path in netlists)
     found = headroom.instances(read_circuit((BENCHES / "dc.sp").read_text()), read_circuit(text))
-    assert {instance.cell.lower() for instance in found} == {"cml_bias", "cml_buf_2"}
+    assert {instance.cell.lower() for instance in found} == {cell.lower() for cell in DC_CELLS}
     for instance in found:
         body = re.search(rf"(?ims)^\.subckt {instance.cell}\b.*?^\.ends", text)[0]
         listed = sorted(name.lower() for name in re.findall(r"(?im)^(x\w+)\s.*\bnpn13g2\b", body))
@@ -352,17 +366,36 @@ def test_dc_post_on_captured_run(tmp_path, capsys):
     code, printed = run_dc(copy_case("dc", tmp_path), capsys)
     assert code == 0
     lines = printed.out.strip().split("\n")
-    assert [line.split(" = ")[0] for line in lines] == [
-        "cml_bias_vce_on_max_v", "cml_bias_vcb_max_v", "cml_bias_vbc_fwd_max_v", "cml_bias_vbc_int_fwd_max_v",
-        "cml_buf_2_swing_mv", "cml_buf_2_tail_ua", "cml_buf_2_tail_ua", "cml_buf_2_vce_on_max_v", "cml_buf_2_vcb_max_v",
-        "cml_buf_2_vbc_fwd_max_v", "cml_buf_2_vbc_int_fwd_max_v"]
+    printed_names = [line.split(" = ")[0] for line in lines]
+    expected = {cell: expected_figures(cell, "dc") for cell in DC_CELLS}
+    assert len(printed_names) == sum(map(len, expected.values())), printed_names
+    for cell, figures in expected.items():
+        assert [name for name in printed_names if name.startswith(cell + "_")] == figures
     values = figure_map((line.split(" = ")[0], float(line.split(" = ")[1])) for line in lines)
     assert 300 < values["cml_buf_2_swing_mv"][0] < 500
     assert 850 < min(values["cml_buf_2_tail_ua"]) <= max(values["cml_buf_2_tail_ua"]) < 1150
 
     # collector current through rcx and rci puts collCI below the collector
-    for cell in ("cml_bias", "cml_buf_2"):
+    for cell in DC_CELLS:
         assert values[f"{cell}_vbc_int_fwd_max_v"][0] > values[f"{cell}_vbc_fwd_max_v"][0]
+
+
+def test_every_dc_cell_has_expected_figures():
+    missing = [cell for cell in DC_CELLS if not (CASES / "figures" / f"{cell}.toml").is_file()]
+    assert not missing, "no expected figures for " + ", ".join(missing)
+    strays = sorted(path.stem for path in (CASES / "figures").glob("*.toml") if path.stem not in CELLS)
+    assert not strays, "expected figures of cells outside the table: " + ", ".join(strays)
+
+
+def test_missing_expected_figures_fail(tmp_path):
+    with pytest.raises(AssertionError, match="no expected figures"):
+        expected_figures("cml_bias", "dc", tmp_path)
+    (tmp_path / "cml_bias.toml").write_text('undriven = ["vce_on_max_v"]\n')
+    with pytest.raises(AssertionError, match="no figures of the dc bench"):
+        expected_figures("cml_bias", "dc", tmp_path)
+    (tmp_path / "cml_bias.toml").write_text('dc = ["vce_on_max_v"\n')
+    with pytest.raises(tomllib.TOMLDecodeError):
+        expected_figures("cml_bias", "dc", tmp_path)
 
 
 def test_undriven_post_on_captured_run(tmp_path, capsys):
@@ -409,7 +442,8 @@ def truncated(text):
                                                                        "v(q.xcml_buf_2.xqt.qnpn13g2#collci)")),
      "not a number"),
     (lambda folder: (folder / "cells.spice").unlink(), "no such netlist"),
-    (lambda folder: (folder / "cells.spice").write_text(".subckt cml_buf_2 A A_N Y Y_N VB VCC VEE\n"), "has no .ends"),
+    (lambda folder: (folder / "cells.spice").write_text(
+        ".subckt cml_buf_2 " + " ".join(port.name for port in CELLS["cml_buf_2"].ports) + "\n"), "has no .ends"),
     (lambda folder: (folder / "dc.sp").write_text("* no states\n.end\n"), "writes no raw file"),
     (lambda folder: (folder / "dc.sp").write_text((folder / "dc.sp").read_text().replace("dc_a_low.raw", "dc_a_high.raw")), "twice"),
 ])

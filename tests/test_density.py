@@ -15,6 +15,7 @@ import pytest
 from twinrail import density, pcells
 from twinrail import template as tp
 from twinrail.benches.spice import read_raw
+from twinrail.cells import names
 
 from conftest import template_stack
 
@@ -412,7 +413,7 @@ def built(*targets):
 
 @pytest.fixture(scope="module")
 def views():
-    built("build/gds/cml_buf_2.gds", "build/gds/cml_bias.gds", "build/spice/cml_buf_2.spice", "build/spice/cml_bias.spice")
+    built(*[f"build/gds/{cell}.gds" for cell in names()], *[f"build/spice/{cell}.spice" for cell in names()])
 
 
 def captured(folder):
@@ -430,7 +431,7 @@ def check(folder, cells=("cml_buf_2",)):
 
 
 def test_drawn_cells_pass(views, tmp_path):
-    done = check(captured(tmp_path / "run"), ("cml_bias", "cml_buf_2"))
+    done = check(captured(tmp_path / "run"), names())
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr
     assert "0 over the limit" in done.stdout
 

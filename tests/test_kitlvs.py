@@ -12,6 +12,7 @@ import pytest
 from conftest import require
 
 from twinrail import kitlvs
+from twinrail.cells import names
 from twinrail.kitlvs import KitLvsError
 
 # The case files end in .txt because the ignore list drops *.log and *.lvsdb.
@@ -20,7 +21,10 @@ CASES = ROOT / "tests/cases/kitlvs"
 GDS   = ROOT / "build/gds"
 LVS   = ROOT / "build/lvs"
 
-VIEWS = [GDS / "cml_bias.gds", GDS / "cml_buf_2.gds", LVS / "cml_bias.cdl", LVS / "cml_buf_2.cdl"]
+VIEWS = [GDS / f"{cell}.gds" for cell in names()] + [LVS / f"{cell}.cdl" for cell in names()]
+
+# the cell whose netlist gets a larger ptap1 in the kit runs
+ALTERED = "cml_buf_2"
 
 
 @pytest.fixture
@@ -188,33 +192,35 @@ def test_zero_jobs_is_refused(tmp_path):
 
 @pytest.fixture(scope="module")
 def kit_runs(tmp_path_factory):
-    """cml_bias as drawn, and cml_buf_2 against a netlist whose ptap1 area is 5 % larger."""
+    """Every cell as drawn, but ALTERED against a netlist whose ptap1 area is 5 % larger."""
     netlists = tmp_path_factory.mktemp("netlists")
-    shutil.copy(LVS / "cml_bias.cdl", netlists)
+    for cell in names():
+        shutil.copy(LVS / f"{cell}.cdl", netlists)
 
     def larger(line):
         return re.sub(r"\bA=(\S+)", lambda match: f"A={float(match.group(1)) * 1.05:.6g}", line) if " ptap1 " in line else line
 
-    original = (LVS / "cml_buf_2.cdl").read_text()
+    original = (LVS / f"{ALTERED}.cdl").read_text()
     altered = "\n".join(larger(line) for line in original.splitlines()) + "\n"
     assert altered != original
-    (netlists / "cml_buf_2.cdl").write_text(altered)
+    (netlists / f"{ALTERED}.cdl").write_text(altered)
 
     runs = tmp_path_factory.mktemp("runs")
-    code, output = run("cml_bias", "cml_buf_2", "--netlists", netlists, "--runs", runs, "--gds", GDS)
+    code, output = run(*names(), "--netlists", netlists, "--runs", runs, "--gds", GDS)
     return code, output, runs
 
 
 @needs_views
-def test_drawn_bias_passes(kit_runs):
+@pytest.mark.parametrize("cell", [cell for cell in names() if cell != ALTERED])
+def test_drawn_cell_passes(kit_runs, cell):
     _, output, runs = kit_runs
-    assert line_of(output, "cml_bias") == "cml_bias: PASS"
-    assert (runs / "cml_bias" / "cml_bias_extracted.cir").is_file()
+    assert line_of(output, cell) == f"{cell}: PASS"
+    assert (runs / cell / f"{cell}_extracted.cir").is_file()
 
 
 @needs_views
 def test_larger_ptap_fails(kit_runs):
     code, output, _ = kit_runs
     assert code == 1
-    assert re.match(r"cml_buf_2: FAIL device TAP \(layout \$\d+\) parameters differ", line_of(output, "cml_buf_2"))
-    assert re.search(r"^kit lvs: 2 runs, \d+ s$", output, re.MULTILINE)
+    assert re.match(rf"{ALTERED}: FAIL device TAP \(layout \$\d+\) parameters differ", line_of(output, ALTERED))
+    assert re.search(rf"^kit lvs: {len(names())} runs, \d+ s$", output, re.MULTILINE)

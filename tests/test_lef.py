@@ -10,9 +10,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from twinrail import lef
+from twinrail import layers, lef
 from twinrail import template as tp
-from twinrail.cells import CELLS
+from twinrail.cells import CELLS, names
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -31,7 +31,7 @@ def macro(cell):
 # Abstracts of the drawn cells
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", names())
 def test_size_and_site(cell):
     text = macro(cell)
     width, height = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", text).groups())
@@ -40,7 +40,7 @@ def test_size_and_site(cell):
     assert "SITE %s ;" % tp.SITE_NAME in text
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", names())
 def test_every_port_once_with_its_use(cell):
     text = macro(cell)
     names = re.findall(r"^  PIN (\S+)$", text, re.M)
@@ -51,7 +51,7 @@ def test_every_port_once_with_its_use(cell):
         assert "DIRECTION %s ;" % port.direction in block
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", names())
 def test_rails_and_signal_pins(cell):
     text = macro(cell)
     for port in CELLS[cell].ports:
@@ -125,7 +125,7 @@ def test_missing_pin_label_fails(tmp_path):
     layout = kdb.Layout()
     layout.read(gds("cml_buf_2"))
     cell = layout.cell("cml_buf_2")
-    index = layout.find_layer(10, 25)
+    index = layout.find_layer(*layers.text(tp.PIN_LAYER))
     for shape in list(cell.shapes(index).each()):
         if shape.is_text() and shape.text_string == "Y":
             cell.shapes(index).erase(shape)
