@@ -5,6 +5,7 @@
 import argparse
 import dataclasses
 import json
+import math
 import os
 import re
 import sys
@@ -96,14 +97,15 @@ def toml_key(name):
 
 
 def toml_value(value):
-    # JSON's string escapes are a subset of those of a TOML basic string
     if isinstance(value, bool):
         return "true" if value else "false"
     if isinstance(value, str):
-        return json.dumps(value, ensure_ascii=False)
+        # Every escape of JSON is valid in a TOML basic string, but TOML also
+        # wants DEL escaped, which JSON leaves as it is.
+        return json.dumps(value, ensure_ascii=False).replace("\x7f", "\\u007f")
     if isinstance(value, int):
         return str(value)
-    if isinstance(value, float) and value == value and abs(value) != float("inf"):
+    if isinstance(value, float) and math.isfinite(value):
         return repr(value)
     if isinstance(value, (list, tuple)):
         return "[" + ", ".join(toml_value(item) for item in value) + "]"
