@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_schematics.py: xschem netlists of the bias and buffer cells
+# test_schematics.py: xschem netlists of the drawn cells
 # ==============================================================================
 import math
 import os
