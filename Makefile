@@ -21,11 +21,9 @@ GDS        := $(CELLS:%=build/gds/%.gds)
 LEF_BUILT  := build/lef/twinrail.lef build/lef/twinrail_site.lef
 CELL_TOML  := build/config/cells.toml
 
-# layout modules of the package, blocks.py where it exists
-LAYOUT_PY  := twinrail/layout.py twinrail/layers.py twinrail/pcells.py twinrail/template.py \
-              $(wildcard twinrail/blocks.py)
+LAYOUT_PY  := twinrail/layout.py twinrail/blocks.py twinrail/layers.py twinrail/template.py
 
-.PHONY: all views gds lef config setup check test lvs-kit density signoff extract clean
+.PHONY: all views gds lef config setup check test template lvs-kit density signoff extract clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -79,6 +77,9 @@ check:
 
 test: views
 	$(PYTHON) -m pytest -q tests
+
+template: views
+	$(PYTHON) -m twinrail.templatecheck $(CELLS)
 
 lvs-kit: views
 	$(PYTHON) -m twinrail.kitlvs $(CELLS)

@@ -2,6 +2,7 @@
 # test_density.py: current-density check on made-up and drawn cells
 # ==============================================================================
 
+import json
 import math
 import re
 import shutil
@@ -12,7 +13,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from twinrail import density, pcells
+from twinrail import density
 from twinrail import template as tp
 from twinrail.benches.spice import read_raw
 from twinrail.cells import names
@@ -79,7 +80,18 @@ def stacked(sites=(1, 6), count=8):
 
 
 def resistor(name, x, y, w=0.9, l=2.0):
-    return {"name": name, "kind": "rppd", "x": x, "y": y, "w": w, "l": l}
+    """An rppd with its heads where the kit's PCell draws them."""
+    return {"name": name, "kind": "rppd", "x": x, "y": y, "w": w, "l": l,
+            "terminals": {"1": ["Metal1", [x + 0.02, y - 0.43, x + w - 0.02, y - 0.13]],
+                          "2": ["Metal1", [x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43]]}}
+
+
+def transistor(name, x, y):
+    """An Nx = 1 npn13G2 with its strips and emitter plate where the kit's PCell draws them."""
+    return {"name": name, "kind": "npn13G2", "x": x, "y": y, "nx": 1,
+            "terminals": {"C": ["Metal1", [x - 0.925, y + 1.01, x + 0.925, y + 1.25]],
+                          "B": ["Metal1", [x - 0.975, y - 1.26, x + 0.975, y - 1.02]],
+                          "E": ["Metal2", [x - 0.925, y - 0.785, x + 0.925, y + 0.77]]}}
 
 
 def heads(drawing, device):
@@ -355,8 +367,8 @@ def test_split_of_a_tap(left, right, expected):
 
 def npn_cell(tmp_path, wrap):
     drawing = stacked()
-    device = {"name": "Q1", "kind": "npn13G2", "x": 7.0, "y": 12.0, "nx": 1}
-    terminals = pcells.npn_terminals(7.0, 12.0)
+    device = transistor("Q1", 7.0, 12.0)
+    terminals = density.terminals(device)
     for layer, box in terminals.values():
         drawing.rect(LAYERS[layer], *box)
     x1, y1, x2, y2 = terminals["C"][1]
@@ -511,3 +523,27 @@ def test_no_run_fails(views):
                           capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
     assert "no run folder" in done.stderr
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda devices: devices[0].pop("terminals"), "not a placement file"),
+    (lambda devices: devices[0]["terminals"].pop("E"), "not a placement file"),
+    (lambda devices: devices[1]["terminals"]["2"].__setitem__(0, "Metal9"), "terminal 2 of R1"),
+    (lambda devices: devices[0]["terminals"]["C"][1].__setitem__(2, "nan"), "terminal C of Q1"),
+    (lambda devices: devices[0]["terminals"]["C"].__setitem__(1, [1.0, 2.0, 3.0]), "terminal C of Q1"),
+    (lambda devices: devices[1].__setitem__("kind", "cmim"), "no terminal table"),
+])
+def test_garbled_device_list(tmp_path, damage, message):
+    devices = [transistor("Q1", 7.0, 12.0), resistor("R1", 3.0, 2.0)]
+    path = tmp_path / "made_up.devices.json"
+    path.write_text(json.dumps({"cell": "made_up", "devices": devices}))
+    assert [device["name"] for device in density.read_devices(path)] == ["Q1", "R1"]
+    damage(devices)
+    path.write_text(json.dumps({"cell": "made_up", "devices": devices}))
+    with pytest.raises(density.DensityError, match=message):
+        density.read_devices(path)
+
+
+def test_missing_device_list(tmp_path):
+    with pytest.raises(density.DensityError, match="no such placement file"):
+        density.read_devices(tmp_path / "none.devices.json")

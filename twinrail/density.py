@@ -13,7 +13,6 @@ from pathlib import Path
 import klayout.db as kdb
 
 from twinrail import layers
-from twinrail import pcells
 from twinrail import template as tp
 from twinrail.benches import headroom
 from twinrail.benches.post import Run
@@ -104,17 +103,24 @@ class Layout:
         return kdb.Box(*(self.units(value) for value in box))
 
 
+# terminals that carry a device's current, as the device list names them
+CARRIERS = {"npn13G2": ("C", "E"), "rppd": ("1", "2")}
+
+
 def read_devices(path):
-    """Placements that the layout generator wrote beside its GDS."""
+    """Devices and their terminal boxes, as the layout generator wrote them beside its GDS."""
     path = Path(path)
     if not path.is_file():
         raise DensityError(f"{path}: no such placement file")
     try:
         devices = json.loads(path.read_text())["devices"]
         for device in devices:
-            if device["kind"] not in ("npn13G2", "rppd"):
+            if device["kind"] not in CARRIERS:
                 raise DensityError(f"{path}: device {device['name']} is a {device['kind']}, which has no terminal table")
-            float(device["x"]), float(device["y"])
+            for pin in CARRIERS[device["kind"]]:
+                layer, box = device["terminals"][pin]
+                if layer not in LAYERS or len(box) != 4 or not all(map(math.isfinite, map(float, box))):
+                    raise ValueError(f"terminal {pin} of {device['name']} is {layer} {box}")
     except (ValueError, KeyError, TypeError) as error:
         raise DensityError(f"{path}: not a placement file ({error})") from None
     return devices
@@ -122,10 +128,8 @@ def read_devices(path):
 
 def terminals(device):
     """Layer and box in um of every current-carrying terminal of a placed device."""
-    if device["kind"] == "npn13G2":
-        found = pcells.npn_terminals(device["x"], device["y"], int(device["nx"]))
-        return {pin: found[pin] for pin in ("C", "E")}
-    return pcells.rppd_terminals(device["x"], device["y"], device["w"], device["l"])
+    return {pin: (device["terminals"][pin][0], tuple(map(float, device["terminals"][pin][1])))
+            for pin in CARRIERS[device["kind"]]}
 
 
 # ------------------------------------------------------------------------------
