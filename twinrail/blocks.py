@@ -228,14 +228,15 @@ def switch_pair(cell, names, placement, ring_site):
 
 def diode(cell, name, placement, reach=0.5, landing=False):
     """npn13G2 with its base joined to its collector by a Metal1 bar on the
-    right of the base strip. The collector pad reaches `reach` above the
-    strip, and with `landing` carries a Metal2 landing on its top."""
+    right of the base strip. The collector pad wraps the strip's left end,
+    reaches `reach` above it, and with `landing` carries a Metal2 landing on
+    its top."""
     block = cell.block("diode")
     device = block.npn(name, 0, 0)
     base, collector = device["B"], device["C"]
     left, right = DIODE_BAR
     block.rect("Metal1", box(base.left, base.bottom, right, base.top))
-    pad = block.rect("Metal1", box(collector.left, collector.bottom, right, collector.top + reach))
+    pad = block.rect("Metal1", box(collector.left - COLLECTOR_WRAP, collector.bottom, right, collector.top + reach))
     block.port("bar", block.rect("Metal1", box(left, base.bottom, right, collector.top)))
     block.port("collector", pad)
     block.port("emitter", device["E"])
