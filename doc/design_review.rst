@@ -297,7 +297,7 @@ redrawn on the revised template, on 2026-12-20.
      - moderate
      - The site is 1.92 um, four Metal2 pitches.
      - Built. CmlSite is 1.92 um, cml_bias is 12 sites and cml_buf_2 13, and
-       tests/test_template.py holds every cell to the site. A one-site tile
+       twinrail/templatecheck.py holds every cell to the site. A one-site tile
        holds TopMetal1 but no stack, which twinrail:cell:cml_filltap lists.
    * - DR-21
      - Flipped rows share each inner rail, so a strap pitch set from one row
@@ -367,7 +367,7 @@ and of the drawing itself, are given in Table 4 (TR for template revision).
        offsets of 0, 1, 3, 5, 7 and 11 sites are clean in the kit's DRC, and
        two rows shifted by 0.48 um against each other are not (review runs of
        2026-12-20).
-     - tests/test_template.py (stack shape, place and pitch).
+     - twinrail/templatecheck.py (stack shape, place and pitch).
    * - TR-3
      - A shape of one cell that touches its rail band beside no stack of
        its own can meet the stack pad of a flipped row (Metal2 at y = 1.0 um

@@ -2,7 +2,7 @@
 # template.py: row cell template numbers
 # ==============================================================================
 # Lengths in um unless named otherwise. Every number here is checked by the
-# kit's DRC on the drawn cells and by tests/test_template.py.
+# kit's DRC on the drawn cells and by twinrail/templatecheck.py.
 
 # grid and row
 GRID            = 0.005

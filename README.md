@@ -13,13 +13,15 @@ The table lists the cells that are drawn. Every other cell of the plan stands on
 | cml_bias | tail bias VB from the reference current IREF | | IREF, VB, VCC, VEE | 23.04 x 30.24 |
 | cml_buf_2 | buffer, Y = A | 1 mA | A A_N, Y Y_N, VB, VCC, VEE | 24.96 x 30.24 |
 
+The cell table in twinrail/cells.py lists each cell's function, ports with their directions, guard ring, benches and sign-off keys, and the Makefile, the tests and the sign-off configuration read their cells from it. A new cell is a row in that table with its own sources: the schematic and symbol (xschem/CELL.sch, xschem/CELL.sym), the layout generator (layout/CELL.py), the Verilog model (verilog/CELL.v) and its test cases (tests/cases/schematics/CELL.toml, tests/cases/benches/figures/CELL.toml).
+
 ## 2. Building and checking
 
 Two commands do all the set-up on a fresh machine of the project's kind and build or check everything:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages the project imports, then writes every view of every drawn cell: the xschem netlists (build/spice, build/lvs), the layouts (build/gds) and the LEF abstracts (build/lef) |
+| `make` | installs the Python packages the project imports, then writes every view of every cell in the cell table (twinrail/cells.py): the xschem netlists (build/spice, build/lvs), the layouts (build/gds), the LEF abstracts (build/lef) and the cell part of the sign-off configuration (build/config/cells.toml, committed as signoff/cells.toml) |
 | `make check` | builds as `make` does, then runs pytest, the kit's KLayout LVS on every cell (`make lvs-kit`), the current-density check (`make density`) and `signoff run signoff/cml.toml`, and prints each stage's time and run count |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make check` with an empty HOME.
@@ -34,7 +36,7 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 |---|---|
 | xschem/ | schematics and symbols, the source of every circuit |
 | layout/ | one klayout.db generator for each cell |
-| twinrail/ | the Python package: template numbers, drawing helpers, LEF writer, bench post-processing, kit LVS runner, current-density check |
+| twinrail/ | the Python package: the cell and layer tables, template numbers and checker, drawing helpers and E2CL blocks, LEF writer, bench post-processing, kit LVS runner, current-density and output-pair checks |
 | benches/ | ngspice decks that signoff runs on the extracted netlists |
 | lef/, verilog/ | committed views; lef/ is written by twinrail/lef.py and held equal to the rebuilt one |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

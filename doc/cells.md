@@ -1,6 +1,6 @@
 # Cells
 
-The figures in this section come from `signoff run signoff/cml.toml` on the netlists that `signoff extract` writes from the layouts, in the run of 2026-12-20 on the cells as redrawn on the 1.92 um site with TopMetal1 rails, unless a row says otherwise. The figures of the earlier layouts (CI run of 2026-12-19) agree with them to the digits given. Each figure is the value of the dc or bias bench at the corner, temperature and supply named in its row.
+The figures in this section come from `signoff run signoff/cml.toml` on the netlists that `signoff extract` writes from the layouts, in the run of 2026-12-20 on the cells as drawn from the E2CL blocks, unless a row says otherwise. The figures of the layouts before the blocks agree with them to the digits given, except the intrinsic VBC of cml_buf_2 at ss_125, 27 C and 3.78 V, which read 0.114 V. Each figure is the value of the dc or bias bench at the corner, temperature and supply named in its row.
 
 ## 1 cml_bias
 
@@ -65,10 +65,21 @@ The DC figures over the CI corners are given below, each the worst over both inp
 | ss_125 | -40      | 3.42    | 423.4      | 978.3     | 1.413         | 1.315         | 0.372           | 0.427             |
 | ss_125 | -40      | 3.78    | 428.4      | 989.7     | 1.413         | 1.325         | 0.018           | 0.110             |
 | ss_125 | 27       | 3.42    | 424.1      | 977.5     | 1.311         | 1.262         | 0.167           | 0.223             |
-| ss_125 | 27       | 3.78    | 428.9      | 988.6     | 1.312         | 1.272         | 0.000           | 0.114             |
+| ss_125 | 27       | 3.78    | 428.9      | 988.6     | 1.312         | 1.272         | 0.000           | 0.113             |
 | ss_125 | 125      | 3.42    | 428.0      | 977.5     | 1.180         | 1.180         | 0.000           | 0.116             |
 | ss_125 | 125      | 3.78    | 433.0      | 989.0     | 1.279         | 1.191         | 0.000           | 0.118             |
 
 The limits are a swing of at least 300 mV, a tail of 850 uA to 1150 uA, a VCE of a conducting device of at most 1.6 V, a VCB of at most 3.0 V, a forward VBC of at most 0.4 V at the terminals and of at most 0.5 V at the model's intrinsic junction, inside the collector resistance. The intrinsic figure is read as the base terminal against the model's internal collector node, which the base current across the base resistance makes at most 0.47 mV too forward (schematic, every CI corner, temperature and supply). The worst VCE belongs to the conducting switch at -40 C, and it misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. A forward VBC of zero is that of a diode-connected device, where base and collector are one node.
 
 The cell is 24.96 um by 30.24 um (13 sites) and draws 1.86 mA from VCC at 27 C and 3.6 V (6.7 mW), 1.94 mA at 3.78 V and 125 C (xschem netlist).
+
+Above the tail the layout is symmetric about the cell's centre line. The right input follower is the left one mirrored, and the switches and loads stand in mirrored pairs. Each switch collector crosses to the load on the other side through the same Metal2 riser, Metal3 band and Metal2 riser, so that Y and Y_N carry the same wiring and differ only in the height of their Metal3 bands and in which one lies on top where they cross. The pins stand on the tracks given below, each pair mirrored about the centre line.
+
+| Pin | Track | x (um) |
+|-----|-------|--------|
+| A   | 10    | 5.04   |
+| Y   | 22    | 10.80  |
+| Y_N | 29    | 14.16  |
+| A_N | 41    | 19.92  |
+
+The extracted netlist gives 3.953 fF of wiring capacitance on Y and 4.012 fF on Y_N, coupling counted on both nets, which differ by 1.5% against the project's limit of 5% (`signoff extract`, 2026-12-20, and tests/test_outputs.py). The earlier layout, whose Y_N crossed over to a riser beyond the right switch, gave 3.512 fF and 4.922 fF in the same extraction, 40% apart.

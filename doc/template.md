@@ -1,6 +1,6 @@
 # Cell template
 
-Every twinrail cell is drawn on one row template, so that cells of any kind abut in a standard-cell row and share their supply and bias rails. The template's numbers are kept in `twinrail/template.py`, the layout generators in `layout/` draw with them through `twinrail/layout.py`, and `tests/test_template.py` checks them on the GDS of each built cell. Figure 1 shows the buffer `cml_buf_2` on this template.
+Every twinrail cell is drawn on one row template, so that cells of any kind abut in a standard-cell row and share their supply and bias rails. The template's numbers are kept in `twinrail/template.py`. The layout generators in `layout/` place the E2CL blocks of `twinrail/blocks.py`, which draw through `twinrail/layout.py`, and `twinrail/templatecheck.py` checks the template on the GDS of each built cell (`make template`, and the tests of `make check`). Figure 1 shows the buffer `cml_buf_2` on this template.
 
 ![Layout of cml_buf_2](figures/cml_buf_2.png)
 
@@ -100,7 +100,7 @@ A tap is where the metal of a terminal meets the rail band. Its current is split
 
 | Figure    | Cell      | Item                                  | Current   | Limit     |
 |-----------|-----------|---------------------------------------|-----------|-----------|
-| Terminal  | cml_buf_2 | collector of QS1                      | 1.003 mA  | 1.165 mA  |
+| Terminal  | cml_buf_2 | collector of QDS                      | 1.003 mA  | 1.165 mA  |
 | rppd      | cml_buf_2 | RET                                   | 1.008 mA  | 1.200 mA  |
 | Segment   | cml_buf_2 | VEE Metal1 between the stacks of RET  | 0.936 mA  | 1.000 mA  |
 | Stack     | cml_buf_2 | VEE stack at x = 4.80 um              | 2.071 mA  | 2.800 mA  |
