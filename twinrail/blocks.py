@@ -9,7 +9,7 @@
 import pya
 
 from twinrail import template as tp
-from twinrail.layout import box, fail, grown
+from twinrail.layout import at, box, fail, grown
 
 # 1 mA wires on Metal2 and Metal3, at the derated 1 mA/um
 OUT_WIDTH       = 1.2
@@ -29,6 +29,13 @@ FOLLOWER_PD     = (-4.75, -17.72)
 SHIFT_RAIL_X    = -2.65
 INPUT_X         = -0.31
 BASE_DROP       = 1.1
+
+# clock chain: the second follower one column right of the first and one
+# device level below it, and the rail that carries L1 between the columns
+CHAIN_PITCH     = 6.9
+CHAIN_LEVEL     = 8.32
+CHAIN_RAIL_X    = 3.45
+COLLECTOR_PAD   = 0.7
 
 # switch pair: emitter centres either side of the axis, and the guard ring
 SWITCH_HALF     = 3.45
@@ -132,8 +139,47 @@ def local(placement, shape):
 
 
 # ------------------------------------------------------------------------------
-# Input follower with its pull-down and level shift
+# Followers
 # ------------------------------------------------------------------------------
+
+def emitter_rail(cell, emitter, resistor, x, bottom):
+    """A Metal2 rail at x from `bottom` past the follower's emitter and the
+    pull-down's top head, joined to both. The head pad runs 0.5 um above the
+    head to hold four cuts for 0.5 mA."""
+    head = resistor["2"]
+    head = box(head.left, head.bottom, head.right, head.top + 0.5)
+    rail = cell.rect("Metal2", box(x - LANDING_WIDTH / 2, min(bottom, emitter.bottom, head.bottom),
+                                   x + LANDING_WIDTH / 2, max(emitter.top, head.top)))
+    lead(cell, "Metal2", emitter, rail)
+    cell.rect("Metal2", box(min(head.left, rail.left), head.bottom - 0.05,
+                            max(head.right, rail.right), head.top + 0.05))
+    cell.via_stack(head, "Metal1", "Metal2")
+    return rail
+
+
+def base_lead(cell, base, rail):
+    """A Metal1 lead from a base terminal to a Metal2 rail, with cuts where they meet."""
+    lead(cell, "Metal1", base, rail)
+    cell.via_stack(box(rail.left, base.bottom - 0.2, rail.right, base.top + 0.2), "Metal1", "Metal2")
+
+
+def pull_down_foot(cell, resistor):
+    """The bottom head of a pull-down on cuts up to Metal3, for a strap to VEE."""
+    head = resistor["1"]
+    foot = box(head.left, head.bottom - 0.5, head.right, head.top)
+    cell.via_stack(foot, "Metal1", "Metal3")
+    return foot
+
+
+def collector_up(cell, device, layer="Metal3"):
+    """The collector strip drawn up by BASE_DROP, with cuts to `layer` on its top part."""
+    collector = device["C"]
+    cell.rect("Metal1", box(collector.left, collector.bottom, collector.right, collector.top + BASE_DROP))
+    pad = box(collector.left, collector.top + 0.5, collector.right, collector.top + BASE_DROP)
+    cell.via_stack(pad, "Metal1", layer)
+    return pad
+
+
 
 def input_follower(cell, names, placement, pulldown, base, pin, vcc_site, vee_site):
     """Follower from the input pin to a switch base, pulled down by an rppd.
@@ -146,33 +192,16 @@ def input_follower(cell, names, placement, pulldown, base, pin, vcc_site, vee_si
     follower = block.npn(follower_name, 0, 0)
     resistor = block.rppd(pulldown_name, *FOLLOWER_PD, **pulldown)
 
-    # collector up to Metal3
-    collector = follower["C"]
-    block.rect("Metal1", box(collector.left, collector.bottom, collector.right, collector.top + BASE_DROP))
-    block.port("collector", block.rect("Metal3", box(collector.left, collector.top + 0.5,
-                                                     collector.right, collector.top + BASE_DROP)))
-    block.via_stack(block.ports["collector"], "Metal1", "Metal3")
+    block.port("collector", collector_up(block, follower))
 
     block.port("input", base_landing(block, follower, INPUT_X))
 
     # emitter to the pull-down head and down a Metal2 rail to the switch base
-    emitter = follower["E"]
-    head = resistor["2"]
-    head = box(head.left, head.bottom, head.right, head.top + 0.5)
     switch = local(placement, base)
-    rail = box(SHIFT_RAIL_X - LANDING_WIDTH / 2, switch.bottom - 0.2, SHIFT_RAIL_X + LANDING_WIDTH / 2, head.top)
-    block.rect("Metal2", rail)
-    lead(block, "Metal2", emitter, rail)
-    block.rect("Metal2", box(min(head.left, rail.left), head.bottom - 0.05,
-                             max(head.right, rail.right), head.top + 0.05))
-    lead(block, "Metal1", switch, rail)
-    block.via_stack(head, "Metal1", "Metal2")
-    block.via_stack(box(rail.left, switch.bottom - 0.2, rail.right, switch.top + 0.2), "Metal1", "Metal2")
+    rail = emitter_rail(block, follower["E"], resistor, SHIFT_RAIL_X, switch.bottom - 0.2)
+    base_lead(block, switch, rail)
 
-    # pull-down foot
-    foot = resistor["1"]
-    block.port("foot", box(foot.left, foot.bottom - 0.5, foot.right, foot.top))
-    block.via_stack(block.ports["foot"], "Metal1", "Metal3")
+    block.port("foot", pull_down_foot(block, resistor))
 
     placed = cell.place(block, placement)
     strap_to_rail(cell, placed["collector"], vcc_site, tp.VCC_Y, turn=tp.VCC_Y - tp.RAIL_WIDTH / 2 - 0.6)
@@ -336,3 +365,67 @@ def output_crossing(cell, pair, loads, axis, track, band, pins):
             cell.via_stack(box(centre - half, bottom, centre + half, top), "Metal2", "Metal3")
         cell.rect("Metal2", box(x - half, bottom, x + half, pad.top))
         cell.signal_pin(name, box(x - half, pin_bottom, x + half, pad.bottom))
+
+
+# ------------------------------------------------------------------------------
+# Clock follower chain
+# ------------------------------------------------------------------------------
+
+def clock_chain(cell, names, placement, pulldowns, pin, vcc_sites, vee_sites):
+    """Two followers in series from a clock pin to L2, each with its rppd
+    pull-down. The first stands where an input follower does, and the second
+    one column to its right and one device level lower, with its collector
+    hung from a diode-connected npn13G2 that stands above it.
+
+    names are the first follower, its pull-down, the diode, the second
+    follower and its pull-down. The first pull-down stands on the left of
+    the chain and the second on the right, their bodies starting at the same
+    height. The block's "output" port is the second follower's emitter (L2).
+    """
+    first, first_pd, diode_name, second, second_pd = names
+    block = cell.block("chain")
+    upper = block.npn(first, 0, 0)
+    upper_pd = block.rppd(first_pd, *FOLLOWER_PD, **pulldowns[0])
+    lower = block.npn(second, CHAIN_PITCH, -CHAIN_LEVEL)
+    width = pulldowns[1]["w"]
+    lower_pd = block.rppd(second_pd, CHAIN_PITCH - FOLLOWER_PD[0] - width, FOLLOWER_PD[1], **pulldowns[1])
+
+    # first follower: collector to VCC, base to the pin, emitter (L1) to its
+    # pull-down and down a rail to the second follower's base
+    block.port("collector", collector_up(block, upper))
+    block.port("input", base_landing(block, upper, INPUT_X))
+    emitter = upper["E"]
+    emitter_rail(block, emitter, upper_pd, SHIFT_RAIL_X, emitter.bottom)
+    base = lower["B"]
+    rail = block.rect("Metal2", box(CHAIN_RAIL_X - LANDING_WIDTH / 2, base.bottom - 0.2,
+                                    CHAIN_RAIL_X + LANDING_WIDTH / 2, emitter.top))
+    lead(block, "Metal2", emitter, rail)
+    base_lead(block, base, rail)
+
+    # diode above the second follower, its emitter down to that collector on Metal3
+    hung = diode(block, diode_name, at(CHAIN_PITCH, 0), reach=BASE_DROP)
+    supply = box(hung["collector"].left, hung["collector"].top - LANDING_HEIGHT + 0.1,
+                 hung["collector"].right, hung["collector"].top)
+    block.via_stack(supply, "Metal1", "Metal3")
+    block.port("supply", supply)
+    strip = lower["C"]
+    pad = box(strip.left, strip.bottom, strip.right, strip.top + COLLECTOR_PAD)
+    block.via_stack(pad, "Metal1", "Metal3")
+    block.via_stack(hung["emitter"], "Metal2", "Metal3")
+    join(block, "Metal3", pad, hung["emitter"])
+
+    # second follower's emitter (L2) to its pull-down
+    emitter = lower["E"]
+    emitter_rail(block, emitter, lower_pd, CHAIN_PITCH - SHIFT_RAIL_X, emitter.bottom)
+    block.port("output", emitter)
+    block.port("foot_first", pull_down_foot(block, upper_pd))
+    block.port("foot_second", pull_down_foot(block, lower_pd))
+
+    placed = cell.place(block, placement)
+    turn = tp.VCC_Y - tp.RAIL_WIDTH / 2 - STRAP_TURN
+    strap_to_rail(cell, placed["collector"], vcc_sites[0], tp.VCC_Y, turn=turn)
+    strap_to_rail(cell, placed["supply"], vcc_sites[1], tp.VCC_Y, turn=turn)
+    strap_to_rail(cell, placed["foot_first"], vee_sites[0], tp.VEE_Y)
+    strap_to_rail(cell, placed["foot_second"], vee_sites[1], tp.VEE_Y)
+    cell.signal_pin(pin, placed["input"])
+    return placed

@@ -201,6 +201,19 @@ class Canvas:
         self.devices.append(device)
         return device
 
+    # -- blocks ---------------------------------------------------------------
+
+    def block(self, kind):
+        return self.builder.new_block(kind)
+
+    def place(self, block, trans=None):
+        """Place `block` in this canvas; its devices join this canvas's own."""
+        trans = trans or pya.DTrans()
+        self.cell.insert(pya.DCellInstArray(block.cell.cell_index(), trans))
+        placed = Placed(block, trans)
+        self.devices += placed.devices.values()
+        return placed
+
     # -- substrate ties -------------------------------------------------------
 
     def ptap_ring(self, outer):
@@ -353,18 +366,9 @@ class CellBuilder(Canvas):
             fail("the rppd PCell has %d Metal1 pins, not two" % len(heads))
         return {"1": heads[0], "2": heads[1]}
 
-    # -- blocks ---------------------------------------------------------------
-
-    def block(self, kind):
+    def new_block(self, kind):
         self.blocks += 1
         return Block(self, "%s_%s_%d" % (self.name, kind, self.blocks))
-
-    def place(self, block, trans=None):
-        trans = trans or pya.DTrans()
-        self.cell.insert(pya.DCellInstArray(block.cell.cell_index(), trans))
-        placed = Placed(block, trans)
-        self.devices += placed.devices.values()
-        return placed
 
     # -- template -------------------------------------------------------------
 

@@ -1,0 +1,15 @@
+# ==============================================================================
+# chain_test.toml: sign-off of the clock chain's test cell, drc and lvs only
+# ==============================================================================
+
+kind = "analog"
+kit  = "ihp-sg13g2"
+
+[library]
+cells     = ["chain_test"]
+layout    = "build/blocks/{cell}.gds"
+schematic = "tests/cases/blocks/{cell}.spice"
+
+[[cell]]
+name   = "chain_test"
+ports  = "CLK L2 VCC VEE"
