@@ -49,7 +49,7 @@ Every stack is the same shape and is centred on the rail and on a site centre. S
 
 ## 3 Signal pins
 
-Signal pins are drawn on Metal2 (pin purpose 10/2) and named by a label on the Metal2 text purpose (10/25). A pin is centred on a Metal2 track and lies within the pin band, clear of the supply rails. The two rails of a differential pair are placed with the true rail on the left of its complement (A left of A_N, Y left of Y_N), so that every pair reaches the router in the same order. The pin geometry is given below.
+Signal pins are drawn on Metal2 (pin purpose 10/2) and named by a label on the Metal2 text purpose (10/25). A pin is centred on a Metal2 track and lies within the pin band, clear of the supply rails. The two rails of a differential pair are placed with the true rail on the left of its complement (A left of A_N, Y left of Y_N), so that every pair reaches the router in the same order. The plan asks for the two pins of a pair on adjacent tracks, which the drawn cells do not meet: a 0.30 um pin on each of two tracks 0.48 um apart leaves 0.18 um, under the 0.21 um Metal2 space, and the 1 mA outputs rise on 1.2 um wires. The pins stand instead on tracks mirrored about the cell's centre line (doc/cells.md), and the item stays on the pending list. The pin geometry is given below.
 
 | Item                    | Value                          |
 |-------------------------|--------------------------------|
@@ -124,3 +124,21 @@ Drawing the cells brought up the kit rules below, which the generator (`twinrail
 | TV1.d               | TopMetal1 enclosure of TopVia1 0.42 um                       | No stack on a cell's outermost site                          |
 
 With these rules the kit's DRC reports no violation in either cell, and the sign-off checks drc, abutment, lvs, pex, lef and original pass on both (`signoff run signoff/cml.toml`, 2026-12-20).
+
+## 7 Layout blocks
+
+The generators in `layout/` place E2CL blocks from `twinrail/blocks.py` and join them with short wires. Each block draws its devices and wiring in its own frame, with its main device's emitter at the origin, and starts every wire from the terminal boxes that `twinrail/layout.py` reads from the kit's PCells (the Metal1 and Metal2 shapes under the C, B and E labels of an npn13G2 and the two Metal1 pins of an rppd). A block is placed by a transformation, and the right half of a symmetric cell is the left block placed through a mirror about the cell's centre line. The device list beside each GDS (build/gds/CELL.devices.json) holds every device's place and terminal boxes in cell coordinates, and the template and current-density checks read it. The blocks are listed below.
+
+| Block           | Devices                                          | Used in              |
+|-----------------|--------------------------------------------------|----------------------|
+| input_follower  | follower, rppd pull-down, level shift to a switch base, input pin | cml_buf_2 |
+| clock_chain     | two followers with their pull-downs, collector diode of the second | test cell only |
+| switch_pair     | two switches in a closed ptap1 ring, collector pads, emitter bar | cml_buf_2 |
+| diode           | diode-connected npn13G2 with its base bar        | cml_bias             |
+| series_diode    | diode whose emitter feeds a tail's collector     | cml_bias, cml_buf_2  |
+| tail            | tail npn13G2 with its degeneration rppd          | cml_bias, cml_buf_2  |
+| load_pair       | two rppd loads strapped to VCC                   | cml_buf_2            |
+| output_crossing | each switch collector to the load on the other side, both nets alike | cml_buf_2 |
+
+The clock chain has no drawn cell yet. Its test cell (tests/cases/blocks) passes signoff's drc and lvs checks and the template checks in tests/test_blocks.py, and the voted latch will be its first user.
+
