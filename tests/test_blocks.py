@@ -27,15 +27,15 @@ def make(target):
 def chain(tmp_path_factory):
     """The clock chain's test cell, drawn and signed off for drc and lvs."""
     make("gds")
-    path = ROOT / "build" / "blocks" / "chain_test.gds"
+    path = ROOT / "build" / "blocks" / "chain_cell.gds"
     environment = dict(os.environ, TWINRAIL_GDS=str(path), PYTHONPATH=str(ROOT),
                        KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
-    drawn = subprocess.run(["klayout", "-zz", "-r", str(CASES / "chain_test.py")], cwd=ROOT, env=environment,
+    drawn = subprocess.run(["klayout", "-zz", "-r", str(CASES / "chain_cell.py")], cwd=ROOT, env=environment,
                            capture_output=True, text=True)
     assert drawn.returncode == 0 and path.is_file(), drawn.stdout + drawn.stderr
-    signed = subprocess.run(["signoff", "run", str(CASES / "chain_test.toml"), "--only", "drc,lvs"], cwd=ROOT,
+    signed = subprocess.run(["signoff", "run", str(CASES / "chain_cell.toml"), "--only", "drc,lvs"], cwd=ROOT,
                             capture_output=True, text=True)
-    report = json.loads((ROOT / "build" / "signoff" / "chain_test" / "report.json").read_text())
+    report = json.loads((ROOT / "build" / "signoff" / "chain_cell" / "report.json").read_text())
     return path, report, signed.stdout + signed.stderr
 
 
@@ -59,13 +59,13 @@ def test_chain_signs_off(chain, check):
 
 def test_chain_template(chain):
     path, _, _ = chain
-    cell = templatecheck.Drawn(path, "chain_test")
+    cell = templatecheck.Drawn(path, "chain_cell")
     templatecheck.check_boundary(cell)
     templatecheck.check_stacks(cell)
     templatecheck.check_top_via_edges(cell)
     templatecheck.check_edge_clearance(cell)
-    nets = templatecheck.collectors(CASES / "chain_test.spice", "chain_test")
-    places = templatecheck.placements(path.with_suffix(".devices.json"), "chain_test")
+    nets = templatecheck.collectors(CASES / "chain_cell.spice", "chain_cell")
+    places = templatecheck.placements(path.with_suffix(".devices.json"), "chain_cell")
     templatecheck.check_collector_spacing(cell, templatecheck.devices(cell, nets, places))
 
 

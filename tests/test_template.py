@@ -722,24 +722,15 @@ def test_two_npn_in_one_trans(tmp_path):
         devices(cell, {"QA": "a", "QB": "b"}, {"QA": (2.0, 4.0), "QB": (3.0, 5.0)})
 
 
-def test_netlist_without_ends(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    (".subckt cml_buf_2 A Y\nXQ1 Y A e sub! npn13G2 Nx=1\n", "has no .ends"),
+    (".subckt cml_bias IREF VB\nXQ1 VB IREF e sub! npn13G2 Nx=1\n.ends\n", "holds no subcircuit cml_buf_2"),
+    (".subckt cml_buf_2 A Y\nXQ1 Y npn13G2 Nx=1\n.ends\n", "XQ1 has 1 nodes"),
+])
+def test_garbled_netlist(tmp_path, text, message):
     path = tmp_path / "cml_buf_2.spice"
-    path.write_text(".subckt cml_buf_2 A Y\nXQ1 Y A e sub! npn13G2 Nx=1\n")
-    with pytest.raises(TemplateError, match="has no .ends"):
-        collectors(path, "cml_buf_2")
-
-
-def test_netlist_of_another_cell(tmp_path):
-    path = tmp_path / "cml_buf_2.spice"
-    path.write_text(".subckt cml_bias IREF VB\nXQ1 VB IREF e sub! npn13G2 Nx=1\n.ends\n")
-    with pytest.raises(TemplateError, match="holds no subcircuit cml_buf_2"):
-        collectors(path, "cml_buf_2")
-
-
-def test_npn_without_enough_nodes(tmp_path):
-    path = tmp_path / "cml_buf_2.spice"
-    path.write_text(".subckt cml_buf_2 A Y\nXQ1 Y npn13G2 Nx=1\n.ends\n")
-    with pytest.raises(TemplateError, match="XQ1 has 1 nodes"):
+    path.write_text(text)
+    with pytest.raises(TemplateError, match=message):
         collectors(path, "cml_buf_2")
 
 

@@ -6,10 +6,8 @@
 # right half of a cell is the left one placed through layout.mirrored(axis).
 # Wires start from terminal boxes read from the PCells, never from offsets.
 
-import pya
-
 from twinrail import template as tp
-from twinrail.layout import at, box, fail, grown
+from twinrail.layout import at, box
 
 # 1 mA wires on Metal2 and Metal3, at the derated 1 mA/um
 OUT_WIDTH       = 1.2

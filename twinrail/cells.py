@@ -6,10 +6,11 @@ import argparse
 import dataclasses
 import json
 import math
-import os
 import re
 import sys
 from collections import namedtuple
+
+from twinrail.files import write
 
 Port = namedtuple("Port", "name direction use")
 
@@ -134,16 +135,6 @@ def signoff_toml(table=TABLE):
         lines += ["", "[[cell]]"]
         lines += ["%-*s = %s" % (width, toml_key(key), toml_value(value)) for key, value in entries.items()]
     return "\n".join(lines) + "\n"
-
-
-def write(path, text):
-    directory = os.path.dirname(path)
-    if directory:
-        os.makedirs(directory, exist_ok=True)
-    temporary = path + ".part"
-    with open(temporary, "w") as handle:
-        handle.write(text)
-    os.replace(temporary, path)
 
 
 def main(argv=None):

@@ -160,16 +160,6 @@ class Canvas:
             cuts.append(self.cut_array(cut, grown(shape, -CUT_RULES[cut][2])))
         return min(cuts) if cuts else 0
 
-    def wire(self, layer, x1, y1, x2, y2, width):
-        """A straight wire of `width` from (x1, y1) to (x2, y2), horizontal or vertical."""
-        half = width / 2
-        if y1 == y2:
-            return self.rect(layer, box(x1, y1 - half, x2, y1 + half))
-        if x1 == x2:
-            return self.rect(layer, box(x1 - half, y1, x1 + half, y2))
-        fail("%s: a %s wire from (%g, %g) to (%g, %g) is neither horizontal nor vertical"
-             % (self.name, layer, x1, y1, x2, y2))
-
     # -- devices --------------------------------------------------------------
 
     def pcell(self, kind, params, trans):

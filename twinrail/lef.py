@@ -11,6 +11,7 @@ import klayout.db as kdb
 from twinrail import layers
 from twinrail import template as tp
 from twinrail.cells import ports
+from twinrail.files import write
 
 METALS = [(name, layers.number(name)) for name in layers.METALS]
 PIN, TEXT, BOUNDARY = layers.PIN, layers.TEXT, layers.LAYERS["prBoundary"]
@@ -167,16 +168,6 @@ def library(layouts):
         parts.append(abstract(path, name))
     parts.append("END LIBRARY\n")
     return "\n".join(parts)
-
-
-def write(path, text):
-    directory = os.path.dirname(path)
-    if directory:
-        os.makedirs(directory, exist_ok=True)
-    temporary = path + ".part"
-    with open(temporary, "w") as handle:
-        handle.write(text)
-    os.replace(temporary, path)
 
 
 def main(argv=None):

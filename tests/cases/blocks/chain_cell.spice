@@ -1,5 +1,5 @@
-* chain_test: one clock follower chain, written by hand for the block test
-.subckt chain_test CLK L2 VCC VEE
+* chain_cell: one clock follower chain, written by hand for the block test
+.subckt chain_cell CLK L2 VCC VEE
 XQC1 VCC CLK l1 sub! npn13G2 Nx=1
 XRC1 l1 VEE sub! rppd w=1e-6 l=22.9e-6 m=1 b=0
 XQCD VCC VCC nd sub! npn13G2 Nx=1

@@ -1,5 +1,5 @@
 # ==============================================================================
-# chain_test.py: test row cell holding one clock follower chain
+# chain_cell.py: test row cell holding one clock follower chain
 # ==============================================================================
 
 import os
@@ -11,7 +11,7 @@ from twinrail import blocks
 from twinrail import template as tp
 from twinrail.layout import CellBuilder, at, box, output_path
 
-CELL  = "chain_test"
+CELL  = "chain_cell"
 SITES = 11
 
 X_FIRST   = 6.31
