@@ -179,12 +179,12 @@ def test_instances_map_ports_and_inner_nets(toy):
 def test_instances_find_every_npn13g2_of_the_netlist(netlists):
     missing = [str(path) for path in netlists if not path.is_file()]
     assert not missing, "not built (make views): " + ", ".join(missing)
-    text = "\n".join(path.read_text() for path in netlists)
-    found = headroom.instances(read_circuit((BENCHES / "dc.sp").read_text()), read_circuit(text))
+    circuit = read_circuit("\n".join(path.read_text() for path in netlists))
+    found = headroom.instances(read_circuit((BENCHES / "dc.sp").read_text()), circuit)
     assert {instance.cell.lower() for instance in found} == {cell.lower() for cell in DC_CELLS}
     for instance in found:
-        body = re.search(rf"(?ims)^\.subckt {instance.cell}\b.*?^\.ends", text)[0]
-        listed = sorted(name.lower() for name in re.findall(r"(?im)^(x\w+)\s.*\bnpn13g2\b", body))
+        elements = circuit.subcircuits[instance.cell.lower()].elements
+        listed = sorted(element.name.lower() for element in elements if element.model.lower() == "npn13g2")
         assert listed
         assert sorted(bipolar.path.split(".")[-1] for bipolar in instance.bipolars) == listed
 

@@ -456,9 +456,8 @@ def test_rail_current_equals_hand_sum_of_branch_currents(views, tmp_path):
     found = {"run": density.operating_points(ROOT / "benches/dc.sp", folder, "cml_buf_2", schematic)}
 
     # loads and pull-downs from the extracted netlist by their nets
-    text = (folder / "cells.spice").read_text()
-    body = text.split(".subckt cml_buf_2")[1].split(".ends")[0]
-    resistors = {line.split()[0].lower(): line.split()[1:3] for line in body.splitlines() if " rppd " in line}
+    extracted = density.read_netlist(folder / "cells.spice").subcircuits["cml_buf_2"]
+    resistors = {element.name.lower(): element.nodes[:2] for element in extracted.elements if element.model == "rppd"}
     loads_on_vcc = [name for name, nets in resistors.items() if "VCC" in nets]
     feet = [name for name, nets in resistors.items() if "VEE" in nets]
     assert len(loads_on_vcc) == 2 and len(feet) == 3
