@@ -31,11 +31,12 @@ SPINE        = (10.9, 11.9)          # nvbf across to the pull-down and RISO
 PULLDOWN     = dict(w=1.0, l=10.0)
 ISOLATION    = dict(w=1.0, l=0.89)
 DEGENERATION = dict(w=1.0, l=0.5)
-RER_OFFSET   = (7.19, -2.57)
 TAP          = (19.5, 1.4, 22.5, 2.2)
 
 # The replica's degeneration sits on the last VEE stack, because two flipped
 # rows put 1 mA into it.
+RER_OFFSET   = (7.19, -2.57)
+
 cell = CellBuilder(CELL, SITES)
 cell.rails()
 vb = cell.vb_rail()
@@ -58,10 +59,7 @@ blocks.via_over(cell, qd2["bar"], qd1["emitter"], "Metal1", "Metal2")
 
 # nfc: QD2 emitter to the follower collector on Metal3
 qf = cell.npn("QF", X_LEFT, Y_TOP)
-strip = qf["C"]
-pad = box(strip.left, strip.top + 0.4, strip.right, strip.top + 1.0)
-blocks.extend(cell, "Metal1", strip, pad.top)
-cell.via_stack(pad, "Metal1", "Metal3")
+pad = blocks.collector_up(cell, qf)
 emitter = qd2["emitter"]
 cell.via_stack(emitter, "Metal2", "Metal3")
 blocks.extend(cell, "Metal3", emitter, pad.top)
@@ -81,7 +79,7 @@ base = blocks.base_landing(cell, qf, iref_x)
 replica = blocks.tail(cell, ("QR", "RER"), at(X_MIDDLE, Y_BOTTOM), 1, DEGENERATION, RER_OFFSET, reach=0.7)
 qdr = blocks.series_diode(cell, "QDR", flipped(X_LEFT, Y_BOTTOM), replica, reach=0.9)
 landing = qdr["landing"]
-trunk = cell.rect("Metal2", box(iref_x - 0.3, landing.bottom, iref_x + 0.3, base.top))
+trunk = blocks.join(cell, "Metal2", base, landing)
 cell.signal_pin("IREF", box(trunk.left, landing.top, trunk.right, base.bottom))
 
 # ------------------------------------------------------------------------------
@@ -91,14 +89,10 @@ cell.signal_pin("IREF", box(trunk.left, landing.top, trunk.right, base.bottom))
 emitter = qf["E"]
 trunk = cell.rect("Metal2", box(TRUNK[0], TRUNK_BOTTOM, TRUNK[1], emitter.top))
 blocks.lead(cell, "Metal2", emitter, trunk)
-base = replica["base"]
-blocks.lead(cell, "Metal1", base, trunk)
-cell.via_stack(box(trunk.left, TRUNK_BOTTOM, trunk.right, base.top + 0.1), "Metal1", "Metal2")
+blocks.base_lead(cell, replica["base"], trunk)
 
-head = rpd["2"]
+head = blocks.head_pad(cell, rpd)
 cell.rect("Metal2", box(trunk.left, SPINE[0], head.right, SPINE[1]))
-# the pull-down's head pad reaches 0.4 um past the head to hold four cuts
-cell.via_stack(box(head.left, head.bottom, head.right, head.top + 0.4), "Metal1", "Metal2")
 cell.via_stack(riso["1"], "Metal1", "Metal2")
 blocks.vb_tie(cell, riso["2"], vb)
 

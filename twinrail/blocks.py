@@ -140,18 +140,24 @@ def local(placement, shape):
 # Followers
 # ------------------------------------------------------------------------------
 
-def emitter_rail(cell, emitter, resistor, x, bottom):
-    """A Metal2 rail at x from `bottom` past the follower's emitter and the
-    pull-down's top head, joined to both. The head pad runs 0.5 um above the
-    head to hold four cuts for 0.5 mA."""
+def head_pad(cell, resistor):
+    """The top head of a pull-down on cuts to Metal2. The pad runs 0.5 um
+    above the head to hold four cuts for 0.5 mA."""
     head = resistor["2"]
     head = box(head.left, head.bottom, head.right, head.top + 0.5)
+    cell.via_stack(head, "Metal1", "Metal2")
+    return head
+
+
+def emitter_rail(cell, emitter, resistor, x, bottom):
+    """A Metal2 rail at x from `bottom` past the follower's emitter and the
+    pull-down's top head, joined to both."""
+    head = head_pad(cell, resistor)
     rail = cell.rect("Metal2", box(x - LANDING_WIDTH / 2, min(bottom, emitter.bottom, head.bottom),
                                    x + LANDING_WIDTH / 2, max(emitter.top, head.top)))
     lead(cell, "Metal2", emitter, rail)
     cell.rect("Metal2", box(min(head.left, rail.left), head.bottom - 0.05,
                             max(head.right, rail.right), head.top + 0.05))
-    cell.via_stack(head, "Metal1", "Metal2")
     return rail
 
 
