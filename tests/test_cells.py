@@ -247,7 +247,15 @@ def readme_rows(text):
     return rows
 
 
-def readme_problems(table, text):
+def lef_sizes(text):
+    """Cell name to "W x H" in um from the MACRO blocks of a LEF."""
+    sizes = dict(re.findall(r"(?ms)^MACRO (\S+)$.*?^  SIZE (\S+ BY \S+) ;", text))
+    if not sizes:
+        raise ValueError("the LEF holds no MACRO with a SIZE")
+    return {name: size.replace(" BY ", " x ") for name, size in sizes.items()}
+
+
+def readme_problems(table, text, sizes=None):
     rows = readme_rows(text)
     problems = []
     listed = [row["Cell"] for row in rows]
@@ -265,6 +273,8 @@ def readme_problems(table, text):
         pins = [pin for pin in re.split(r"[,\s]+", row["Pins"]) if pin]
         if pins != [port.name for port in cell.ports]:
             problems.append(f"{cell.name}: pins {pins}, table {[port.name for port in cell.ports]}")
+        if sizes is not None and row.get("Size (um)") != sizes.get(cell.name):
+            problems.append(f"{cell.name}: size {row.get('Size (um)')!r}, LEF {sizes.get(cell.name)!r}")
     return problems
 
 
@@ -272,8 +282,25 @@ def readme():
     return (ROOT / "README.md").read_text()
 
 
+def committed_sizes():
+    return lef_sizes((ROOT / "lef" / "twinrail.lef").read_text())
+
+
 def test_readme_lists_the_table():
-    assert readme_problems(TABLE, readme()) == []
+    assert readme_problems(TABLE, readme(), committed_sizes()) == []
+
+
+@pytest.mark.parametrize("old, new", [("| 24.96 x 30.24 |", "| 23.04 x 30.24 |"),
+                                      ("| 23.04 x 30.24 |", "| 23.04 x 28.00 |")])
+def test_readme_size_other_than_the_lef_fails(old, new):
+    text = readme()
+    assert old in text
+    assert readme_problems(TABLE, text.replace(old, new), committed_sizes())
+
+
+def test_lef_without_sizes_fails():
+    with pytest.raises(ValueError, match="no MACRO"):
+        lef_sizes("VERSION 5.8 ;\nEND LIBRARY\n")
 
 
 def test_readme_without_a_table_cell_fails():
