@@ -683,13 +683,6 @@ def test_missing_netlist(tmp_path):
         collectors(tmp_path / "cml_buf_2.spice", "cml_buf_2")
 
 
-def test_garbled_netlist(tmp_path):
-    path = tmp_path / "cml_buf_2.spice"
-    path.write_text(".subckt cml_buf_2 A\n garbage\n.ends\n")
-    with pytest.raises(TemplateError, match="holds no"):
-        collectors(path, "cml_buf_2")
-
-
 def test_missing_placement(tmp_path):
     with pytest.raises(TemplateError, match="not found"):
         placements(tmp_path / "cml_buf_2.devices.json", "cml_buf_2")
@@ -723,6 +716,7 @@ def test_two_npn_in_one_trans(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
+    (".subckt cml_buf_2 A\n garbage\n.ends\n", "holds no"),
     (".subckt cml_buf_2 A Y\nXQ1 Y A e sub! npn13G2 Nx=1\n", "has no .ends"),
     (".subckt cml_bias IREF VB\nXQ1 VB IREF e sub! npn13G2 Nx=1\n.ends\n", "holds no subcircuit cml_buf_2"),
     (".subckt cml_buf_2 A Y\nXQ1 Y npn13G2 Nx=1\n.ends\n", "XQ1 has 1 nodes"),
