@@ -25,6 +25,8 @@ class Cell:
     benches: tuple              # the project's benches that measure the cell
     signoff: dict               # the cell's own keys of signoff's [[cell]] table
     row: bool = True            # a row cell, else a block placed by hand
+    drawn: bool = True          # has a layout; else only its schematic is simulated
+    storage: tuple = ()         # (true, complement) nets of each stored copy, copy A first
 
 
 SUPPLIES = (
