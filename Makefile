@@ -17,18 +17,24 @@ ifeq ($(strip $(CELLS)),)
 $(error $(PYTHON) -m twinrail.cells printed no cells)
 endif
 
-GDS        := $(CELLS:%=build/gds/%.gds)
+# cells with a layout; the others are simulated from their schematics only
+DRAWN := $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -m twinrail.cells --drawn)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(PYTHON) -m twinrail.cells --drawn failed, so the drawn cells are unknown)
+endif
+
+GDS        := $(DRAWN:%=build/gds/%.gds)
 LEF_BUILT  := build/lef/twinrail.lef build/lef/twinrail_site.lef
 CELL_TOML  := build/config/cells.toml
 
 LAYOUT_PY  := twinrail/layout.py twinrail/blocks.py twinrail/layers.py twinrail/template.py
 
-.PHONY: all views gds lef config setup check test template lvs-kit density signoff extract clean
+.PHONY: all views generated gds lef config setup check test template lvs-kit density signoff extract clean
 .DELETE_ON_ERROR:
 
 all: views
 
-views: setup schematics gds lef config
+views: setup generated schematics gds lef config
 
 include mk/schematics.mk
 
@@ -42,6 +48,20 @@ build/setup.stamp: pyproject.toml
 	@mkdir -p build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	@touch $@
+
+# ------------------------------------------------------------------------------
+# Generated schematics
+# ------------------------------------------------------------------------------
+# signoff's rebuilt check holds each committed xschem/CELL.sch equal to the
+# one that its generator writes here.
+
+GENERATED := $(patsubst xschem/%.py,build/xschem/%.sch,$(wildcard xschem/*.py))
+
+generated: $(GENERATED)
+
+build/xschem/%.sch: xschem/%.py
+	@mkdir -p $(@D)
+	$(PYTHON) $< --out $@
 
 # ------------------------------------------------------------------------------
 # Layouts and abstracts
@@ -79,10 +99,10 @@ test: views
 	$(PYTHON) -m pytest -q tests
 
 template: views
-	$(PYTHON) -m twinrail.templatecheck $(CELLS)
+	$(PYTHON) -m twinrail.templatecheck $(DRAWN)
 
 lvs-kit: views
-	$(PYTHON) -m twinrail.kitlvs $(CELLS)
+	$(PYTHON) -m twinrail.kitlvs $(DRAWN)
 
 # The dc bench at 125 C and 3.78 V on the extracted netlists, at both CI
 # corners. signoff sim exits 1 while any locked row is unmet or not measured
@@ -96,7 +116,7 @@ density: views
 	@mkdir -p build/density
 	@status=0; signoff sim signoff/cml.toml dc --at temp=125 --at vdd=3.78 > build/density/sim.log 2>&1 || status=$$?; \
 	  test $$status -le 1 || { tail -5 build/density/sim.log >&2; echo "error: signoff sim exited $$status" >&2; exit 1; }
-	$(PYTHON) -m twinrail.density $(CELLS) $(DENSITY_RUNS:%=--run %)
+	$(PYTHON) -m twinrail.density $(DRAWN) $(DENSITY_RUNS:%=--run %)
 
 extract: views
 	signoff extract signoff/cml.toml

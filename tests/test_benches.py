@@ -612,3 +612,105 @@ def test_intrinsic_vbc_matches_the_model_at_the_cold_slow_corner(tmp_path):
     figure = figure_map(dc.figures(post.Run(tmp_path / "deck.sp", tmp_path, tmp_path / "cells.spice")))
     excess = figure["cml_buf_2_vbc_int_fwd_max_v"][0] - max(printed)
     assert 0 <= excess < 1e-3, f"figure {figure['cml_buf_2_vbc_int_fwd_max_v'][0]:.6f} V, model {max(printed):.6f} V"
+
+
+# ------------------------------------------------------------------------------
+# voted cells: tails of each copy and held values
+# ------------------------------------------------------------------------------
+
+VOTE_NETLIST = """
+.subckt toyvote D D_N Q Q_N VB VCC VEE
+XRVA VB vba sub! rppd w=0.5e-6 l=7.6e-6 b=0 m=1
+XRVB VB vbb sub! rppd w=0.5e-6 l=7.6e-6 b=0 m=1
+XCVA vba VEE cap_cmim w=8e-6 l=8e-6 m=1
+XQTAA taa vba raa sub! npn13G2 Nx=1
+XQTAB tab vba rab sub! npn13G2 Nx=1
+XQTBA tba vbb rba sub! npn13G2 Nx=1
+XQS Q D taa sub! npn13G2 Nx=1
+XQF VCC D VB sub! npn13G2 Nx=1
+.ends
+.subckt toyiso IREF VB VCC VEE
+XQF VCC IREF nvbf sub! npn13G2 Nx=1
+XRISO nvbf VB sub! rppd w=1e-6 l=0.89e-6 b=0 m=1
+XQR IREF nvbf nre sub! npn13G2 Nx=1
+.ends
+"""
+
+VOTE_DECK = """* voted toy
+xtoyvote  d  d_n  q  q_n  vb  vcc  0  toyvote
+xtoyiso   iref vb vcc 0 toyiso
+"""
+
+
+@pytest.fixture
+def voted():
+    deck, netlist = read_circuit(VOTE_DECK), read_circuit(VOTE_NETLIST)
+    return {instance.name: instance for instance in headroom.instances(deck, netlist)}
+
+
+def test_tails_group_by_each_copy_bias(voted):
+    copy = voted["xtoyvote"]
+    assert copy.bias_nets == ["vb", "xtoyvote.vba", "xtoyvote.vbb"]
+    assert [[tail.path for tail in group] for group in copy.tail_groups] == \
+        [["xtoyvote.xqtaa", "xtoyvote.xqtab"], ["xtoyvote.xqtba"]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_copy_tails_sum_each_copy_in_either_order(voted, order):
+    amps = dict(zip(["xtoyvote.xqtaa", "xtoyvote.xqtab", "xtoyvote.xqtba"], [0.4e-3, 0.3e-3, 0.9e-3][::order]))
+    plot = Plot(Path("one.raw"), "Operating Point", {f"i(@q.{path}.qnpn13g2[ic])": [value] for path, value in amps.items()})
+    currents = headroom.copy_tail_currents(plot, voted["xtoyvote"])
+    expected = [amps["xtoyvote.xqtaa"] + amps["xtoyvote.xqtab"], amps["xtoyvote.xqtba"]]
+    assert currents == pytest.approx(expected)
+
+
+def test_driven_net_behind_a_resistor_is_no_copy_bias(voted):
+    # cml_bias's follower emitter stands behind RISO but is driven, so the
+    # replica is no tail
+    assert voted["xtoyiso"].bias_nets == ["vb"]
+    assert voted["xtoyiso"].tails == []
+
+
+def latch_plot(differences, stored):
+    """Copy differentials of the latch under test, each signed towards the stored value."""
+    vectors = {}
+    for (true, complement), difference in zip(CELLS["cml_latch_2"].storage, differences):
+        nodes = [net.lower() if net in ("Q", "Q_N") else f"xcml_latch_2.{net.lower()}" for net in (true, complement)]
+        vectors[f"v({nodes[0]})"] = [3.6]
+        vectors[f"v({nodes[1]})"] = [3.6 - stored * difference]
+    return Plot(Path("hold.raw"), "Transient Analysis", vectors)
+
+
+@pytest.fixture
+def latch():
+    deck = read_circuit((BENCHES / "dc_latch.sp").read_text())
+    netlist = read_circuit((ROOT / "build/spice/cml_latch_2.spice").read_text())
+    return next(instance for instance in headroom.instances(deck, netlist) if instance.name == "xcml_latch_2")
+
+
+@needs_schematics
+@pytest.mark.parametrize("stored", [1, -1])
+def test_held_copies_just_inside_the_margin_pass(latch, stored):
+    assert dc.held_problems(latch_plot([0.38, 0.101, 0.38], stored), latch, stored) == []
+
+
+@needs_schematics
+@pytest.mark.parametrize("stored", [1, -1])
+@pytest.mark.parametrize("weak", [0, 2])
+def test_held_copy_just_past_the_margin_fails(latch, stored, weak):
+    differences = [0.38, 0.38, 0.38]
+    differences[weak] = 0.099
+    problems = dc.held_problems(latch_plot(differences, stored), latch, stored)
+    assert len(problems) == 1
+    assert problems[0].startswith(CELLS["cml_latch_2"].storage[weak][0])
+
+
+@needs_schematics
+def test_copy_holding_the_other_value_fails(latch):
+    assert len(dc.held_problems(latch_plot([0.38, 0.38, 0.38], -1), latch, 1)) == 3
+
+
+def test_settled_takes_the_last_point():
+    plot = Plot(Path("hold.raw"), "Transient Analysis", {"v(q)": [3.2, 3.4, 3.59], "time": [0, 1e-10, 4e-10]})
+    assert plot.settled().voltage("q") == 3.59
+    assert plot.voltage("q") == 3.2

@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from twinrail import layers, templatecheck
-from twinrail.cells import names
+from twinrail.cells import drawn
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "blocks"
@@ -73,7 +73,7 @@ def test_chain_template(chain):
 # Device lists of the drawn cells
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", names())
+@pytest.mark.parametrize("name", drawn())
 def test_terminals_lie_on_the_layout(name):
     """Every terminal box in the device list, mirrored blocks included, lies on its metal."""
     make("gds")

@@ -12,11 +12,14 @@ import pytest
 
 from twinrail import cells
 from twinrail.benches.spice import read_deck
-from twinrail.cells import CELLS, TABLE, Cell, Port, names
+from twinrail.cells import CELLS, TABLE, Cell, Port, drawn, names
 
 ROOT = Path(__file__).resolve().parents[1]
 
 SOURCES = [("layout", ".py"), ("xschem", ".sch"), ("xschem", ".sym"), ("verilog", ".v")]
+
+# sources that only a drawn cell has
+DRAWN_ONLY = [("layout", ".py")]
 
 VERILOG_DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 SYMBOL_DIRECTIONS  = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
@@ -34,42 +37,52 @@ def made_up(name="cml_nokit_9", ports=None, **fields):
 # Sources of every cell
 # ------------------------------------------------------------------------------
 
-def source_problems(root, cell_names):
+def source_problems(root, cell_names, drawn_names):
     problems = []
     for folder, suffix in SOURCES:
+        owners = drawn_names if (folder, suffix) in DRAWN_ONLY else cell_names
         found = {path.stem for path in (root / folder).glob("*" + suffix)}
         problems += [f"{folder}/{stem}{suffix} belongs to no cell of the table" for stem in sorted(found - set(cell_names))]
-        problems += [f"{cell} has no {folder}/{cell}{suffix}" for cell in cell_names if cell not in found]
+        problems += [f"{folder}/{stem}{suffix} belongs to a cell that is not drawn"
+                     for stem in sorted(found & set(cell_names) - set(owners))]
+        problems += [f"{cell} has no {folder}/{cell}{suffix}" for cell in owners if cell not in found]
     return problems
 
 
 def test_every_source_belongs_to_a_table_cell():
-    assert source_problems(ROOT, names()) == []
+    assert source_problems(ROOT, names(), drawn()) == []
 
 
 @pytest.fixture
 def sources(tmp_path):
     for folder, suffix in SOURCES:
         (tmp_path / folder).mkdir(exist_ok=True)
-        for cell in names():
+        for cell in drawn() if (folder, suffix) in DRAWN_ONLY else names():
             (tmp_path / folder / (cell + suffix)).write_text("")
     return tmp_path
 
 
 def test_source_check_passes_a_whole_set(sources):
-    assert source_problems(sources, names()) == []
+    assert source_problems(sources, names(), drawn()) == []
 
 
 def test_stray_layout_fails(sources):
     (sources / "layout" / "cml_nokit_9.py").write_text("")
-    assert source_problems(sources, names()) == ["layout/cml_nokit_9.py belongs to no cell of the table"]
+    assert source_problems(sources, names(), drawn()) == ["layout/cml_nokit_9.py belongs to no cell of the table"]
+
+
+def test_layout_of_a_cell_not_drawn_fails(sources):
+    undrawn = [cell for cell in names() if cell not in drawn()]
+    assert undrawn
+    (sources / "layout" / (undrawn[0] + ".py")).write_text("")
+    assert source_problems(sources, names(), drawn()) == [f"layout/{undrawn[0]}.py belongs to a cell that is not drawn"]
 
 
 @pytest.mark.parametrize("folder, suffix", SOURCES)
 def test_missing_source_fails(sources, folder, suffix):
-    cell = names()[-1]
+    cell = drawn()[-1]
     (sources / folder / (cell + suffix)).unlink()
-    assert source_problems(sources, names()) == [f"{cell} has no {folder}/{cell}{suffix}"]
+    assert source_problems(sources, names(), drawn()) == [f"{cell} has no {folder}/{cell}{suffix}"]
 
 
 # ------------------------------------------------------------------------------
@@ -84,7 +97,7 @@ def verilog_ports(text):
         raise ValueError("no module header with a port list")
     ports = []
     for entry in header[2].split(","):
-        port = re.fullmatch(r"\s*(input|output|inout)\s+(?:wire\s+)?(\w+)\s*", entry)
+        port = re.fullmatch(r"\s*(input|output|inout)\s+(?:wire\s+|reg\s+)?(\w+)\s*", entry)
         if not port:
             raise ValueError(f"unread port declaration {entry.strip()!r}")
         ports.append((port[2], VERILOG_DIRECTIONS[port[1]]))
@@ -247,6 +260,10 @@ def readme_rows(text):
     return rows
 
 
+# size column of a cell that has only its schematic
+NOT_DRAWN = "not drawn"
+
+
 def lef_sizes(text):
     """Cell name to "W x H" in um from the MACRO blocks of a LEF."""
     sizes = dict(re.findall(r"(?ms)^MACRO (\S+)$.*?^  SIZE (\S+ BY \S+) ;", text))
@@ -273,8 +290,10 @@ def readme_problems(table, text, sizes=None):
         pins = [pin for pin in re.split(r"[,\s]+", row["Pins"]) if pin]
         if pins != [port.name for port in cell.ports]:
             problems.append(f"{cell.name}: pins {pins}, table {[port.name for port in cell.ports]}")
-        if sizes is not None and row.get("Size (um)") != sizes.get(cell.name):
-            problems.append(f"{cell.name}: size {row.get('Size (um)')!r}, LEF {sizes.get(cell.name)!r}")
+        if sizes is not None:
+            size = sizes.get(cell.name) if cell.drawn else NOT_DRAWN
+            if row.get("Size (um)") != size:
+                problems.append(f"{cell.name}: size {row.get('Size (um)')!r}, LEF {size!r}")
     return problems
 
 
@@ -341,11 +360,23 @@ def bench_problems(cell, benches=ROOT / "benches"):
     problems = []
     for bench in cell.benches:
         deck = benches / f"{bench}.sp"
-        if not deck.is_file():
+        if bench in command_benches():
+            if command_benches()[bench] != cell.name:
+                problems.append(f"{cell.name}: the command bench {bench} is for {command_benches()[bench]}")
+        elif not deck.is_file():
             problems.append(f"{cell.name}: no bench {deck}")
         elif not any(element.model == cell.name for element in read_deck(deck).elements):
             problems.append(f"{cell.name}: {deck} has no instance of it")
     return problems
+
+
+def command_benches():
+    """Name to cell of the command benches of the sign-off configurations."""
+    found = {}
+    for path in (ROOT / "signoff").glob("*.toml"):
+        config = tomllib.loads(path.read_text())
+        found.update({bench["name"]: bench.get("cell") for bench in config.get("bench", []) if "command" in bench})
+    return found
 
 
 @pytest.mark.parametrize("cell", names())
@@ -390,8 +421,14 @@ def test_edited_cell_toml_fails(tmp_path):
 
 def test_cell_toml_reads_back_as_the_table():
     written = tomllib.loads(cells.signoff_toml())
-    assert written["library"] == {"cells": names()}
-    assert written["cell"] == [{"name": cell.name, **cell.signoff} for cell in TABLE]
+    assert written["library"] == {"cells": drawn()}
+    assert written["cell"] == [{"name": cell.name, **cell.signoff} for cell in TABLE if cell.drawn]
+
+
+def test_cell_not_drawn_is_left_out():
+    written = tomllib.loads(cells.signoff_toml((made_up(), made_up("cml_nokit_8", drawn=False))))
+    assert written["library"] == {"cells": ["cml_nokit_9"]}
+    assert [cell["name"] for cell in written["cell"]] == ["cml_nokit_9"]
 
 
 def test_block_gets_row_false():
@@ -423,6 +460,13 @@ def test_command_prints_the_names():
     assert done.stdout.split() == names()
 
 
+def test_command_prints_the_drawn_names():
+    done = run_cells("--drawn")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == drawn()
+    assert set(drawn()) < set(names())
+
+
 def test_command_writes_the_toml(tmp_path):
     path = tmp_path / "config" / "cells.toml"
     done = run_cells("--toml", str(path))
@@ -441,9 +485,12 @@ def make(*arguments):
 
 
 def test_makefile_takes_the_cells_of_the_table():
-    done = make("--eval=print-cells: ; @echo $(CELLS)", "print-cells")
+    done = make("--eval=print-cells: ; @echo $(CELLS) / $(DRAWN) / $(GDS)", "print-cells")
     assert done.returncode == 0, done.stderr
-    assert done.stdout.split() == names()
+    every, layouts, gds = done.stdout.split(" / ")
+    assert every.split() == names()
+    assert layouts.split() == drawn()
+    assert gds.split() == [f"build/gds/{cell}.gds" for cell in drawn()]
 
 
 @pytest.mark.parametrize("python, says", [

@@ -16,7 +16,7 @@ import pytest
 from twinrail import density
 from twinrail import template as tp
 from twinrail.benches.spice import read_raw
-from twinrail.cells import names
+from twinrail.cells import drawn
 
 from conftest import template_stack
 
@@ -425,7 +425,7 @@ def built(*targets):
 
 @pytest.fixture(scope="module")
 def views():
-    built(*[f"build/gds/{cell}.gds" for cell in names()], *[f"build/spice/{cell}.spice" for cell in names()])
+    built(*[f"build/gds/{cell}.gds" for cell in drawn()], *[f"build/spice/{cell}.spice" for cell in drawn()])
 
 
 def captured(folder):
@@ -443,7 +443,7 @@ def check(folder, cells=("cml_buf_2",)):
 
 
 def test_drawn_cells_pass(views, tmp_path):
-    done = check(captured(tmp_path / "run"), names())
+    done = check(captured(tmp_path / "run"), drawn())
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr
     assert "0 over the limit" in done.stdout
 
@@ -506,7 +506,7 @@ def replace(path, pattern, text):
 def test_unknown_cell_fails(views, tmp_path):
     done = check(captured(tmp_path / "run"), ("cml_nokit_9",))
     assert done.returncode != 0
-    assert "unknown cell" in done.stderr
+    assert "is no drawn cell" in done.stderr
 
 
 def test_missing_layout_fails(views, tmp_path):

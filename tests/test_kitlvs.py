@@ -12,7 +12,7 @@ import pytest
 from conftest import require
 
 from twinrail import kitlvs
-from twinrail.cells import names
+from twinrail.cells import drawn
 from twinrail.kitlvs import KitLvsError
 
 # The case files end in .txt because the ignore list drops *.log and *.lvsdb.
@@ -21,7 +21,7 @@ CASES = ROOT / "tests/cases/kitlvs"
 GDS   = ROOT / "build/gds"
 LVS   = ROOT / "build/lvs"
 
-VIEWS = [GDS / f"{cell}.gds" for cell in names()] + [LVS / f"{cell}.cdl" for cell in names()]
+VIEWS = [GDS / f"{cell}.gds" for cell in drawn()] + [LVS / f"{cell}.cdl" for cell in drawn()]
 
 # the cell whose netlist gets a larger ptap1 in the kit runs
 ALTERED = "cml_buf_2"
@@ -139,7 +139,7 @@ def test_run_folder_needs_one_log(tmp_path):
 def test_unknown_cell_fails(tmp_path):
     code, output = run("nocell", "--runs", tmp_path)
     assert code == 1
-    assert line_of(output, "nocell").startswith("nocell: FAIL unknown cell nocell")
+    assert line_of(output, "nocell").startswith("nocell: FAIL nocell is no drawn cell")
     assert "kit lvs: 0 runs" in output
 
 
@@ -194,7 +194,7 @@ def test_zero_jobs_is_refused(tmp_path):
 def kit_runs(tmp_path_factory):
     """Every cell as drawn, but ALTERED against a netlist whose ptap1 area is 5 % larger."""
     netlists = tmp_path_factory.mktemp("netlists")
-    for cell in names():
+    for cell in drawn():
         shutil.copy(LVS / f"{cell}.cdl", netlists)
 
     def larger(line):
@@ -206,12 +206,12 @@ def kit_runs(tmp_path_factory):
     (netlists / f"{ALTERED}.cdl").write_text(altered)
 
     runs = tmp_path_factory.mktemp("runs")
-    code, output = run(*names(), "--netlists", netlists, "--runs", runs, "--gds", GDS)
+    code, output = run(*drawn(), "--netlists", netlists, "--runs", runs, "--gds", GDS)
     return code, output, runs
 
 
 @needs_views
-@pytest.mark.parametrize("cell", [cell for cell in names() if cell != ALTERED])
+@pytest.mark.parametrize("cell", [cell for cell in drawn() if cell != ALTERED])
 def test_drawn_cell_passes(kit_runs, cell):
     _, output, runs = kit_runs
     assert line_of(output, cell) == f"{cell}: PASS"
@@ -223,4 +223,4 @@ def test_larger_ptap_fails(kit_runs):
     code, output, _ = kit_runs
     assert code == 1
     assert re.match(rf"{ALTERED}: FAIL device TAP \(layout \$\d+\) parameters differ", line_of(output, ALTERED))
-    assert re.search(rf"^kit lvs: {len(names())} runs, \d+ s$", output, re.MULTILINE)
+    assert re.search(rf"^kit lvs: {len(drawn())} runs, \d+ s$", output, re.MULTILINE)

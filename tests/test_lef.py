@@ -12,7 +12,7 @@ import pytest
 
 from twinrail import layers, lef
 from twinrail import template as tp
-from twinrail.cells import CELLS, names
+from twinrail.cells import CELLS, drawn
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -31,7 +31,7 @@ def macro(cell):
 # Abstracts of the drawn cells
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell", names())
+@pytest.mark.parametrize("cell", drawn())
 def test_size_and_site(cell):
     text = macro(cell)
     width, height = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", text).groups())
@@ -40,7 +40,7 @@ def test_size_and_site(cell):
     assert "SITE %s ;" % tp.SITE_NAME in text
 
 
-@pytest.mark.parametrize("cell", names())
+@pytest.mark.parametrize("cell", drawn())
 def test_every_port_once_with_its_use(cell):
     text = macro(cell)
     names = re.findall(r"^  PIN (\S+)$", text, re.M)
@@ -51,7 +51,7 @@ def test_every_port_once_with_its_use(cell):
         assert "DIRECTION %s ;" % port.direction in block
 
 
-@pytest.mark.parametrize("cell", names())
+@pytest.mark.parametrize("cell", drawn())
 def test_rails_and_signal_pins(cell):
     text = macro(cell)
     for port in CELLS[cell].ports:

@@ -9,10 +9,10 @@ from pathlib import Path
 import pytest
 
 from twinrail import outputs
-from twinrail.cells import names
+from twinrail.cells import drawn
 
 ROOT = Path(__file__).resolve().parents[1]
-PAIRED = [name for name in names() if outputs.output_pairs(name)]
+PAIRED = [name for name in drawn() if outputs.output_pairs(name)]
 
 
 @pytest.fixture(scope="module")

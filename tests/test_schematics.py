@@ -21,6 +21,7 @@ SUBSTRATE = "sub!"
 NPN = "npn13G2"
 RPPD = "rppd"
 PTAP = "ptap1"
+CMIM = "cap_cmim"
 
 
 def expected_devices(cell, folder=CASES):
@@ -89,7 +90,7 @@ def parse_cdl(path, cell):
             model = next(word for word in words if word.startswith("$["))
             nodes = tuple(words[:2]) + (params.pop("$sub"),)
             devices[name[1:]] = (model.strip("$[]"), nodes, params)
-        elif name.startswith("R"):
+        elif name.startswith("R") or name.startswith("C"):
             devices[name[1:]] = (words[-1], tuple(words[:-1]), params)
         else:
             pytest.fail(f"{path}: unexpected element {name}")
@@ -149,6 +150,9 @@ def test_spice_devices(netlists, cell):
         elif model == RPPD:
             assert found_nodes == nodes + (SUBSTRATE,), f"X{name}: nodes {found_nodes}"
             assert set(found_params) == {"w", "l", "b", "m"}
+        elif model == CMIM:
+            assert found_nodes == nodes, f"X{name}: nodes {found_nodes}"
+            assert set(found_params) == {"w", "l", "m"}
         else:
             assert found_nodes == nodes, f"X{name}: nodes {found_nodes}"
             assert set(found_params) == {"r", "w", "l"}
@@ -161,7 +165,9 @@ def test_substrate_reaches_vee_only_through_tap(netlists, cell):
     assert SUBSTRATE not in ports
 
     for name, (model, nodes, _) in devices.items():
-        if model in (NPN, RPPD):
+        if model == CMIM:
+            assert SUBSTRATE not in nodes, f"X{name}: substrate on a plate"
+        elif model in (NPN, RPPD):
             assert nodes[-1] == SUBSTRATE, f"X{name}: bulk {nodes[-1]}"
             assert SUBSTRATE not in nodes[:-1], f"X{name}: substrate on a main terminal"
     taps = [name for name, (model, _, _) in devices.items() if model == PTAP]
@@ -187,6 +193,9 @@ def test_cdl_matches_table(netlists, cell):
         elif model == RPPD:
             assert found_nodes == nodes + (SUBSTRATE,), f"{name}: nodes {found_nodes}"
             assert_params(name, found_params, params)
+        elif model == CMIM:
+            assert found_nodes == nodes, f"{name}: nodes {found_nodes}"
+            assert_params(name, found_params, params)
         else:
             assert found_nodes == nodes, f"{name}: nodes {found_nodes}"
             area = params["w"] * params["l"]
@@ -201,7 +210,7 @@ def test_cdl_element_prefixes(netlists, cell):
     expected = expected_devices(cell)
     for element in subcircuit(netlists / "lvs" / f"{cell}.cdl", cell).elements:
         model = expected[element.name[1:]][0]
-        assert element.name[0] == ("Q" if model == NPN else "R"), element.text
+        assert element.name[0] == {NPN: "Q", CMIM: "C"}.get(model, "R"), element.text
 
 
 # ------------------------------------------------------------------------------

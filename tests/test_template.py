@@ -31,7 +31,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
 SPICE = ROOT / "build" / "spice"
 
-CELLS = tuple(sorted(DRAWN))
+CELLS = tuple(sorted(name for name, cell in DRAWN.items() if cell.drawn))
 RINGED = tuple(name for name in CELLS if DRAWN[name].ring)
 
 
@@ -860,7 +860,7 @@ def test_command_unknown_cell():
     build("cml_bias")
     run, results = command("nocell", "cml_bias")
     assert run.returncode == 1
-    assert results.pop(("nocell", "cell")).startswith("FAIL unknown cell nocell")
+    assert results.pop(("nocell", "cell")).startswith("FAIL nocell is no drawn cell")
     assert results and all(outcome == "ok" for outcome in results.values()), run.stdout
     assert summary(run) == "templatecheck: %d checks run, 1 failed" % (len(results) + 1)
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# cells.py: the table of drawn cells
+# cells.py: the table of the library's cells
 # ==============================================================================
 
 import argparse
@@ -64,6 +64,20 @@ TABLE = (
                         "Y":   ["vdd - 0.3", "vdd - 0.1"], "Y_N": ["vdd - 0.3", "vdd - 0.1"]},
         },
     ),
+    Cell(
+        name="cml_latch_2",
+        function="D latch, transparent while CLK is high, triple current-voted",
+        tail="3 x 1 mA",
+        ports=(Port("D", "INPUT", "SIGNAL"), Port("D_N", "INPUT", "SIGNAL"),
+               Port("CLK", "INPUT", "SIGNAL"), Port("CLK_N", "INPUT", "SIGNAL"),
+               Port("Q", "OUTPUT", "SIGNAL"), Port("Q_N", "OUTPUT", "SIGNAL"),
+               Port("VB", "INPUT", "ANALOG")) + SUPPLIES,
+        ring=True,
+        benches=("dc_latch", "seu_cml_latch_2"),
+        signoff={},
+        drawn=False,
+        storage=(("Q", "Q_N"), ("qb", "qb_n"), ("qc", "qc_n")),
+    ),
 )
 
 CELLS = {cell.name: cell for cell in TABLE}
@@ -81,6 +95,10 @@ def ports(name):
 
 def names():
     return [cell.name for cell in TABLE]
+
+
+def drawn():
+    return [cell.name for cell in TABLE if cell.drawn]
 
 
 # ------------------------------------------------------------------------------
@@ -130,6 +148,8 @@ def signoff_table(cell):
 
 
 def signoff_toml(table=TABLE):
+    """The drawn cells only: a cell with no layout yet is simulated from signoff/CELL.toml."""
+    table = [cell for cell in table if cell.drawn]
     lines = [TOML_BANNER, "[library]", "cells = " + toml_value([cell.name for cell in table])]
     for cell in table:
         entries = signoff_table(cell)
@@ -143,6 +163,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m twinrail.cells",
                                      description="Print the drawn cells, or write their part of the sign-off configuration.")
     parser.add_argument("--toml", metavar="PATH", help="write the cell list and [[cell]] tables to PATH")
+    parser.add_argument("--drawn", action="store_true", help="print only the cells that have a layout")
     arguments = parser.parse_args(argv)
     if arguments.toml:
         try:
@@ -152,7 +173,7 @@ def main(argv=None):
             return 1
         write(arguments.toml, text)
     else:
-        sys.stdout.write(" ".join(names()) + "\n")
+        sys.stdout.write(" ".join(drawn() if arguments.drawn else names()) + "\n")
     return 0
 
 

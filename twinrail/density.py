@@ -17,7 +17,7 @@ from twinrail import template as tp
 from twinrail.benches import headroom
 from twinrail.benches.post import Run
 from twinrail.benches.spice import BenchError, number, read_netlist
-from twinrail.cells import CELLS
+from twinrail.cells import drawn
 
 # Two flipped rows of the cell share each rail, and each of their cells may
 # sit in its own worst state.
@@ -627,8 +627,8 @@ def main(argv=None):
 
     try:
         for cell in arguments.cells:
-            if cell not in CELLS:
-                raise DensityError(f"unknown cell {cell} (drawn cells: {', '.join(sorted(CELLS))})")
+            if cell not in drawn():
+                raise DensityError(f"{cell} is no drawn cell (drawn cells: {', '.join(drawn())})")
         figures = library_figures(arguments.cells, arguments.gds, arguments.schematics, arguments.deck, arguments.run)
     except (DensityError, OSError) as error:
         print(f"density: error: {error}", file=sys.stderr)

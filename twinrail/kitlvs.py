@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from twinrail.cells import CELLS
+from twinrail.cells import drawn
 
 KIT_DECK = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 OUTPUT   = "run_lvs.out"
@@ -196,8 +196,8 @@ def first_error(output):
 
 
 def check_cell(cell, layout, netlist):
-    if cell not in CELLS:
-        raise KitLvsError(f"unknown cell {cell} (drawn cells: {', '.join(sorted(CELLS))})")
+    if cell not in drawn():
+        raise KitLvsError(f"{cell} is no drawn cell (drawn cells: {', '.join(drawn())})")
     if not layout.is_file():
         raise KitLvsError(f"{layout}: no such layout")
     if not netlist.is_file():

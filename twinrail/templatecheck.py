@@ -15,7 +15,7 @@ import klayout.db as db
 from twinrail import layers
 from twinrail import template as tp
 from twinrail.benches.spice import BenchError, read_netlist
-from twinrail.cells import CELLS
+from twinrail.cells import CELLS, drawn
 from twinrail.layers import DRAWING, PIN, TEXT
 
 # Nothing but the rails may come this close to a side edge, so that abutted
@@ -603,8 +603,8 @@ def cell_checks(entry, netlist, device_list):
 
 def check_cell(name, gds, netlists):
     """(check, None or the reason it failed) for every check of one cell."""
-    if name not in CELLS:
-        return [("cell", "unknown cell %s (drawn cells: %s)" % (name, ", ".join(sorted(CELLS))))]
+    if name not in drawn():
+        return [("cell", "%s is no drawn cell (drawn cells: %s)" % (name, ", ".join(drawn())))]
     gds, netlists = Path(gds), Path(netlists)
     checks = cell_checks(CELLS[name], netlists / ("%s.spice" % name), gds / ("%s.devices.json" % name))
 

@@ -4,8 +4,16 @@
 
 import sys
 
+from twinrail.cells import CELLS
+
 from . import headroom, post
 from .spice import BenchError
+
+# plots of the deck in which a latch holds, and the value that it holds
+HELD = {"dc_hold_high": 1, "dc_hold_low": -1}
+
+# a held copy must stand at least this far from its metastable point
+HELD_MARGIN = 0.1
 
 
 def cells_under_test(run):
@@ -16,8 +24,27 @@ def cells_under_test(run):
     return found
 
 
+def held_problems(plot, instance, value):
+    """Copies of a stored value that the operating point did not keep."""
+    table = CELLS.get(instance.cell)
+    if table is None or not table.storage:
+        return []
+    problems = []
+    for true, complement in table.storage:
+        nodes = [instance.ports.get(net.lower(), f"{instance.name}.{net.lower()}") for net in (true, complement)]
+        difference = value * (plot.voltage(nodes[0]) - plot.voltage(nodes[1]))
+        if difference < HELD_MARGIN:
+            problems.append(f"{true}/{complement} at {difference:+.3f} V")
+    return problems
+
+
 def cell_figures(plots, deck, instance):
     cell = instance.cell
+    for state, value in HELD.items():
+        if state in plots:
+            problems = held_problems(plots[state], instance, value)
+            if problems:
+                raise BenchError(f"{instance.name} did not hold its value in {state}: {', '.join(problems)}")
     stresses = {state: headroom.stresses(plot, instance, intrinsic=True) for state, plot in plots.items()}
     references = {state: headroom.reference_current(plot, deck, instance) for state, plot in plots.items()}
 
@@ -25,7 +52,7 @@ def cell_figures(plots, deck, instance):
     if instance.outputs:
         figures.append((f"{cell}_swing_mv", 1e3 * min(headroom.swing(plot, instance) for plot in plots.values())))
     if instance.tails:
-        tails = [headroom.tail_current(plot, instance) for plot in plots.values()]
+        tails = [current for plot in plots.values() for current in headroom.copy_tail_currents(plot, instance)]
         figures += [(f"{cell}_tail_ua", 1e6 * min(tails)), (f"{cell}_tail_ua", 1e6 * max(tails))]
     figures += [
         (f"{cell}_vce_on_max_v", max(headroom.vce_on_max(stresses[state], references[state]) for state in plots)),
@@ -37,7 +64,7 @@ def cell_figures(plots, deck, instance):
 
 
 def figures(run):
-    plots = run.plots()
+    plots = {state: plot.settled() for state, plot in run.plots().items()}
     for instance in cells_under_test(run):
         yield from cell_figures(plots, run.deck, instance)
 

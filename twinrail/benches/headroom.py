@@ -34,6 +34,7 @@ class Instance:
     cell: str
     ports: dict
     bipolars: list
+    resistors: list = dataclasses.field(default_factory=list)   # (plus, minus) of each rppd
 
     def node(self, port):
         try:
@@ -42,11 +43,26 @@ class Instance:
             raise BenchError(f"instance {self.name} of {self.cell} has no port {port}") from None
 
     @property
-    def tails(self):
-        """The tail sources: every npn13G2 whose base is on the cell's VB port."""
+    def bias_nets(self):
+        """VB and each net that a resistor joins to VB and that holds only bases, as a voted copy's isolated bias."""
         if "vb" not in self.ports:
             return []
-        return [bipolar for bipolar in self.bipolars if bipolar.base == self.ports["vb"]]
+        vb = self.ports["vb"]
+        joined = {minus if plus == vb else plus for plus, minus in self.resistors if vb in (plus, minus)} - {vb}
+        driven = {net for bipolar in self.bipolars for net in (bipolar.collector, bipolar.emitter)}
+        return [vb] + sorted(joined - driven)
+
+    @property
+    def tails(self):
+        """The tail sources: every npn13G2 whose base is VB or an isolated copy of it."""
+        nets = self.bias_nets
+        return [bipolar for bipolar in self.bipolars if bipolar.base in nets]
+
+    @property
+    def tail_groups(self):
+        """Tails grouped by their bias net, one group for each voted copy."""
+        groups = [[bipolar for bipolar in self.bipolars if bipolar.base == net] for net in self.bias_nets]
+        return [group for group in groups if group]
 
     @property
     def outputs(self):
@@ -70,7 +86,7 @@ class Stress:
 # instances of the deck
 # ------------------------------------------------------------------------------
 
-def _bipolars(netlist, cell, prefix, nodes, depth=0):
+def _bipolars(netlist, cell, prefix, nodes, depth=0, resistors=None):
     if depth > 20:
         raise BenchError(f"subcircuit {cell} contains itself")
     part = netlist.subcircuits[cell.lower()]
@@ -91,8 +107,13 @@ def _bipolars(netlist, cell, prefix, nodes, depth=0):
             if len(element.nodes) < 3:
                 raise BenchError(f"{element.text!r}: an npn13G2 with fewer than three pins")
             found.append(Bipolar(path, *map(node, element.nodes[:3])))
+        elif element.model.lower() == "rppd":
+            if len(element.nodes) < 2:
+                raise BenchError(f"{element.text!r}: an rppd with fewer than two pins")
+            if resistors is not None:
+                resistors.append(tuple(map(node, element.nodes[:2])))
         elif element.model.lower() in netlist.subcircuits:
-            found += _bipolars(netlist, element.model, path, [node(net) for net in element.nodes], depth + 1)
+            found += _bipolars(netlist, element.model, path, [node(net) for net in element.nodes], depth + 1, resistors)
     return found
 
 
@@ -104,8 +125,10 @@ def instances(deck, netlist):
             part = netlist.subcircuits[element.model.lower()]
             name = element.name.lower()
             nodes = [node.lower() for node in element.nodes]
-            bipolars = _bipolars(netlist, element.model, name, nodes)
-            found.append(Instance(name, part.name, {port.lower(): node for port, node in zip(part.ports, nodes)}, bipolars))
+            resistors = []
+            bipolars = _bipolars(netlist, element.model, name, nodes, resistors=resistors)
+            found.append(Instance(name, part.name, {port.lower(): node for port, node in zip(part.ports, nodes)},
+                                  bipolars, resistors))
     if not found:
         raise BenchError(f"the deck instantiates none of the netlist's cells ({', '.join(netlist.subcircuits)})")
     return found
@@ -148,6 +171,14 @@ def tail_current(plot, instance):
     if not tails:
         raise BenchError(f"{instance.cell} has no npn13G2 with its base on VB")
     return sum(plot.current(tail.device, "ic") for tail in tails)
+
+
+def copy_tail_currents(plot, instance):
+    """The tail current of each voted copy, or of the cell where it has one bias net."""
+    groups = instance.tail_groups
+    if not groups:
+        raise BenchError(f"{instance.cell} has no npn13G2 with its base on VB")
+    return [sum(plot.current(tail.device, "ic") for tail in group) for group in groups]
 
 
 def source_current(plot, deck, node):

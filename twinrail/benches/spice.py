@@ -49,6 +49,10 @@ class Plot:
         """Terminal current of a device such as q.x1.xq1.qnpn13g2, as saved by option savecurrents."""
         return self.vector(f"i(@{device}[{terminal}])")[point]
 
+    def settled(self):
+        """The plot's last point alone, as the state that a transient settled in."""
+        return Plot(self.path, self.name, {name: values[-1:] for name, values in self.vectors.items()})
+
 
 def read_raw(path):
     """The one plot of an ASCII raw file that ngspice's write made."""

@@ -1,0 +1,213 @@
+# ==============================================================================
+# cml_latch_2.py: writes the triple current-voted latch schematic
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+COPIES = "abc"
+
+# ------------------------------------------------------------------------------
+# Variants of the voted loop
+# ------------------------------------------------------------------------------
+# load_top and load_bottom are the load lengths (rppd, 2 um wide) above and
+# below copy A's pin tap. A bottom part gives the loop a larger swing than the
+# pins. own_length and other_length are the degeneration lengths (rppd, 1 um
+# wide) of a copy's own third and of the two thirds held by the other copies.
+
+BASE = dict(load_top=2.815e-6, load_bottom=0.0, own_length=1.05e-6, other_length=1.05e-6,
+            hold_length=40e-6, clock_length=22.9e-6)
+
+VARIANTS = {
+    "equal":      dict(BASE),
+    "swing550":   dict(BASE, load_bottom=1.0e-6),
+    "own_light":  dict(BASE, own_length=1.45e-6, other_length=0.9e-6),
+    "own_heavy":  dict(BASE, own_length=0.8e-6, other_length=1.1e-6),
+    "hold_fast":  dict(BASE, hold_length=20e-6),
+    "both":       dict(BASE, load_bottom=1.0e-6, own_length=0.85e-6, other_length=1.2e-6),
+    "swing500":   dict(BASE, load_bottom=0.5e-6),
+    "own_heavier": dict(BASE, own_length=0.7e-6, other_length=1.45e-6),
+}
+DEFAULT = "own_heavy"
+
+# fixed sizes
+FOLLOWER      = dict(w=1e-6, l=22.9e-6)      # data followers, as cml_buf_2
+LOAD_WIDTH    = 2e-6
+DEGEN_WIDTH   = 1e-6
+HOLD_WIDTH    = 0.5e-6
+ISOLATION     = dict(w=0.5e-6, l=7.6e-6)     # about 4 kOhm
+DECOUPLING    = dict(w=8.2e-6, l=8.2e-6)     # about 100 fF of cmim
+TAP           = dict(w=1.0222e-6, l=45.9978e-6)
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+def true_net(copy, tapped):
+    return "Q" if copy == "a" and not tapped else "q" + copy
+
+
+def complement_net(copy, tapped):
+    return "Q_N" if copy == "a" and not tapped else "q" + copy + "_n"
+
+
+def devices(variant):
+    """(name, symbol, nets, parameters) of every device, nets in pin order."""
+    tapped = variant["load_bottom"] > 0
+    found = []
+
+    def npn(name, collector, base, emitter, nx=1):
+        found.append((name, "npn", (collector, base, emitter, "sub!"), dict(Nx=nx)))
+
+    def rppd(name, plus, minus, w, l):
+        found.append((name, "rppd", (plus, minus), dict(w=w, l=l)))
+
+    # shared data followers
+    npn("QFD", "VCC", "D", "dl")
+    rppd("RFD", "dl", "VEE", **FOLLOWER)
+    npn("QFDN", "VCC", "D_N", "dl_n")
+    rppd("RFDN", "dl_n", "VEE", **FOLLOWER)
+
+    for copy in COPIES:
+        big = copy.upper()
+        true, complement = true_net(copy, tapped), complement_net(copy, tapped)
+
+        # loads, copy A tapped for the pins
+        if tapped and copy == "a":
+            rppd("RLAP", "VCC", "Q", LOAD_WIDTH, variant["load_top"])
+            rppd("RLAPB", "Q", true, LOAD_WIDTH, variant["load_bottom"])
+            rppd("RLAN", "VCC", "Q_N", LOAD_WIDTH, variant["load_top"])
+            rppd("RLANB", "Q_N", complement, LOAD_WIDTH, variant["load_bottom"])
+        else:
+            length = variant["load_top"] + variant["load_bottom"]
+            rppd(f"RL{big}P", "VCC", true, LOAD_WIDTH, length)
+            rppd(f"RL{big}N", "VCC", complement, LOAD_WIDTH, length)
+
+        # data pair, shared by the three clock pairs of the copy
+        npn(f"QD{big}N", complement, "dl", f"e{copy}")
+        npn(f"QD{big}P", true, "dl_n", f"e{copy}")
+
+        # clock chain of the copy, L1 then L2
+        npn(f"QC{big}1", "VCC", "CLK", f"c{copy}1")
+        rppd(f"RC{big}1", f"c{copy}1", "VEE", w=1e-6, l=variant["clock_length"])
+        npn(f"QC{big}1N", "VCC", "CLK_N", f"c{copy}1_n")
+        rppd(f"RC{big}1N", f"c{copy}1_n", "VEE", w=1e-6, l=variant["clock_length"])
+        npn(f"QK{big}", "VCC", "VCC", f"k{copy}")
+        npn(f"QC{big}2", f"k{copy}", f"c{copy}1", f"c{copy}2")
+        rppd(f"RC{big}2", f"c{copy}2", "VEE", w=1e-6, l=variant["clock_length"])
+        npn(f"QC{big}2N", f"k{copy}", f"c{copy}1_n", f"c{copy}2_n")
+        rppd(f"RC{big}2N", f"c{copy}2_n", "VEE", w=1e-6, l=variant["clock_length"])
+
+        # isolated tail bias
+        rppd(f"RV{big}", "VB", f"vb{copy}", **ISOLATION)
+        found.append((f"CV{big}", "cmim", (f"vb{copy}", "VEE"), dict(DECOUPLING)))
+
+        # thirds, each held by one copy through its own follower pair
+        for holder in COPIES:
+            third = f"{copy}{holder}"
+            name = f"{big}{holder.upper()}"
+            npn(f"QCK{name}", f"e{copy}", f"c{copy}2", f"t{third}")
+            npn(f"QCK{name}N", f"h{third}", f"c{copy}2_n", f"t{third}")
+            npn(f"QT{name}", f"t{third}", f"vb{copy}", f"r{third}")
+            length = variant["own_length"] if holder == copy else variant["other_length"]
+            rppd(f"RT{name}", f"r{third}", "VEE", DEGEN_WIDTH, length)
+
+            npn(f"QH{name}N", complement, f"f{third}", f"h{third}")
+            npn(f"QH{name}P", true, f"f{third}_n", f"h{third}")
+            npn(f"QF{name}", "VCC", true_net(holder, tapped), f"f{third}")
+            rppd(f"RF{name}", f"f{third}", "VEE", HOLD_WIDTH, variant["hold_length"])
+            npn(f"QF{name}N", "VCC", complement_net(holder, tapped), f"f{third}_n")
+            rppd(f"RF{name}N", f"f{third}_n", "VEE", HOLD_WIDTH, variant["hold_length"])
+
+    found.append(("TAP", "ptap1", ("VEE", "sub!"), dict(TAP)))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# xschem text
+# ------------------------------------------------------------------------------
+
+PINS = {
+    "npn":   [(20, -30), (-20, 0), (20, 30), (20, 0)],
+    "rppd":  [(0, -30), (0, 30)],
+    "cmim":  [(0, -30), (0, 30)],
+    "ptap1": [(0, -30), (0, 30)],
+}
+SYMBOLS = {
+    "npn":   "sg13g2_pr/npn13G2.sym",
+    "rppd":  "sg13g2_pr/rppd.sym",
+    "cmim":  "sg13g2_pr/cap_cmim.sym",
+    "ptap1": "sg13g2_pr/ptap1.sym",
+}
+PORTS = [("D", "ipin"), ("D_N", "ipin"), ("CLK", "ipin"), ("CLK_N", "ipin"),
+         ("Q", "opin"), ("Q_N", "opin"), ("VB", "ipin"), ("VCC", "iopin"), ("VEE", "iopin")]
+
+HEADER = """\
+v {xschem version=3.4.7 file_version=1.2
+* ==============================================================================
+* cml_latch_2.sch: triple current-voted D latch, written by cml_latch_2.py
+* ==============================================================================
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+"""
+
+
+def number(value):
+    return "%.6g" % value
+
+
+def attributes(name, kind, parameters):
+    lines = [f"name={name}"]
+    if kind == "npn":
+        lines += ["model=npn13G2", "spiceprefix=X", f"Nx={parameters['Nx']}"]
+    elif kind == "rppd":
+        lines += [f"w={number(parameters['w'])}", f"l={number(parameters['l'])}", "model=rppd", "body=sub!",
+                  "spiceprefix=X", "b=0", "m=1"]
+    elif kind == "cmim":
+        lines += ["model=cap_cmim", "spiceprefix=X", f"w={number(parameters['w'])}", f"l={number(parameters['l'])}", "m=1"]
+    elif kind == "ptap1":
+        lines += ["model=ptap1", "spiceprefix=X", f"w={number(parameters['w'])}", f"l={number(parameters['l'])}"]
+    return "{" + "\n".join(lines) + "\n}"
+
+
+def schematic(variant):
+    lines = [HEADER.rstrip("\n")]
+    label = 0
+
+    def pin_label(x, y, net):
+        nonlocal label
+        label += 1
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{label} sig_type=std_logic lab={net}}}")
+
+    # ports in a column on the left
+    for row, (port, kind) in enumerate(PORTS):
+        y = -1200 + 60 * row
+        lines.append(f"C {{{kind}.sym}} -400 {y} 0 0 {{name=p{row} lab={port}}}")
+
+    # devices in rows of twelve, 200 apart
+    for index, (name, kind, nets, parameters) in enumerate(devices(variant)):
+        x = 200 * (index % 12)
+        y = -1200 + 160 * (index // 12)
+        lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {attributes(name, kind, parameters)}")
+        for (dx, dy), net in zip(PINS[kind], nets):
+            pin_label(x + dx, y + dy, net)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the schematic of cml_latch_2.")
+    parser.add_argument("--variant", default=DEFAULT, choices=sorted(VARIANTS))
+    parser.add_argument("--out", default=str(Path(__file__).with_suffix(".sch")))
+    arguments = parser.parse_args(argv)
+    Path(arguments.out).write_text(schematic(VARIANTS[arguments.variant]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
