@@ -156,6 +156,8 @@ Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 
 The temperature limiting function received NaN.
 Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes q.xbias.xqf.qnpn13g2#collCI and xbias.xrpd.dt
+
 Warning: Dynamic gmin stepping failed
 Note: Starting true gmin stepping
 Note: True gmin stepping completed

@@ -45,7 +45,7 @@ EXTRA      = 3
 TIMEOUT    = 600
 
 FAILED     = re.compile(r"(?im)^\s*(error|fatal)\b.*$|error:.*$|timestep too small.*$|simulation\(s\) aborted|"
-                        r"no such vector.*$|singular matrix.*$|^undefined parameter.*$")
+                        r"no such vector.*$|^undefined parameter.*$")
 QUESTION   = re.compile(r"y/n \?")
 
 
