@@ -238,6 +238,36 @@ def test_median_over_three_copies(tmp_path):
     assert values == pytest.approx([0.4, 0.2])
 
 
+THREE = [("q", "q_n"), ("xdut.qb", "xdut.qb_n"), ("xdut.qc", "xdut.qc_n")]
+
+
+@pytest.mark.parametrize("wrong", [0, 2])
+def test_one_copy_left_wrong_is_an_upset(tmp_path, wrong):
+    # the median stays on the stored side, but one copy has not come back
+    raw = tmp_path / "strike.raw"
+    moments = [index * 10e-12 for index in range(31)]
+    vectors = {}
+    for index, (true, complement) in enumerate(THREE):
+        late = 3.2 if index == wrong else 3.6
+        vectors[f"v({true})"] = [3.6] * 10 + [late] * 21
+        vectors[f"v({complement})"] = [3.2] * 10 + [6.8 - late] * 21
+    write_raw(raw, moments, vectors)
+    upset, disturbance, why = seu.verdict(FINISHED, raw, THREE, 1, 290e-12)
+    assert upset and why == ""
+    assert disturbance == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("late", [3.6 - 0.001, 3.6 + 0.001])
+def test_copy_just_either_side_of_zero_at_the_read_time(tmp_path, late):
+    raw = tmp_path / "strike.raw"
+    moments = [index * 10e-12 for index in range(31)]
+    vectors = {"v(q)": [3.6] * 31, "v(q_n)": [3.2] * 31, "v(xdut.qb)": [3.6] * 31, "v(xdut.qb_n)": [3.2] * 31,
+               "v(xdut.qc)": [3.6] * 31, "v(xdut.qc_n)": [3.2] * 10 + [late] * 21}
+    write_raw(raw, moments, vectors)
+    upset, _, _ = seu.verdict(FINISHED, raw, THREE, 1, 290e-12)
+    assert upset == (late > 3.6)
+
+
 def test_currents():
     devices = ["@q.xdut.xqt.qnpn13g2[ic]", "@q.xdut.xqt2.qnpn13g2[ic]"]
     text = ("ngspice 69 -> print @q.xdut.xqt.qnpn13g2[ic] @q.xdut.xqt2.qnpn13g2[ic]\n"
