@@ -22,7 +22,7 @@ Two commands do all the set-up on a fresh machine of the project's kind and buil
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages the project imports, then writes every view of every cell in the cell table (twinrail/cells.py): the xschem netlists (build/spice, build/lvs), the layouts (build/gds), the LEF abstracts (build/lef) and the cell part of the sign-off configuration (build/config/cells.toml, committed as signoff/cells.toml) |
+| `make` | installs the Python packages the project imports, then writes every view of every cell in the cell table (twinrail/cells.py): the generated schematics (build/xschem), the xschem netlists (build/spice, build/lvs), the layouts of the drawn cells (build/gds), the LEF abstracts (build/lef) and the cell part of the sign-off configuration (build/config/cells.toml, committed as signoff/cells.toml) |
 | `make check` | builds as `make` does, then runs pytest, the kit's KLayout LVS on every cell (`make lvs-kit`), the current-density check (`make density`) and `signoff run signoff/cml.toml`, and prints each stage's time and run count |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make check` with an empty HOME.
@@ -35,12 +35,12 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 
 | Path | Contents |
 |---|---|
-| xschem/ | schematics and symbols, the source of every circuit |
+| xschem/ | schematics and symbols, the source of every circuit; a generator such as xschem/cml_latch_2.py writes the schematic of a cell too regular to draw by hand, and signoff's rebuilt check holds the committed one equal to its output |
 | layout/ | one klayout.db generator for each cell |
 | twinrail/ | the Python package: the cell and layer tables, template numbers and checker, drawing helpers and E2CL blocks, LEF writer, bench post-processing, kit LVS runner, current-density and output-pair checks |
-| benches/ | ngspice decks that signoff runs on the extracted netlists |
+| benches/ | ngspice decks that signoff runs on the extracted netlists; twinrail/benches/seu.py is the charge-injection bench of the storage cells |
 | lef/, verilog/ | committed views; lef/ is written by twinrail/lef.py and held equal to the rebuilt one |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the locked limits and the pending list; signoff/cml_latch_2.toml runs the voted latch's benches on its schematic until it is drawn (`signoff sim signoff/cml_latch_2.toml BENCH --schematic`) |
 | doc/ | datasheet sections and the design review table |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 
@@ -48,6 +48,6 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 
 | Document | Contents |
 |---|---|
-| doc/cells.md | function, pins and DC figures of each drawn cell |
+| doc/cells.md | function, pins and DC figures of each cell, and the voted latch's critical charge and cost |
 | doc/template.md | the row template, its rails and via stacks, pins, rings and current-density limits and figures |
 | doc/design_review.rst | the findings of the plan's reviews and what covers each one |

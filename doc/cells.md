@@ -83,3 +83,39 @@ Above the tail the layout is symmetric about the cell's centre line. The right i
 | A_N | 41    | 19.92  |
 
 The extracted netlist gives 3.953 fF of wiring capacitance on Y and 4.012 fF on Y_N, coupling counted on both nets, which differ by 1.5% against the project's limit of 5% (`signoff extract`, 2026-12-20, and tests/test_outputs.py). The earlier layout, whose Y_N crossed over to a riser beyond the right switch, gave 3.512 fF and 4.922 fF in the same extraction, 40% apart.
+
+## 3 cml_latch_2
+
+cml_latch_2 is a series-gated D latch, transparent while CLK is high, built as three storage copies A, B and C that vote in current. It has a schematic and no layout yet, so its figures in this section are those of the xschem netlist. The schematic is written by xschem/cml_latch_2.py, which also holds the variants of Table 3.2.
+
+Each copy has its own pair of 400 ohm rppd loads and 1 mA of tail current, split into three tails, one for each third of the copy. A third is a clock pair at L2 whose CLK side feeds the copy's data pair and whose CLK_N side feeds a hold pair of its own. The hold pair of third k in copy X takes its bases from a follower pair on copy k's collectors, so every copy is held one third by A, one by B and one by C, and a copy that is wrong in one of them is still restored by the other two. The three clock pairs of a copy share its one data pair, and the two data followers are shared by all copies, because a data pair carries no current in hold.
+
+The parts of each copy are listed below, with the currents of the dc bench in hold (xschem netlist, tt, 27 C, 3.78 V).
+
+| Part | Devices | Current |
+|---|---|---|
+| Loads | two rppd, 2 um by 2.815 um | 1 mA |
+| Data pair | two npn13G2, bases on the shared data followers | 1 mA while transparent |
+| Thirds | three clock pairs at L2, three hold pairs at L1 | |
+| Tails | three npn13G2 (Nx = 1), rppd degeneration 1 um wide | own third 0.8 um long, 0.377 mA; the two others 1.1 um, 0.313 mA each |
+| Clock chain | followers at L1 and L2 on both rails, the L2 followers' collectors on a diode below VCC | 0.43 mA to 0.49 mA at L1, 0.29 mA at L2 |
+| Hold followers | six, one pair for each third, on the holding copy's collectors, rppd pull-downs 0.5 um by 40 um | 0.146 mA each |
+| Bias isolation | rppd 0.5 um by 7.6 um (about 4 kohm) from VB, cmim 8.2 um by 8.2 um (about 100 fF) to VEE | base currents only |
+
+Q and Q_N are copy A's collectors. The copies' stored nets are Q and Q_N, qb and qb_n, and qc and qc_n.
+
+A copy's own third carries more current than each of the two thirds that the other copies hold. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point, which at 125 C lies near 68 mV. The wrong copy is still restored, because the two good thirds carry more than its own. Section 3.2 gives the variants that were tried.
+
+The pins are listed below.
+
+| Pin   | Direction | Use    | Function                             |
+|-------|-----------|--------|--------------------------------------|
+| D     | input     | signal | true data input, level L0            |
+| D_N   | input     | signal | complement data input                |
+| CLK   | input     | signal | clock, transparent while high        |
+| CLK_N | input     | signal | complement clock                     |
+| Q     | output    | signal | true output, copy A                  |
+| Q_N   | output    | signal | complement output, copy A            |
+| VB    | input     | analog | tail bias from cml_bias              |
+| VCC   | inout     | power  | supply                               |
+| VEE   | inout     | ground | ground                               |
