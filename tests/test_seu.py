@@ -457,3 +457,37 @@ def test_unfinished_strike_in_a_run(runs):
     assert "* not finished: xdut.nx stored 1 pulled down at 100 fC, counted as an upset" in outcome.lines
     assert outcome.figures["qcrit_min_fc"] == outcome.figures["qcrit_nx_fc"] <= 40
     assert weakest(outcome).startswith("* weakest: nx, stored 1, pulled down, ")
+
+
+# ------------------------------------------------------------------------------
+# a strike that ngspice stops once
+# ------------------------------------------------------------------------------
+
+class FakeSim:
+    """Answers the bench's commands and writes a held strike.raw, stopping the first `stops` transients."""
+
+    def __init__(self, folder, stops):
+        self.folder, self.stops, self.steps = folder, stops, []
+
+    def ask(self, *commands):
+        if commands[0].startswith("tran"):
+            self.steps.append(float(commands[0].split()[1]))
+            moments = [index * 10e-12 for index in range(61)]
+            write_raw(self.folder / "strike.raw", moments, {"v(q)": [3.6] * 61, "v(q_n)": [3.2] * 61})
+            if len(self.steps) <= self.stops:
+                return NOT_FINISHED
+        return FINISHED
+
+    check = ask
+
+
+@pytest.mark.parametrize("stops, upset, failed, retried", [(1, False, [], [100.0]), (2, True, [100.0], [])])
+def test_stopped_strike_is_run_again_at_a_finer_step(tmp_path, stops, upset, failed, retried):
+    bench = seu.Bench.__new__(seu.Bench)
+    bench.folder, bench.copies, bench.step, bench.stored = tmp_path, [("q", "q_n")], 1e-12, 1
+    bench.tail, bench.strikes, bench.vectors = {1: 1e-3}, 0, "v(q) v(q_n)"
+    sim = FakeSim(tmp_path, stops)
+    case = seu.Case("q", "q", "istrike0", 1, -1)
+    assert bench.strike(sim, case, 100.0)[0] == upset
+    assert sim.steps == [1e-12, 0.25e-12]
+    assert (case.failed, case.retried, bench.strikes) == (failed, retried, 2)

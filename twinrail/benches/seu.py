@@ -40,6 +40,7 @@ SCREEN     = 100.0
 LADDER     = (10, 20, 40, 80, 160, 320, 640, 1280)
 BISECTIONS = 4
 EXTRA      = 3
+RETRY      = 4
 
 # one ngspice command, in seconds
 TIMEOUT    = 600
@@ -62,6 +63,7 @@ class Case:
     sign: int
     upsets: dict = dataclasses.field(default_factory=dict)
     unfinished: list = dataclasses.field(default_factory=list)
+    retried: list = dataclasses.field(default_factory=list)
     disturbance: float = math.inf
 
     @property
@@ -75,6 +77,11 @@ class Case:
     @property
     def upset(self):
         return any(self.upsets.values())
+
+    @property
+    def failed(self):
+        """Charges at which no run finished, counted as upsets."""
+        return [charge for charge, why in self.unfinished if why.startswith("again")]
 
     @property
     def critical(self):
@@ -395,18 +402,31 @@ class Bench:
         read = read_time(charge, self.tail[case.stored])
         shape = f"{START:g} {TAU_RISE:g} {START:g} {TAU_FALL:g}"
         raw = self.folder / "strike.raw"
-        raw.unlink(missing_ok=True)
 
         sim.check(f"alter @{case.source}[exp] = [ 0 {case.sign * peak_current(charge):.6e} {shape} ]")
-        text = sim.ask(f"tran {self.step:g} {read + self.step:.6g} 0 {self.step:g}", f"write {raw.name} {self.vectors}")
-        sim.check(f"alter @{case.source}[exp] = [ 0 0 {shape} ]", "destroy all")
-        self.strikes += 1
+        upset, disturbance, why = self.transient(sim, case, raw, read, self.step)
 
-        upset, disturbance, why = verdict(text, raw, self.copies, case.stored, read)
-        case.upsets[charge] = upset
+        # A strike that ngspice stops with a time step too small is run once
+        # more at a quarter of the step, which has finished such cases; if it
+        # stops again it counts as an upset.
         if why:
             case.unfinished.append((charge, why))
+            upset, disturbance, why = self.transient(sim, case, raw, read, self.step / RETRY)
+            if why:
+                case.unfinished.append((charge, f"again at {self.step / RETRY:g} s: {why}"))
+            else:
+                case.retried.append(charge)
+        sim.check(f"alter @{case.source}[exp] = [ 0 0 {shape} ]")
+
+        case.upsets[charge] = upset
         return upset, disturbance
+
+    def transient(self, sim, case, raw, read, step):
+        raw.unlink(missing_ok=True)
+        text = sim.ask(f"tran {step:g} {read + step:.6g} 0 {step:g}", f"write {raw.name} {self.vectors}")
+        sim.check("destroy all")
+        self.strikes += 1
+        return verdict(text, raw, self.copies, case.stored, read)
 
 
 def search(case, strike):
@@ -561,8 +581,10 @@ def main(argv=None):
     print(f"* weakest: {weakest.net}, stored {weakest.stored}, {weakest.direction}, {weakest.critical:.4g} fC"
           + ("" if weakest.upset else f", no upset up to {LADDER[-1]} fC"))
     for case in found:
-        for charge, _ in case.unfinished:
+        for charge in case.failed:
             print(f"* not finished: {case.name} at {charge:.4g} fC, counted as an upset")
+        for charge in case.retried:
+            print(f"* finished only at a quarter of the step: {case.name} at {charge:.4g} fC")
     return 0
 
 
