@@ -265,16 +265,21 @@ redrawn on the revised template, on 2026-12-20.
      - Two interlocked copies flip at 31.7 fC, no better than a plain latch.
      - serious
      - Three copies, each holding in thirds from all three.
-     - Not built: pending rows twinrail:cell:cml_latch_2 and
-       cml:spec:qcrit_cml_latch_2.
+     - Built on the schematic of cml_latch_2, three copies each held in
+       thirds by all three, its rules checked by tests/test_voted.py. The seu
+       bench on the schematic finds no node inside the cell upset by 100 fC at
+       -40 C or 125 C (doc/cells.md, Section 3.2). Pending until drawn:
+       twinrail:cell:cml_latch_2 and cml:spec:qcrit_cml_latch_2.
    * - DR-17
      - A strike on the 1 mA clock driver's output flips every copy at 71 to
        100 fC.
      - serious
      - Voted cells are clocked by cml_ckbuf_4, and their seu benches drive
        the clock pins from it.
-     - Not built: pending rows twinrail:cell:cml_ckbuf_4,
-       cml:spec:qcrit_cml_latch_2 and cml:spec:qcrit_cml_dff_2.
+     - The seu bench of cml_latch_2 drives CLK and CLK_N from a cml_buf_2
+       and strikes them. They are the weakest nodes, 72.5 fC at -40 C and
+       125 C on the schematic, and stay listed in cml:spec:qcrit_cml_latch_2
+       until cml_ckbuf_4 is drawn (twinrail:cell:cml_ckbuf_4).
    * - DR-18
      - A voted cml_dff_2 has 18 third-tails, above the fan-out of one
        cml_bias, and a row's VB rail is one wire.
@@ -314,21 +319,31 @@ redrawn on the revised template, on 2026-12-20.
      - serious
      - A hold follower pair for every third and a clock follower chain for
        every copy.
-     - Not built: pending rows twinrail:cell:cml_latch_2 and
-       cml:spec:qcrit_cml_latch_2.
+     - Built on the schematic. tests/test_voted.py fails a shared clock
+       follower, a shared hold follower and a second follower on VCC. On the
+       schematic no hold or clock chain node upsets at 100 fC at -40 C or
+       125 C (seu_cml_latch_2, doc/cells.md, Section 3.2).
    * - DR-23
      - A strike on one copy's isolated VB node flips all copies at 105 fC.
      - moderate
      - About 100 fF of cmim on each copy's VB node.
-     - Not built: pending rows twinrail:cell:cml_latch_2 and
-       cml:spec:qcrit_cml_latch_2.
+     - Built on the schematic: a 4 kohm rppd and an 8.2 um square cmim on each
+       copy's VB node, and tests/test_voted.py fails a missing cmim or a tail
+       on VB. The seu bench strikes vba, vbb and vbc in both directions with no
+       upset at 100 fC at -40 C or 125 C.
    * - DR-24
      - At 125 C a strike on one copy's own clock chain flips all copies at
        47 fC.
      - serious
      - Open in the plan. The voted-latch design measures each remedy at
        125 C.
-     - Not built: pending row cml:spec:qcrit_cml_latch_2.
+     - Measured on the schematic by the seu bench (doc/cells.md, Section
+       3.3). With equal thirds a strike on a copy's L2 clock node flips all
+       copies at 47.5 fC at 125 C. A lighter own third, as Section 9.3 of
+       the architecture suggests, gave 42.5 fC. The cell's own third carries
+       0.377 mA against 0.313 mA for each of the others, and no node inside
+       the cell then upsets at 100 fC at -40 C or 125 C. The clock pins stay
+       at 72.5 fC (DR-17).
 
 4. Review of the template as built
 ----------------------------------

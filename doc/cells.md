@@ -119,3 +119,66 @@ The pins are listed below.
 | VB    | input     | analog | tail bias from cml_bias              |
 | VCC   | inout     | power  | supply                               |
 | VEE   | inout     | ground | ground                               |
+
+### 3.1 DC figures
+
+The DC figures of the schematic over the CI corners are given below, each the worst over the two transparent and the two held states (`signoff sim signoff/cml_latch_2.toml dc --schematic`, 2026-12-20). The tail current is that of each copy, and the three copies agree to 0.1 uA.
+
+| Corner | Temp (C) | VCC (V) | Swing (mV) | Tail per copy (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
+|--------|----------|---------|------------|--------------------|---------------|---------------|-----------------|-------------------|
+| tt_27  | -40      | 3.42    | 399.1      | 1006.0             | 1.417         | 1.275         | 0.240           | 0.278             |
+| tt_27  | -40      | 3.78    | 402.2      | 1013.9             | 1.419         | 1.285         | 0.038           | 0.076             |
+| tt_27  | 27       | 3.42    | 395.7      | 995.9              | 1.317         | 1.221         | 0.048           | 0.087             |
+| tt_27  | 27       | 3.78    | 398.8      | 1003.6             | 1.319         | 1.231         | 0.042           | 0.081             |
+| tt_27  | 125      | 3.42    | 394.1      | 984.1              | 1.153         | 1.137         | 0.056           | 0.096             |
+| tt_27  | 125      | 3.78    | 401.5      | 1002.6             | 1.426         | 1.150         | 0.049           | 0.090             |
+| ss_125 | -40      | 3.42    | 422.5      | 977.9              | 1.414         | 1.312         | 0.274           | 0.315             |
+| ss_125 | -40      | 3.78    | 425.3      | 984.3              | 1.416         | 1.322         | 0.045           | 0.087             |
+| ss_125 | 27       | 3.42    | 410.7      | 949.5              | 1.323         | 1.256         | 0.055           | 0.096             |
+| ss_125 | 27       | 3.78    | 413.2      | 955.3              | 1.326         | 1.267         | 0.048           | 0.089             |
+| ss_125 | 125      | 3.42    | 398.4      | 914.4              | 1.173         | 1.171         | 0.061           | 0.101             |
+| ss_125 | 125      | 3.78    | 403.6      | 926.4              | 1.398         | 1.183         | 0.053           | 0.094             |
+
+Every figure meets its limit, as for cml_buf_2. The worst VCE, 1.426 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. The held states are reached by a transient from a transparent operating point (benches/dc_latch.sp), and the post script fails a run in which any copy stands less than 100 mV from its stored value.
+
+### 3.2 Critical charge
+
+The seu bench strikes every net of the cell, pins included, in both stored states, with the latch held (CLK low) and D at the other value. Collector nets are pulled towards VEE, every other net both ways. Every case is struck with 100 fC, and each case that was upset and the three most disturbed of the others are then searched on a ladder of 8 charges from 10 fC to 1.28 pC and 4 bisection steps. A case is upset when any copy is off its stored value 200 ps after the strike current has fallen below 10% of the smallest tail current. CLK and CLK_N are driven by a cml_buf_2, D and D_N by another, and VB by cml_bias. The figures of the schematic are given below (`signoff sim signoff/cml_latch_2.toml seu_cml_latch_2 --schematic`, tt, 2026-12-20, one ngspice process for each temperature).
+
+| Temp (C) | Least critical charge | Weakest node | Least searched inner node | Inner cases upset by 100 fC | Strikes | Time (s) |
+|----------|-----------------------|--------------|---------------------------|-----------------------------|---------|----------|
+| -40      | 72.5 fC               | CLK pulled up, CLK_N pulled down | 720 fC, qb and qc pulled down | none of 248 | 324 | 666 |
+| 125      | 72.5 fC               | CLK pulled up, CLK_N pulled down | 480 fC, qb and qc pulled down | none of 248 | 321 | 737 |
+
+The clock pins reach all three copies, so a strike on them is as strong as their 1 mA driver, and the row stays listed until the voted cells are clocked by cml_ckbuf_4. Inside the cell no node is upset by 100 fC at either temperature. The bench was compared with a single RC node that a 20 uA current restores, whose critical charge of 47.5 fC lies 16% above the hand figure C dV + I_T tau of 41 fC, and with a second run at half the time step, which gave the same charge (tests/test_seu.py).
+
+### 3.3 Variants of the voted loop
+
+With one copy wrong the two others hold on their own and the third good copy's share against the wrong copy's share, and at 125 C the vote's tipping point comes close. With equal thirds a strike on one copy's clock chain keeps that copy transparent long enough for it to take D, and the other two then follow it. The variants below change the weights of the thirds, the hold followers' current or the swing of the loop, the last with Q and Q_N taken from a tap of copy A's loads so that the pins keep 400 mV. Each was run through the seu bench at -40 C and 125 C, the divider bench at ss_125 and 125 C, the dc bench at every CI corner, temperature and supply, and the vote bench at tt_27 (schematic, 2026-12-20, each variant from `python3 xschem/cml_latch_2.py --variant NAME` in a copy of the project).
+
+| Variant | Change | Least critical charge, -40 C | Least critical charge, 125 C | Least searched inner node, 125 C | 30 GHz at ss_125, 125 C | Least tail per copy | Supply |
+|---|---|---|---|---|---|---|---|
+| equal | thirds equal, degeneration 1.05 um | 72.5 fC, clock pins | 47.5 fC, ca2 pulled up (24 inner cases upset by 100 fC) | 47.5 fC | divides, 303 mV | 886 uA | 10.37 mA |
+| own_light | own third 1.45 um, the others 0.9 um | 72.5 fC, clock pins | 42.5 fC, ca1 pulled up (24 inner cases) | 42.5 fC | divides, 305 mV | 887 uA | 10.38 mA |
+| own_heavy | own third 0.8 um, the others 1.1 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 480 fC, qb and qc pulled down | divides, 315 mV | 914 uA | 10.47 mA |
+| own_heavier | own third 0.7 um, the others 1.45 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 540 fC, qb pulled down | divides, 288 mV | 857 uA | 10.28 mA |
+| hold_fast | equal thirds, hold followers at twice the current | 72.5 fC, clock pins | 45 fC, ca2 pulled up (24 inner cases) | 45 fC | divides, 323 mV | 886 uA | 12.60 mA |
+| swing500 | equal thirds, 0.5 um of load below Q's tap | 72.5 fC, clock pins | 72.5 fC, clock pins | 420 fC, qb pulled down | does not divide | 886 uA | 10.34 mA |
+| swing550 | equal thirds, 1.0 um of load below Q's tap | 72.5 fC, clock pins; vba pulled up by 100 fC did not finish, counted as an upset | 75 fC, clock pins | 440 fC, qc pulled down | does not divide | 886 uA | 10.32 mA |
+| both | own_heavy and swing550 | 72.5 fC, clock pins | 75 fC, clock pins | 480 fC, qb pulled down | does not divide | 879 uA | 10.29 mA |
+
+A lighter own third, which the architecture (Section 9.3) names among the remedies, made the loop weaker (own_light), and a faster hold follower did not help (hold_fast). A heavier own third holds every node inside the cell at 100 fC, because the two good copies stand further from the tipping point while the wrong copy is still restored by the larger sum of the other two thirds. A larger loop swing holds too, but costs the 30 GHz rate at ss_125 and 125 C. own_heavy and own_heavier tie on the least critical charge, which the clock pins set, and own_heavy is the cell, because own_heavier leaves its tail 7 uA above the 850 uA bound and 27 mV less swing at 30 GHz. The seu bench's strikes of one temperature took 592 s to 1485 s in one process.
+
+### 3.4 What the vote costs
+
+The voted latch is set beside a plain 1 mA series-gated latch of the same devices (tests/cases/seu/seu_latch.spice, a bench case and not a cell), each with its own supply, data driver and cml_buf_2 load, in one run of the vote bench (`signoff sim signoff/cml_latch_2.toml vote --schematic --corner tt_27`, 27 C, 3.6 V, 2026-12-20). The critical charges are those of the seu bench on each at -40 C and 125 C (the plain latch by `signoff sim tests/cases/seu/seu.toml seu_latch --schematic`).
+
+| Figure | Plain latch | cml_latch_2 | Ratio |
+|---|---|---|---|
+| Supply current, transparent | 4.15 mA | 10.47 mA | 2.5 |
+| D to Q delay, mean of both edges, one cml_buf_2 load | 4.61 ps | 8.80 ps | 1.9 |
+| Least critical charge, -40 C | 30 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.4 |
+| Least critical charge, 125 C | 32.5 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.2 |
+| Least critical charge inside the cell, -40 C and 125 C | 30 fC and 32.5 fC | no upset at 100 fC, least searched 720 fC and 480 fC | |
+
+The supply current is that of the latch's own VCC source. Summed by hand from the schematic's resistors at VBE = 0.85 V, the followers and tails of the voted latch draw 10.8 mA, 3% above the simulated figure. The delay runs at a 0.2 ps step, and a second run at 0.1 ps gave 8.803 ps and 4.607 ps. A voted latch divides a 30 GHz clock as a flip-flop of two at both CI corners and at -40 C and 125 C, with 315 mV of swing left at ss_125 and 125 C (`signoff sim signoff/cml_latch_2.toml divider --schematic`).
