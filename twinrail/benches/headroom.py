@@ -44,13 +44,10 @@ class Instance:
 
     @property
     def bias_nets(self):
-        """VB and each net that a resistor joins to VB and that holds only bases, as a voted copy's isolated bias."""
         if "vb" not in self.ports:
             return []
-        vb = self.ports["vb"]
-        joined = {minus if plus == vb else plus for plus, minus in self.resistors if vb in (plus, minus)} - {vb}
-        driven = {net for bipolar in self.bipolars for net in (bipolar.collector, bipolar.emitter)}
-        return [vb] + sorted(joined - driven)
+        terminals = [(bipolar.collector, bipolar.base, bipolar.emitter) for bipolar in self.bipolars]
+        return bias_nets(self.ports["vb"], self.resistors, terminals)
 
     @property
     def tails(self):
@@ -67,6 +64,17 @@ class Instance:
     @property
     def outputs(self):
         return [(self.ports[name], self.ports[name + "_n"]) for name in OUTPUT_NAMES if name in self.ports and name + "_n" in self.ports]
+
+
+def bias_nets(vb, resistors, terminals):
+    """VB and each net that a resistor joins to VB and that holds only bases, as a voted copy's isolated bias.
+
+    resistors are (plus, minus) pairs and terminals (collector, base, emitter)
+    triples of npn13G2.
+    """
+    joined = {minus if plus == vb else plus for plus, minus in resistors if vb in (plus, minus)} - {vb}
+    driven = {net for collector, _, emitter in terminals for net in (collector, emitter)}
+    return [vb] + sorted(joined - driven)
 
 
 @dataclasses.dataclass

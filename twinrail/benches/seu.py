@@ -18,6 +18,7 @@ from pathlib import Path
 
 from twinrail.cells import CELLS
 
+from . import headroom
 from .spice import BenchError, number, read_netlist, read_raw
 
 ROOT       = Path(__file__).resolve().parents[2]
@@ -103,13 +104,11 @@ def collectors(subcircuit):
 
 
 def tails(subcircuit):
-    """The npn13G2 whose base is VB, or a net that one resistor joins to VB."""
-    joined = {"vb"}
-    for element in subcircuit.elements:
-        if element.name[0] in "Rr" or element.model.lower() in RESISTORS:
-            ends = {net.lower() for net in element.nodes[:2]}
-            if "vb" in ends:
-                joined |= ends
+    """The npn13G2 whose base is VB, or a net that a resistor joins to VB and that holds only bases."""
+    resistors = [tuple(net.lower() for net in element.nodes[:2]) for element in subcircuit.elements
+                 if element.name[0] in "Rr" or element.model.lower() in RESISTORS]
+    terminals = [tuple(net.lower() for net in element.nodes[:3]) for element in bipolars(subcircuit)]
+    joined = headroom.bias_nets("vb", resistors, terminals)
     found = [element for element in bipolars(subcircuit) if element.nodes[1].lower() in joined]
     if not found:
         raise BenchError(f"{subcircuit.name} has no npn13G2 with its base on VB or one resistor from it, so no tail current sets the read time")
