@@ -457,3 +457,71 @@ and of the drawing itself, are given in Table 4 (TR for template revision).
        each diode of cml_bias.
      - density.py for the terminals. The output wires beyond the
        terminals stand in twinrail:density:wires.
+
+5. Review of the voted latch design
+-----------------------------------
+
+The voted latch was designed on its schematic with a heavier own third than
+the architecture suggests (Section 9.3), and the design was then reviewed
+once by a reviewer who had no part in it, with the specification, the plan
+and the latch's datasheet section, who worked cases with the kit's models
+through ``signoff sim`` on the schematic. Its findings are given in Table 5
+(VL for voted latch). The cases are the benches held, vbstrike and strikes
+of signoff/cml_latch_2.toml.
+
+.. list-table:: Table 5. Findings on the voted latch design
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - VL-1
+     - Under the kit's mismatch (30 samples, tt and ss, 125 C) a few
+       samples lose the vote: 100 fC pulling copy A's L2 clock node up flips
+       2 of 30 samples at tt (from 60 fC in one) and 3 of 30 at ss, and
+       90 fC pulling qb down flips one. At -40 C none flips on those nodes.
+     - serious
+     - None yet. The specification's critical-charge row is nominal, and
+       the wider loop swing that would add margin costs the 30 GHz rate
+       (Section 3.3 of doc/cells.md).
+     - The strikes bench with --samples 30 (MM_RUN), and the pending row
+       twinrail:latch:mismatch.
+   * - VL-2
+     - 100 fC pulling a copy's isolated VB node down stops that copy's
+       tails for about 1 ns behind the 4 kohm and 100 fF network. The copy
+       keeps the right sign, so the seu bench counts no upset, but when the
+       copy is A, Q and Q_N stay under half their swing for 1.2 ns to
+       1.4 ns, against about 0.11 ns for 100 fC on Q itself.
+     - serious
+     - None yet. The stored state returns and the seu bench follows the
+       plan's definition of an upset, so the case is listed rather than
+       gated. A faster bias network that keeps DR-23's protection, or an
+       output stage voted by all copies, would mend it.
+     - The vbstrike bench (VB_RUN), and the pending row
+       twinrail:latch:vb_dropout.
+   * - VL-3
+     - The clock pins, driven by a 1 mA cml_buf_2, flip the latch at
+       72.5 fC at both temperatures.
+     - serious
+     - DR-17: voted cells are clocked by cml_ckbuf_4.
+     - seu_cml_latch_2, pending row cml:spec:qcrit_cml_latch_2.
+   * - VL-4
+     - doc/cells.md gave the plan's tipping point of 68 mV at 125 C, an L2
+       follower current of 0.29 mA alone, and a wrong section number.
+     - minor
+     - Corrected: the good copies settle at 129 mV and tip between 87 mV and
+       92 mV at 125 C (held bench), and the L2 followers carry 0.29 mA and
+       0.35 mA.
+     - doc/cells.md, Section 3.
+
+The reviewer found these sound on the schematic: a copy started wrong
+always returns, crossing zero in 10 ps to 15 ps at both corners and
+temperatures and in 90 mismatch samples; every headroom figure of Section
+2.3 in the transparent and held states; the tail per copy at the bias
+cell's full load, lowest 858.8 uA at ss_125, 125 C and 3.42 V; the divider
+at 30 GHz at every corner and temperature, with about 3% of margin (31 GHz
+at ss_125 and 125 C); and a power-up with the clock low, after which every
+copy holds D.

@@ -28,6 +28,8 @@ VARIANTS = {
     "both":       dict(BASE, load_bottom=1.0e-6, own_length=0.85e-6, other_length=1.2e-6),
     "swing500":   dict(BASE, load_bottom=0.5e-6),
     "own_heavier": dict(BASE, own_length=0.7e-6, other_length=1.45e-6),
+    "own_heavy_b": dict(BASE, own_length=0.65e-6, other_length=1.22e-6),
+    "own_heavy_c": dict(BASE, own_length=0.6e-6, other_length=1.35e-6),
 }
 DEFAULT = "own_heavy"
 

@@ -98,13 +98,13 @@ The parts of each copy are listed below, with the currents of the dc bench in ho
 | Data pair | two npn13G2, bases on the shared data followers | 1 mA while transparent |
 | Thirds | three clock pairs at L2, three hold pairs at L1 | |
 | Tails | three npn13G2 (Nx = 1), rppd degeneration 1 um wide | own third 0.8 um long, 0.377 mA; the two others 1.1 um, 0.313 mA each |
-| Clock chain | followers at L1 and L2 on both rails, the L2 followers' collectors on a diode below VCC | 0.43 mA to 0.49 mA at L1, 0.29 mA at L2 |
+| Clock chain | followers at L1 and L2 on both rails, the L2 followers' collectors on a diode below VCC | 0.43 mA and 0.49 mA at L1, 0.29 mA and 0.35 mA at L2 |
 | Hold followers | six, one pair for each third, on the holding copy's collectors, rppd pull-downs 0.5 um by 40 um | 0.146 mA each |
 | Bias isolation | rppd 0.5 um by 7.6 um (about 4 kohm) from VB, cmim 8.2 um by 8.2 um (about 100 fF) to VEE | base currents only |
 
 Q and Q_N are copy A's collectors. The copies' stored nets are Q and Q_N, qb and qb_n, and qc and qc_n.
 
-A copy's own third carries more current than each of the two thirds that the other copies hold. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point, which at 125 C lies near 68 mV. The wrong copy is still restored, because the two good thirds carry more than its own. Section 3.2 gives the variants that were tried.
+A copy's own third carries more current than each of the two thirds that the other copies hold. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point. With one copy held wrong at 125 C the good copies settle at 129 mV and tip between 87 mV and 92 mV (tt and ss), and at -40 C they settle at 150 mV to 159 mV and tip at 35 mV to 40 mV. The wrong copy is still restored, because the two good thirds carry more than its own, and it crosses zero within 10 ps to 15 ps. Section 3.3 gives the variants that were tried.
 
 The pins are listed below.
 
