@@ -341,7 +341,7 @@ redrawn on the revised template, on 2026-12-20.
        3.3). With equal thirds a strike on a copy's L2 clock node flips all
        copies at 47.5 fC at 125 C. A lighter own third, as Section 9.3 of
        the architecture suggests, gave 42.5 fC. The cell's own third carries
-       0.377 mA against 0.313 mA for each of the others, and no node inside
+       0.421 mA against 0.294 mA for each of the others, and no node inside
        the cell then upsets at 100 fC at -40 C or 125 C. The clock pins stay
        at 72.5 fC (DR-17).
 
@@ -484,11 +484,16 @@ of signoff/cml_latch_2.toml.
        2 of 30 samples at tt (from 60 fC in one) and 3 of 30 at ss, and
        90 fC pulling qb down flips one. At -40 C none flips on those nodes.
      - serious
-     - None yet. The specification's critical-charge row is nominal, and
-       the wider loop swing that would add margin costs the 30 GHz rate
-       (Section 3.3 of doc/cells.md).
-     - The strikes bench with --samples 30 (MM_RUN), and the pending row
-       twinrail:latch:mismatch.
+     - The own third was made heavier still, 0.421 mA against 0.294 mA
+       (variant own_heavy_b, the cell) in place of 0.377 mA against
+       0.313 mA (own_heavy, which the review saw). With one copy held wrong
+       at 125 C the good copies now settle at 155 mV, against 129 mV. A wider
+       loop swing would add margin too, but costs the 30 GHz rate.
+     - The strikes bench with --samples 30 at tt_27 and ss_125, 125 C
+       (2026-12-20): on own_heavy 100 fC on ca2 flipped samples, on the cell
+       every sample holds 100 fC on ca2 pulled up and on qb, Q and ea pulled
+       down. The seu bench as a whole has not run under mismatch, which the
+       pending row twinrail:latch:mismatch lists.
    * - VL-2
      - 100 fC pulling a copy's isolated VB node down stops that copy's
        tails for about 1 ns behind the 4 kohm and 100 fF network. The copy
@@ -500,8 +505,10 @@ of signoff/cml_latch_2.toml.
        plan's definition of an upset, so the case is listed rather than
        gated. A faster bias network that keeps DR-23's protection, or an
        output stage voted by all copies, would mend it.
-     - The vbstrike bench (VB_RUN), and the pending row
-       twinrail:latch:vb_dropout.
+     - The vbstrike bench at tt_27 and ss_125, -40 C and 125 C, on the cell
+       (2026-12-20): copy A at 0.7 mV to 1.5 mV at the read time, Q under
+       half swing for 1202 ps to 1364 ps, against 113 ps to 123 ps for 100 fC
+       on Q. Pending row twinrail:latch:vb_dropout.
    * - VL-3
      - The clock pins, driven by a 1 mA cml_buf_2, flip the latch at
        72.5 fC at both temperatures.
@@ -512,12 +519,14 @@ of signoff/cml_latch_2.toml.
      - doc/cells.md gave the plan's tipping point of 68 mV at 125 C, an L2
        follower current of 0.29 mA alone, and a wrong section number.
      - minor
-     - Corrected: the good copies settle at 129 mV and tip between 87 mV and
-       92 mV at 125 C (held bench), and the L2 followers carry 0.29 mA and
+     - Corrected from the held bench: on own_heavy the good copies settle at
+       129 mV and tip between 87 mV and 92 mV at 125 C, and on the cell at
+       155 mV with a tip below 85 mV. The L2 followers carry 0.29 mA and
        0.35 mA.
      - doc/cells.md, Section 3.
 
-The reviewer found these sound on the schematic: a copy started wrong
+The reviewer worked on own_heavy, before the own third was made heavier.
+It found these sound on the schematic: a copy started wrong
 always returns, crossing zero in 10 ps to 15 ps at both corners and
 temperatures and in 90 mismatch samples; every headroom figure of Section
 2.3 in the transparent and held states; the tail per copy at the bias

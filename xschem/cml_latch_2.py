@@ -31,7 +31,7 @@ VARIANTS = {
     "own_heavy_b": dict(BASE, own_length=0.65e-6, other_length=1.22e-6),
     "own_heavy_c": dict(BASE, own_length=0.6e-6, other_length=1.35e-6),
 }
-DEFAULT = "own_heavy"
+DEFAULT = "own_heavy_b"
 
 # fixed sizes
 FOLLOWER      = dict(w=1e-6, l=22.9e-6)      # data followers, as cml_buf_2

@@ -235,7 +235,7 @@ C {lab_pin.sym} 1820 -1010 0 0 {name=l67 sig_type=std_logic lab=raa}
 C {lab_pin.sym} 1820 -1040 0 0 {name=l68 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/rppd.sym} 2000 -1040 0 0 {name=RTAA
 w=1e-06
-l=8e-07
+l=6.5e-07
 model=rppd
 body=sub!
 spiceprefix=X
@@ -331,7 +331,7 @@ C {lab_pin.sym} 1420 -850 0 0 {name=l101 sig_type=std_logic lab=rab}
 C {lab_pin.sym} 1420 -880 0 0 {name=l102 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/rppd.sym} 1600 -880 0 0 {name=RTAB
 w=1e-06
-l=1.1e-06
+l=1.22e-06
 model=rppd
 body=sub!
 spiceprefix=X
@@ -427,7 +427,7 @@ C {lab_pin.sym} 1020 -690 0 0 {name=l135 sig_type=std_logic lab=rac}
 C {lab_pin.sym} 1020 -720 0 0 {name=l136 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/rppd.sym} 1200 -720 0 0 {name=RTAC
 w=1e-06
-l=1.1e-06
+l=1.22e-06
 model=rppd
 body=sub!
 spiceprefix=X
@@ -672,7 +672,7 @@ C {lab_pin.sym} 1220 -370 0 0 {name=l213 sig_type=std_logic lab=rba}
 C {lab_pin.sym} 1220 -400 0 0 {name=l214 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/rppd.sym} 1400 -400 0 0 {name=RTBA
 w=1e-06
-l=1.1e-06
+l=1.22e-06
 model=rppd
 body=sub!
 spiceprefix=X
@@ -768,7 +768,7 @@ C {lab_pin.sym} 820 -210 0 0 {name=l247 sig_type=std_logic lab=rbb}
 C {lab_pin.sym} 820 -240 0 0 {name=l248 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/rppd.sym} 1000 -240 0 0 {name=RTBB
 w=1e-06
-l=8e-07
+l=6.5e-07
 model=rppd
 body=sub!
 spiceprefix=X
@@ -864,7 +864,7 @@ C {lab_pin.sym} 420 -50 0 0 {name=l281 sig_type=std_logic lab=rbc}
 C {lab_pin.sym} 420 -80 0 0 {name=l282 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/rppd.sym} 600 -80 0 0 {name=RTBC
 w=1e-06
-l=1.1e-06
+l=1.22e-06
 model=rppd
 body=sub!
 spiceprefix=X
@@ -1109,7 +1109,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l359 sig_type=std_logic lab=rca}
 C {lab_pin.sym} 620 240 0 0 {name=l360 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/rppd.sym} 800 240 0 0 {name=RTCA
 w=1e-06
-l=1.1e-06
+l=1.22e-06
 model=rppd
 body=sub!
 spiceprefix=X
@@ -1205,7 +1205,7 @@ C {lab_pin.sym} 220 430 0 0 {name=l393 sig_type=std_logic lab=rcb}
 C {lab_pin.sym} 220 400 0 0 {name=l394 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=RTCB
 w=1e-06
-l=1.1e-06
+l=1.22e-06
 model=rppd
 body=sub!
 spiceprefix=X
@@ -1301,7 +1301,7 @@ C {lab_pin.sym} 2220 430 0 0 {name=l427 sig_type=std_logic lab=rcc}
 C {lab_pin.sym} 2220 400 0 0 {name=l428 sig_type=std_logic lab=sub!}
 C {sg13g2_pr/rppd.sym} 0 560 0 0 {name=RTCC
 w=1e-06
-l=8e-07
+l=6.5e-07
 model=rppd
 body=sub!
 spiceprefix=X

@@ -28,7 +28,7 @@ CVA    = {model = "cap_cmim", nodes = ["vba", "VEE"], params = {w = 8.2e-06, l =
 QCKAA  = {model = "npn13G2", nodes = ["ea", "ca2", "taa"], params = {Nx = 1}}
 QCKAAN = {model = "npn13G2", nodes = ["haa", "ca2_n", "taa"], params = {Nx = 1}}
 QTAA   = {model = "npn13G2", nodes = ["taa", "vba", "raa"], params = {Nx = 1}}
-RTAA   = {model = "rppd", nodes = ["raa", "VEE"], params = {w = 1e-06, l = 8e-07, b = 0, m = 1}}
+RTAA   = {model = "rppd", nodes = ["raa", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
 QHAAN  = {model = "npn13G2", nodes = ["Q_N", "faa", "haa"], params = {Nx = 1}}
 QHAAP  = {model = "npn13G2", nodes = ["Q", "faa_n", "haa"], params = {Nx = 1}}
 QFAA   = {model = "npn13G2", nodes = ["VCC", "Q", "faa"], params = {Nx = 1}}
@@ -38,7 +38,7 @@ RFAAN  = {model = "rppd", nodes = ["faa_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKAB  = {model = "npn13G2", nodes = ["ea", "ca2", "tab"], params = {Nx = 1}}
 QCKABN = {model = "npn13G2", nodes = ["hab", "ca2_n", "tab"], params = {Nx = 1}}
 QTAB   = {model = "npn13G2", nodes = ["tab", "vba", "rab"], params = {Nx = 1}}
-RTAB   = {model = "rppd", nodes = ["rab", "VEE"], params = {w = 1e-06, l = 1.1e-06, b = 0, m = 1}}
+RTAB   = {model = "rppd", nodes = ["rab", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHABN  = {model = "npn13G2", nodes = ["Q_N", "fab", "hab"], params = {Nx = 1}}
 QHABP  = {model = "npn13G2", nodes = ["Q", "fab_n", "hab"], params = {Nx = 1}}
 QFAB   = {model = "npn13G2", nodes = ["VCC", "qb", "fab"], params = {Nx = 1}}
@@ -48,7 +48,7 @@ RFABN  = {model = "rppd", nodes = ["fab_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKAC  = {model = "npn13G2", nodes = ["ea", "ca2", "tac"], params = {Nx = 1}}
 QCKACN = {model = "npn13G2", nodes = ["hac", "ca2_n", "tac"], params = {Nx = 1}}
 QTAC   = {model = "npn13G2", nodes = ["tac", "vba", "rac"], params = {Nx = 1}}
-RTAC   = {model = "rppd", nodes = ["rac", "VEE"], params = {w = 1e-06, l = 1.1e-06, b = 0, m = 1}}
+RTAC   = {model = "rppd", nodes = ["rac", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHACN  = {model = "npn13G2", nodes = ["Q_N", "fac", "hac"], params = {Nx = 1}}
 QHACP  = {model = "npn13G2", nodes = ["Q", "fac_n", "hac"], params = {Nx = 1}}
 QFAC   = {model = "npn13G2", nodes = ["VCC", "qc", "fac"], params = {Nx = 1}}
@@ -73,7 +73,7 @@ CVB    = {model = "cap_cmim", nodes = ["vbb", "VEE"], params = {w = 8.2e-06, l =
 QCKBA  = {model = "npn13G2", nodes = ["eb", "cb2", "tba"], params = {Nx = 1}}
 QCKBAN = {model = "npn13G2", nodes = ["hba", "cb2_n", "tba"], params = {Nx = 1}}
 QTBA   = {model = "npn13G2", nodes = ["tba", "vbb", "rba"], params = {Nx = 1}}
-RTBA   = {model = "rppd", nodes = ["rba", "VEE"], params = {w = 1e-06, l = 1.1e-06, b = 0, m = 1}}
+RTBA   = {model = "rppd", nodes = ["rba", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHBAN  = {model = "npn13G2", nodes = ["qb_n", "fba", "hba"], params = {Nx = 1}}
 QHBAP  = {model = "npn13G2", nodes = ["qb", "fba_n", "hba"], params = {Nx = 1}}
 QFBA   = {model = "npn13G2", nodes = ["VCC", "Q", "fba"], params = {Nx = 1}}
@@ -83,7 +83,7 @@ RFBAN  = {model = "rppd", nodes = ["fba_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKBB  = {model = "npn13G2", nodes = ["eb", "cb2", "tbb"], params = {Nx = 1}}
 QCKBBN = {model = "npn13G2", nodes = ["hbb", "cb2_n", "tbb"], params = {Nx = 1}}
 QTBB   = {model = "npn13G2", nodes = ["tbb", "vbb", "rbb"], params = {Nx = 1}}
-RTBB   = {model = "rppd", nodes = ["rbb", "VEE"], params = {w = 1e-06, l = 8e-07, b = 0, m = 1}}
+RTBB   = {model = "rppd", nodes = ["rbb", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
 QHBBN  = {model = "npn13G2", nodes = ["qb_n", "fbb", "hbb"], params = {Nx = 1}}
 QHBBP  = {model = "npn13G2", nodes = ["qb", "fbb_n", "hbb"], params = {Nx = 1}}
 QFBB   = {model = "npn13G2", nodes = ["VCC", "qb", "fbb"], params = {Nx = 1}}
@@ -93,7 +93,7 @@ RFBBN  = {model = "rppd", nodes = ["fbb_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKBC  = {model = "npn13G2", nodes = ["eb", "cb2", "tbc"], params = {Nx = 1}}
 QCKBCN = {model = "npn13G2", nodes = ["hbc", "cb2_n", "tbc"], params = {Nx = 1}}
 QTBC   = {model = "npn13G2", nodes = ["tbc", "vbb", "rbc"], params = {Nx = 1}}
-RTBC   = {model = "rppd", nodes = ["rbc", "VEE"], params = {w = 1e-06, l = 1.1e-06, b = 0, m = 1}}
+RTBC   = {model = "rppd", nodes = ["rbc", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHBCN  = {model = "npn13G2", nodes = ["qb_n", "fbc", "hbc"], params = {Nx = 1}}
 QHBCP  = {model = "npn13G2", nodes = ["qb", "fbc_n", "hbc"], params = {Nx = 1}}
 QFBC   = {model = "npn13G2", nodes = ["VCC", "qc", "fbc"], params = {Nx = 1}}
@@ -118,7 +118,7 @@ CVC    = {model = "cap_cmim", nodes = ["vbc", "VEE"], params = {w = 8.2e-06, l =
 QCKCA  = {model = "npn13G2", nodes = ["ec", "cc2", "tca"], params = {Nx = 1}}
 QCKCAN = {model = "npn13G2", nodes = ["hca", "cc2_n", "tca"], params = {Nx = 1}}
 QTCA   = {model = "npn13G2", nodes = ["tca", "vbc", "rca"], params = {Nx = 1}}
-RTCA   = {model = "rppd", nodes = ["rca", "VEE"], params = {w = 1e-06, l = 1.1e-06, b = 0, m = 1}}
+RTCA   = {model = "rppd", nodes = ["rca", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHCAN  = {model = "npn13G2", nodes = ["qc_n", "fca", "hca"], params = {Nx = 1}}
 QHCAP  = {model = "npn13G2", nodes = ["qc", "fca_n", "hca"], params = {Nx = 1}}
 QFCA   = {model = "npn13G2", nodes = ["VCC", "Q", "fca"], params = {Nx = 1}}
@@ -128,7 +128,7 @@ RFCAN  = {model = "rppd", nodes = ["fca_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKCB  = {model = "npn13G2", nodes = ["ec", "cc2", "tcb"], params = {Nx = 1}}
 QCKCBN = {model = "npn13G2", nodes = ["hcb", "cc2_n", "tcb"], params = {Nx = 1}}
 QTCB   = {model = "npn13G2", nodes = ["tcb", "vbc", "rcb"], params = {Nx = 1}}
-RTCB   = {model = "rppd", nodes = ["rcb", "VEE"], params = {w = 1e-06, l = 1.1e-06, b = 0, m = 1}}
+RTCB   = {model = "rppd", nodes = ["rcb", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHCBN  = {model = "npn13G2", nodes = ["qc_n", "fcb", "hcb"], params = {Nx = 1}}
 QHCBP  = {model = "npn13G2", nodes = ["qc", "fcb_n", "hcb"], params = {Nx = 1}}
 QFCB   = {model = "npn13G2", nodes = ["VCC", "qb", "fcb"], params = {Nx = 1}}
@@ -138,7 +138,7 @@ RFCBN  = {model = "rppd", nodes = ["fcb_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKCC  = {model = "npn13G2", nodes = ["ec", "cc2", "tcc"], params = {Nx = 1}}
 QCKCCN = {model = "npn13G2", nodes = ["hcc", "cc2_n", "tcc"], params = {Nx = 1}}
 QTCC   = {model = "npn13G2", nodes = ["tcc", "vbc", "rcc"], params = {Nx = 1}}
-RTCC   = {model = "rppd", nodes = ["rcc", "VEE"], params = {w = 1e-06, l = 8e-07, b = 0, m = 1}}
+RTCC   = {model = "rppd", nodes = ["rcc", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
 QHCCN  = {model = "npn13G2", nodes = ["qc_n", "fcc", "hcc"], params = {Nx = 1}}
 QHCCP  = {model = "npn13G2", nodes = ["qc", "fcc_n", "hcc"], params = {Nx = 1}}
 QFCC   = {model = "npn13G2", nodes = ["VCC", "qc", "fcc"], params = {Nx = 1}}

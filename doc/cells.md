@@ -97,14 +97,14 @@ The parts of each copy are listed below, with the currents of the dc bench in ho
 | Loads | two rppd, 2 um by 2.815 um | 1 mA |
 | Data pair | two npn13G2, bases on the shared data followers | 1 mA while transparent |
 | Thirds | three clock pairs at L2, three hold pairs at L1 | |
-| Tails | three npn13G2 (Nx = 1), rppd degeneration 1 um wide | own third 0.8 um long, 0.377 mA; the two others 1.1 um, 0.313 mA each |
+| Tails | three npn13G2 (Nx = 1), rppd degeneration 1 um wide | own third 0.65 um long, 0.421 mA; the two others 1.22 um, 0.294 mA each |
 | Clock chain | followers at L1 and L2 on both rails, the L2 followers' collectors on a diode below VCC | 0.43 mA and 0.49 mA at L1, 0.29 mA and 0.35 mA at L2 |
 | Hold followers | six, one pair for each third, on the holding copy's collectors, rppd pull-downs 0.5 um by 40 um | 0.146 mA each |
 | Bias isolation | rppd 0.5 um by 7.6 um (about 4 kohm) from VB, cmim 8.2 um by 8.2 um (about 100 fF) to VEE | base currents only |
 
 Q and Q_N are copy A's collectors. The copies' stored nets are Q and Q_N, qb and qb_n, and qc and qc_n.
 
-A copy's own third carries more current than each of the two thirds that the other copies hold. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point. With one copy held wrong at 125 C the good copies settle at 129 mV and tip between 87 mV and 92 mV (tt and ss), and at -40 C they settle at 150 mV to 159 mV and tip at 35 mV to 40 mV. The wrong copy is still restored, because the two good thirds carry more than its own, and it crosses zero within 10 ps to 15 ps. Section 3.3 gives the variants that were tried.
+A copy's own third carries more current than each of the two thirds that the other copies hold, 0.421 mA against 0.294 mA. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point. With one copy held wrong at 125 C the good copies settle at 155 mV and tip below 85 mV (between 40 mV and 85 mV at ss_125), against 129 mV and a tip near 90 mV with the lighter weights of own_heavy, and at -40 C they settle at 169 mV to 178 mV and tip below 35 mV (held bench, `signoff sim signoff/cml_latch_2.toml held --schematic`). The wrong copy is still restored, because the two good thirds carry more than its own. Section 3.3 gives the variants that were tried.
 
 The pins are listed below.
 
@@ -122,24 +122,24 @@ The pins are listed below.
 
 ### 3.1 DC figures
 
-The DC figures of the schematic over the CI corners are given below, each the worst over the two transparent and the two held states (`signoff sim signoff/cml_latch_2.toml dc --schematic`, 2026-12-20). The tail current is that of each copy, and the three copies agree to 0.1 uA.
+The DC figures of the schematic over the CI corners are given below, each the worst over the two transparent and the two held states (`signoff sim signoff/cml_latch_2.toml dc --schematic`, 2026-12-20). The tail current is that of each copy, and the three copies agree to 0.2 uA.
 
 | Corner | Temp (C) | VCC (V) | Swing (mV) | Tail per copy (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
 |--------|----------|---------|------------|--------------------|---------------|---------------|-----------------|-------------------|
-| tt_27  | -40      | 3.42    | 399.1      | 1006.0             | 1.417         | 1.275         | 0.240           | 0.278             |
-| tt_27  | -40      | 3.78    | 402.2      | 1013.9             | 1.419         | 1.285         | 0.038           | 0.076             |
-| tt_27  | 27       | 3.42    | 395.7      | 995.9              | 1.317         | 1.221         | 0.048           | 0.087             |
-| tt_27  | 27       | 3.78    | 398.8      | 1003.6             | 1.319         | 1.231         | 0.042           | 0.081             |
-| tt_27  | 125      | 3.42    | 394.1      | 984.1              | 1.153         | 1.137         | 0.056           | 0.096             |
-| tt_27  | 125      | 3.78    | 401.5      | 1002.6             | 1.426         | 1.150         | 0.049           | 0.090             |
-| ss_125 | -40      | 3.42    | 422.5      | 977.9              | 1.414         | 1.312         | 0.274           | 0.315             |
-| ss_125 | -40      | 3.78    | 425.3      | 984.3              | 1.416         | 1.322         | 0.045           | 0.087             |
-| ss_125 | 27       | 3.42    | 410.7      | 949.5              | 1.323         | 1.256         | 0.055           | 0.096             |
-| ss_125 | 27       | 3.78    | 413.2      | 955.3              | 1.326         | 1.267         | 0.048           | 0.089             |
-| ss_125 | 125      | 3.42    | 398.4      | 914.4              | 1.173         | 1.171         | 0.061           | 0.101             |
-| ss_125 | 125      | 3.78    | 403.6      | 926.4              | 1.398         | 1.183         | 0.053           | 0.094             |
+| tt_27  | -40      | 3.42    | 401.0      | 1010.9             | 1.415         | 1.275         | 0.244           | 0.286             |
+| tt_27  | -40      | 3.78    | 404.3      | 1019.2             | 1.417         | 1.285         | 0.038           | 0.081             |
+| tt_27  | 27       | 3.42    | 397.5      | 1000.4             | 1.315         | 1.221         | 0.049           | 0.092             |
+| tt_27  | 27       | 3.78    | 400.7      | 1008.4             | 1.318         | 1.231         | 0.042           | 0.086             |
+| tt_27  | 125      | 3.42    | 395.7      | 987.9              | 1.152         | 1.137         | 0.056           | 0.100             |
+| tt_27  | 125      | 3.78    | 403.2      | 1006.7             | 1.427         | 1.150         | 0.050           | 0.094             |
+| ss_125 | -40      | 3.42    | 424.7      | 982.8              | 1.412         | 1.312         | 0.278           | 0.324             |
+| ss_125 | -40      | 3.78    | 427.6      | 989.5              | 1.414         | 1.322         | 0.046           | 0.092             |
+| ss_125 | 27       | 3.42    | 412.6      | 953.8              | 1.321         | 1.256         | 0.056           | 0.102             |
+| ss_125 | 27       | 3.78    | 415.2      | 959.8              | 1.324         | 1.267         | 0.048           | 0.094             |
+| ss_125 | 125      | 3.42    | 399.9      | 917.8              | 1.173         | 1.171         | 0.061           | 0.106             |
+| ss_125 | 125      | 3.78    | 405.2      | 930.0              | 1.399         | 1.183         | 0.054           | 0.099             |
 
-Every figure meets its limit, as for cml_buf_2. The worst VCE, 1.426 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. The held states are reached by a transient from a transparent operating point (benches/dc_latch.sp), and the post script fails a run in which any copy stands less than 100 mV from its stored value.
+Every figure meets its limit, as for cml_buf_2. The worst VCE, 1.427 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. The held states are reached by a transient from a transparent operating point (benches/dc_latch.sp), and the post script fails a run in which any copy stands less than 100 mV from its stored value.
 
 ### 3.2 Critical charge
 
@@ -175,10 +175,10 @@ The voted latch is set beside a plain 1 mA series-gated latch of the same device
 
 | Figure | Plain latch | cml_latch_2 | Ratio |
 |---|---|---|---|
-| Supply current, transparent | 4.15 mA | 10.47 mA | 2.5 |
-| D to Q delay, mean of both edges, one cml_buf_2 load | 4.61 ps | 8.80 ps | 1.9 |
+| Supply current, transparent | 4.15 mA | 10.48 mA | 2.5 |
+| D to Q delay, mean of both edges, one cml_buf_2 load | 4.61 ps | 8.81 ps | 1.9 |
 | Least critical charge, -40 C | 30 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.4 |
 | Least critical charge, 125 C | 32.5 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.2 |
 | Least critical charge inside the cell, -40 C and 125 C | 30 fC and 32.5 fC | no upset at 100 fC, least searched 720 fC and 480 fC | |
 
-The supply current is that of the latch's own VCC source. Summed by hand from the schematic's resistors at VBE = 0.85 V, the followers and tails of the voted latch draw 10.8 mA, 3% above the simulated figure. The delay runs at a 0.2 ps step, and a second run at 0.1 ps gave 8.803 ps and 4.607 ps. A voted latch divides a 30 GHz clock as a flip-flop of two at both CI corners and at -40 C and 125 C, with 315 mV of swing left at ss_125 and 125 C (`signoff sim signoff/cml_latch_2.toml divider --schematic`).
+The supply current is that of the latch's own VCC source. Summed by hand from the schematic's resistors at VBE = 0.85 V, the followers and tails of the voted latch draw 10.8 mA, 3% above the simulated figure. The delay runs at a 0.2 ps step, and a second run at 0.1 ps gave 8.812 ps and 4.607 ps. A voted latch divides a 30 GHz clock as a flip-flop of two at both CI corners and at -40 C and 125 C, with 316 mV of swing left at ss_125 and 125 C (`signoff sim signoff/cml_latch_2.toml divider --schematic`).
