@@ -147,8 +147,8 @@ The seu bench strikes every net of the cell, pins included, in both stored state
 
 | Temp (C) | Least critical charge | Weakest node | Least searched inner node | Inner cases upset by 100 fC | Strikes | Time (s) |
 |----------|-----------------------|--------------|---------------------------|-----------------------------|---------|----------|
-| -40      | 72.5 fC               | CLK pulled up, CLK_N pulled down | 720 fC, qb and qc pulled down | none of 248 | 324 | 666 |
-| 125      | 72.5 fC               | CLK pulled up, CLK_N pulled down | 480 fC, qb and qc pulled down | none of 248 | 321 | 737 |
+| -40      | 72.5 fC               | CLK pulled up, CLK_N pulled down | 760 fC, qc pulled down | none of 248 | 316 | 516 |
+| 125      | 72.5 fC               | CLK pulled up, CLK_N pulled down | 540 fC, qb and qc pulled down | none of 248 | 321 | 726 |
 
 The clock pins reach all three copies, so a strike on them is as strong as their 1 mA driver, and the row stays listed until the voted cells are clocked by cml_ckbuf_4. Inside the cell no node is upset by 100 fC at either temperature. The bench was compared with a single RC node that a 20 uA current restores, whose critical charge of 47.5 fC lies 16% above the hand figure C dV + I_T tau of 41 fC, and with a second run at half the time step, which gave the same charge (tests/test_seu.py).
 
@@ -161,13 +161,15 @@ With one copy wrong the two others hold on their own and the third good copy's s
 | equal | thirds equal, degeneration 1.05 um | 72.5 fC, clock pins | 47.5 fC, ca2 pulled up (24 inner cases upset by 100 fC) | 47.5 fC | divides, 303 mV | 886 uA | 10.37 mA |
 | own_light | own third 1.45 um, the others 0.9 um | 72.5 fC, clock pins | 42.5 fC, ca1 pulled up (24 inner cases) | 42.5 fC | divides, 305 mV | 887 uA | 10.38 mA |
 | own_heavy | own third 0.8 um, the others 1.1 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 480 fC, qb and qc pulled down | divides, 315 mV | 914 uA | 10.47 mA |
+| own_heavy_b, the cell | own third 0.65 um, the others 1.22 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 540 fC, qb and qc pulled down | divides, 316 mV | 918 uA | 10.48 mA |
+| own_heavy_c | own third 0.6 um, the others 1.35 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 560 fC, qb and qc pulled down | divides, 309 mV | 903 uA | 10.43 mA |
 | own_heavier | own third 0.7 um, the others 1.45 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 540 fC, qb pulled down | divides, 288 mV | 857 uA | 10.28 mA |
 | hold_fast | equal thirds, hold followers at twice the current | 72.5 fC, clock pins | 45 fC, ca2 pulled up (24 inner cases) | 45 fC | divides, 323 mV | 886 uA | 12.60 mA |
 | swing500 | equal thirds, 0.5 um of load below Q's tap | 72.5 fC, clock pins | 72.5 fC, clock pins | 420 fC, qb pulled down | does not divide | 886 uA | 10.34 mA |
 | swing550 | equal thirds, 1.0 um of load below Q's tap | 72.5 fC, clock pins; vba pulled up by 100 fC did not finish, counted as an upset | 75 fC, clock pins | 440 fC, qc pulled down | does not divide | 886 uA | 10.32 mA |
 | both | own_heavy and swing550 | 72.5 fC, clock pins | 75 fC, clock pins | 480 fC, qb pulled down | does not divide | 879 uA | 10.29 mA |
 
-A lighter own third, which the architecture (Section 9.3) names among the remedies, made the loop weaker (own_light), and a faster hold follower did not help (hold_fast). A heavier own third holds every node inside the cell at 100 fC, because the two good copies stand further from the tipping point while the wrong copy is still restored by the larger sum of the other two thirds. A larger loop swing holds too, but costs the 30 GHz rate at ss_125 and 125 C. own_heavy and own_heavier tie on the least critical charge, which the clock pins set, and own_heavy is the cell, because own_heavier leaves its tail 7 uA above the 850 uA bound and 27 mV less swing at 30 GHz. The seu bench's strikes of one temperature took 592 s to 1485 s in one process.
+A lighter own third, which the architecture (Section 9.3) names among the remedies, made the loop weaker (own_light), and a faster hold follower did not help (hold_fast). A heavier own third holds every node inside the cell at 100 fC, because the two good copies stand further from the tipping point while the wrong copy is still restored by the larger sum of the other two thirds. A larger loop swing holds too, but costs the 30 GHz rate at ss_125 and 125 C. The heavy variants tie on the least critical charge, which the clock pins set. Under the kit's mismatch (strikes bench, 30 samples, 125 C) own_heavy still lost the vote in 2 to 3 samples at 100 fC on a copy's L2 clock node, while own_heavier (tt_27) and own_heavy_b and own_heavy_c (tt_27 and ss_125) held every sample there. own_heavy_b is the cell: it keeps the most swing at 30 GHz and the highest least tail of these three, where own_heavier leaves its tail 7 uA above the 850 uA bound. The seu bench's strikes of one temperature took 487 s to 1485 s in one process.
 
 ### 3.4 What the vote costs
 
@@ -179,6 +181,6 @@ The voted latch is set beside a plain 1 mA series-gated latch of the same device
 | D to Q delay, mean of both edges, one cml_buf_2 load | 4.61 ps | 8.81 ps | 1.9 |
 | Least critical charge, -40 C | 30 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.4 |
 | Least critical charge, 125 C | 32.5 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.2 |
-| Least critical charge inside the cell, -40 C and 125 C | 30 fC and 32.5 fC | no upset at 100 fC, least searched 720 fC and 480 fC | |
+| Least critical charge inside the cell, -40 C and 125 C | 30 fC and 32.5 fC | no upset at 100 fC, least searched 760 fC and 540 fC | |
 
 The supply current is that of the latch's own VCC source. Summed by hand from the schematic's resistors at VBE = 0.85 V, the followers and tails of the voted latch draw 10.8 mA, 3% above the simulated figure. The delay runs at a 0.2 ps step, and a second run at 0.1 ps gave 8.812 ps and 4.607 ps. A voted latch divides a 30 GHz clock as a flip-flop of two at both CI corners and at -40 C and 125 C, with 316 mV of swing left at ss_125 and 125 C (`signoff sim signoff/cml_latch_2.toml divider --schematic`).
