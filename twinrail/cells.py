@@ -161,7 +161,7 @@ def signoff_toml(table=TABLE):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m twinrail.cells",
-                                     description="Print the drawn cells, or write their part of the sign-off configuration.")
+                                     description="Print the cells of the table, or write the drawn ones' part of the sign-off configuration.")
     parser.add_argument("--toml", metavar="PATH", help="write the cell list and [[cell]] tables to PATH")
     parser.add_argument("--drawn", action="store_true", help="print only the cells that have a layout")
     arguments = parser.parse_args(argv)

@@ -64,7 +64,8 @@ class Case:
     sign: int
     upsets: dict = dataclasses.field(default_factory=dict)
     unfinished: list = dataclasses.field(default_factory=list)
-    retried: list = dataclasses.field(default_factory=list)
+    retried: list = dataclasses.field(default_factory=list)   # finished only at the finer step
+    failed: list = dataclasses.field(default_factory=list)    # never finished, counted as upsets
     disturbance: float = math.inf
 
     @property
@@ -78,11 +79,6 @@ class Case:
     @property
     def upset(self):
         return any(self.upsets.values())
-
-    @property
-    def failed(self):
-        """Charges at which no run finished, counted as upsets."""
-        return [charge for charge, why in self.unfinished if why.startswith("again")]
 
     @property
     def critical(self):
@@ -413,6 +409,7 @@ class Bench:
             upset, disturbance, why = self.transient(sim, case, raw, read, self.step / RETRY)
             if why:
                 case.unfinished.append((charge, f"again at {self.step / RETRY:g} s: {why}"))
+                case.failed.append(charge)
             else:
                 case.retried.append(charge)
         sim.check(f"alter @{case.source}[exp] = [ 0 0 {shape} ]")
