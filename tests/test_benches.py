@@ -24,8 +24,9 @@ BENCHES    = ROOT / "benches"
 CASES      = ROOT / "tests/cases/benches"
 SCHEMATICS = [ROOT / f"build/spice/{cell}.spice" for cell in names()]
 
-# cells under test in the dc bench
+# cells under test in the dc bench, and in the run captured in tests/cases/benches/dc
 DC_CELLS   = [cell.name for cell in TABLE if "dc" in cell.benches]
+CAPTURED   = ["cml_bias", "cml_buf_2"]
 
 
 def expected_figures(cell, bench, folder=CASES / "figures"):
@@ -175,13 +176,15 @@ def test_instances_map_ports_and_inner_nets(toy):
     assert found["xtoybias"].tails == []
 
 
-@pytest.mark.parametrize("netlists", [[CASES / "dc/cells.spice"], SCHEMATICS], ids=["captured", "schematic"])
-def test_instances_find_every_npn13g2_of_the_netlist(netlists):
+@pytest.mark.parametrize("netlists, deck, cells", [([CASES / "dc/cells.spice"], CASES / "dc/dc.sp", CAPTURED),
+                                                   (SCHEMATICS, BENCHES / "dc.sp", DC_CELLS)],
+                         ids=["captured", "schematic"])
+def test_instances_find_every_npn13g2_of_the_netlist(netlists, deck, cells):
     missing = [str(path) for path in netlists if not path.is_file()]
     assert not missing, "not built (make views): " + ", ".join(missing)
     circuit = read_circuit("\n".join(path.read_text() for path in netlists))
-    found = headroom.instances(read_circuit((BENCHES / "dc.sp").read_text()), circuit)
-    assert {instance.cell.lower() for instance in found} == {cell.lower() for cell in DC_CELLS}
+    found = headroom.instances(read_circuit(deck.read_text()), circuit)
+    assert {instance.cell.lower() for instance in found} == {cell.lower() for cell in cells}
     for instance in found:
         elements = circuit.subcircuits[instance.cell.lower()].elements
         listed = sorted(element.name.lower() for element in elements if element.model.lower() == "npn13g2")
@@ -367,7 +370,7 @@ def test_dc_post_on_captured_run(tmp_path, capsys):
     assert code == 0
     lines = printed.out.strip().split("\n")
     printed_names = [line.split(" = ")[0] for line in lines]
-    expected = {cell: expected_figures(cell, "dc") for cell in DC_CELLS}
+    expected = {cell: expected_figures(cell, "dc") for cell in CAPTURED}
     assert len(printed_names) == sum(map(len, expected.values())), printed_names
     for cell, figures in expected.items():
         assert [name for name in printed_names if name.startswith(cell + "_")] == figures
@@ -376,7 +379,7 @@ def test_dc_post_on_captured_run(tmp_path, capsys):
     assert 850 < min(values["cml_buf_2_tail_ua"]) <= max(values["cml_buf_2_tail_ua"]) < 1150
 
     # collector current through rcx and rci puts collCI below the collector
-    for cell in DC_CELLS:
+    for cell in CAPTURED:
         assert values[f"{cell}_vbc_int_fwd_max_v"][0] > values[f"{cell}_vbc_fwd_max_v"][0]
 
 
@@ -596,7 +599,9 @@ def test_intrinsic_vbc_matches_the_model_at_the_cold_slow_corner(tmp_path):
     # ngspice's own vbc of the tail's VBIC instance is the junction voltage
     # between BI and CI. The figure reads the base terminal instead, so it
     # may lie above it by the base current's drop across rbx and rbi.
+    # the two static states only; the latch's held states follow them
     deck = (BENCHES / "dc.sp").read_text()
+    deck = deck[:deck.index("* holding high")] + deck[deck.index(".endc"):]
     cells = read_circuit("\n".join(path.read_text() for path in SCHEMATICS))
     instance = next(one for one in headroom.instances(read_circuit(deck), cells) if one.name == "xcml_buf_2")
     (tail,) = instance.tails
@@ -683,7 +688,7 @@ def latch_plot(differences, stored):
 
 @pytest.fixture
 def latch():
-    deck = read_circuit((BENCHES / "dc_latch.sp").read_text())
+    deck = read_circuit((BENCHES / "dc.sp").read_text())
     netlist = read_circuit((ROOT / "build/spice/cml_latch_2.spice").read_text())
     return next(instance for instance in headroom.instances(deck, netlist) if instance.name == "xcml_latch_2")
 

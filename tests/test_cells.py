@@ -72,10 +72,11 @@ def test_stray_layout_fails(sources):
 
 
 def test_layout_of_a_cell_not_drawn_fails(sources):
-    undrawn = [cell for cell in names() if cell not in drawn()]
-    assert undrawn
-    (sources / "layout" / (undrawn[0] + ".py")).write_text("")
-    assert source_problems(sources, names(), drawn()) == [f"layout/{undrawn[0]}.py belongs to a cell that is not drawn"]
+    # the last cell of the table taken for one with a schematic only
+    undrawn = names()[-1]
+    (sources / "layout" / (undrawn + ".py")).write_text("")
+    others = [cell for cell in drawn() if cell != undrawn]
+    assert source_problems(sources, names(), others) == [f"layout/{undrawn}.py belongs to a cell that is not drawn"]
 
 
 @pytest.mark.parametrize("folder, suffix", SOURCES)
@@ -464,7 +465,7 @@ def test_command_prints_the_drawn_names():
     done = run_cells("--drawn")
     assert done.returncode == 0, done.stderr
     assert done.stdout.split() == drawn()
-    assert set(drawn()) < set(names())
+    assert set(drawn()) <= set(names())
 
 
 def test_command_writes_the_toml(tmp_path):

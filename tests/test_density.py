@@ -428,6 +428,11 @@ def views():
     built(*[f"build/gds/{cell}.gds" for cell in drawn()], *[f"build/spice/{cell}.spice" for cell in drawn()])
 
 
+# the captured run holds the bias cell and the buffer, with the deck that made it
+CAPTURED = ("cml_bias", "cml_buf_2")
+DECK     = CASES / "tt_27" / "dc.sp"
+
+
 def captured(folder):
     shutil.copytree(CASES / "tt_27", folder)
     for kept in Path(folder).glob("*.raw.txt"):
@@ -437,15 +442,38 @@ def captured(folder):
 
 def check(folder, cells=("cml_buf_2",)):
     return subprocess.run([sys.executable, "-m", "twinrail.density", *cells, "--run", str(folder),
-                           "--deck", str(ROOT / "benches/dc.sp"), "--gds", str(ROOT / "build/gds"),
+                           "--deck", str(DECK), "--gds", str(ROOT / "build/gds"),
                            "--schematics", str(ROOT / "build/spice")],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)
 
 
-def test_drawn_cells_pass(views, tmp_path):
-    done = check(captured(tmp_path / "run"), drawn())
+def test_captured_cells_pass(views, tmp_path):
+    done = check(captured(tmp_path / "run"), CAPTURED)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr
     assert "0 over the limit" in done.stdout
+
+
+def as_transient(path, first_scale):
+    """The one-point plot at `path` turned into a two-point transient whose
+    first point is the original scaled and whose last point is the original."""
+    text = path.read_text()
+    head, _, body = text.partition("\nValues:\n")
+    values = body.split()[1:]
+    first = ["%.15e" % (float(value) * first_scale) for value in values]
+    head = head.replace("No. Points: 1", "No. Points: 2").replace("Operating Point", "Transient Analysis")
+    path.write_text(head + "\nValues:\n 0\t" + "\n\t".join(first) + "\n 1\t" + "\n\t".join(values) + "\n")
+
+
+def test_held_state_is_read_at_its_last_point(views, tmp_path):
+    schematic = density.read_netlist(ROOT / "build/spice/cml_buf_2.spice").subcircuits["cml_buf_2"]
+    steady = density.operating_points(DECK, captured(tmp_path / "steady"), "cml_buf_2", schematic)
+    folder = captured(tmp_path / "held")
+    as_transient(folder / "dc_a_high.raw", 3.0)
+    held = density.operating_points(DECK, folder, "cml_buf_2", schematic)
+    assert held.keys() == steady.keys()
+    for state in steady:
+        assert held[state] == pytest.approx(steady[state], rel=1e-9)
+    assert max(held["dc_a_high"].values()) > 0
 
 
 def test_rail_current_equals_hand_sum_of_branch_currents(views, tmp_path):
@@ -453,7 +481,7 @@ def test_rail_current_equals_hand_sum_of_branch_currents(views, tmp_path):
     layout = density.Layout(ROOT / "build/gds/cml_buf_2.gds", "cml_buf_2")
     devices = density.read_devices(ROOT / "build/gds/cml_buf_2.devices.json")
     schematic = density.read_netlist(ROOT / "build/spice/cml_buf_2.spice").subcircuits["cml_buf_2"]
-    found = {"run": density.operating_points(ROOT / "benches/dc.sp", folder, "cml_buf_2", schematic)}
+    found = {"run": density.operating_points(DECK, folder, "cml_buf_2", schematic)}
 
     # loads and pull-downs from the extracted netlist by their nets
     extracted = density.read_netlist(folder / "cells.spice").subcircuits["cml_buf_2"]

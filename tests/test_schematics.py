@@ -171,7 +171,9 @@ def test_substrate_reaches_vee_only_through_tap(netlists, cell):
             assert nodes[-1] == SUBSTRATE, f"X{name}: bulk {nodes[-1]}"
             assert SUBSTRATE not in nodes[:-1], f"X{name}: substrate on a main terminal"
     taps = [name for name, (model, _, _) in devices.items() if model == PTAP]
-    assert taps == ["TAP"]
+    assert taps and all(name.startswith("TAP") for name in taps), taps
+    for name in taps:
+        assert devices[name][1] == ("VEE", SUBSTRATE), f"X{name}: nodes {devices[name][1]}"
 
 
 # ------------------------------------------------------------------------------

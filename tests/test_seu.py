@@ -106,6 +106,28 @@ def test_latch_cases():
     assert [tail.name for tail in seu.tails(cell)] == ["XQT"]
 
 
+@pytest.mark.parametrize("shunt, struck", [("1e12", False), ("0.99e12", True)])
+def test_capacitor_only_nets_are_not_struck(shunt, struck):
+    # an extracted resistor body: a node that only capacitors and a shunt reach
+    text = (CASES / "seu_latch.spice").read_text().replace(
+        ".ends", f"C1 body VEE 1f\nC2 body q1 0.2f\nC3 q1 d1 0.1f\nRfloat0 body 0 {shunt}\n.ends")
+    cell = read_circuit(text).subcircuits["seu_latch"]
+    assert ("body" in seu.nets(cell)) is struck
+    if not struck:
+        assert seu.nets(cell) == seu.nets(latch())
+
+
+def test_resistor_of_a_parameter_is_struck():
+    text = (CASES / "seu_latch.spice").read_text().replace(".ends", "C1 body VEE 1f\nRfloat0 body 0 {ohms}\n.ends")
+    assert "body" in seu.nets(read_circuit(text).subcircuits["seu_latch"])
+
+
+def test_resistor_without_value_fails():
+    text = (CASES / "seu_latch.spice").read_text().replace(".ends", "Rfloat0 body 0\n.ends")
+    with pytest.raises(BenchError, match="no value"):
+        seu.nets(read_circuit(text).subcircuits["seu_latch"])
+
+
 def test_tail_through_one_resistor():
     text = """
 .subckt cell D D_N CLK CLK_N Q Q_N VB VCC VEE

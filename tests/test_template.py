@@ -17,13 +17,14 @@ from twinrail import layers
 from twinrail import template as tp
 from twinrail.cells import CELLS as DRAWN, Cell
 from twinrail.layers import DRAWING, PIN
-from twinrail.templatecheck import (CUT_RULES, EDGE_CLEARANCE, RAIL_NAMES, STACK_CUTS, STACK_LAYERS,
-                                    STACK_PADS, TOPVIA_EDGE, Drawn, TemplateError, cell_checks,
-                                    cell_devices, check_boundary, check_collector_spacing,
-                                    check_edge_clearance, check_guard_ring, check_pairs, check_pin,
-                                    check_rail_pins, check_rails, check_stacks, check_top_via_edges,
-                                    collectors, devices, placements, signal_pins, supply_rails,
-                                    top_rails, vb_rail)
+from twinrail.templatecheck import (COPIES, CUT_RULES, EDGE_CLEARANCE, RAIL_NAMES, STACK_CUTS,
+                                    STACK_LAYERS, STACK_PADS, TOPVIA_EDGE, Drawn, Npn, TemplateError,
+                                    cell_checks, cell_devices, check_boundary, check_collector_spacing,
+                                    check_copies, check_edge_clearance, check_guard_ring, check_pairs,
+                                    check_pin, check_rail_pins, check_rails, check_stacks,
+                                    check_top_via_edges, collectors, copy_devices, copy_names, devices,
+                                    domains, emitter_pairs, main, placements, signal_pins, storage_spacings,
+                                    supply_rails, top_rails, vb_rail)
 
 from conftest import cut_counts, template_stack as stack
 
@@ -376,6 +377,79 @@ def test_ring_activ_too_narrow(tmp_path):
                    activ=ring(0.5, 5.0, 4.0, 12.0, tp.RING_WIDTH - 0.005))
     with pytest.raises(TemplateError, match="Activ"):
         check_guard_ring(cell)
+
+
+# two rings side by side, each 6 um wide inside, and a pair's TRANS boxes
+# in um for each
+RINGS = (ring(0.5, 5.0, 8.5, 13.0, tp.RING_WIDTH), ring(9.0, 5.0, 17.0, 13.0, tp.RING_WIDTH))
+PAIR_BOXES = ((2.0, 7.0, 3.0, 8.0), (5.0, 7.0, 6.0, 8.0))
+
+
+def pair(cell, names, offset):
+    return (names, [db.DBox(*box).moved(offset, 0).to_itype(cell.layout.dbu) for box in PAIR_BOXES])
+
+
+def two_rings(tmp_path, second_width=tp.RING_WIDTH):
+    second = ring(9.0, 5.0, 17.0, 13.0, second_width)
+    return made_up(tmp_path, substrate=RINGS[0] + second, activ=RINGS[0] + second)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_pair_in_its_ring(tmp_path, order):
+    cell = two_rings(tmp_path)
+    check_guard_ring(cell, [pair(cell, ("QA", "QB"), 0.0), pair(cell, ("QC", "QD"), 8.5)][::order])
+
+
+def test_pair_outside_every_ring(tmp_path):
+    cell = two_rings(tmp_path)
+    with pytest.raises(TemplateError, match="QC QD lies in 0 guard rings"):
+        check_guard_ring(cell, [pair(cell, ("QA", "QB"), 0.0), pair(cell, ("QC", "QD"), 20.0)])
+
+
+def test_pair_across_two_rings(tmp_path):
+    cell = two_rings(tmp_path)
+    with pytest.raises(TemplateError, match="QA QB lies in 0 guard rings"):
+        check_guard_ring(cell, [pair(cell, ("QA", "QB"), 4.0)])
+
+
+def test_ring_without_a_pair(tmp_path):
+    cell = two_rings(tmp_path)
+    with pytest.raises(TemplateError, match="holds 0 pairs"):
+        check_guard_ring(cell, [pair(cell, ("QA", "QB"), 0.0)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_pairs_in_one_ring(tmp_path, order):
+    cell = made_up(tmp_path, substrate=RINGS[0], activ=RINGS[0])
+    inner = [pair(cell, ("QA", "QB"), 0.0), pair(cell, ("QC", "QD"), 0.5)][::order]
+    with pytest.raises(TemplateError, match="holds 2 pairs"):
+        check_guard_ring(cell, inner)
+
+
+@pytest.mark.parametrize("width", [tp.RING_WIDTH - 0.005, tp.RING_WIDTH + 0.005])
+def test_second_ring_off_width(tmp_path, width):
+    cell = two_rings(tmp_path, width)
+    with pytest.raises(TemplateError, match="sides"):
+        check_guard_ring(cell)
+
+
+def test_emitter_pairs_from_the_netlist(tmp_path):
+    cell = made_up(tmp_path, substrate=RINGS[0], activ=RINGS[0],
+                   trans=[PAIR_BOXES[0], PAIR_BOXES[1], (12.0, 20.0, 13.0, 21.0)])
+    netlist = tmp_path / "made_up.spice"
+    netlist.write_text(".subckt made_up A A_N Y Y_N VCC VEE\n"
+                       "XQS1 Y_N A e VEE npn13G2 Nx=1\nXQS2 Y A_N e VEE npn13G2 Nx=1\n"
+                       "XQF VCC A f VEE npn13G2 Nx=1\nXQD VCC VCC VEE VEE npn13G2 Nx=1\n.ends\n")
+    listing = tmp_path / "made_up.devices.json"
+    listing.write_text(json.dumps({"cell": "made_up", "devices": [
+        {"name": "QS1", "kind": "npn13G2", "x": 2.5, "y": 7.5}, {"name": "QS2", "kind": "npn13G2", "x": 5.5, "y": 7.5},
+        {"name": "QF", "kind": "npn13G2", "x": 12.5, "y": 20.5}]}))
+    with pytest.raises(TemplateError, match="netlist npn"):
+        emitter_pairs(cell, netlist, listing)
+    netlist.write_text(netlist.read_text().replace("XQD VCC VCC VEE VEE npn13G2 Nx=1\n", ""))
+    found = emitter_pairs(cell, netlist, listing)
+    assert [names for names, _ in found] == [["QS1", "QS2"]]
+    check_guard_ring(cell, found)
 
 
 @pytest.mark.parametrize("gap, fails", [(tp.COLLECTOR_SPACING, False),
@@ -765,6 +839,196 @@ def test_garbled_placements(tmp_path, text, message):
 
 
 # ------------------------------------------------------------------------------
+# Voted storage
+# ------------------------------------------------------------------------------
+
+STORAGE = (("Q", "Q_N"), ("qb", "qb_n"), ("qc", "qc_n"))
+VOTED_CELL = "made_up_latch"
+
+# A made-up voted cell on 1 um TRANS boxes, in um. Devices of different copies
+# keep at least 10 um apart, while the shared follower QF stands 2 um from copy A.
+VOTED = (
+    ("QAP", "Q",    (1.0, 5.0, 2.0, 6.0),    "a"),
+    ("QAN", "Q_N",  (3.0, 5.0, 4.0, 6.0),    "a"),
+    ("QTA", "ta",   (1.0, 9.0, 2.0, 10.0),   "a"),
+    ("QBP", "qb",   (14.0, 5.0, 15.0, 6.0),  "b"),
+    ("QBN", "qb_n", (16.0, 5.0, 17.0, 6.0),  "b"),
+    ("QCP", "qc",   (1.0, 20.0, 2.0, 21.0),  "c"),
+    ("QCN", "qc_n", (3.0, 20.0, 4.0, 21.0),  "c"),
+    ("QF",  "VCC",  (6.0, 5.0, 7.0, 6.0),    None),
+)
+
+# least spacings of VOTED worked out by hand
+VOTED_PAIRS = [("a", "b", 10.0), ("a", "c", 14.0), ("b", "c", 296 ** 0.5)]
+VOTED_NETS = [("a", "Q", 12.0), ("a", "Q_N", 10.0), ("b", "qb", 10.0), ("b", "qb_n", 12.0),
+              ("c", "qc", 10.0), ("c", "qc_n", 101 ** 0.5)]
+
+
+def voted_entry(name=VOTED_CELL, storage=STORAGE, row=True):
+    return Cell(name=name, function="", tail="", ports=(), ring=False, benches=(), signoff={},
+                row=row, drawn=False, storage=storage)
+
+
+def npns(cell, rows=VOTED):
+    return [Npn(name, net, db.DBox(*box).to_itype(cell.dbu), domain) for name, net, box, domain in rows]
+
+
+def voted_files(folder, rows=VOTED, name=VOTED_CELL, entries=None):
+    """GDS, netlist and device list of a made-up voted cell; the device list's entries may be given."""
+    cell = made_up(folder, name=name, trans=[box for _, _, box, _ in rows])
+    lines = ["XQ%s %s b%s e%s sub! npn13G2 Nx=1" % (device[1:], net, index, index)
+             for index, (device, net, _, _) in enumerate(rows)]
+    (folder / ("%s.spice" % name)).write_text(
+        ".subckt %s Q Q_N VCC VEE\n%s\n.ends\n" % (name, "\n".join(lines)))
+    if entries is None:
+        entries = []
+        for device, _, (x1, y1, x2, y2), domain in rows:
+            entry = {"name": device, "kind": "npn13G2", "x": (x1 + x2) / 2, "y": (y1 + y2) / 2, "nx": 1}
+            if domain is not None:
+                entry["domain"] = domain
+            entries.append(entry)
+        entries.append({"name": "RLA", "kind": "rppd", "x": 10.0, "y": 25.0, "w": 2.0, "l": 2.815,
+                        "domain": "a"})
+    (folder / ("%s.devices.json" % name)).write_text(json.dumps({"cell": name, "devices": entries}))
+    return cell, folder / ("%s.spice" % name), folder / ("%s.devices.json" % name)
+
+
+def test_voted_cell_passes(tmp_path):
+    cell, netlist, device_list = voted_files(tmp_path)
+    found = copy_devices(cell, netlist, device_list, STORAGE)
+    assert sorted(found) == sorted(npns(cell))
+    check_copies(cell, found, STORAGE)
+
+
+def far_pair(cell, dx, dy, order):
+    """Two npn13G2 of domains a and b, off storage nets, 100 um beyond VOTED; gaps in database units."""
+    first = db.Box(0, 0, 1000, 1000).moved(cell.units(100.0), 0)
+    second = first.moved(first.width() + dx, first.height() + dy if dy else 0)
+    return [Npn("QXA", "xa", first, "a"), Npn("QXB", "xb", second, "b")][::order]
+
+
+@pytest.mark.parametrize("dx, dy, fails", [(10000, 0, False), (9995, 0, True),
+                                           (6000, 8000, False), (5997, 7996, True)],
+                         ids=["beside", "beside-short", "diagonal", "diagonal-short"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_copy_spacing_limit(tmp_path, dx, dy, fails, order):
+    cell = made_up(tmp_path)
+    pair = far_pair(cell, dx, dy, order)
+    if fails:
+        with pytest.raises(TemplateError, match=r"QX[AB] \(domain [ab]\) and QX[AB] \(domain [ab]\) "
+                                                r"are 9.995 um apart, under 10.0 um"):
+            check_copies(cell, npns(cell) + pair, STORAGE)
+    else:
+        check_copies(cell, npns(cell) + pair, STORAGE)
+
+
+@pytest.mark.parametrize("domains", [("a", "a"), ("a", None), (None, None)])
+def test_same_or_shared_domain_may_be_close(tmp_path, domains):
+    cell = made_up(tmp_path)
+    pair = [npn._replace(domain=domain) for npn, domain in zip(far_pair(cell, 2000, 0, 1), domains)]
+    check_copies(cell, npns(cell) + pair, STORAGE)
+
+
+@pytest.mark.parametrize("device, domain, message", [
+    ("QAP", "b", "QAP collects on Q of domain a but is in domain b"),
+    ("QAN", None, "QAN collects on Q_N of domain a but has no domain"),
+    ("QCN", "b", "QCN collects on qc_n of domain c but is in domain b"),
+])
+def test_storage_collector_off_its_copy(tmp_path, device, domain, message):
+    cell = made_up(tmp_path)
+    found = [npn._replace(domain=domain) if npn.name == device else npn for npn in npns(cell)]
+    with pytest.raises(TemplateError, match=message):
+        check_copies(cell, found, STORAGE)
+
+
+def test_storage_net_without_collector(tmp_path):
+    cell = made_up(tmp_path)
+    found = [npn for npn in npns(cell) if npn.net != "qb_n"]
+    with pytest.raises(TemplateError, match="no npn13G2 collects on the storage nets qb_n"):
+        check_copies(cell, found, STORAGE)
+    with pytest.raises(TemplateError, match="no npn13G2 collects on the storage nets qb_n"):
+        storage_spacings(cell, found, STORAGE)
+
+
+def test_too_many_copies():
+    with pytest.raises(TemplateError, match="4 stored copies"):
+        copy_names(STORAGE + (("qd", "qd_n"),))
+
+
+def test_domains_read(tmp_path):
+    _, _, device_list = voted_files(tmp_path)
+    assert domains(device_list, VOTED_CELL, COPIES) == {name: domain for name, _, _, domain in VOTED}
+
+
+@pytest.mark.parametrize("value", [1, "", "d", "A", None, ["a"]],
+                         ids=["number", "empty", "no-copy", "upper-case", "null", "list"])
+def test_garbled_domain(tmp_path, value):
+    entries = [{"name": "QX", "kind": "npn13G2", "x": 1.5, "y": 5.5, "nx": 1, "domain": value}]
+    _, _, device_list = voted_files(tmp_path, entries=entries)
+    with pytest.raises(TemplateError, match="gives QX the domain"):
+        domains(device_list, VOTED_CELL, COPIES)
+
+
+def test_domain_beyond_the_copies(tmp_path):
+    _, _, device_list = voted_files(tmp_path)
+    domains(device_list, VOTED_CELL, COPIES)
+    with pytest.raises(TemplateError, match="gives QCP the domain \"c\", not one of a, b"):
+        domains(device_list, VOTED_CELL, COPIES[:2])
+
+
+def test_garbled_domain_on_a_resistor(tmp_path):
+    entries = [{"name": "RX", "kind": "rppd", "x": 1.0, "y": 1.0, "w": 1.0, "l": 2.0, "domain": 2}]
+    _, _, device_list = voted_files(tmp_path, entries=entries)
+    with pytest.raises(TemplateError, match="gives RX the domain 2"):
+        domains(device_list, VOTED_CELL, COPIES)
+
+
+def test_voted_device_list_missing(tmp_path):
+    cell, netlist, device_list = voted_files(tmp_path)
+    device_list.unlink()
+    with pytest.raises(TemplateError, match="device list .* not found"):
+        domains(device_list, VOTED_CELL, COPIES)
+    with pytest.raises(TemplateError, match="device list .* not found"):
+        copy_devices(cell, netlist, device_list, STORAGE)
+
+
+@pytest.mark.parametrize("text", ["not json", '{"cell": "made_up_latch"}',
+                                  '{"cell": "made_up_latch", "devices": ["QAP"]}'])
+def test_voted_device_list_garbled(tmp_path, text):
+    cell, netlist, device_list = voted_files(tmp_path)
+    device_list.write_text(text)
+    with pytest.raises(TemplateError, match="cannot be read"):
+        copy_devices(cell, netlist, device_list, STORAGE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_storage_spacings_by_hand(tmp_path, order):
+    cell = made_up(tmp_path)
+    pairs, nets = storage_spacings(cell, npns(cell, VOTED[::order]), STORAGE)
+    assert [pair[:2] for pair in pairs] == [pair[:2] for pair in VOTED_PAIRS]
+    assert [pair[2] for pair in pairs] == pytest.approx([pair[2] for pair in VOTED_PAIRS], abs=1e-9)
+    assert [net[:2] for net in nets] == [net[:2] for net in VOTED_NETS]
+    assert [net[2] for net in nets] == pytest.approx([net[2] for net in VOTED_NETS], abs=1e-9)
+
+
+def test_storage_spacings_without_other_domains(tmp_path):
+    cell = made_up(tmp_path)
+    found = [npn._replace(domain="a") for npn in npns(cell)]
+    with pytest.raises(TemplateError, match="no npn13G2 stands in a domain other than a"):
+        storage_spacings(cell, found, STORAGE)
+
+
+def test_copies_check_of_the_table(tmp_path):
+    cell, netlist, device_list = voted_files(tmp_path)
+    check = dict(cell_checks(voted_entry(), netlist, device_list))["copies"]
+    check(cell)
+    rows = [row[:3] + ("b",) if row[0] == "QAP" else row for row in VOTED]
+    cell, netlist, device_list = voted_files(tmp_path, rows)
+    with pytest.raises(TemplateError, match="QAP collects on Q of domain a but is in domain b"):
+        check(cell)
+
+
+# ------------------------------------------------------------------------------
 # Checks that apply to each cell
 # ------------------------------------------------------------------------------
 
@@ -777,12 +1041,21 @@ def test_checks_follow_the_table(name):
     names = check_names(DRAWN[name])
     assert "boundary" in names and "stacks" in names and "collectors" in names
     assert ("guard-ring" in names) == DRAWN[name].ring
+    assert ("copies" in names) == bool(DRAWN[name].storage)
 
 
 @pytest.mark.parametrize("ring", [False, True])
 def test_block_keeps_the_hardening_checks(ring):
     block = Cell(name="block", function="", tail="", ports=(), ring=ring, benches=(), signoff={}, row=False)
     assert check_names(block) == (["guard-ring"] if ring else []) + ["collectors"]
+
+
+@pytest.mark.parametrize("row", [True, False])
+@pytest.mark.parametrize("storage", [(), STORAGE])
+def test_copies_only_for_storage(row, storage):
+    names = check_names(voted_entry(storage=storage, row=row))
+    assert names.count("copies") == (1 if storage else 0)
+    assert names[-1] == ("copies" if storage else "collectors")
 
 
 # ------------------------------------------------------------------------------
@@ -842,6 +1115,7 @@ def test_command_missing_netlist(tmp_path):
     run, results = command("cml_buf_2", "--netlists", tmp_path)
     assert run.returncode == 1
     assert results.pop(("cml_buf_2", "collectors")).startswith("FAIL netlist")
+    assert results.pop(("cml_buf_2", "guard-ring")).startswith("FAIL netlist")
     assert "not found" in run.stdout
     assert all(outcome == "ok" for outcome in results.values()), run.stdout
 
@@ -852,6 +1126,7 @@ def test_command_garbled_device_list(tmp_path):
     run, results = command("cml_buf_2", "--gds", tmp_path)
     assert run.returncode == 1
     assert results.pop(("cml_buf_2", "collectors")).startswith("FAIL device list")
+    assert results.pop(("cml_buf_2", "guard-ring")).startswith("FAIL device list")
     assert "cannot be read" in run.stdout
     assert all(outcome == "ok" for outcome in results.values()), run.stdout
 
@@ -917,3 +1192,68 @@ def test_command_fails_made_up_fault(tmp_path, fault, check, message):
     assert re.match("FAIL .*" + message, outcome), outcome
     assert all(outcome == "ok" for outcome in results.values()), run.stdout
     assert summary(run) == "templatecheck: %d checks run, 1 failed" % (len(results) + 1)
+
+
+# ------------------------------------------------------------------------------
+# Storage spacing report
+# ------------------------------------------------------------------------------
+
+def report(monkeypatch, capsys, folder, name=VOTED_CELL):
+    """Exit status and printed lines of the report on a made-up voted cell of the table."""
+    monkeypatch.setitem(DRAWN, VOTED_CELL, voted_entry())
+    status = main(["--spacings", name, "--gds", str(folder), "--netlists", str(folder)])
+    out, err = capsys.readouterr()
+    return status, out.splitlines(), err
+
+
+def test_report_figures(tmp_path, monkeypatch, capsys):
+    voted_files(tmp_path)
+    status, lines, err = report(monkeypatch, capsys, tmp_path)
+    assert status == 0, err
+    rows = [line.split() for line in lines[1:]]
+    assert rows[1:4] == [["A-B", "Q", "Q_N", "qb", "qb_n", "10.000"],
+                         ["A-C", "Q", "Q_N", "qc", "qc_n", "14.000"],
+                         ["B-C", "qb", "qb_n", "qc", "qc_n", "17.205"]]
+    assert rows[5:] == [["A", "Q", "12.000"], ["A", "Q_N", "10.000"], ["B", "qb", "10.000"],
+                        ["B", "qb_n", "12.000"], ["C", "qc", "10.000"], ["C", "qc_n", "10.050"]]
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("gds", "layout .* not found"),
+    ("spice", "netlist .* not found"),
+    ("devices.json", "device list .* not found"),
+])
+def test_report_missing_input(tmp_path, monkeypatch, capsys, fault, message):
+    voted_files(tmp_path)
+    (tmp_path / ("%s.%s" % (VOTED_CELL, fault))).unlink()
+    status, lines, err = report(monkeypatch, capsys, tmp_path)
+    assert status == 1 and not lines
+    assert re.search(message, err), err
+
+
+@pytest.mark.parametrize("fault, text, message", [
+    ("gds", "\x00\x06\x00\x02\x02\x58 this is no stream file", "cannot read"),
+    ("spice", ".subckt made_up_latch Q\nXQAP Q npn13G2\n.ends\n", "XQAP has 1 nodes"),
+    ("devices.json", '{"cell": "made_up_latch", "devices": [{"name": "QAP", "kind": "npn13G2", '
+                     '"x": 1.5, "y": 5.5, "domain": 3}]}', "gives QAP the domain 3"),
+])
+def test_report_garbled_input(tmp_path, monkeypatch, capsys, fault, text, message):
+    voted_files(tmp_path)
+    (tmp_path / ("%s.%s" % (VOTED_CELL, fault))).write_text(text)
+    status, lines, err = report(monkeypatch, capsys, tmp_path)
+    assert status == 1 and not lines
+    assert message in err, err
+
+
+@pytest.mark.parametrize("name, message", [("cml_bias", "cml_bias has no voted storage"),
+                                           ("nocell", "nocell is no cell of the table")])
+def test_report_needs_storage(tmp_path, monkeypatch, capsys, name, message):
+    status, lines, err = report(monkeypatch, capsys, tmp_path, name)
+    assert status == 1 and not lines
+    assert message in err, err
+
+
+def test_report_command_fails_without_layout(tmp_path):
+    run, _ = command("--spacings", "cml_latch_2", "--gds", tmp_path, "--netlists", tmp_path)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert "cml_latch_2.gds not found" in run.stderr

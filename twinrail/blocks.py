@@ -218,10 +218,11 @@ def input_follower(cell, names, placement, pulldown, base, pin, vcc_site, vee_si
 # Switch pair in its guard ring
 # ------------------------------------------------------------------------------
 
-def switch_pair(cell, names, placement, ring_site):
+def switch_pair(cell, names, placement, ring_site=None):
     """Two switches either side of the origin in a closed ptap1 ring, their
     emitters joined on Metal2 and their collectors on Metal1 pads that wrap
-    both ends of the strip, with a Metal2 landing on top of each.
+    both ends of the strip, with a Metal2 landing on top of each. The ring is
+    strapped to the VEE stack on `ring_site` when one is given.
 
     Returns the placed block and the ring's area and perimeter.
     """
@@ -250,8 +251,11 @@ def switch_pair(cell, names, placement, ring_site):
     emitters = box(left["E"].left, left["E"].bottom, right["E"].right, left["E"].top)
     block.port("emitters", block.rect("Metal2", emitters))
 
+    block.port("ring_top", box(ring.left, ring.top - tp.RING_WIDTH, ring.right, ring.top))
+
     placed = cell.place(block, placement)
-    tie_to_rail(cell, placed["ring"], ring_site, tp.VEE_Y)
+    if ring_site is not None:
+        tie_to_rail(cell, placed["ring"], ring_site, tp.VEE_Y)
     return placed, area, perimeter
 
 

@@ -73,9 +73,15 @@ TABLE = (
                Port("Q", "OUTPUT", "SIGNAL"), Port("Q_N", "OUTPUT", "SIGNAL"),
                Port("VB", "INPUT", "ANALOG")) + SUPPLIES,
         ring=True,
-        benches=("dc_latch", "seu_cml_latch_2"),
-        signoff={},
-        drawn=False,
+        benches=("dc", "seu_cml_latch_2"),
+        signoff={
+            "legal":   "(D ^ D_N) & (CLK ^ CLK_N)",
+            "bias":    {"VB": "open"},
+            "fixture": "xbias IREF VB VCC VEE cml_bias\niref VCC IREF 500u",
+            "levels":  {"D":   ["vdd - 0.4", "vdd"], "D_N":   ["vdd - 0.4", "vdd"],
+                        "CLK": ["vdd - 0.4", "vdd"], "CLK_N": ["vdd - 0.4", "vdd"],
+                        "Q":   ["vdd - 0.3", "vdd - 0.1"], "Q_N": ["vdd - 0.3", "vdd - 0.1"]},
+        },
         storage=(("Q", "Q_N"), ("qb", "qb_n"), ("qc", "qc_n")),
     ),
 )

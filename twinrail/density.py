@@ -173,12 +173,37 @@ def resistor_names(schematic, extracted):
     for element in schematic.elements:
         if element.model.lower() != "rppd":
             continue
-        candidates = pool.get(key(element))
+        candidates = pool.get(key(element)) or halves(element, extracted, key)
         if not candidates:
             raise DensityError(f"no extracted rppd matches {element.name} ({' '.join(element.nodes[:2])}) by nets and size")
         # resistors of the same nets and size carry the same current
         names[element.name.lower()] = candidates.pop(0)
     return names
+
+
+def halves(element, extracted, key):
+    """The first of two extracted rppd in series that stand for one of the
+    schematic, drawn as two halves: same width, lengths that add up, and a
+    node between them that no other device reaches. Both carry its current."""
+    nets, (width, length) = key(element)
+    if len(nets) != 2:
+        return []
+    resistors = [(other.name.lower(), *key(other)) for other in extracted.elements if other.model.lower() == "rppd"]
+    users = {}
+    for other in extracted.elements:
+        if other.name[0] not in "CcRr":
+            for node in other.nodes:
+                users.setdefault(node.lower(), set()).add(other.name.lower())
+    for first, first_nets, (first_width, first_length) in resistors:
+        for second, second_nets, (second_width, second_length) in resistors:
+            middle = first_nets & second_nets
+            if first == second or len(middle) != 1 or first_width != width or second_width != width:
+                continue
+            if first_length + second_length != length or (first_nets | second_nets) - middle != nets:
+                continue
+            if users.get(next(iter(middle)), set()) == {first, second}:
+                return [first]
+    return []
 
 
 def operating_points(deck, folder, cell, schematic):
@@ -196,7 +221,8 @@ def operating_points(deck, folder, cell, schematic):
         instance = found[0]
         extracted = run.netlist.subcircuits[cell.lower()]
         resistors = resistor_names(schematic, extracted)
-        plots = run.plots()
+        # a held state is the last point of its transient
+        plots = {state: plot.settled() for state, plot in run.plots().items()}
     except BenchError as error:
         raise DensityError(str(error)) from None
 

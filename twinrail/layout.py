@@ -78,12 +78,13 @@ def flipped(x, y):
 class Device:
     """A placed PCell and its terminal boxes in the frame it was drawn in."""
 
-    def __init__(self, name, kind, origin, terminals, params):
+    def __init__(self, name, kind, origin, terminals, params, domain=None):
         self.name = name
         self.kind = kind
         self.origin = origin
         self.terminals = terminals
         self.params = params
+        self.domain = domain
 
     def __getitem__(self, pin):
         return self.terminals[pin]
@@ -91,7 +92,7 @@ class Device:
     def transformed(self, trans):
         device = Device(self.name, self.kind, trans * self.origin,
                         {pin: shape.transformed(trans) for pin, shape in self.terminals.items()},
-                        self.params)
+                        self.params, self.domain)
         if self.kind == "rppd":
             # the origin stays the body's lower left corner under a mirror
             body = pya.DBox(self.origin, self.origin + pya.DVector(self.params["w"], self.params["l"]))
@@ -173,21 +174,25 @@ class Canvas:
         terminals = self.builder.npn_terminals(nx)
         self.pcell("npn13G2", {"Nx": nx}, trans)
         device = Device(name, "npn13G2", pya.DPoint(x, y),
-                        {pin: shape.transformed(trans) for pin, shape in terminals.items()}, {"nx": nx})
+                        {pin: shape.transformed(trans) for pin, shape in terminals.items()}, {"nx": nx},
+                        self.builder.domain)
         self.devices.append(device)
         return device
 
-    def rppd(self, name, x, y, w, l):
-        """Vertical rppd with the lower left corner of its body at (x, y).
+    def rppd(self, name, x, y, w, l, horizontal=False):
+        """rppd with the lower left corner of its body at (x, y).
 
-        Head 1 lies below the body and head 2 above it.
+        A vertical one has head 1 below the body and head 2 above it. A
+        horizontal one is turned a quarter left, so head 1 lies right of the
+        body and head 2 left of it.
         """
-        trans = at(x, y)
+        trans = pya.DTrans(pya.DTrans.R90, pya.DVector(x + l, y)) if horizontal else at(x, y)
         params = {"w": "%gu" % w, "l": "%gu" % l}
         terminals = self.builder.rppd_terminals(params)
         self.pcell("rppd", params, trans)
         device = Device(name, "rppd", pya.DPoint(x, y),
-                        {pin: shape.transformed(trans) for pin, shape in terminals.items()}, {"w": w, "l": l})
+                        {pin: shape.transformed(trans) for pin, shape in terminals.items()}, {"w": w, "l": l},
+                        self.builder.domain)
         self.devices.append(device)
         return device
 
@@ -303,6 +308,8 @@ class CellBuilder(Canvas):
         self.pcells = {}
         self.pins = []
         self.blocks = 0
+        # copy of a voted cell that the devices drawn now belong to
+        self.domain = None
 
     def layer(self, name, purpose=None):
         number, datatype = ly.LAYERS[name]
@@ -481,6 +488,8 @@ def record(device):
     entry = {"name": device.name, "kind": device.kind,
              "x": round(device.origin.x, 3), "y": round(device.origin.y, 3)}
     entry.update(device.params)
+    if device.domain is not None:
+        entry["domain"] = device.domain
     entry["terminals"] = {pin: [layers[pin], [round(value, 3) for value in
                                               (shape.left, shape.bottom, shape.right, shape.top)]]
                           for pin, shape in device.terminals.items()}

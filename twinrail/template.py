@@ -45,6 +45,7 @@ PIN_X_OFFSET    = TRACK_PITCH / 2
 # hardening
 RING_WIDTH          = 1.0
 COLLECTOR_SPACING   = 2.0
+COPY_SPACING        = 10.0
 
 # current density, derated to half of the kit's figure for 125 C
 J_METAL1_MA_PER_UM  = 0.5

@@ -49,6 +49,9 @@ RAIL_NAMES = ("VEE", "VCC")
 NPN = "npn13G2"
 FAR = 10 ** 7
 
+# domain names of the stored copies in the device list, copy A first
+COPIES = ("a", "b", "c")
+
 
 class TemplateError(Exception):
     pass
@@ -263,29 +266,52 @@ def check_pairs(cell, pins):
 # Hardening
 # ------------------------------------------------------------------------------
 
-def check_guard_ring(cell):
-    ring = cell.region("Substrate")
-    holes = sum(polygon.holes() for polygon in ring.each())
-    if holes != 1:
-        raise TemplateError("%s: Substrate has %d holes, a closed ring has exactly one"
-                            % (cell.name, holes))
-    polygon = next(polygon for polygon in ring.each() if polygon.holes() == 1)
-    if polygon.num_points_hull() != 4 or polygon.num_points_hole(0) != 4:
-        raise TemplateError("%s: guard ring is not rectangular" % cell.name)
-    outer = polygon.bbox()
-    inner = db.Polygon([point for point in polygon.each_point_hole(0)]).bbox()
-    sides = (inner.left - outer.left, inner.bottom - outer.bottom,
-             outer.right - inner.right, outer.top - inner.top)
-    if any(side != cell.units(tp.RING_WIDTH) for side in sides):
-        raise TemplateError("%s: guard ring sides are %s um, not %.2f um"
-                            % (cell.name, ", ".join("%.3f" % cell.microns(side) for side in sides),
-                               tp.RING_WIDTH))
-    ring = db.Region(polygon)
-    activ = cell.region("Activ").interacting(ring)
-    mismatch = activ ^ ring
-    if not mismatch.is_empty():
-        raise TemplateError("%s: guard ring Activ differs from the %.2f um ring at %s"
-                            % (cell.name, tp.RING_WIDTH, cell.where(mismatch.bbox())))
+def check_guard_ring(cell, pairs=()):
+    """Every Substrate ring closed, rectangular, of the template's width and
+    drawn on Activ alike; with `pairs` ((names, TRANS boxes) of each
+    differential pair), each pair inside exactly one ring and each ring
+    around exactly one pair."""
+    substrate = cell.region("Substrate")
+    rings = [polygon for polygon in substrate.each() if polygon.holes()]
+    if not rings:
+        raise TemplateError("%s: Substrate has 0 holes, so no ring is closed" % cell.name)
+    activ = cell.region("Activ")
+    holes = []
+    for polygon in rings:
+        outer = polygon.bbox()
+        if polygon.holes() != 1:
+            raise TemplateError("%s: Substrate at %s has %d holes, a closed ring has exactly one"
+                                % (cell.name, cell.where(outer), polygon.holes()))
+        if polygon.num_points_hull() != 4 or polygon.num_points_hole(0) != 4:
+            raise TemplateError("%s: guard ring at %s is not rectangular" % (cell.name, cell.where(outer)))
+        inner = db.Polygon([point for point in polygon.each_point_hole(0)]).bbox()
+        sides = (inner.left - outer.left, inner.bottom - outer.bottom,
+                 outer.right - inner.right, outer.top - inner.top)
+        if any(side != cell.units(tp.RING_WIDTH) for side in sides):
+            raise TemplateError("%s: guard ring sides are %s um, not %.2f um"
+                                % (cell.name, ", ".join("%.3f" % cell.microns(side) for side in sides),
+                                   tp.RING_WIDTH))
+        ring = db.Region(polygon)
+        mismatch = activ.interacting(ring) ^ ring
+        if not mismatch.is_empty():
+            raise TemplateError("%s: guard ring Activ differs from the %.2f um ring at %s"
+                                % (cell.name, tp.RING_WIDTH, cell.where(mismatch.bbox())))
+        holes.append(inner)
+
+    if not pairs:
+        return
+    held = [0] * len(holes)
+    for names, boxes in pairs:
+        around = [index for index, hole in enumerate(holes)
+                  if all(hole.contains(box.p1) and hole.contains(box.p2) for box in boxes)]
+        if len(around) != 1:
+            raise TemplateError("%s: pair %s lies in %d guard rings, not one"
+                                % (cell.name, " ".join(names), len(around)))
+        held[around[0]] += 1
+    for hole, count in zip(holes, held):
+        if count != 1:
+            raise TemplateError("%s: guard ring around %s holds %d pairs, not one"
+                                % (cell.name, cell.where(hole), count))
 
 
 def spacing(first, second):
@@ -470,8 +496,9 @@ def check_top_via_edges(cell):
 # Devices: collector nets from the netlist, places from the generator
 # ------------------------------------------------------------------------------
 
-def collectors(path, name):
-    """Device name to collector net of every npn13G2 in the cell's subcircuit."""
+def collectors(path, name, node=0):
+    """Device name to collector net (or the net of another terminal, by its
+    place on the line) of every npn13G2 in the cell's subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise TemplateError("netlist %s not found; build it with `make schematics`" % path)
@@ -491,27 +518,39 @@ def collectors(path, name):
         if len(element.nodes) < 3:
             raise TemplateError("netlist %s: %s has %d nodes, an npn13G2 has at least three"
                                 % (path, element.name, len(element.nodes)))
-        nets[element.name[1:]] = element.nodes[0]
+        nets[element.name[1:]] = element.nodes[node]
     if not nets:
         raise TemplateError("netlist %s holds no %s in %s" % (path, NPN, name))
     return nets
 
 
-def placements(path, name):
-    """Device name to emitter centre of every npn13G2 that the generator placed."""
+def device_entries(path, name):
+    """The generator's entries of every device of one cell."""
     path = Path(path)
     if not path.is_file():
         raise TemplateError("device list %s not found; build it with `make gds`" % path)
     try:
         listing = json.loads(path.read_text())
-        cell = listing["cell"]
-        placed = [(device["name"], device["kind"], float(device["x"]), float(device["y"]))
-                  for device in listing["devices"]]
+        cell, entries = listing["cell"], listing["devices"]
     except (ValueError, KeyError, TypeError) as error:
         raise TemplateError("device list %s cannot be read: %s: %s"
                             % (path, type(error).__name__, error))
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise TemplateError("device list %s cannot be read: devices is not a list of objects" % path)
     if cell != name:
         raise TemplateError("device list %s is of cell %s, not %s" % (path, cell, name))
+    return entries
+
+
+def placements(path, name):
+    """Device name to emitter centre of every npn13G2 that the generator placed."""
+    entries = device_entries(path, name)
+    try:
+        placed = [(device["name"], device["kind"], float(device["x"]), float(device["y"]))
+                  for device in entries]
+    except (ValueError, KeyError, TypeError) as error:
+        raise TemplateError("device list %s cannot be read: %s: %s"
+                            % (path, type(error).__name__, error))
 
     places = {}
     for device, kind, x, y in placed:
@@ -542,9 +581,123 @@ def devices(cell, nets, places):
     return found
 
 
+def emitter_pairs(cell, netlist, device_list):
+    """(names, TRANS boxes) of the npn13G2 that share an emitter net other
+    than a rail: the cell's differential pairs."""
+    emitters = collectors(netlist, cell.name, node=2)
+    boxes = {name: trans for name, _, trans in cell_devices(cell, netlist, device_list)}
+    groups = collections.defaultdict(list)
+    for name, net in sorted(emitters.items()):
+        if net.upper() not in RAIL_NAMES:
+            groups[net].append(name)
+    return [(names, [boxes[name] for name in names]) for _, names in sorted(groups.items()) if len(names) > 1]
+
+
 def cell_devices(cell, netlist, device_list):
     nets = collectors(netlist, cell.name)
     return devices(cell, nets, placements(device_list, cell.name))
+
+
+# ------------------------------------------------------------------------------
+# Voted storage: the copies and their domains
+# ------------------------------------------------------------------------------
+
+Npn = collections.namedtuple("Npn", "name net box domain")
+
+
+def copy_names(storage):
+    """Domain name of each stored copy, copy A first."""
+    if not 0 < len(storage) <= len(COPIES):
+        raise TemplateError("%d stored copies, but domains are named for at most %d"
+                            % (len(storage), len(COPIES)))
+    return COPIES[:len(storage)]
+
+
+def domains(path, name, copies):
+    """Device name to domain of every npn13G2, None for a shared one."""
+    found = {}
+    for entry in device_entries(path, name):
+        device = entry.get("name")
+        if "domain" not in entry:
+            domain = None
+        elif isinstance(entry["domain"], str) and entry["domain"] in copies:
+            domain = entry["domain"]
+        else:
+            raise TemplateError("device list %s gives %s the domain %s, not one of %s"
+                                % (path, device, json.dumps(entry["domain"]), ", ".join(copies)))
+        if entry.get("kind") == NPN:
+            found[device] = domain
+    return found
+
+
+def copy_devices(cell, netlist, device_list, storage):
+    """Npn of every npn13G2: name, collector net, TRANS box and domain."""
+    nets = collectors(netlist, cell.name)
+    places = placements(device_list, cell.name)
+    owners = domains(device_list, cell.name, copy_names(storage))
+    return [Npn(name, net, box, owners[name]) for name, net, box in devices(cell, nets, places)]
+
+
+def storage_collectors(cell, npns, storage):
+    """Storage net to the TRANS boxes of the npn13G2 that collect on it."""
+    boxes = {net: [npn.box for npn in npns if npn.net == net] for pair in storage for net in pair}
+    empty = [net for net, found in boxes.items() if not found]
+    if empty:
+        raise TemplateError("%s: no %s collects on the storage nets %s"
+                            % (cell.name, NPN, ", ".join(empty)))
+    return boxes
+
+
+def check_copies(cell, npns, storage):
+    """Every storage collector in its copy's domain, and devices of different domains apart."""
+    names = copy_names(storage)
+    storage_collectors(cell, npns, storage)
+
+    # A device drawn in the wrong domain is named as such before it shows up
+    # as too close to its neighbours.
+    owner = {net: copy for copy, pair in zip(names, storage) for net in pair}
+    for npn in npns:
+        if npn.net in owner and npn.domain != owner[npn.net]:
+            raise TemplateError("%s: %s collects on %s of domain %s but %s"
+                                % (cell.name, npn.name, npn.net, owner[npn.net],
+                                   "has no domain" if npn.domain is None else "is in domain %s" % npn.domain))
+
+    # domains apart
+    limit = cell.units(tp.COPY_SPACING)
+    for first, second in itertools.combinations(npns, 2):
+        if first.domain is None or second.domain is None or first.domain == second.domain:
+            continue
+        if spacing(first.box, second.box) < limit * limit:
+            raise TemplateError("%s: TRANS of %s (domain %s) and %s (domain %s) are %.3f um apart, under %.1f um"
+                                % (cell.name, first.name, first.domain, second.name, second.domain,
+                                   cell.microns(spacing(first.box, second.box) ** 0.5), tp.COPY_SPACING))
+
+
+def storage_spacings(cell, npns, storage):
+    """Least TRANS spacing in um between each two copies, and from each storage net to the other domains.
+
+    Returns [(copy, copy, um)] and [(copy, net, um)], with copies named by domain.
+    """
+    names = copy_names(storage)
+    boxes = storage_collectors(cell, npns, storage)
+
+    def least(firsts, seconds):
+        return cell.microns(min(spacing(first, second) for first in firsts for second in seconds) ** 0.5)
+
+    # copy to copy
+    pairs = []
+    for (first, first_nets), (second, second_nets) in itertools.combinations(zip(names, storage), 2):
+        pairs.append((first, second, least([box for net in first_nets for box in boxes[net]],
+                                           [box for net in second_nets for box in boxes[net]])))
+
+    # storage net to any other domain
+    nets = []
+    for copy, pair in zip(names, storage):
+        others = [npn.box for npn in npns if npn.domain is not None and npn.domain != copy]
+        if not others:
+            raise TemplateError("%s: no %s stands in a domain other than %s" % (cell.name, NPN, copy))
+        nets += [(copy, net, least(boxes[net], others)) for net in pair]
+    return pairs, nets
 
 
 # ------------------------------------------------------------------------------
@@ -595,9 +748,14 @@ def cell_checks(entry, netlist, device_list):
     # A block placed by hand keeps to the hardening rules but not to the row.
     checks = list(ROW_CHECKS) if entry.row else []
     if entry.ring:
-        checks.append(("guard-ring", check_guard_ring))
+        checks.append(("guard-ring",
+                       lambda cell: check_guard_ring(cell, emitter_pairs(cell, netlist, device_list))))
     checks.append(("collectors",
                    lambda cell: check_collector_spacing(cell, cell_devices(cell, netlist, device_list))))
+    if entry.storage:
+        checks.append(("copies",
+                       lambda cell: check_copies(cell, copy_devices(cell, netlist, device_list, entry.storage),
+                                                 entry.storage)))
     return checks
 
 
@@ -629,6 +787,32 @@ def check_cell(name, gds, netlists):
 # Command line
 # ------------------------------------------------------------------------------
 
+def spacing_table(name, gds, netlists):
+    """Lines of the storage spacing report of one cell of the table."""
+    entry = CELLS.get(name)
+    if entry is None:
+        raise TemplateError("%s is no cell of the table (cells: %s)" % (name, ", ".join(CELLS)))
+    if not entry.storage:
+        raise TemplateError("%s has no voted storage" % name)
+    gds, netlists = Path(gds), Path(netlists)
+    cell = Drawn(gds / ("%s.gds" % name), name)
+    npns = copy_devices(cell, netlists / ("%s.spice" % name), gds / ("%s.devices.json" % name), entry.storage)
+    pairs, nets = storage_spacings(cell, npns, entry.storage)
+
+    storage = dict(zip(copy_names(entry.storage), entry.storage))
+    width = max(len(" ".join(pair)) for pair in entry.storage) + 2
+    lines = ["%s: least TRANS spacing of the stored copies in um" % name,
+             "%-8s%-*s%-*s%s" % ("copies", width, "nets", width, "", "least")]
+    for first, second, distance in pairs:
+        lines.append("%-8s%-*s%-*s%.3f" % ("%s-%s" % (first.upper(), second.upper()),
+                                           width, " ".join(storage[first]),
+                                           width, " ".join(storage[second]), distance))
+    lines.append("%-8s%-*s%-*s%s" % ("copy", width, "net", width, "", "to other domains"))
+    for copy, net, distance in nets:
+        lines.append("%-8s%-*s%-*s%.3f" % (copy.upper(), width, net, width, "", distance))
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m twinrail.templatecheck",
                                      description="Check built cells against the row cell template.")
@@ -637,7 +821,20 @@ def main(argv=None):
                         help="GDS and device lists (default build/gds)")
     parser.add_argument("--netlists", type=Path, default=Path("build/spice"), metavar="DIR",
                         help="xschem SPICE netlists (default build/spice)")
+    parser.add_argument("--spacings", action="store_true",
+                        help="print the spacing of the stored copies instead of checking")
     args = parser.parse_args(argv)
+
+    # storage spacing report
+    if args.spacings:
+        for name in args.cells:
+            try:
+                lines = spacing_table(name, args.gds, args.netlists)
+            except TemplateError as error:
+                print("error: %s" % error, file=sys.stderr)
+                return 1
+            print("\n".join(lines), flush=True)
+        return 0
 
     runs = failures = 0
     for name in args.cells:

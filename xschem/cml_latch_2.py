@@ -40,7 +40,7 @@ DEGEN_WIDTH   = 1e-6
 HOLD_WIDTH    = 0.5e-6
 ISOLATION     = dict(w=0.5e-6, l=7.6e-6)     # about 4 kOhm
 DECOUPLING    = dict(w=8.2e-6, l=8.2e-6)     # about 100 fF of cmim
-TAP           = dict(w=1.0222e-6, l=45.9978e-6)
+RING          = dict(w=1.0222e-6, l=45.9978e-6)   # area and perimeter of a 16 x 9.51 um ring
 
 
 # ------------------------------------------------------------------------------
@@ -65,6 +65,10 @@ def devices(variant):
 
     def rppd(name, plus, minus, w, l):
         found.append((name, "rppd", (plus, minus), dict(w=w, l=l)))
+
+    # one ptap1 for each pair's guard ring
+    def tap(name):
+        found.append((name, "ptap1", ("VEE", "sub!"), dict(RING)))
 
     # shared data followers
     npn("QFD", "VCC", "D", "dl")
@@ -102,9 +106,13 @@ def devices(variant):
         npn(f"QC{big}2N", f"k{copy}", f"c{copy}1_n", f"c{copy}2_n")
         rppd(f"RC{big}2N", f"c{copy}2_n", "VEE", w=1e-6, l=variant["clock_length"])
 
-        # isolated tail bias
+        # isolated tail bias; the cmim's top plate is VEE, so that it joins
+        # the TopMetal1 rail
         rppd(f"RV{big}", "VB", f"vb{copy}", **ISOLATION)
-        found.append((f"CV{big}", "cmim", (f"vb{copy}", "VEE"), dict(DECOUPLING)))
+        found.append((f"CV{big}", "cmim", ("VEE", f"vb{copy}"), dict(DECOUPLING)))
+
+        # data pair ring
+        tap(f"TAP{big}D")
 
         # thirds, each held by one copy through its own follower pair
         for holder in COPIES:
@@ -118,12 +126,13 @@ def devices(variant):
 
             npn(f"QH{name}N", complement, f"f{third}", f"h{third}")
             npn(f"QH{name}P", true, f"f{third}_n", f"h{third}")
+            tap(f"TAP{name}K")
+            tap(f"TAP{name}H")
             npn(f"QF{name}", "VCC", true_net(holder, tapped), f"f{third}")
             rppd(f"RF{name}", f"f{third}", "VEE", HOLD_WIDTH, variant["hold_length"])
             npn(f"QF{name}N", "VCC", complement_net(holder, tapped), f"f{third}_n")
             rppd(f"RF{name}N", f"f{third}_n", "VEE", HOLD_WIDTH, variant["hold_length"])
 
-    found.append(("TAP", "ptap1", ("VEE", "sub!"), dict(TAP)))
     return found
 
 
@@ -164,13 +173,21 @@ def number(value):
     return "%.6g" % value
 
 
+def resistance(w, l):
+    """The rppd value as the symbol's own expression gives it, which xschem
+    evaluates only when the instance is placed by hand; the LVS netlist
+    needs it written out."""
+    ohms = 70.0e-6 / w + 260.0 * l / (w + 6.0e-9)
+    return "%.4gk" % (ohms / 1e3) if ohms >= 1e3 else "%.4g" % ohms
+
+
 def attributes(name, kind, parameters):
     lines = [f"name={name}"]
     if kind == "npn":
         lines += ["model=npn13G2", "spiceprefix=X", f"Nx={parameters['Nx']}"]
     elif kind == "rppd":
         lines += [f"w={number(parameters['w'])}", f"l={number(parameters['l'])}", "model=rppd", "body=sub!",
-                  "spiceprefix=X", "b=0", "m=1"]
+                  "spiceprefix=X", "b=0", "m=1", f"value={resistance(**parameters)}"]
     elif kind == "cmim":
         lines += ["model=cap_cmim", "spiceprefix=X", f"w={number(parameters['w'])}", f"l={number(parameters['l'])}", "m=1"]
     elif kind == "ptap1":

@@ -85,9 +85,35 @@ class Case:
         return min((charge for charge, upset in self.upsets.items() if upset), default=float(LADDER[-1]))
 
 
+# a plain resistor at least this large only holds a floating node to ground
+SHUNT = 1e12
+
+
+def parasitic(element):
+    """A capacitor, or the shunt that signoff hangs on a floating node."""
+    if element.name[0] in "Cc":
+        return True
+    if element.name[0] in "Rr":
+        words = element.text.split()
+        if len(words) < 4:
+            raise BenchError(f"{element.text!r}: a resistor with no value")
+        # a value that is an expression is left to ngspice
+        try:
+            return number(words[3]) >= SHUNT
+        except BenchError:
+            return False
+    return False
+
+
 def nets(subcircuit):
-    """Every pin and net of the cell but its rails, in netlist order."""
-    found = subcircuit.ports + [net for element in subcircuit.elements for net in element.nodes]
+    """Every pin and net of the cell but its rails, in netlist order.
+
+    A net that only capacitors and shunts reach is left out: Magic's C
+    extraction keeps each resistor's body as such a node of its own, which
+    no device holds.
+    """
+    found = subcircuit.ports + [net for element in subcircuit.elements if not parasitic(element)
+                                for net in element.nodes]
     return [net for net in dict.fromkeys(found) if net.lower() not in RAILS]
 
 

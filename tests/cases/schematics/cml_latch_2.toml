@@ -24,13 +24,16 @@ RCA2   = {model = "rppd", nodes = ["ca2", "VEE"], params = {w = 1e-06, l = 2.29e
 QCA2N  = {model = "npn13G2", nodes = ["ka", "ca1_n", "ca2_n"], params = {Nx = 1}}
 RCA2N  = {model = "rppd", nodes = ["ca2_n", "VEE"], params = {w = 1e-06, l = 2.29e-05, b = 0, m = 1}}
 RVA    = {model = "rppd", nodes = ["VB", "vba"], params = {w = 5e-07, l = 7.6e-06, b = 0, m = 1}}
-CVA    = {model = "cap_cmim", nodes = ["vba", "VEE"], params = {w = 8.2e-06, l = 8.2e-06, m = 1}}
+CVA    = {model = "cap_cmim", nodes = ["VEE", "vba"], params = {w = 8.2e-06, l = 8.2e-06, m = 1}}
+TAPAD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QCKAA  = {model = "npn13G2", nodes = ["ea", "ca2", "taa"], params = {Nx = 1}}
 QCKAAN = {model = "npn13G2", nodes = ["haa", "ca2_n", "taa"], params = {Nx = 1}}
 QTAA   = {model = "npn13G2", nodes = ["taa", "vba", "raa"], params = {Nx = 1}}
 RTAA   = {model = "rppd", nodes = ["raa", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
 QHAAN  = {model = "npn13G2", nodes = ["Q_N", "faa", "haa"], params = {Nx = 1}}
 QHAAP  = {model = "npn13G2", nodes = ["Q", "faa_n", "haa"], params = {Nx = 1}}
+TAPAAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
+TAPAAH = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QFAA   = {model = "npn13G2", nodes = ["VCC", "Q", "faa"], params = {Nx = 1}}
 RFAA   = {model = "rppd", nodes = ["faa", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
 QFAAN  = {model = "npn13G2", nodes = ["VCC", "Q_N", "faa_n"], params = {Nx = 1}}
@@ -41,6 +44,8 @@ QTAB   = {model = "npn13G2", nodes = ["tab", "vba", "rab"], params = {Nx = 1}}
 RTAB   = {model = "rppd", nodes = ["rab", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHABN  = {model = "npn13G2", nodes = ["Q_N", "fab", "hab"], params = {Nx = 1}}
 QHABP  = {model = "npn13G2", nodes = ["Q", "fab_n", "hab"], params = {Nx = 1}}
+TAPABK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
+TAPABH = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QFAB   = {model = "npn13G2", nodes = ["VCC", "qb", "fab"], params = {Nx = 1}}
 RFAB   = {model = "rppd", nodes = ["fab", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
 QFABN  = {model = "npn13G2", nodes = ["VCC", "qb_n", "fab_n"], params = {Nx = 1}}
@@ -51,6 +56,8 @@ QTAC   = {model = "npn13G2", nodes = ["tac", "vba", "rac"], params = {Nx = 1}}
 RTAC   = {model = "rppd", nodes = ["rac", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHACN  = {model = "npn13G2", nodes = ["Q_N", "fac", "hac"], params = {Nx = 1}}
 QHACP  = {model = "npn13G2", nodes = ["Q", "fac_n", "hac"], params = {Nx = 1}}
+TAPACK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
+TAPACH = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QFAC   = {model = "npn13G2", nodes = ["VCC", "qc", "fac"], params = {Nx = 1}}
 RFAC   = {model = "rppd", nodes = ["fac", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
 QFACN  = {model = "npn13G2", nodes = ["VCC", "qc_n", "fac_n"], params = {Nx = 1}}
@@ -69,13 +76,16 @@ RCB2   = {model = "rppd", nodes = ["cb2", "VEE"], params = {w = 1e-06, l = 2.29e
 QCB2N  = {model = "npn13G2", nodes = ["kb", "cb1_n", "cb2_n"], params = {Nx = 1}}
 RCB2N  = {model = "rppd", nodes = ["cb2_n", "VEE"], params = {w = 1e-06, l = 2.29e-05, b = 0, m = 1}}
 RVB    = {model = "rppd", nodes = ["VB", "vbb"], params = {w = 5e-07, l = 7.6e-06, b = 0, m = 1}}
-CVB    = {model = "cap_cmim", nodes = ["vbb", "VEE"], params = {w = 8.2e-06, l = 8.2e-06, m = 1}}
+CVB    = {model = "cap_cmim", nodes = ["VEE", "vbb"], params = {w = 8.2e-06, l = 8.2e-06, m = 1}}
+TAPBD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QCKBA  = {model = "npn13G2", nodes = ["eb", "cb2", "tba"], params = {Nx = 1}}
 QCKBAN = {model = "npn13G2", nodes = ["hba", "cb2_n", "tba"], params = {Nx = 1}}
 QTBA   = {model = "npn13G2", nodes = ["tba", "vbb", "rba"], params = {Nx = 1}}
 RTBA   = {model = "rppd", nodes = ["rba", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHBAN  = {model = "npn13G2", nodes = ["qb_n", "fba", "hba"], params = {Nx = 1}}
 QHBAP  = {model = "npn13G2", nodes = ["qb", "fba_n", "hba"], params = {Nx = 1}}
+TAPBAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
+TAPBAH = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QFBA   = {model = "npn13G2", nodes = ["VCC", "Q", "fba"], params = {Nx = 1}}
 RFBA   = {model = "rppd", nodes = ["fba", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
 QFBAN  = {model = "npn13G2", nodes = ["VCC", "Q_N", "fba_n"], params = {Nx = 1}}
@@ -86,6 +96,8 @@ QTBB   = {model = "npn13G2", nodes = ["tbb", "vbb", "rbb"], params = {Nx = 1}}
 RTBB   = {model = "rppd", nodes = ["rbb", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
 QHBBN  = {model = "npn13G2", nodes = ["qb_n", "fbb", "hbb"], params = {Nx = 1}}
 QHBBP  = {model = "npn13G2", nodes = ["qb", "fbb_n", "hbb"], params = {Nx = 1}}
+TAPBBK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
+TAPBBH = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QFBB   = {model = "npn13G2", nodes = ["VCC", "qb", "fbb"], params = {Nx = 1}}
 RFBB   = {model = "rppd", nodes = ["fbb", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
 QFBBN  = {model = "npn13G2", nodes = ["VCC", "qb_n", "fbb_n"], params = {Nx = 1}}
@@ -96,6 +108,8 @@ QTBC   = {model = "npn13G2", nodes = ["tbc", "vbb", "rbc"], params = {Nx = 1}}
 RTBC   = {model = "rppd", nodes = ["rbc", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHBCN  = {model = "npn13G2", nodes = ["qb_n", "fbc", "hbc"], params = {Nx = 1}}
 QHBCP  = {model = "npn13G2", nodes = ["qb", "fbc_n", "hbc"], params = {Nx = 1}}
+TAPBCK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
+TAPBCH = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QFBC   = {model = "npn13G2", nodes = ["VCC", "qc", "fbc"], params = {Nx = 1}}
 RFBC   = {model = "rppd", nodes = ["fbc", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
 QFBCN  = {model = "npn13G2", nodes = ["VCC", "qc_n", "fbc_n"], params = {Nx = 1}}
@@ -114,13 +128,16 @@ RCC2   = {model = "rppd", nodes = ["cc2", "VEE"], params = {w = 1e-06, l = 2.29e
 QCC2N  = {model = "npn13G2", nodes = ["kc", "cc1_n", "cc2_n"], params = {Nx = 1}}
 RCC2N  = {model = "rppd", nodes = ["cc2_n", "VEE"], params = {w = 1e-06, l = 2.29e-05, b = 0, m = 1}}
 RVC    = {model = "rppd", nodes = ["VB", "vbc"], params = {w = 5e-07, l = 7.6e-06, b = 0, m = 1}}
-CVC    = {model = "cap_cmim", nodes = ["vbc", "VEE"], params = {w = 8.2e-06, l = 8.2e-06, m = 1}}
+CVC    = {model = "cap_cmim", nodes = ["VEE", "vbc"], params = {w = 8.2e-06, l = 8.2e-06, m = 1}}
+TAPCD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QCKCA  = {model = "npn13G2", nodes = ["ec", "cc2", "tca"], params = {Nx = 1}}
 QCKCAN = {model = "npn13G2", nodes = ["hca", "cc2_n", "tca"], params = {Nx = 1}}
 QTCA   = {model = "npn13G2", nodes = ["tca", "vbc", "rca"], params = {Nx = 1}}
 RTCA   = {model = "rppd", nodes = ["rca", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHCAN  = {model = "npn13G2", nodes = ["qc_n", "fca", "hca"], params = {Nx = 1}}
 QHCAP  = {model = "npn13G2", nodes = ["qc", "fca_n", "hca"], params = {Nx = 1}}
+TAPCAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
+TAPCAH = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QFCA   = {model = "npn13G2", nodes = ["VCC", "Q", "fca"], params = {Nx = 1}}
 RFCA   = {model = "rppd", nodes = ["fca", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
 QFCAN  = {model = "npn13G2", nodes = ["VCC", "Q_N", "fca_n"], params = {Nx = 1}}
@@ -131,6 +148,8 @@ QTCB   = {model = "npn13G2", nodes = ["tcb", "vbc", "rcb"], params = {Nx = 1}}
 RTCB   = {model = "rppd", nodes = ["rcb", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
 QHCBN  = {model = "npn13G2", nodes = ["qc_n", "fcb", "hcb"], params = {Nx = 1}}
 QHCBP  = {model = "npn13G2", nodes = ["qc", "fcb_n", "hcb"], params = {Nx = 1}}
+TAPCBK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
+TAPCBH = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QFCB   = {model = "npn13G2", nodes = ["VCC", "qb", "fcb"], params = {Nx = 1}}
 RFCB   = {model = "rppd", nodes = ["fcb", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
 QFCBN  = {model = "npn13G2", nodes = ["VCC", "qb_n", "fcb_n"], params = {Nx = 1}}
@@ -141,8 +160,9 @@ QTCC   = {model = "npn13G2", nodes = ["tcc", "vbc", "rcc"], params = {Nx = 1}}
 RTCC   = {model = "rppd", nodes = ["rcc", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
 QHCCN  = {model = "npn13G2", nodes = ["qc_n", "fcc", "hcc"], params = {Nx = 1}}
 QHCCP  = {model = "npn13G2", nodes = ["qc", "fcc_n", "hcc"], params = {Nx = 1}}
+TAPCCK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
+TAPCCH = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 QFCC   = {model = "npn13G2", nodes = ["VCC", "qc", "fcc"], params = {Nx = 1}}
 RFCC   = {model = "rppd", nodes = ["fcc", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
 QFCCN  = {model = "npn13G2", nodes = ["VCC", "qc_n", "fcc_n"], params = {Nx = 1}}
 RFCCN  = {model = "rppd", nodes = ["fcc_n", "VEE"], params = {w = 5e-07, l = 4e-05, b = 0, m = 1}}
-TAP    = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}

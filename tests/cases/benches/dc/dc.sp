@@ -1,7 +1,8 @@
 * dc bench: every static input state of cml_bias and cml_buf_2
 * ==============================================================================
-* dc.sp: static states, swing, tail current and headroom
+* dc.sp: the dc bench of the run captured beside it
 * ==============================================================================
+* benches/dc.sp as it stood when the run was made, before it held cml_latch_2.
 * Each cell under test is the instance named x and its cell's name. The post
 * script finds every npn13G2 of it in the netlist that signoff simulates.
 
