@@ -106,23 +106,25 @@ is not built yet is held by its row on the pending list.
      - moderate
      - CI runs the kit's KLayout LVS on every cell. Rings are drawn as ptap1
        with marker and label, one ptap1 each in the schematic.
-     - ``make lvs-kit`` in CI, which passes on cml_bias and cml_buf_2.
+     - ``make lvs-kit`` in CI, which passes on cml_bias, cml_buf_2 and
+       cml_latch_2, whose schematic holds one ptap1 for each of its 21 rings.
    * - DR-10
      - With every cell listed from the start, the routed check stands pending,
        and a DRC or LVS error in the routed block would not fail CI.
      - moderate
      - The library of the sign-off configuration lists only drawn cells, and
        undrawn cells stand on the pending list.
-     - The configuration lists cml_bias and cml_buf_2, whose drc, abutment,
-       lvs, pex, lef and original checks pass. Every undrawn cell has its own
-       pending row, for example twinrail:cell:cml_latch_2.
+     - The configuration lists cml_bias, cml_buf_2 and cml_latch_2, whose
+       drc, abutment, lvs, pex, lef and original checks pass. Every undrawn
+       cell has its own pending row, for example twinrail:cell:cml_dff_2.
    * - DR-11
      - A symmetric latch in hold starts at its metastable point, and the
        divider's ``q <= ~q`` with no initial value stays X.
      - moderate
      - ``.ic`` for each stored state in the dc, toggle and seu benches, and a
        start value for the divider in the configuration and its Verilog.
-     - Not built. Pending rows twinrail:cell:cml_latch_2,
+     - The dc and seu benches set ``.ic`` on every stored net of
+       cml_latch_2 for each stored value. Not built: pending rows
        twinrail:cell:cml_dff_2, cml:spec:toggle_fmax and twinrail:demonstrator.
 
 2. Cases of the second review
@@ -265,11 +267,11 @@ redrawn on the revised template, on 2026-12-20.
      - Two interlocked copies flip at 31.7 fC, no better than a plain latch.
      - serious
      - Three copies, each holding in thirds from all three.
-     - Built on the schematic of cml_latch_2, three copies each held in
-       thirds by all three, its rules checked by tests/test_voted.py. The seu
-       bench on the schematic finds no node inside the cell upset by 100 fC at
-       -40 C or 125 C (doc/cells.md, Section 3.2). Pending until drawn:
-       twinrail:cell:cml_latch_2 and cml:spec:qcrit_cml_latch_2.
+     - Built in cml_latch_2, three copies each held in thirds by all three,
+       its rules checked by tests/test_voted.py and its copies' domains by
+       twinrail/templatecheck.py. The seu bench finds no node inside the cell
+       upset by 100 fC at -40 C or 125 C, on the schematic and after
+       extraction (doc/cells.md, Section 3.3).
    * - DR-17
      - A strike on the 1 mA clock driver's output flips every copy at 71 to
        100 fC.
@@ -295,14 +297,19 @@ redrawn on the revised template, on 2026-12-20.
      - serious
      - One strike on the extracted voted latch is timed and the budget
        rebuilt before the flip-flop is drawn.
-     - Not built: pending rows twinrail:seu and cml:spec:qcrit_cml_dff_2.
+     - Measured: the seu bench of the extracted cml_latch_2 in CI on 2 cores,
+       a single strike timed alone, and the estimate for cml_dff_2 from the
+       same counts (doc/budget.md). The strike trains that the flip-flop
+       needs are not built: pending rows twinrail:seu:reuse and
+       cml:spec:qcrit_cml_dff_2.
    * - DR-20
      - A cell narrower than 1.64 um cannot hold TopMetal1 or a TopVia1
        stack, so a gap of one to three Metal2 pitches breaks the rails.
      - moderate
      - The site is 1.92 um, four Metal2 pitches.
-     - Built. CmlSite is 1.92 um, cml_bias is 12 sites and cml_buf_2 13, and
-       twinrail/templatecheck.py holds every cell to the site. A one-site tile
+     - Built. CmlSite is 1.92 um, cml_bias is 12 sites, cml_buf_2 13 and
+       cml_latch_2 194, and twinrail/templatecheck.py holds every cell to the
+       site. A one-site tile
        holds TopMetal1 but no stack, which twinrail:cell:cml_filltap lists.
    * - DR-21
      - Flipped rows share each inner rail, so a strap pitch set from one row
@@ -338,7 +345,7 @@ redrawn on the revised template, on 2026-12-20.
      - Open in the plan. The voted-latch design measures each remedy at
        125 C.
      - Measured on the schematic by the seu bench (doc/cells.md, Section
-       3.3). With equal thirds a strike on a copy's L2 clock node flips all
+       3.4). With equal thirds a strike on a copy's L2 clock node flips all
        copies at 47.5 fC at 125 C. A lighter own third, as Section 9.3 of
        the architecture suggests, gave 42.5 fC. The cell's own third carries
        0.421 mA against 0.294 mA for each of the others, and no node inside

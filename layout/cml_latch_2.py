@@ -54,8 +54,14 @@ VCC_DROP = 28.2         # straps of the larger VCC branches narrow to a stack's 
 
 # Metal5 tracks of the nets that cross the cell, above the VB rail and
 # between it and the cmim plates
-TRACKS      = [16.1 + 0.5 * index for index in range(14)] + [12.1 + 0.5 * index for index in range(5)]
+TRACKS      = [16.1 + 0.5 * index for index in range(14)] + [14.1, 13.1, 12.1]
 TRACK_WIDTH = 0.25
+
+# The clock and the data followers' outputs reach every copy along the whole
+# cell. Each has a track of its own with no track beside it, because a
+# neighbour along that length put 50 fF on CLK.
+GLOBAL_TRACKS = {"CLK_N": 10, "CLK": 12, "dl_n": 15, "dl": 16}
+EMPTY_TRACKS  = (8, 9, 11, 13)
 RISER       = 0.4       # Metal4 riser from a terminal to its track
 
 # devices
@@ -178,8 +184,13 @@ class Tracks:
         spans = sorted((min(x for x, _ in taps), max(x for x, _ in taps), net) for net, taps in self.taps.items())
         ends = [-1e9] * len(TRACKS)
         chosen = {}
+        for net, index in GLOBAL_TRACKS.items():
+            chosen[net] = index
+            ends[index] = 1e9
         for left, right, net in spans:
-            free = [index for index in range(len(TRACKS)) if ends[index] < left - 1.0]
+            if net in chosen:
+                continue
+            free = [index for index in range(len(TRACKS)) if ends[index] < left - 1.0 and index not in EMPTY_TRACKS]
             if not free:
                 for l, r, n in spans:
                     sys.stderr.write("%-8s %8.2f %8.2f\n" % (n, l, r))

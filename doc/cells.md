@@ -86,7 +86,7 @@ The extracted netlist gives 3.953 fF of wiring capacitance on Y and 4.012 fF on 
 
 ## 3 cml_latch_2
 
-cml_latch_2 is a series-gated D latch, transparent while CLK is high, built as three storage copies A, B and C that vote in current. It has a schematic and no layout yet, so its figures in this section are those of the xschem netlist. The schematic is written by xschem/cml_latch_2.py, which also holds the variants of Table 3.2.
+cml_latch_2 is a series-gated D latch, transparent while CLK is high, built as three storage copies A, B and C that vote in current. The schematic is written by xschem/cml_latch_2.py, which also holds the variants of Section 3.4, and the layout by layout/cml_latch_2.py. The figures of Sections 3.2 and 3.3 are those of the extracted netlist, beside those of the schematic, and the design figures of Sections 3.4 and 3.5 are those of the schematic.
 
 Each copy has its own pair of 400 ohm rppd loads and 1 mA of tail current, split into three tails, one for each third of the copy. A third is a clock pair at L2 whose CLK side feeds the copy's data pair and whose CLK_N side feeds a hold pair of its own. The hold pair of third k in copy X takes its bases from a follower pair on copy k's collectors, so every copy is held one third by A, one by B and one by C, and a copy that is wrong in one of them is still restored by the other two. The three clock pairs of a copy share its one data pair, and the two data followers are shared by all copies, because a data pair carries no current in hold.
 
@@ -101,26 +101,39 @@ The parts of each copy are listed below, with the currents of the dc bench in ho
 | Clock chain | followers at L1 and L2 on both rails, the L2 followers' collectors on a diode below VCC | 0.43 mA and 0.49 mA at L1, 0.29 mA and 0.35 mA at L2 |
 | Hold followers | six, one pair for each third, on the holding copy's collectors, rppd pull-downs 0.5 um by 40 um | 0.146 mA each |
 | Bias isolation | rppd 0.5 um by 7.6 um (about 4 kohm) from VB, cmim 8.2 um by 8.2 um (about 100 fF) to VEE | base currents only |
+| Guard rings | a ptap1 ring around each of the seven pairs, 16 um by 9.51 um | |
 
 Q and Q_N are copy A's collectors. The copies' stored nets are Q and Q_N, qb and qb_n, and qc and qc_n.
 
-A copy's own third carries more current than each of the two thirds that the other copies hold, 0.421 mA against 0.294 mA. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point. With one copy held wrong at 125 C the good copies settle at 155 mV and tip below 85 mV (between 40 mV and 85 mV at ss_125), against 129 mV and a tip near 90 mV with the lighter weights of own_heavy, and at -40 C they settle at 169 mV to 178 mV and tip below 35 mV (held bench, `signoff sim signoff/cml_latch_2.toml held --schematic`). The wrong copy is still restored, because the two good thirds carry more than its own. Section 3.3 gives the variants that were tried.
+A copy's own third carries more current than each of the two thirds that the other copies hold, 0.421 mA against 0.294 mA. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point. With one copy held wrong at 125 C the good copies settle at 155 mV and tip below 85 mV (between 40 mV and 85 mV at ss_125), against 129 mV and a tip near 90 mV with the lighter weights of own_heavy, and at -40 C they settle at 169 mV to 178 mV and tip below 35 mV (held bench, `signoff sim signoff/cml_latch_2.toml held --schematic`). The wrong copy is still restored, because the two good thirds carry more than its own. Section 3.4 gives the variants that were tried.
 
-The pins are listed below.
+The pins are listed below. Each pair stands on Metal2 tracks mirrored about the cell's centre line, the true rail on the left. The wiring capacitance is that of the extracted netlist, coupling counted on both nets (`signoff extract`, EXTRACT_RUN).
 
-| Pin   | Direction | Use    | Function                             |
-|-------|-----------|--------|--------------------------------------|
-| D     | input     | signal | true data input, level L0            |
-| D_N   | input     | signal | complement data input                |
-| CLK   | input     | signal | clock, transparent while high        |
-| CLK_N | input     | signal | complement clock                     |
-| Q     | output    | signal | true output, copy A                  |
-| Q_N   | output    | signal | complement output, copy A            |
-| VB    | input     | analog | tail bias from cml_bias              |
-| VCC   | inout     | power  | supply                               |
-| VEE   | inout     | ground | ground                               |
+| Pin   | Direction | Use    | Layer                     | Track | Wiring (fF) | Function                      |
+|-------|-----------|--------|---------------------------|-------|-------------|-------------------------------|
+| D     | input     | signal | Metal2                    | 14    | D_FF        | true data input, level L0     |
+| D_N   | input     | signal | Metal2                    | 761   | DN_FF       | complement data input         |
+| CLK   | input     | signal | Metal2                    | 8     | CLK_FF      | clock, transparent while high |
+| CLK_N | input     | signal | Metal2                    | 767   | CLKN_FF     | complement clock              |
+| Q     | output    | signal | Metal2                    | 383   | Q_FF        | true output, copy A           |
+| Q_N   | output    | signal | Metal2                    | 392   | QN_FF       | complement output, copy A     |
+| VB    | input     | analog | Metal5                    |       |             | tail bias from cml_bias       |
+| VCC   | inout     | power  | Metal1, Metal3, TopMetal1 |       |             | supply rail, top edge         |
+| VEE   | inout     | ground | Metal1, Metal3, TopMetal1 |       |             | ground rail, bottom edge      |
 
-### 3.1 DC figures
+The data pins drive only the shared data followers at the two ends of the cell, whose outputs cross the whole cell to the three data pairs, and the clock pins cross it to the three clock chains, each on a Metal5 track of its own with no track beside it. A neighbouring track along that length had put 88 fF on CLK and 114 fF on CLK_N (`signoff extract` of the first layout, 2026-12-20).
+
+### 3.1 Layout
+
+The cell is 372.48 um by 30.24 um (194 sites). Each copy is drawn as a domain of its own, 114.2 um wide, with copy B on the left, copy A in the middle and copy C on the right. A domain holds, left to right, the pull-downs of the hold followers that drive the copy on its left, the copy's two clock chains with its bias isolation resistor and cmim under the chains' diode, its three thirds, its data column, and the pull-downs of the followers that drive the copy on its right. A third is one column of 17.28 um (9 sites): the tail and its degeneration at the bottom, the clock pair in its ring above, and the hold pair in its ring at the top, joined by short vertical wires. The data column holds the data pair in its ring under the copy's two loads, and three of the copy's six hold followers below it. The other three followers stand beside the tails. The shared data followers stand at the two ends of the cell beside the D and D_N pins.
+
+Only the follower emitters, the data followers' outputs and the clock cross between domains, on Metal5 tracks above and below the VB rail. A copy's stored nets run on two Metal3 buses over the tops of its rings, and the true and complement buses swap places between the second and third thirds, so that both see the same wires and neighbours. Q and Q_N leave copy A's buses on tracks mirrored about the cell's centre line, which falls between copy A's first two thirds. Each hold pull-down, 40 um long, is drawn as two 20 um halves side by side, joined at their tops, with their EXTBlock and SalBlock overlapping. The kit's LVS takes the two halves for one rppd and signoff's LVS joins them in series, while the extracted netlist keeps the node between them, named m and the name of the third (maa to mcc_n). Every branch of more than about 0.2 mA meets its rail on a site centre with a via stack under it, so that the load, degeneration, clock chain and data follower currents of two flipped rows do not run along the Metal1 and Metal3 rails.
+
+The devices of different copies stand at least DOMAIN_MIN um apart, TRANS edge to TRANS edge (QCA2 and QFBBN), against the 10 um of the architecture (Section 9.3). The spacing of each stored node's copies, read from the layout by `python3 -m twinrail.templatecheck --spacings cml_latch_2`, is given below, each beside the node's critical charge after extraction (Section 3.3).
+
+SPACING_TABLE
+
+### 3.2 DC figures
 
 The DC figures of the schematic over the CI corners are given below, each the worst over the two transparent and the two held states (`signoff sim signoff/cml_latch_2.toml dc --schematic`, 2026-12-20). The tail current is that of each copy, and the three copies agree to 0.2 uA.
 
@@ -141,7 +154,7 @@ The DC figures of the schematic over the CI corners are given below, each the wo
 
 Every figure meets its limit, as for cml_buf_2. The worst VCE, 1.427 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. The held states are reached by a transient from a transparent operating point (benches/dc_latch.sp), and the post script fails a run in which any copy stands less than 100 mV from its stored value.
 
-### 3.2 Critical charge
+### 3.3 Critical charge
 
 The seu bench strikes every net of the cell, pins included, in both stored states, with the latch held (CLK low) and D at the other value. Collector nets are pulled towards VEE, every other net both ways. Every case is struck with 100 fC, and each case that was upset and the three most disturbed of the others are then searched on a ladder of 8 charges from 10 fC to 1.28 pC and 4 bisection steps. A case is upset when any copy is off its stored value 200 ps after the strike current has fallen below 10% of the smallest tail current. CLK and CLK_N are driven by a cml_buf_2, D and D_N by another, and VB by cml_bias. The figures of the schematic are given below (`signoff sim signoff/cml_latch_2.toml seu_cml_latch_2 --schematic`, tt, 2026-12-20, one ngspice process for each temperature).
 
@@ -152,7 +165,7 @@ The seu bench strikes every net of the cell, pins included, in both stored state
 
 The clock pins reach all three copies, so a strike on them is as strong as their 1 mA driver, and the row stays listed until the voted cells are clocked by cml_ckbuf_4. Inside the cell no node is upset by 100 fC at either temperature. The bench was compared with a single RC node that a 20 uA current restores, whose critical charge of 47.5 fC lies 16% above the hand figure C dV + I_T tau of 41 fC, and with a second run at half the time step, which gave the same charge (tests/test_seu.py).
 
-### 3.3 Variants of the voted loop
+### 3.4 Variants of the voted loop
 
 With one copy wrong the two others hold on their own and the third good copy's share against the wrong copy's share, and at 125 C the vote's tipping point comes close. With equal thirds a strike on one copy's clock chain keeps that copy transparent long enough for it to take D, and the other two then follow it. The variants below change the weights of the thirds, the hold followers' current or the swing of the loop, the last with Q and Q_N taken from a tap of copy A's loads so that the pins keep 400 mV. Each was run through the seu bench at -40 C and 125 C, the divider bench at ss_125 and 125 C, the dc bench at every CI corner, temperature and supply, and the vote bench at tt_27 (schematic, 2026-12-20, each variant from `python3 xschem/cml_latch_2.py --variant NAME` in a copy of the project).
 
@@ -171,7 +184,7 @@ With one copy wrong the two others hold on their own and the third good copy's s
 
 A lighter own third, which the architecture (Section 9.3) names among the remedies, made the loop weaker (own_light), and a faster hold follower did not help (hold_fast). A heavier own third holds every node inside the cell at 100 fC, because the two good copies stand further from the tipping point while the wrong copy is still restored by the larger sum of the other two thirds. A larger loop swing holds too, but costs the 30 GHz rate at ss_125 and 125 C. The heavy variants tie on the least critical charge, which the clock pins set. Under the kit's mismatch (strikes bench, 30 samples, 125 C) own_heavy still lost the vote in 2 to 3 samples at 100 fC on a copy's L2 clock node, while own_heavier (tt_27) and own_heavy_b and own_heavy_c (tt_27 and ss_125) held every sample there. own_heavy_b is the cell: it keeps the most swing at 30 GHz and the highest least tail of these three, where own_heavier leaves its tail 7 uA above the 850 uA bound. The seu bench's strikes of one temperature took 487 s to 1485 s in one process.
 
-### 3.4 What the vote costs
+### 3.5 What the vote costs
 
 The voted latch is set beside a plain 1 mA series-gated latch of the same devices (tests/cases/seu/seu_latch.spice, a bench case and not a cell), each with its own supply, data driver and cml_buf_2 load, in one run of the vote bench (`signoff sim signoff/cml_latch_2.toml vote --schematic --corner tt_27`, 27 C, 3.6 V, 2026-12-20). The critical charges are those of the seu bench on each at -40 C and 125 C (the plain latch by `signoff sim tests/cases/seu/seu.toml seu_latch --schematic`).
 

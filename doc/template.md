@@ -61,12 +61,15 @@ Signal pins are drawn on Metal2 (pin purpose 10/2) and named by a label on the M
 
 ## 4 Guard ring and collector spacing
 
-Each differential pair sits inside a closed ptap1 guard ring of Activ, pSD and the Substrate marker, tied to VEE. The ring holds the substrate around the pair at VEE and collects carriers injected nearby before they reach the pair's collectors. Collectors of different nets are kept apart, measured from the TRANS edge of one npn13G2 to the TRANS edge of the other, so that charge collected near one collector is not shared with a collector of another net. The two values are given below.
+Each differential pair sits inside a closed ptap1 guard ring of Activ, pSD and the Substrate marker, tied to VEE. The ring holds the substrate around the pair at VEE and collects carriers injected nearby before they reach the pair's collectors. Collectors of different nets are kept apart, measured from the TRANS edge of one npn13G2 to the TRANS edge of the other, so that charge collected near one collector is not shared with a collector of another net. In a voted cell every device of one copy stands in that copy's domain, and the domains are kept further apart, so that one strike reaches one copy. The values are given below.
 
-| Item                                              | Value   |
-|---------------------------------------------------|---------|
-| Guard ring width (Activ)                          | 1.0 um  |
-| Collector space, different nets, TRANS to TRANS   | 2.0 um  |
+| Item                                                   | Value   |
+|--------------------------------------------------------|---------|
+| Guard ring width (Activ)                               | 1.0 um  |
+| Collector space, different nets, TRANS to TRANS        | 2.0 um  |
+| Space between devices of different copies, TRANS to TRANS | 10.0 um |
+
+`twinrail/templatecheck.py` holds every drawn cell to these rules from its GDS, its device list and its xschem netlist. It takes as pairs the npn13G2 that share an emitter net other than a rail, and each pair must lie inside the hole of exactly one closed rectangular ring of the width above, each ring around exactly one pair. In a cell with stored copies every npn13G2 carries its copy's domain in the device list, an npn13G2 whose collector is on a copy's stored nets must carry that copy's domain, and devices of different domains must keep the copy space.
 
 ## 5 Current density
 
@@ -133,12 +136,12 @@ The generators in `layout/` place E2CL blocks from `twinrail/blocks.py` and join
 |-----------------|--------------------------------------------------|----------------------|
 | input_follower  | follower, rppd pull-down, level shift to a switch base, input pin | cml_buf_2 |
 | clock_chain     | two followers with their pull-downs, collector diode of the second | test cell only |
-| switch_pair     | two switches in a closed ptap1 ring, collector pads, emitter bar | cml_buf_2 |
-| diode           | diode-connected npn13G2 with its base bar        | cml_bias             |
+| switch_pair     | two switches in a closed ptap1 ring, collector pads, emitter bar | cml_buf_2, cml_latch_2 |
+| diode           | diode-connected npn13G2 with its base bar        | cml_bias, cml_latch_2 |
 | series_diode    | diode whose emitter feeds a tail's collector     | cml_bias, cml_buf_2  |
-| tail            | tail npn13G2 with its degeneration rppd          | cml_bias, cml_buf_2  |
+| tail            | tail npn13G2 with its degeneration rppd          | cml_bias, cml_buf_2, cml_latch_2 |
 | load_pair       | two rppd loads strapped to VCC                   | cml_buf_2            |
 | output_crossing | each switch collector to the load on the other side, both nets alike | cml_buf_2 |
 
-The clock chain has no drawn cell yet. Its test cell (tests/cases/blocks) passes signoff's drc and lvs checks and the template checks in tests/test_blocks.py, and the voted latch will be its first user.
+The clock chain has no drawn cell yet. Its test cell (tests/cases/blocks) passes signoff's drc and lvs checks and the template checks in tests/test_blocks.py. The voted latch draws its two clock chains in its own generator, because the second followers of both rails hang from one diode there, where the block gives each chain a diode of its own.
 
