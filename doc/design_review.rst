@@ -12,8 +12,10 @@ Its findings DR-1 to DR-11 are those of the design review of the library plan
 (Section 1). A second review read its cases from the plan and the
 specification without simulation, and each of its cases has since been
 decided by the shortest simulation on the drawn cells (Section 2). The plan's
-later findings DR-12 to DR-24 are in Section 3, and the review of the revised
-row template as drawn in Section 4.
+later findings DR-12 to DR-24 are in Section 3, the review of the revised
+row template as drawn in Section 4, the review of the voted latch's design in
+Section 5, and the plan's findings DR-25 to DR-34 on the voted latch as
+designed in Section 6.
 
 1. Findings of the first review
 -------------------------------
@@ -279,9 +281,12 @@ redrawn on the revised template, on 2026-12-20.
      - Voted cells are clocked by cml_ckbuf_4, and their seu benches drive
        the clock pins from it.
      - The seu bench of cml_latch_2 drives CLK and CLK_N from a cml_buf_2
-       and strikes them. They are the weakest nodes, 72.5 fC at -40 C and
-       125 C on the schematic, and stay listed in cml:spec:qcrit_cml_latch_2
-       until cml_ckbuf_4 is drawn (twinrail:cell:cml_ckbuf_4).
+       and strikes them. On the schematic they are the weakest nodes, 72.5 fC
+       at -40 C and 125 C. After extraction they hold 100 fC, because the
+       clock crosses the cell to the three copies with 30.9 fF and 38.8 fF of
+       wiring (doc/cells.md, Section 3.3), so the row qcrit_cml_latch_2 is met
+       while a 1 mA cell clocks the latch. cml_ckbuf_4 is still to be drawn
+       for the voted cells (twinrail:cell:cml_ckbuf_4).
    * - DR-18
      - A voted cml_dff_2 has 18 third-tails, above the fan-out of one
        cml_bias, and a row's VB rail is one wire.
@@ -326,18 +331,20 @@ redrawn on the revised template, on 2026-12-20.
      - serious
      - A hold follower pair for every third and a clock follower chain for
        every copy.
-     - Built on the schematic. tests/test_voted.py fails a shared clock
-       follower, a shared hold follower and a second follower on VCC. On the
-       schematic no hold or clock chain node upsets at 100 fC at -40 C or
-       125 C (seu_cml_latch_2, doc/cells.md, Section 3.2).
+     - Built in cml_latch_2. tests/test_voted.py fails a shared clock
+       follower, a shared hold follower and a second follower on VCC. No hold
+       or clock chain node upsets at 100 fC at -40 C or 125 C, on the
+       schematic or after extraction (seu_cml_latch_2, doc/cells.md,
+       Section 3.3).
    * - DR-23
      - A strike on one copy's isolated VB node flips all copies at 105 fC.
      - moderate
      - About 100 fF of cmim on each copy's VB node.
-     - Built on the schematic: a 4 kohm rppd and an 8.2 um square cmim on each
-       copy's VB node, and tests/test_voted.py fails a missing cmim or a tail
-       on VB. The seu bench strikes vba, vbb and vbc in both directions with no
-       upset at 100 fC at -40 C or 125 C.
+     - Built in cml_latch_2: a 4 kohm rppd and an 8.2 um square cmim on
+       each copy's VB node, and tests/test_voted.py fails a missing cmim or a
+       tail on VB. The seu bench strikes vba, vbb and vbc in both directions
+       with no upset at 100 fC at -40 C or 125 C, on the schematic and after
+       extraction.
    * - DR-24
      - At 125 C a strike on one copy's own clock chain flips all copies at
        47 fC.
@@ -521,7 +528,8 @@ of signoff/cml_latch_2.toml.
        72.5 fC at both temperatures.
      - serious
      - DR-17: voted cells are clocked by cml_ckbuf_4.
-     - seu_cml_latch_2, pending row cml:spec:qcrit_cml_latch_2.
+     - seu_cml_latch_2. After extraction the clock pins hold 100 fC with
+       their wiring (DR-17), and the row qcrit_cml_latch_2 is met.
    * - VL-4
      - doc/cells.md gave the plan's tipping point of 68 mV at 125 C, an L2
        follower current of 0.29 mA alone, and a wrong section number.
@@ -541,3 +549,94 @@ cell's full load, lowest 858.8 uA at ss_125, 125 C and 3.42 V; the divider
 at 30 GHz at every corner and temperature, with about 3% of margin (31 GHz
 at ss_125 and 125 C); and a power-up with the clock low, after which every
 copy holds D.
+
+6. Findings on the voted latch as designed
+------------------------------------------
+
+The plan's review of the voted latch as designed gave DR-25 to DR-34 (design
+review of the library plan, Section 5). Table 6 gives each with what covers
+it in the project. Most of them bind the voted flip-flop and the study's
+method, which are not built yet, and stand on the pending list.
+
+.. list-table:: Table 6. Findings on the voted latch as designed
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - DR-25
+     - Two cml_latch_2 as a divider reach 23.4 GHz at ss_125 and 125 C with
+       an estimated wiring, against the 30 GHz row.
+     - serious
+     - The flip-flop designed with the extracted latch's wiring, and voted
+       feedback among its variants.
+     - Not built: pending rows cml:spec:toggle_fmax and
+       twinrail:cell:cml_dff_2. The extracted latch's wiring is in
+       build/extracted/cml_latch_2.spice (doc/cells.md, Section 3).
+   * - DR-26
+     - The clock pins hold 72.5 fC from one 1 mA driver.
+     - serious
+     - cml_ckbuf_4 clocks the voted cells.
+     - On the schematic the clock pins still hold 72.5 fC. After extraction
+       they hold 100 fC with their 30.9 fF and 38.8 fF of wiring, and the
+       row qcrit_cml_latch_2 is met. Not built: twinrail:cell:cml_ckbuf_4.
+   * - DR-27
+     - 100 fC on copy A's VB node leaves Q and Q_N 1.2 mV apart at the read
+       time, which the sign-only rule passes.
+     - serious
+     - The output pair is upset below half its static differential.
+     - Not built: pending rows twinrail:latch:vb_dropout and
+       twinrail:seu:method.
+   * - DR-28
+     - KLU finds no operating point of a latch driven by two parallel clock
+       buffers at -40 C.
+     - moderate
+     - A failed quiet run is an error; KLU falls back to the default solver.
+     - The seu bench stops with an error when a stored state's quiet run
+       does not hold it (twinrail/benches/seu.py), which no test plants yet.
+       Not built: the fallback, pending row twinrail:seu:method.
+   * - DR-29
+     - A strike 15 ps before the clock edge holds one copy transparent into
+       the hold phase.
+     - moderate
+     - Clocked strikes in ``make seu-report``.
+     - Not built: pending row twinrail:seu.
+   * - DR-30
+     - The operating point is found again for every strike, two thirds of
+       its time.
+     - serious
+     - Strikes of a state as a train in one transient, with gminfactor=3.
+     - Measured: the seu bench of the extracted latch overruns the signoff
+       stage's budget on 2 cores (doc/budget.md). Not built: pending rows
+       twinrail:seu:reuse, twinrail:seu:method and twinrail:budget:signoff.
+   * - DR-31
+     - Strikes 500 ps apart strike again before a large strike is read.
+     - serious
+     - Each strike 50 ps after the previous read time.
+     - Not built with the trains: pending row twinrail:seu:reuse.
+   * - DR-32
+     - One-to-one slave drive lets Q follow master copy A, and two copies
+       2 um apart can both be struck.
+     - serious
+     - The output pair rule, and every copy's devices in one domain, 10 um
+       from the others.
+     - twinrail/templatecheck.py holds the drawn cells' domains 10 um apart
+       (tests/test_template.py); cml_latch_2's copies stand at least
+       23.09 um apart. Not built: the hardening deck's third rule and its
+       fault (twinrail:hardening, twinrail:fault:copy_spacing) and the
+       output pair rule (twinrail:seu:method).
+   * - DR-33
+     - The demonstrator clocked its voted flip-flops from cml_ckbuf_2.
+     - serious
+     - cml_ckbuf_4 pairs and a cml_ckbuf_4 for the divider.
+     - Not built: pending row twinrail:demonstrator.
+   * - DR-34
+     - A 2 mA cell drawn like cml_buf_2 overloads a VEE stack and a Metal1
+       segment.
+     - moderate
+     - 2 mA cells split the tail into two halves on their own stacks.
+     - Not built: pending rows twinrail:cell:cml_buf_4 and
+       twinrail:cell:cml_ckbuf_4. ``make density`` holds every drawn cell.

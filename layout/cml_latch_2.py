@@ -11,9 +11,9 @@ from twinrail import blocks
 from twinrail import template as tp
 from twinrail.layout import CellBuilder, Device, at, box, fail, output_path
 
-CELL  = "cml_latch_2"
+CELL   = "cml_latch_2"
 SITES  = 194
-DOMAIN = 61              # sites from one copy to the next
+DOMAIN = 61             # sites from one copy to the next
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -24,7 +24,7 @@ DOMAIN = 61              # sites from one copy to the next
 # on its left and C on its right. Every domain is drawn alike, left to right:
 # hold pull-downs, clock chain, the thirds held by A, B and C, the data
 # column, and more hold pull-downs. Only follower emitters, clock and data
-# cross between domains, on Metal5 tracks above the VB rail.
+# cross between domains, on Metal5 tracks above and below the VB rail.
 
 COPIES = "abc"
 ORDER  = "bac"
@@ -62,15 +62,14 @@ TRACK_WIDTH = 0.25
 # neighbour along that length put 50 fF on CLK.
 GLOBAL_TRACKS = {"CLK_N": 10, "CLK": 12, "dl_n": 15, "dl": 16}
 EMPTY_TRACKS  = (8, 9, 11, 13)
-RISER       = 0.4       # Metal4 riser from a terminal to its track
+RISER         = 0.4     # Metal4 riser from a terminal to its track
 
 # devices
 LOAD         = dict(w=2.0, l=2.815)
-CLOCK_PD     = dict(w=1.0, l=22.9)
+CLOCK_PD     = dict(w=1.0, l=22.9)      # clock chains and data followers
 HOLD_HALF    = dict(w=0.5, l=20.0)
 ISOLATION    = dict(w=0.5, l=7.6)
 DEGENERATION = {"own": 0.65, "other": 1.22}
-DATA_PD      = dict(w=1.0, l=22.9)
 DECOUPLING   = {"w": "8.2u", "l": "8.2u"}
 
 RT_OFFSET  = (-5.93, -2.57)   # the foot's centre 7.68 um left of the column's
@@ -192,8 +191,6 @@ class Tracks:
                 continue
             free = [index for index in range(len(TRACKS)) if ends[index] < left - 1.0 and index not in EMPTY_TRACKS]
             if not free:
-                for l, r, n in spans:
-                    sys.stderr.write("%-8s %8.2f %8.2f\n" % (n, l, r))
                 fail("%s: no Metal5 track is free for %s at x = %.2f um" % (CELL, net, left))
             chosen[net] = free[0]
             ends[free[0]] = right

@@ -48,6 +48,7 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 
 | Document | Contents |
 |---|---|
-| doc/cells.md | function, pins and DC figures of each cell, and the voted latch's critical charge and cost |
+| doc/cells.md | function, pins and DC figures of each cell, and the voted latch's layout, critical charge and cost |
 | doc/template.md | the row template, its rails and via stacks, pins, rings and current-density limits and figures |
 | doc/design_review.rst | the findings of the plan's reviews and what covers each one |
+| doc/budget.md | the CI stages' times on 2 cores against their budgets, and the run counts of the seu bench |

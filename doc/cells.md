@@ -1,6 +1,6 @@
 # Cells
 
-The figures in this section come from `signoff run signoff/cml.toml` on the netlists that `signoff extract` writes from the layouts, in the run of 2026-12-20 on the cells as drawn from the E2CL blocks, unless a row says otherwise. The figures of the layouts before the blocks agree with them to the digits given, except the intrinsic VBC of cml_buf_2 at ss_125, 27 C and 3.78 V, which read 0.114 V. Each figure is the value of the dc or bias bench at the corner, temperature and supply named in its row.
+The figures in this section come from `signoff run signoff/cml.toml` on the netlists that `signoff extract` writes from the layouts, unless a row says otherwise. The bias figures of cml_bias are those of the run of 2026-12-20 on the cells as drawn from the E2CL blocks. The DC figures of cml_buf_2 and cml_latch_2 are those of the CI run on a clean clone of commit b06635b (2 cores, 2026-12-20), in which one cml_bias feeds both cells under test, their drivers and loads, six buffers in all and the latch's nine thirds. Each figure is the value of the dc or bias bench at the corner, temperature and supply named in its row.
 
 ## 1 cml_bias
 
@@ -52,22 +52,22 @@ The pins are listed below. The true rail of each pair lies on the left of its co
 | VCC | inout     | power  | Metal1, Metal3, TopMetal1 | supply rail, top edge    |
 | VEE | inout     | ground | Metal1, Metal3, TopMetal1 | ground rail, bottom edge |
 
-The DC figures over the CI corners are given below, each the worst over both input states. The forward VBC figures are those of the tail QT, the device closest to its limits, except where a diode-connected device reads higher at the intrinsic junction.
+The DC figures over the CI corners are given below, each the worst over both input states and the latch's two held states. The forward VBC figures are those of the tail QT, the device closest to its limits, except where a diode-connected device reads higher at the intrinsic junction.
 
 | Corner | Temp (C) | VCC (V) | Swing (mV) | Tail (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
 |--------|----------|---------|------------|-----------|---------------|---------------|-----------------|-------------------|
-| tt_27  | -40      | 3.42    | 390.3      | 982.8     | 1.425         | 1.277         | 0.321           | 0.370             |
-| tt_27  | -40      | 3.78    | 395.4      | 995.6     | 1.425         | 1.286         | 0.000           | 0.101             |
-| tt_27  | 27       | 3.42    | 392.6      | 986.1     | 1.319         | 1.224         | 0.112           | 0.163             |
-| tt_27  | 27       | 3.78    | 397.6      | 998.9     | 1.320         | 1.234         | 0.000           | 0.104             |
-| tt_27  | 125      | 3.42    | 398.7      | 992.3     | 1.149         | 1.142         | 0.000           | 0.107             |
-| tt_27  | 125      | 3.78    | 404.2      | 1006.0    | 1.328         | 1.154         | 0.000           | 0.108             |
-| ss_125 | -40      | 3.42    | 423.4      | 978.3     | 1.413         | 1.315         | 0.372           | 0.427             |
-| ss_125 | -40      | 3.78    | 428.4      | 989.7     | 1.413         | 1.325         | 0.018           | 0.110             |
-| ss_125 | 27       | 3.42    | 424.1      | 977.5     | 1.311         | 1.262         | 0.167           | 0.223             |
-| ss_125 | 27       | 3.78    | 428.9      | 988.6     | 1.312         | 1.272         | 0.000           | 0.113             |
-| ss_125 | 125      | 3.42    | 428.0      | 977.5     | 1.180         | 1.180         | 0.000           | 0.116             |
-| ss_125 | 125      | 3.78    | 433.0      | 989.0     | 1.279         | 1.191         | 0.000           | 0.118             |
+| tt_27  | -40      | 3.42    | 386.8      | 973.8     | 1.428         | 1.273         | 0.318           | 0.367             |
+| tt_27  | -40      | 3.78    | 391.7      | 986.2     | 1.428         | 1.283         | 0.000           | 0.100             |
+| tt_27  | 27       | 3.42    | 386.1      | 969.8     | 1.325         | 1.218         | 0.108           | 0.158             |
+| tt_27  | 27       | 3.78    | 390.9      | 982.0     | 1.326         | 1.228         | 0.000           | 0.102             |
+| tt_27  | 125      | 3.42    | 388.1      | 966.1     | 1.158         | 1.132         | 0.000           | 0.104             |
+| tt_27  | 125      | 3.78    | 394.3      | 981.3     | 1.333         | 1.145         | 0.000           | 0.105             |
+| ss_125 | -40      | 3.42    | 416.5      | 962.3     | 1.419         | 1.309         | 0.368           | 0.422             |
+| ss_125 | -40      | 3.78    | 421.2      | 973.1     | 1.420         | 1.319         | 0.014           | 0.108             |
+| ss_125 | 27       | 3.42    | 412.0      | 949.7     | 1.321         | 1.250         | 0.160           | 0.214             |
+| ss_125 | 27       | 3.78    | 416.5      | 960.0     | 1.323         | 1.260         | 0.000           | 0.110             |
+| ss_125 | 125      | 3.42    | 408.9      | 934.1     | 1.162         | 1.161         | 0.000           | 0.111             |
+| ss_125 | 125      | 3.78    | 414.0      | 945.7     | 1.290         | 1.173         | 0.000           | 0.112             |
 
 The limits are a swing of at least 300 mV, a tail of 850 uA to 1150 uA, a VCE of a conducting device of at most 1.6 V, a VCB of at most 3.0 V, a forward VBC of at most 0.4 V at the terminals and of at most 0.5 V at the model's intrinsic junction, inside the collector resistance. The intrinsic figure is read as the base terminal against the model's internal collector node, which the base current across the base resistance makes at most 0.47 mV too forward (schematic, every CI corner, temperature and supply). The worst VCE belongs to the conducting switch at -40 C, and it misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. A forward VBC of zero is that of a diode-connected device, where base and collector are one node.
 
@@ -107,16 +107,16 @@ Q and Q_N are copy A's collectors. The copies' stored nets are Q and Q_N, qb and
 
 A copy's own third carries more current than each of the two thirds that the other copies hold, 0.421 mA against 0.294 mA. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point. With one copy held wrong at 125 C the good copies settle at 155 mV and tip below 85 mV (between 40 mV and 85 mV at ss_125), against 129 mV and a tip near 90 mV with the lighter weights of own_heavy, and at -40 C they settle at 169 mV to 178 mV and tip below 35 mV (held bench, `signoff sim signoff/cml_latch_2.toml held --schematic`). The wrong copy is still restored, because the two good thirds carry more than its own. Section 3.4 gives the variants that were tried.
 
-The pins are listed below. Each pair stands on Metal2 tracks mirrored about the cell's centre line, the true rail on the left. The wiring capacitance is that of the extracted netlist, coupling counted on both nets (`signoff extract`, EXTRACT_RUN).
+The pins are listed below. Each pair stands on Metal2 tracks mirrored about the cell's centre line, the true rail on the left. The wiring capacitance is that of the extracted netlist, coupling counted on both nets (`signoff extract`, 2026-12-20).
 
 | Pin   | Direction | Use    | Layer                     | Track | Wiring (fF) | Function                      |
 |-------|-----------|--------|---------------------------|-------|-------------|-------------------------------|
-| D     | input     | signal | Metal2                    | 14    | D_FF        | true data input, level L0     |
-| D_N   | input     | signal | Metal2                    | 761   | DN_FF       | complement data input         |
-| CLK   | input     | signal | Metal2                    | 8     | CLK_FF      | clock, transparent while high |
-| CLK_N | input     | signal | Metal2                    | 767   | CLKN_FF     | complement clock              |
-| Q     | output    | signal | Metal2                    | 383   | Q_FF        | true output, copy A           |
-| Q_N   | output    | signal | Metal2                    | 392   | QN_FF       | complement output, copy A     |
+| D     | input     | signal | Metal2                    | 14    | 0.88        | true data input, level L0     |
+| D_N   | input     | signal | Metal2                    | 761   | 0.88        | complement data input         |
+| CLK   | input     | signal | Metal2                    | 8     | 30.87       | clock, transparent while high |
+| CLK_N | input     | signal | Metal2                    | 767   | 38.79       | complement clock              |
+| Q     | output    | signal | Metal2                    | 383   | 26.75       | true output, copy A           |
+| Q_N   | output    | signal | Metal2                    | 392   | 26.61       | complement output, copy A     |
 | VB    | input     | analog | Metal5                    |       |             | tail bias from cml_bias       |
 | VCC   | inout     | power  | Metal1, Metal3, TopMetal1 |       |             | supply rail, top edge         |
 | VEE   | inout     | ground | Metal1, Metal3, TopMetal1 |       |             | ground rail, bottom edge      |
@@ -129,41 +129,62 @@ The cell is 372.48 um by 30.24 um (194 sites). Each copy is drawn as a domain of
 
 Only the follower emitters, the data followers' outputs and the clock cross between domains, on Metal5 tracks above and below the VB rail. A copy's stored nets run on two Metal3 buses over the tops of its rings, and the true and complement buses swap places between the second and third thirds, so that both see the same wires and neighbours. Q and Q_N leave copy A's buses on tracks mirrored about the cell's centre line, which falls between copy A's first two thirds. Each hold pull-down, 40 um long, is drawn as two 20 um halves side by side, joined at their tops, with their EXTBlock and SalBlock overlapping. The kit's LVS takes the two halves for one rppd and signoff's LVS joins them in series, while the extracted netlist keeps the node between them, named m and the name of the third (maa to mcc_n). Every branch of more than about 0.2 mA meets its rail on a site centre with a via stack under it, so that the load, degeneration, clock chain and data follower currents of two flipped rows do not run along the Metal1 and Metal3 rails.
 
-The devices of different copies stand at least DOMAIN_MIN um apart, TRANS edge to TRANS edge (QCA2 and QFBBN), against the 10 um of the architecture (Section 9.3). The spacing of each stored node's copies, read from the layout by `python3 -m twinrail.templatecheck --spacings cml_latch_2`, is given below, each beside the node's critical charge after extraction (Section 3.3).
+The devices of different copies stand at least 23.09 um apart, TRANS edge to TRANS edge (QCA2 and QFBBN), against the 10 um of the architecture (Section 9.3). The spacing of each stored node's copies, read from the layout by `python3 -m twinrail.templatecheck --spacings cml_latch_2`, is given below, TRANS edge to TRANS edge between the collectors on the true or complement net of one copy and those of the other.
 
-SPACING_TABLE
+| Stored node's copies | Least spacing (um) |
+|----------------------|--------------------|
+| A and B (Q, Q_N and qb, qb_n) | 53.48 |
+| A and C (Q, Q_N and qc, qc_n) | 53.48 |
+| B and C (qb, qb_n and qc, qc_n) | 170.60 |
+
+The spacing of each stored net to the nearest device of another copy, and the net's critical charge at -40 C and 125 C, are given below. None of the stored nets was upset by 100 fC after extraction or on the schematic, and the charge is the bench's searched figure where it searched the case.
+
+| Net  | Copy | Nearest device of another copy (um) | Critical charge after extraction | Critical charge on the schematic |
+|------|------|-------------------------------------|----------------------------------|----------------------------------|
+| Q    | A    | 24.29 | above 100 fC | above 100 fC |
+| Q_N  | A    | 31.19 | above 100 fC | above 100 fC |
+| qb   | B    | 24.29 | above 100 fC | above 100 fC |
+| qb_n | B    | 31.19 | above 100 fC | 540 fC at 125 C (stored 0, pulled down), above 100 fC at -40 C |
+| qc   | C    | 59.35 | above 100 fC | 760 fC at -40 C and 540 fC at 125 C (stored 1, pulled down) |
+| qc_n | C    | 52.47 | above 100 fC | 540 fC at 125 C (stored 0, pulled down), above 100 fC at -40 C |
+
+Whether 10 um or 24 um keeps one strike to one copy cannot be simulated in SPICE, which strikes one net at a time.
 
 ### 3.2 DC figures
 
-The DC figures of the schematic over the CI corners are given below, each the worst over the two transparent and the two held states (`signoff sim signoff/cml_latch_2.toml dc --schematic`, 2026-12-20). The tail current is that of each copy, and the three copies agree to 0.2 uA.
+The DC figures of the extracted netlist over the CI corners are given below, each the worst over the two transparent and the two held states (`signoff run signoff/cml.toml` in the CI run on a clean clone of commit b06635b, on 2 cores, 2026-12-20). The tail current is the least of the three copies. In the dc bench the latch shares one cml_bias with cml_buf_2 under test and five more buffers, which draws VB lower than in the schematic's own bench, and each held state sets every copy's stored nets by `.ic`, with D at the other value, and is read at the end of a 300 ps transient. The post script fails a run in which any copy stands less than 100 mV from its stored value.
 
 | Corner | Temp (C) | VCC (V) | Swing (mV) | Tail per copy (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
 |--------|----------|---------|------------|--------------------|---------------|---------------|-----------------|-------------------|
-| tt_27  | -40      | 3.42    | 401.0      | 1010.9             | 1.415         | 1.275         | 0.244           | 0.286             |
-| tt_27  | -40      | 3.78    | 404.3      | 1019.2             | 1.417         | 1.285         | 0.038           | 0.081             |
-| tt_27  | 27       | 3.42    | 397.5      | 1000.4             | 1.315         | 1.221         | 0.049           | 0.092             |
-| tt_27  | 27       | 3.78    | 400.7      | 1008.4             | 1.318         | 1.231         | 0.042           | 0.086             |
-| tt_27  | 125      | 3.42    | 395.7      | 987.9              | 1.152         | 1.137         | 0.056           | 0.100             |
-| tt_27  | 125      | 3.78    | 403.2      | 1006.7             | 1.427         | 1.150         | 0.050           | 0.094             |
-| ss_125 | -40      | 3.42    | 424.7      | 982.8              | 1.412         | 1.312         | 0.278           | 0.324             |
-| ss_125 | -40      | 3.78    | 427.6      | 989.5              | 1.414         | 1.322         | 0.046           | 0.092             |
-| ss_125 | 27       | 3.42    | 412.6      | 953.8              | 1.321         | 1.256         | 0.056           | 0.102             |
-| ss_125 | 27       | 3.78    | 415.2      | 959.8              | 1.324         | 1.267         | 0.048           | 0.094             |
-| ss_125 | 125      | 3.42    | 399.9      | 917.8              | 1.173         | 1.171         | 0.061           | 0.106             |
-| ss_125 | 125      | 3.78    | 405.2      | 930.0              | 1.399         | 1.183         | 0.054           | 0.099             |
+| tt_27  | -40      | 3.42    | 399.5      | 1006.7             | 1.417         | 1.273         | 0.241           | 0.283             |
+| tt_27  | -40      | 3.78    | 402.6      | 1014.3             | 1.419         | 1.283         | 0.038           | 0.081             |
+| tt_27  | 27       | 3.42    | 394.6      | 992.7              | 1.318         | 1.218         | 0.048           | 0.091             |
+| tt_27  | 27       | 3.78    | 397.7      | 1000.3             | 1.320         | 1.228         | 0.042           | 0.085             |
+| tt_27  | 125      | 3.42    | 391.1      | 975.8              | 1.156         | 1.132         | 0.056           | 0.099             |
+| tt_27  | 125      | 3.78    | 398.7      | 994.8              | 1.429         | 1.145         | 0.049           | 0.093             |
+| ss_125 | -40      | 3.42    | 420.8      | 973.2              | 1.415         | 1.309         | 0.274           | 0.320             |
+| ss_125 | -40      | 3.78    | 423.4      | 979.2              | 1.417         | 1.319         | 0.045           | 0.091             |
+| ss_125 | 27       | 3.42    | 407.1      | 940.2              | 1.326         | 1.250         | 0.054           | 0.099             |
+| ss_125 | 27       | 3.78    | 409.4      | 945.5              | 1.329         | 1.260         | 0.048           | 0.093             |
+| ss_125 | 125      | 3.42    | 391.8      | 898.6              | 1.177         | 1.161         | 0.059           | 0.103             |
+| ss_125 | 125      | 3.78    | 397.0      | 910.6              | 1.402         | 1.173         | 0.052           | 0.097             |
 
-Every figure meets its limit, as for cml_buf_2. The worst VCE, 1.427 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. The held states are reached by a transient from a transparent operating point (benches/dc_latch.sp), and the post script fails a run in which any copy stands less than 100 mV from its stored value.
+Every figure meets its limit. The worst VCE, 1.429 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it, as for cml_buf_2. On the schematic, in the latch's earlier bench with a cml_bias of its own, the least tail per copy was 917.8 uA and the least swing 395.7 mV (`signoff sim signoff/cml_latch_2.toml dc --schematic`, 2026-12-20).
 
 ### 3.3 Critical charge
 
-The seu bench strikes every net of the cell, pins included, in both stored states, with the latch held (CLK low) and D at the other value. Collector nets are pulled towards VEE, every other net both ways. Every case is struck with 100 fC, and each case that was upset and the three most disturbed of the others are then searched on a ladder of 8 charges from 10 fC to 1.28 pC and 4 bisection steps. A case is upset when any copy is off its stored value 200 ps after the strike current has fallen below 10% of the smallest tail current. CLK and CLK_N are driven by a cml_buf_2, D and D_N by another, and VB by cml_bias. The figures of the schematic are given below (`signoff sim signoff/cml_latch_2.toml seu_cml_latch_2 --schematic`, tt, 2026-12-20, one ngspice process for each temperature).
+The seu bench strikes every net of the cell that a device reaches, pins included, in both stored states, with the latch held (CLK low) and D at the other value. Collector nets are pulled towards VEE, every other net both ways. Every case is struck with 100 fC, and each case that was upset and the three most disturbed of the others are then searched on a ladder of 8 charges from 10 fC to 1.28 pC and 4 bisection steps. A case is upset when any copy is off its stored value 200 ps after the strike current has fallen below 10% of the smallest tail current. CLK and CLK_N are driven by a cml_buf_2, D and D_N by another, and VB by cml_bias. On the extracted netlist the bench leaves out the nodes that only capacitors reach, which are the bodies of the resistors in Magic's extraction, and strikes the node between the halves of each hold pull-down. The figures of the extracted netlist (`signoff sim signoff/cml.toml seu_cml_latch_2 --corner tt_27`) and of the schematic (the same with `--schematic`) are given below, from runs of 2026-12-20 on the layout as committed, one ngspice process for each temperature.
 
-| Temp (C) | Least critical charge | Weakest node | Least searched inner node | Inner cases upset by 100 fC | Strikes | Time (s) |
-|----------|-----------------------|--------------|---------------------------|-----------------------------|---------|----------|
-| -40      | 72.5 fC               | CLK pulled up, CLK_N pulled down | 760 fC, qc pulled down | none of 248 | 316 | 516 |
-| 125      | 72.5 fC               | CLK pulled up, CLK_N pulled down | 540 fC, qb and qc pulled down | none of 248 | 321 | 726 |
+| Netlist   | Temp (C) | Least critical charge | Weakest case | Cases upset by 100 fC | Strikes | Time (s) |
+|-----------|----------|-----------------------|--------------|-----------------------|---------|----------|
+| extracted | -40      | 920 fC                | ca1 pulled up, stored 0 | none of 328 | 364 | 1233 |
+| extracted | 125      | above 1280 fC         | none         | none of 328           | 352     | 1131     |
+| schematic | -40      | 72.5 fC               | CLK pulled up, CLK_N pulled down | clock pins only | 316 | 681 |
+| schematic | 125      | 72.5 fC               | CLK pulled up, CLK_N pulled down | clock pins only | 321 | 656 |
 
-The clock pins reach all three copies, so a strike on them is as strong as their 1 mA driver, and the row stays listed until the voted cells are clocked by cml_ckbuf_4. Inside the cell no node is upset by 100 fC at either temperature. The bench was compared with a single RC node that a 20 uA current restores, whose critical charge of 47.5 fC lies 16% above the hand figure C dV + I_T tau of 41 fC, and with a second run at half the time step, which gave the same charge (tests/test_seu.py).
+After extraction no case is upset by 100 fC at either temperature, and the bench prints the least critical charge as 920 fC at -40 C and 1280 fC at 125 C, where no case was upset up to the top of the ladder. The clock pins, which the schematic's 1 mA driver loses at 72.5 fC, hold 100 fC after extraction because the clock crosses the whole cell to the three copies: CLK carries 30.9 fF and CLK_N 38.8 fF of wiring, which the strike must charge too and which the clock driver must drive at every edge. After extraction the least searched node is copy A's L1 clock node pulled up, 920 fC at -40 C, where the schematic's least searched inner case was qc pulled down at 760 fC. At 125 C no searched case is upset up to 1280 fC after extraction, against 540 fC for qb_n and qc pulled down on the schematic. The stored nets were not among the three most disturbed cases after extraction, so the bench did not search them, and each held 100 fC at both temperatures. The times are those of runs on six cores of this machine (`taskset -c 2-7`) while other work ran. doc/budget.md gives the same bench on 2 cores.
+
+The bench was compared with a single RC node that a 20 uA current restores, whose critical charge of 47.5 fC lies 16% above the hand figure C dV + I_T tau of 41 fC, and with a second run at half the time step, which gave the same charge (tests/test_seu.py).
 
 ### 3.4 Variants of the voted loop
 
@@ -197,3 +218,5 @@ The voted latch is set beside a plain 1 mA series-gated latch of the same device
 | Least critical charge inside the cell, -40 C and 125 C | 30 fC and 32.5 fC | no upset at 100 fC, least searched 760 fC and 540 fC | |
 
 The supply current is that of the latch's own VCC source. Summed by hand from the schematic's resistors at VBE = 0.85 V, the followers and tails of the voted latch draw 10.8 mA, 3% above the simulated figure. The delay runs at a 0.2 ps step, and a second run at 0.1 ps gave 8.812 ps and 4.607 ps. A voted latch divides a 30 GHz clock as a flip-flop of two at both CI corners and at -40 C and 125 C, with 316 mV of swing left at ss_125 and 125 C (`signoff sim signoff/cml_latch_2.toml divider --schematic`).
+
+The drawn cell is 372.48 um by 30.24 um, 11,264 um2 or 14.9 times cml_buf_2, and its outputs carry 26.75 fF and 26.61 fF of wiring against 3.95 fF and 4.01 fF on the buffer's (`signoff extract`, 2026-12-20). Copy A's storage buses run 68 um over its four ring columns, and the base risers of the three hold follower pairs that it drives and the drops of its loads join them.
