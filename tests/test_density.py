@@ -15,7 +15,7 @@ import pytest
 
 from twinrail import density
 from twinrail import template as tp
-from twinrail.benches.spice import read_raw
+from twinrail.benches.spice import read_circuit, read_raw
 from twinrail.cells import drawn
 
 from conftest import template_stack
@@ -574,3 +574,47 @@ def test_garbled_device_list(tmp_path, damage, message):
 def test_missing_device_list(tmp_path):
     with pytest.raises(density.DensityError, match="no such placement file"):
         density.read_devices(tmp_path / "none.devices.json")
+
+
+# ------------------------------------------------------------------------------
+# a schematic resistor drawn as two halves
+# ------------------------------------------------------------------------------
+
+HALVES_SCHEMATIC = """.subckt cell f VEE
+XRF f VEE sub! rppd w=0.5e-6 l=40e-6 b=0 m=1
+XQF VCC b f sub! npn13G2 Nx=1
+.ends
+"""
+
+
+def halves_netlist(first="20u", second="20u", extra=""):
+    return read_circuit(f""".subckt cell f VEE
+X1 f m VEE rppd l={first} w=0.5u b=0
+X2 m VEE VEE rppd l={second} w=0.5u b=0
+XQF VCC b f VEE npn13g2 nx=1
+C1 m VEE 1f
+{extra}.ends
+""").subcircuits["cell"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_halves_stand_for_one_resistor(order):
+    extracted = halves_netlist()
+    extracted.elements[:2] = extracted.elements[:2][::order]
+    schematic = read_circuit(HALVES_SCHEMATIC).subcircuits["cell"]
+    # both halves carry the resistor's current, so either stands for it
+    assert density.resistor_names(schematic, extracted) in ({"xrf": "x1"}, {"xrf": "x2"})
+
+
+@pytest.mark.parametrize("first, second", [("20u", "19.99u"), ("20.01u", "20u")])
+def test_halves_of_another_length_fail(first, second):
+    schematic = read_circuit(HALVES_SCHEMATIC).subcircuits["cell"]
+    with pytest.raises(density.DensityError, match="no extracted rppd matches XRF"):
+        density.resistor_names(schematic, halves_netlist(first, second))
+
+
+def test_halves_whose_middle_reaches_a_device_fail():
+    schematic = read_circuit(HALVES_SCHEMATIC).subcircuits["cell"]
+    with pytest.raises(density.DensityError, match="no extracted rppd matches XRF"):
+        density.resistor_names(schematic, halves_netlist(extra="XQ2 VCC m e VEE npn13g2 nx=1\n"))
+

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_schematics.py: xschem netlists of the drawn cells
 # ==============================================================================
+import importlib.util
 import math
 import os
 import shutil
@@ -353,3 +354,28 @@ def test_fake_xschem_good_output_passes(tmp_path):
     result = make(root, tmp_path, f"XSCHEM={xschem}", "build/spice/cml_bias.spice")
     assert result.returncode == 0, result.stderr
     assert (root / "build" / "spice" / "cml_bias.spice").exists()
+
+
+# ------------------------------------------------------------------------------
+# the voted latch's generator
+# ------------------------------------------------------------------------------
+
+def latch_generator():
+    spec = importlib.util.spec_from_file_location("latch_generator", ROOT / "xschem" / "cml_latch_2.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("w, l, value", [(1e-6, 22.9e-6, "5.988k"), (2e-6, 2.815e-6, "399.9"),
+                                         (0.5e-6, 40e-6, "20.69k")])
+def test_resistor_value_as_the_symbol_gives_it(w, l, value):
+    # the first two as xschem wrote them into the hand-drawn cml_buf_2.sch
+    assert latch_generator().resistance(w, l) == value
+
+
+def test_resistor_value_on_either_side_of_a_kilohm():
+    resistance = latch_generator().resistance
+    assert resistance(1e-6, 3.8e-6) == "1.052k"
+    assert resistance(1e-6, 3.5e-6) == "974.6"
+

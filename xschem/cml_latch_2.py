@@ -174,9 +174,9 @@ def number(value):
 
 
 def resistance(w, l):
-    """The rppd value as the symbol's own expression gives it, which xschem
-    evaluates only when the instance is placed by hand; the LVS netlist
-    needs it written out."""
+    """The rppd value by the symbol's own expression. xschem leaves that
+    expression unevaluated in the LVS netlist of an instance without a
+    value, and the kit's LVS then reads it for the device class."""
     ohms = 70.0e-6 / w + 260.0 * l / (w + 6.0e-9)
     return "%.4gk" % (ohms / 1e3) if ohms >= 1e3 else "%.4g" % ohms
 
