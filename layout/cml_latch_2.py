@@ -368,7 +368,6 @@ def third(copy, holder, c, degeneration):
         tracks.tap(net, x, y)
 
     storage_landings(hold, copy)
-    return clock, hold
 
 
 # The true and complement buses of a copy swap places halfway along, so
@@ -543,7 +542,6 @@ def decoupling(x):
     rect("Metal4", left - 0.6, VB_BUS[0], left + 0.4, bottom - 0.3)
     stack(left - 0.1, bottom - 0.45, 1.0, 0.3, "Metal4", "Metal5")
     stack(left - 0.1, sum(VB_BUS) / 2, 1.0, VB_BUS[1] - VB_BUS[0], "Metal3", "Metal4")
-    return left - 0.6
 
 
 # ------------------------------------------------------------------------------
