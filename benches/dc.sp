@@ -33,7 +33,7 @@ xlatch_load   q     q_n    w      w_n    vb     vcc    0      cml_buf_2
 * A latch in hold has a metastable solution besides its two states. Each hold
 * state sets the stored value on every copy by .ic, with D at the other
 * value, and the post script reads the transient's last point.
-.ic v(q)={vdd - 0.4*(1 - stored)} v(q_n)={vdd - 0.4*stored}
+.ic v(xcml_latch_2.qa)={vdd - 0.4*(1 - stored)} v(xcml_latch_2.qa_n)={vdd - 0.4*stored}
 +   v(xcml_latch_2.qb)={vdd - 0.4*(1 - stored)} v(xcml_latch_2.qb_n)={vdd - 0.4*stored}
 +   v(xcml_latch_2.qc)={vdd - 0.4*(1 - stored)} v(xcml_latch_2.qc_n)={vdd - 0.4*stored}
 

@@ -28,11 +28,11 @@ vwrong      vcc      wrong        0.4
 vwrong_n    vcc      wrong_n      0
 rwrong      wrong    xdut.qb      1
 rwrong_n    wrong_n  xdut.qb_n    1
-.ic v(q)={vdd} v(q_n)={vdd-x} v(xdut.qc)={vdd} v(xdut.qc_n)={vdd-x}
+.ic v(xdut.qa)={vdd} v(xdut.qa_n)={vdd-x} v(xdut.qc)={vdd} v(xdut.qc_n)={vdd-x}
 
 .control
 tran 0.2p 1.5n 0 0.5p
-let da = v(q) - v(q_n)
+let da = v(xdut.qa) - v(xdut.qa_n)
 let dc = v(xdut.qc) - v(xdut.qc_n)
 meas tran end_a find da at=1.4n
 meas tran end_c find dc at=1.4n

@@ -32,12 +32,12 @@ iea         xdut.ea  0        exp(0 {qea*1e-15/45e-12} 50p 5p 50p 50p)
 ica2        0        xdut.ca2 exp(0 {qca2*1e-15/45e-12} 50p 5p 50p 50p)
 ifab        0        xdut.fab exp(0 {qfab*1e-15/45e-12} 50p 5p 50p 50p)
 
-.ic v(q)={vdd} v(q_n)={vdd-0.4} v(xdut.qb)={vdd} v(xdut.qb_n)={vdd-0.4}
+.ic v(xdut.qa)={vdd} v(xdut.qa_n)={vdd-0.4} v(xdut.qb)={vdd} v(xdut.qb_n)={vdd-0.4}
 +   v(xdut.qc)={vdd} v(xdut.qc_n)={vdd-0.4}
 
 .control
 tran 1p 1.2n 0 1p
-let da = v(q) - v(q_n)
+let da = v(xdut.qa) - v(xdut.qa_n)
 let db = v(xdut.qb) - v(xdut.qb_n)
 let dc = v(xdut.qc) - v(xdut.qc_n)
 let least = (da lt db) * da + (da ge db) * db

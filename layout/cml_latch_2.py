@@ -9,22 +9,26 @@ sys.path.insert(0, os.getcwd())
 
 from twinrail import blocks
 from twinrail import template as tp
+from twinrail.blocks import OUT_WIDTH
 from twinrail.layout import CellBuilder, Device, at, box, fail, output_path
 
 CELL   = "cml_latch_2"
-SITES  = 194
-DOMAIN = 61             # sites from one copy to the next
+SITES  = 223            # odd, so that the centre line is a site centre
+DOMAIN = 71             # sites from one copy to the next
 
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-# Each copy is a domain of its own: its three thirds, data pair, clock chain,
-# bias network and the six hold followers that its outputs drive. Copy A sits
-# in the middle, so that Q and Q_N come out of it at mirrored tracks, with B
-# on its left and C on its right. Every domain is drawn alike, left to right:
-# hold pull-downs, clock chain, the thirds held by A, B and C, the data
-# column, and more hold pull-downs. Only follower emitters, clock and data
-# cross between domains, on Metal5 tracks above and below the VB rail.
+# Each copy is a domain of its own: its three thirds, its third of the output
+# stage, data pair, clock chain, bias network and the six hold followers that
+# its outputs drive. Copy A sits in the middle with B on its left and C on
+# its right. Every domain is drawn alike, left to right: hold pull-downs,
+# clock chain, the third held by A, the output column, the thirds held by B
+# and C, the data column, the own followers' pull-downs and more hold
+# pull-downs. Copy A's output column stands on the cell's centre line and
+# carries the output loads and the Q and Q_N pins. Only follower emitters,
+# clock, data and the outputs cross between domains, on Metal5 tracks above
+# and below the VB rail.
 
 COPIES = "abc"
 ORDER  = "bac"
@@ -39,7 +43,7 @@ COLUMN   = 9 * SITE     # pitch of the ring columns
 SINGLE   = 4 * SITE     # pitch of lone npn13G2 in the chain
 SIDE     = 7.6          # base landings on the ring sides, from the pair's centre
 TAIL_X   = -2.25        # tail under the clock pair, from the column centre
-SLOT_X   = 4.65         # lone follower beside the tail or the data pair, its TRANS 2 um clear
+SLOT_X   = 4.65         # lone follower or diode beside the tail or the data pair, its TRANS 2 um clear
 
 # Metal3 buses of a copy
 VB_BUS   = (1.3, 1.8)
@@ -64,12 +68,25 @@ GLOBAL_TRACKS = {"CLK_N": 10, "CLK": 12, "dl_n": 15, "dl": 16}
 EMPTY_TRACKS  = (8, 9, 11, 13)
 RISER         = 0.4     # Metal4 riser from a terminal to its track
 
+# Q and Q_N run on two tracks above the clock and swap tracks on the centre
+# line, so that each spends half its length on either track. A riser or
+# jumper carries a third of the output current on two Via4 cuts, and copy
+# A's risers carry the other two thirds on four.
+OUT_TRACKS      = (24.1, 26.1)
+OUT_TRACK_WIDTH = 0.5
+OUT_RISER       = 0.7
+OUT_FEED        = 1.6
+OUT_ANCHOR      = (15.2, 16.4)  # Metal2 to Metal4 stacks, between the E bus and the storage buses
+TWIST_STEP      = 1.3           # Q_N's jumper from the centre line, under Q's
+OUT_TAIL_REACH  = 0.5           # output tail's collector pad above its strip, for the cuts up to the diode
+
 # devices
 LOAD         = dict(w=2.0, l=2.815)
 CLOCK_PD     = dict(w=1.0, l=22.9)      # clock chains and data followers
 HOLD_HALF    = dict(w=0.5, l=20.0)
 ISOLATION    = dict(w=0.5, l=7.6)
 DEGENERATION = {"own": 0.65, "other": 1.22}
+OUT_DEGENERATION = 0.96
 DECOUPLING   = {"w": "8.2u", "l": "8.2u"}
 
 RT_OFFSET  = (-5.93, -2.57)   # the foot's centre 7.68 um left of the column's
@@ -77,14 +94,14 @@ U_PITCH    = 2.2        # SalBlock space between two pull-downs (Sal.b)
 U_LEG      = 0.8        # the halves' EXTBlock and SalBlock overlap
 U_BOTTOM   = 3.0
 U_LEFT     = -10.3      # last pull-down on the left, from the chain's first column
-U_RIGHT    = 8.5        # first pull-down on the right, from the data column's centre
+U_RIGHT    = 12.84      # first hold pull-down on the right, from the data column's centre
+OWN_STRIPS = (5, 6)         # own followers' pull-down strips, in sites right of the data column
+OWN_FEED   = (9.0, 10.0)    # Metal3 band from the own true follower across the data column
+OWN_RISER  = (1.7, 0.8)     # own followers' collector riser: x from the follower, width
 STRIP      = SITE       # pitch of the clock pull-down strips, feet on site centres
 PD_BOTTOM  = 2.3        # clock and data pull-down bodies start here
 LOAD_Y     = 27.0       # SalBlock 0.2 um clear of the ring below (Sal.d)
 LOAD_REACH = 7.4        # outer end of a load body from the column's centre, its head on a site
-
-# hold pull-downs on each side of a domain, from the direction its followers drive
-U_SPLIT = {"b": (2, 4), "a": (3, 3), "c": (4, 2)}
 
 cell = CellBuilder(CELL, SITES)
 vb_rail = cell.vb_rail()
@@ -216,18 +233,33 @@ tracks = Tracks()
 # Lone devices
 # ------------------------------------------------------------------------------
 
-def follower(name, x, y, copy, true, emitter_net):
+def follower(name, x, y, copy, true, emitter_net, own=False):
     """Hold follower: collector to VCC, base to a storage bus, emitter to its
     track, each on a Metal4 riser of its own."""
     device = cell.npn(name, x, y)
     collector, base, emitter = device["C"], device["B"], device["E"]
 
     # collector: a Metal1 tab to the right, up on Metal4 to a Metal3 tab in the rail
-    rect("Metal1", collector.left, collector.bottom, x + 1.9, collector.top + 0.5)
-    stack(x + 1.6, collector.top, 0.6, 0.5, "Metal1", "Metal4")
-    riser(x + 1.6, collector.top, VCC_TAB)
-    stack(x + 1.6, VCC_TAB, RISER, 0.5, "Metal3", "Metal4")
-    rect("Metal3", x + 1.4, VCC_TAB - 0.25, x + 1.8, tp.VCC_Y)
+    if not own:
+        rect("Metal1", collector.left, collector.bottom, x + 1.9, collector.top + 0.5)
+        stack(x + 1.6, collector.top, 0.6, 0.5, "Metal1", "Metal4")
+        riser(x + 1.6, collector.top, VCC_TAB)
+        stack(x + 1.6, VCC_TAB, RISER, 0.5, "Metal3", "Metal4")
+        rect("Metal3", x + 1.4, VCC_TAB - 0.25, x + 1.8, tp.VCC_Y)
+    else:
+        # The own followers carry 0.5 mA, so their risers are twice as wide,
+        # with three or more cuts a level, and each meets the rail on a stack
+        # of its own. The E bus above leaves no room for a taller stack.
+        rise = x + OWN_RISER[0]
+        half = OWN_RISER[1] / 2
+        rect("Metal1", collector.left, collector.bottom, rise + 0.8, collector.top + 0.5)
+        stack(rise, collector.top, 1.4, 0.5, "Metal1", "Metal4")
+        riser(rise, collector.top, VCC_TAB + 0.35, width=OWN_RISER[1])
+        stack(rise, VCC_TAB + 0.2, OWN_RISER[1], 0.9, "Metal3", "Metal4")
+        site = tp.site_centre(round((rise - SITE / 2) / SITE))
+        rect("Metal3", min(site - 0.5, rise - half), VCC_TAB - 0.25, max(site + 0.5, rise + half), VCC_TAB + 0.65)
+        rect("Metal3", site - 0.5, VCC_TAB - 0.25, site + 0.5, tp.VCC_Y)
+        on_site("VCC", site)
 
     # base: a Metal1 lead to the left, up on Metal4 onto the bus
     base_bus = storage_bus(copy, true, x - 1.6)
@@ -276,6 +308,35 @@ def strip_pulldown(name, x, bottom=PD_BOTTOM):
     rect("Metal1", foot.left - 0.2, tp.VEE_Y, foot.right + 0.2, foot.top)
     on_site("VEE", x)
     return resistor
+
+
+def own_pulldowns(copy, data, true, complement):
+    """Pull-down strips of the copy's own hold followers right of the data
+    column. Each follower feeds its strip directly, the complement on Metal2
+    to the near strip and the true one on Metal3 under the data column to
+    the far one, because their current is too large for the Metal5 tracks."""
+    big = copy.upper()
+    near = strip_pulldown("RF%s%sN" % (big, big), data + OWN_STRIPS[0] * SITE)
+    far = strip_pulldown("RF%s%s" % (big, big), data + OWN_STRIPS[1] * SITE)
+
+    # head pads and Metal2 rails down the strips
+    rails = []
+    for resistor, bottom in ((near, complement["E"].bottom), (far, OWN_FEED[0])):
+        head = blocks.head_pad(cell, resistor)
+        x = head.center().x
+        rails.append(rect("Metal2", x - 0.4, bottom, x + 0.4, head.top))
+
+    # complement emitter across to the near rail
+    emitter = complement["E"]
+    rect("Metal2", emitter.right - 0.1, emitter.bottom, rails[0].right, emitter.top - 0.1)
+
+    # true emitter down to the Metal3 band and along it to the far rail
+    emitter = true["E"]
+    x = emitter.center().x
+    rect("Metal2", x - 0.5, OWN_FEED[0], x + 0.5, emitter.top)
+    stack(x, sum(OWN_FEED) / 2, 1.0, OWN_FEED[1] - OWN_FEED[0], "Metal2", "Metal3")
+    hbar("Metal3", OWN_FEED, x - 0.5, rails[1].right)
+    stack(rails[1].center().x, sum(OWN_FEED) / 2, rails[1].width(), OWN_FEED[1] - OWN_FEED[0], "Metal2", "Metal3")
 
 
 def vcc_drop(x, bottom):
@@ -373,6 +434,7 @@ def third(copy, holder, c, degeneration):
 # The true and complement buses of a copy swap places halfway along, so
 # that both carry the same wire and neighbours.
 twists = {}
+outputs = {}
 
 
 def storage_bus(copy, true, x):
@@ -403,9 +465,8 @@ def storage_buses(copy, span, names):
     hbar("Metal4", LOW_BUS, middle - 1.3, middle + 1.5)
     stack(middle - 1.0, sum(HIGH_BUS) / 2, 0.6, 1.0, "Metal3", "Metal4")
     stack(middle + 1.2, sum(LOW_BUS) / 2, 0.6, 1.0, "Metal3", "Metal4")
-    if copy != "a":
-        label("Metal3", names[0], span[0], sum(HIGH_BUS) / 2)
-        label("Metal3", names[1], span[0], sum(LOW_BUS) / 2)
+    label("Metal3", names[0], span[0], sum(HIGH_BUS) / 2)
+    label("Metal3", names[1], span[0], sum(LOW_BUS) / 2)
 
 
 def data_column(copy, c):
@@ -429,11 +490,18 @@ def data_column(copy, c):
         y = side_landing(device["B"], x, "Metal4")
         tracks.tap(net, x, y)
 
-    # loads lie above the ring, their outer heads strapped to VCC and their
-    # inner heads dropped onto the collector landings below
+    loads(("RL%sN" % big, "RL%sP" % big), c, pair["collector_left"], pair["collector_right"])
+    return pair
+
+
+def loads(names, c, left, right):
+    """Two loads above the rings of the column at c, their outer heads
+    strapped to VCC and their inner heads dropped on Metal2 onto the
+    landings `left` and `right`. Returns the two drops."""
     length = LOAD["l"]
-    for name, x, outer, inner, landing in (("RL%sN" % big, c - LOAD_REACH, "2", "1", pair["collector_left"]),
-                                           ("RL%sP" % big, c + LOAD_REACH - length, "1", "2", pair["collector_right"])):
+    drops = []
+    for name, x, outer, inner, landing in ((names[0], c - LOAD_REACH, "2", "1", left),
+                                           (names[1], c + LOAD_REACH - length, "1", "2", right)):
         load = cell.rppd(name, x, LOAD_Y, horizontal=True, **LOAD)
         head = load[outer]
         rect("Metal1", head.left - 0.1, head.bottom - 0.1, head.right + 0.1, head.top)
@@ -443,7 +511,51 @@ def data_column(copy, c):
         pad = box(min(head.left, head.left + grow), head.bottom, max(head.right, head.right + grow), head.top)
         pad = cell.rect("Metal1", pad)
         cell.via_stack(pad, "Metal1", "Metal2")
-        rect("Metal2", pad.left, landing.bottom, pad.right, pad.top)
+        drops.append(rect("Metal2", pad.left, landing.bottom, pad.right, pad.top))
+    return drops
+
+
+def output_column(copy, c):
+    """The copy's third of the output stage: its pair in a ring at the
+    middle level, Q on the left and Q_N on the right, read from the copy's
+    own hold followers, and its diode and tail below. Each collector rises
+    on Metal2 past the E bus to a Metal4 anchor for its track."""
+    big = copy.upper()
+    pair = ring_pair(("QO%sP" % big, "QO%sN" % big), c, Y_MIDDLE)
+
+    # ring's bottom side to the VEE rail beside the tail
+    ring = pair["ring"]
+    rect("Metal1", c + 0.6, tp.VEE_Y, c + 1.3, ring.top - 0.05)
+
+    # tail and its degeneration as in a third, with the diode in the free
+    # follower slot on its right
+    tail = blocks.tail(cell, ("QTO" + big, "RTO" + big), at(c + TAIL_X, Y_BOTTOM), 1,
+                       dict(w=1.0, l=OUT_DEGENERATION), RT_OFFSET, reach=OUT_TAIL_REACH)
+    on_site("VEE", c + TAIL_X + RT_OFFSET[0] + 0.5)
+    diode = blocks.series_diode(cell, "QDO" + big, at(c + SLOT_X, Y_BOTTOM), tail)
+    wire = blocks.join(cell, "Metal2", diode["landing"], pair["emitters"], width=OUT_WIDTH)
+    label("Metal2", "o" + copy, wire.center().x, 9.0)
+    label("Metal3", "to" + copy, c + 1.2, tail["collector"].center().y)
+    label("Metal2", "ro" + copy, c - 5.0, Y_BOTTOM)
+
+    base = tail["base"]
+    rect("Metal1", base.left, VB_BUS[0], base.right, base.top)
+    stack(base.center().x, sum(VB_BUS) / 2 + 0.1, 0.8, 0.6, "Metal1", "Metal3")
+
+    # bases out through the ring's sides to the own hold followers' tracks
+    tag = copy + copy
+    for device, x, net in ((pair.device("QO%sP" % big), c - SIDE, "f%s_n" % tag),
+                           (pair.device("QO%sN" % big), c + SIDE, "f" + tag)):
+        y = side_landing(device["B"], x, "Metal4")
+        tracks.tap(net, x, y)
+
+    # collectors up to their anchors, wide enough for copy A's feed
+    width = OUT_FEED if copy == "a" else OUT_RISER
+    for side in ("collector_left", "collector_right"):
+        landing = pair[side]
+        x = landing.center().x
+        rect("Metal2", x - OUT_WIDTH / 2, landing.bottom, x + OUT_WIDTH / 2, OUT_ANCHOR[1])
+        cell.via_stack(box(x - width / 2, OUT_ANCHOR[0], x + width / 2, OUT_ANCHOR[1]), "Metal2", "Metal4")
     return pair
 
 
@@ -550,73 +662,77 @@ def decoupling(x):
 
 def domain(copy, left):
     """Draws copy `copy` with its chain's first column at `left`, a site
-    centre, and returns its x range and its ring columns' centres."""
+    centre, and returns its x range and its ring columns' centres. Its
+    output pair is kept in `outputs`."""
     cell.domain = copy
     big = copy.upper()
-    left_count, right_count = U_SPLIT[copy]
 
-    # pull-downs of the followers that drive copies to the left stand on the
-    # left, the others on the right
+    # hold pull-downs of the followers that drive copies to the left stand
+    # on the left, the others on the right
     toward_left = [holder for holder in COPIES if ORDER.index(holder) < ORDER.index(copy)]
     toward_right = [holder for holder in COPIES if ORDER.index(holder) > ORDER.index(copy)]
-    own = [copy]
     left_nets = [(holder, suffix) for holder in toward_left for suffix in ("", "_n")]
     right_nets = [(holder, suffix) for holder in toward_right for suffix in ("", "_n")]
-    spare = [(holder, suffix) for holder in own for suffix in ("", "_n")]
-    while len(left_nets) < left_count:
-        left_nets.append(spare.pop(0))
-    right_nets = spare + right_nets
-    if len(right_nets) != right_count:
-        fail("%s: copy %s has %d pull-downs for %d places on its right" % (CELL, big, len(right_nets), right_count))
 
     def pulldown(holder, suffix, x):
         name = "RF%s%s%s" % (holder.upper(), big, "N" if suffix else "")
         hold_pulldown(name, x, "f%s%s%s" % (holder, copy, suffix))
 
-    first = left + U_LEFT - (left_count - 1) * U_PITCH
+    first = left + U_LEFT - (len(left_nets) - 1) * U_PITCH
     for index, (holder, suffix) in enumerate(left_nets):
         pulldown(holder, suffix, first + index * U_PITCH)
+    start = first - 0.3 if left_nets else left - 4 * STRIP - CLOCK_PD["w"] / 2 - 0.3
 
     # clock chain, with the bias network under its diode
     columns = chain(copy, left)
     bias(copy, columns[1] - 2.0)
     decoupling(columns[1])
 
-    # thirds, then the data column
-    centres = [columns[2] + COLUMN + index * COLUMN for index in range(4)]
-    twists[copy] = centres[1] + COLUMN / 2
-    for holder, c in zip(COPIES, centres):
+    # thirds with the output column after the first, then the data column
+    centres = [columns[2] + COLUMN + index * COLUMN for index in range(5)]
+    thirds = [centres[0], centres[2], centres[3]]
+    data = centres[4]
+    twists[copy] = centres[2]
+    for holder, c in zip(COPIES, thirds):
         kind = "own" if holder == copy else "other"
         third(copy, holder, c, DEGENERATION[kind])
-    data_column(copy, centres[3])
+    outputs[copy] = output_column(copy, centres[1])
+    data_column(copy, data)
 
-    # hold followers: one beside each tail, three in the data column
-    slots = [(c + SLOT_X, Y_BOTTOM) for c in centres[:3]] + \
-            [(centres[3] - SLOT_X, Y_MIDDLE), (centres[3], Y_BOTTOM), (centres[3] + SLOT_X, Y_MIDDLE)]
-    storage = (("Q", "Q_N") if copy == "a" else ("q" + copy, "q%s_n" % copy))
+    # hold followers: one beside each tail of a third, three in the data column
+    slots = [(c + SLOT_X, Y_BOTTOM) for c in thirds] + \
+            [(data - SLOT_X, Y_MIDDLE), (data, Y_BOTTOM), (data + SLOT_X, Y_MIDDLE)]
+    storage = ("q" + copy, "q%s_n" % copy)
     # Each pair of followers takes two slots of one kind, so that the true and
     # complement buses carry alike: the other copies' pairs beside the tails
     # and under the data pair, the copy's own pair beside the data pair.
     others = [holder for holder in COPIES if holder != copy]
     order = [(others[0], ""), (others[0], "_n"), (others[1], ""), (copy, ""), (others[1], "_n"), (copy, "_n")]
+    placed = {}
     for (holder, suffix), (x_slot, y_slot) in zip(order, slots):
         name = "QF%s%s%s" % (holder.upper(), big, "N" if suffix else "")
-        follower(name, x_slot, y_slot, copy, not suffix, "f%s%s%s" % (holder, copy, suffix))
+        placed[name] = follower(name, x_slot, y_slot, copy, not suffix, "f%s%s%s" % (holder, copy, suffix),
+                                own=holder == copy)
+    own_pulldowns(copy, data, placed["QF%s%s" % (big, big)], placed["QF%s%sN" % (big, big)])
 
     # buses of the copy
-    span = (centres[0] - 8.0, centres[3] + 8.0)
+    span = (centres[0] - 8.0, data + 8.0)
     storage_buses(copy, span, storage)
-    hbar("Metal3", E_BUS, centres[0] - 4.7, centres[3] + 0.6)
-    hbar("Metal3", C2_BUS, columns[0] - 4.0, centres[2] - SIDE + 0.3)
-    hbar("Metal3", C2N_BUS, columns[2], centres[2] + SIDE + 0.3)
-    hbar("Metal3", VB_BUS, columns[1] - 5.0, centres[2] + TAIL_X + 0.4)
+    hbar("Metal3", E_BUS, centres[0] - 4.7, data + 0.6)
+    hbar("Metal3", C2_BUS, columns[0] - 4.0, thirds[-1] - SIDE + 0.3)
+    hbar("Metal3", C2N_BUS, columns[2], thirds[-1] + SIDE + 0.3)
+    hbar("Metal3", VB_BUS, columns[1] - 5.0, thirds[-1] + TAIL_X + 0.4)
     label("Metal3", "e" + copy, centres[0], sum(E_BUS) / 2)
     label("Metal3", "vb" + copy, columns[1], sum(VB_BUS) / 2)
 
     for index, (holder, suffix) in enumerate(right_nets):
-        pulldown(holder, suffix, centres[3] + U_RIGHT + index * U_PITCH)
+        pulldown(holder, suffix, data + U_RIGHT + index * U_PITCH)
+    if right_nets:
+        end = data + U_RIGHT + (len(right_nets) - 1) * U_PITCH + 1.8
+    else:
+        end = data + OWN_STRIPS[-1] * SITE + CLOCK_PD["w"] / 2 + 0.5
     cell.domain = None
-    return (first - 0.3, centres[3] + U_RIGHT + (right_count - 1) * U_PITCH + 1.8), centres
+    return (start, end), centres
 
 
 # ------------------------------------------------------------------------------
@@ -650,12 +766,12 @@ def clock_pin(pin, track, net):
     tracks.tap(net, x, 11.6)
 
 
-# Copy A's first and second thirds meet on the cell's centre line, where
-# Q and Q_N leave its buses at mirrored tracks. The copies stand a fixed
-# count of sites apart, so that each has its branches on site centres.
+# Copy A's output column stands on the cell's centre line. The copies stand
+# a fixed count of sites apart, so that each has its branches on site
+# centres.
 width = cell.width
 middle = width / 2
-first_column = middle - COLUMN / 2 - COLUMN - 2 * SINGLE
+first_column = middle - 2 * COLUMN - 2 * SINGLE
 edges = {}
 for index, copy in enumerate(ORDER):
     span, centres = domain(copy, first_column + (index - 1) * DOMAIN * SITE)
@@ -664,16 +780,64 @@ if edges[ORDER[0]][0][0] < 12.0 or edges[ORDER[-1]][0][1] > width - 10.0:
     fail("%s: %d sites are too few for the copies (%.2f to %.2f um)"
          % (CELL, SITES, edges[ORDER[0]][0][0], edges[ORDER[-1]][0][1]))
 
-# Q and Q_N on mirrored tracks either side of the centre line, each tapped
-# from its bus by a Metal2 stub of the same length
-for name, true, sign in (("Q", True, -1), ("Q_N", False, 1)):
-    track = round((middle + sign * 2.0 - tp.PIN_X_OFFSET) / tp.TRACK_PITCH)
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+
+def out_riser(x, y1, y2, width, vias):
+    """A Metal4 riser from y1 to y2, with Via4 onto the output tracks at
+    each height in `vias`."""
+    low, high = min(y1, y2), max(y1, y2)
+    rect("Metal4", x - width / 2, low - OUT_TRACK_WIDTH / 2, x + width / 2, high + OUT_TRACK_WIDTH / 2)
+    for y in vias:
+        stack(x, y, width, OUT_TRACK_WIDTH, "Metal4", "Metal5")
+
+
+def out_track(y, x1, x2):
+    rect("Metal5", x1, y - OUT_TRACK_WIDTH / 2, x2, y + OUT_TRACK_WIDTH / 2)
+
+
+# loads of the output stage above copy A's pair, which drop onto its anchors
+pair = outputs["a"]
+drops = loads(("RLOP", "RLON"), middle, pair["collector_left"], pair["collector_right"])
+
+# Q and Q_N on mirrored tracks either side of the centre line, on the drops
+pin_track = round((drops[0].center().x - tp.PIN_X_OFFSET) / tp.TRACK_PITCH)
+for name, track in (("Q", pin_track), ("Q_N", 4 * SITES - 1 - pin_track)):
     x = tp.pin_x(track)
-    bus = storage_bus("a", true, x)
-    top = bus[1]
-    rect("Metal2", x - 0.3, top - 7.0, x + 0.3, top)
-    stack(x, sum(bus) / 2, 0.6, bus[1] - bus[0], "Metal2", "Metal3")
-    cell.signal_pin(name, box(x - 0.3, top - 7.0, x + 0.3, min(top, tp.PIN_Y_HIGH)))
+    cell.signal_pin(name, box(x - 0.3, OUT_ANCHOR[1] + 0.6, x + 0.3, LOW_BUS[0] - 0.2))
+
+# From copy B the true net rises to the lower track and the complement to
+# the upper one, from copy C the other way round. Copy A takes both nets
+# from the lower track.
+low, high = OUT_TRACKS
+anchor = sum(OUT_ANCHOR) / 2
+ends = {}
+for copy, (true_y, complement_y) in (("b", (low, high)), ("a", (low, low)), ("c", (high, low))):
+    feed = OUT_FEED if copy == "a" else OUT_RISER
+    pair = outputs[copy]
+    for net, landing, y in (("Q", pair["collector_left"], true_y), ("Q_N", pair["collector_right"], complement_y)):
+        x = landing.center().x
+        out_riser(x, anchor, y, feed, [y])
+        ends.setdefault(net, []).append(x)
+
+# the twist on the centre line, Q over a straight jumper and Q_N under it
+half = OUT_RISER / 2
+out_riser(middle, low, high, OUT_RISER, [low, high])
+out_track(low, min(ends["Q"]) - half, middle + half)
+out_track(high, middle - half, max(ends["Q"]) + half)
+jumper = low - 1.0
+out_riser(middle - TWIST_STEP, jumper, high, OUT_RISER, [high])
+out_riser(middle + TWIST_STEP, jumper, low, OUT_RISER, [low])
+rect("Metal4", middle - TWIST_STEP - half, jumper - half, middle + TWIST_STEP + half, jumper + half)
+out_track(high, min(ends["Q_N"]) - half, middle - TWIST_STEP + half)
+out_track(low, middle + TWIST_STEP - half, max(ends["Q_N"]) + half)
+
+
+# ------------------------------------------------------------------------------
+# Shared data followers, clock pins and rails
+# ------------------------------------------------------------------------------
 
 data_follower("QFD", "RFD", tp.site_centre(4), -1, "D", 14, "dl")
 data_follower("QFDN", "RFDN", tp.site_centre(SITES - 5), 1, "D_N", 4 * SITES - 1 - 14, "dl_n")

@@ -669,6 +669,37 @@ def test_copy_tails_sum_each_copy_in_either_order(voted, order):
     assert currents == pytest.approx(expected)
 
 
+STAGE_NETLIST = VOTE_NETLIST.replace("XQS Q D taa", "XQS qa D taa").replace("XQF VCC D VB sub! npn13G2 Nx=1", """XQF VCC D VB sub! npn13G2 Nx=1
+XQOA Q qa oa sub! npn13G2 Nx=1
+XQTOA oa vba roa sub! npn13G2 Nx=1
+XQOB Q_N qb ob sub! npn13G2 Nx=1
+XQTOB ob vbb rob sub! npn13G2 Nx=1""")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_voted_output_stage_is_a_group_of_its_own(order):
+    stage = {instance.name: instance for instance in headroom.instances(read_circuit(VOTE_DECK), read_circuit(STAGE_NETLIST))}
+    copy = stage["xtoyvote"]
+    assert [tail.path for tail in copy.output_stage] == ["xtoyvote.xqtoa", "xtoyvote.xqtob"]
+    paths = ["xtoyvote.xqtaa", "xtoyvote.xqtab", "xtoyvote.xqtba", "xtoyvote.xqtoa", "xtoyvote.xqtob"]
+    amps = dict(zip(paths, [0.4e-3, 0.3e-3, 0.9e-3, 0.35e-3, 0.6e-3][::order]))
+    plot = Plot(Path("one.raw"), "Operating Point", {f"i(@q.{path}.qnpn13g2[ic])": [value] for path, value in amps.items()})
+    expected = [amps[paths[0]] + amps[paths[1]], amps[paths[2]], amps[paths[3]] + amps[paths[4]]]
+    assert headroom.copy_tail_currents(plot, copy) == pytest.approx(expected)
+
+
+def test_voted_output_stage_behind_diodes():
+    netlist = STAGE_NETLIST.replace("XQTOA oa vba", "XQDOA oa oa toa sub! npn13G2 Nx=1\nXQTOA toa vba").replace(
+        "XQTOB ob vbb", "XQDOB ob ob tob sub! npn13G2 Nx=1\nXQTOB tob vbb")
+    stage = {instance.name: instance for instance in headroom.instances(read_circuit(VOTE_DECK), read_circuit(netlist))}
+    assert [tail.path for tail in stage["xtoyvote"].output_stage] == ["xtoyvote.xqtoa", "xtoyvote.xqtob"]
+
+
+def test_output_pair_on_one_copy_is_no_stage(voted):
+    """Copy A's third collecting on Q, as a copy's collectors that drive the pins."""
+    assert voted["xtoyvote"].output_stage == []
+
+
 def test_driven_net_behind_a_resistor_is_no_copy_bias(voted):
     # cml_bias's follower emitter stands behind RISO but is driven, so the
     # replica is no tail

@@ -15,7 +15,7 @@ import pytest
 
 from twinrail import layers
 from twinrail import template as tp
-from twinrail.cells import CELLS as DRAWN, Cell
+from twinrail.cells import CELLS as DRAWN, Cell, Held
 from twinrail.layers import DRAWING, PIN
 from twinrail.templatecheck import (COPIES, CUT_RULES, EDGE_CLEARANCE, RAIL_NAMES, STACK_CUTS,
                                     STACK_LAYERS, STACK_PADS, TOPVIA_EDGE, Drawn, Npn, TemplateError,
@@ -866,7 +866,7 @@ VOTED_NETS = [("a", "Q", 12.0), ("a", "Q_N", 10.0), ("b", "qb", 10.0), ("b", "qb
 
 def voted_entry(name=VOTED_CELL, storage=STORAGE, row=True):
     return Cell(name=name, function="", tail="", ports=(), ring=False, benches=(), signoff={},
-                row=row, drawn=False, storage=storage)
+                row=row, drawn=False, held=(Held(clock=0, copies=storage),) if storage else ())
 
 
 def npns(cell, rows=VOTED):

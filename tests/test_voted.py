@@ -70,7 +70,7 @@ def copies_reached(netlist, net, copies, seen=None):
 # The rules
 # ------------------------------------------------------------------------------
 
-def vote_problems(netlist, storage):
+def vote_problems(netlist, storage, output=()):
     copies = {net: index for index, pair in enumerate(storage) for net in pair}
     problems = []
     followers = netlist.followers()
@@ -96,17 +96,26 @@ def vote_problems(netlist, storage):
     feeds = {}
     for name, collector, base, emitter in netlist.npn:
         feeds.setdefault(base, []).append((name, collector, emitter))
-    held = {}
+    held, stage = {}, {}
     for name, _, base, emitter in hold:
-        switches = feeds.get(emitter, [])
-        if len(switches) != 1:
-            problems.append(f"hold follower {name} drives {len(switches)} switches")
+        switches = [switch for switch in feeds.get(emitter, []) if switch[1] not in output]
+        outputs = [switch for switch in feeds.get(emitter, []) if switch[1] in output]
+        if len(switches) != 1 or len(outputs) > 1:
+            problems.append(f"hold follower {name} drives {len(switches)} switches of the copies and {len(outputs)} of the output")
             continue
         _, collector, pair_emitter = switches[0]
         if collector not in copies:
             problems.append(f"hold follower {name} drives a switch off the copies' collectors")
             continue
         held.setdefault((copies[collector], pair_emitter), set()).add(copies[base])
+
+        # a voted output stage reads each copy through that copy's own third
+        if outputs:
+            if copies[collector] != copies[base]:
+                problems.append(f"hold follower {name} drives the output from copy {copies[base]} through copy {copies[collector]}")
+            stage.setdefault(copies[base], set()).add(outputs[0][1])
+    if output and stage and stage != {copy: set(output) for copy in range(len(storage))}:
+        problems.append(f"the output stage reads the copies as {dict(sorted((copy, sorted(pins)) for copy, pins in stage.items()))}")
     for (copy, _), holders in held.items():
         if len(holders) != 1:
             problems.append(f"a hold pair of copy {copy} takes its bases from copies {sorted(holders)}")
@@ -145,7 +154,7 @@ def text():
 
 
 def problems_of(text):
-    return vote_problems(Netlist(text, CELL), CELLS[CELL].storage)
+    return vote_problems(Netlist(text, CELL), CELLS[CELL].storage, CELLS[CELL].output)
 
 
 def test_latch_keeps_the_voting_rules(text):
@@ -163,7 +172,22 @@ def test_shared_hold_follower_fails(text):
     # the matching third of copy B held through copy A's follower
     broken = re.sub(r"(?m)^(XQHBAN \S+) fba ", r"\1 faa ", text)
     assert broken != text
-    assert any("drives 2 switches" in problem for problem in problems_of(broken))
+    assert any("drives 2 switches of the copies" in problem for problem in problems_of(broken))
+
+
+def test_output_stage_read_through_another_copy_fails(text):
+    # copy B's output pair on copy A's own follower
+    broken = re.sub(r"(?m)^(XQOBN Q_N) fbb ", r"\1 faa ", text)
+    assert broken != text
+    assert problems_of(broken) == ["hold follower XQFAA drives 1 switches of the copies and 2 of the output",
+                                   "the output stage reads the copies as {0: ['Q'], 1: ['Q'], 2: ['Q', 'Q_N']}"]
+
+
+def test_output_stage_missing_a_copy_fails(text):
+    # copy C's output pair taken off the pins
+    broken = re.sub(r"(?m)^XQOCN Q_N ", "XQOCN qc_n ", text)
+    assert broken != text
+    assert any("drives 2 switches of the copies and 0 of the output" in problem for problem in problems_of(broken))
 
 
 def test_tail_on_vb_fails(text):

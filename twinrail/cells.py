@@ -14,6 +14,10 @@ from twinrail.files import write
 
 Port = namedtuple("Port", "name direction use")
 
+# A state in which a storage cell holds: the level of its clock pin and the
+# (true, complement) nets of each copy that holds, copy A first.
+Held = namedtuple("Held", "clock copies")
+
 
 @dataclasses.dataclass(frozen=True)
 class Cell:
@@ -26,7 +30,14 @@ class Cell:
     signoff: dict               # the cell's own keys of signoff's [[cell]] table
     row: bool = True            # a row cell, else a block placed by hand
     drawn: bool = True          # has a layout; else only its schematic is simulated
-    storage: tuple = ()         # (true, complement) nets of each stored copy, copy A first
+    held: tuple = ()            # Held states of a storage cell
+    clock: tuple = ()           # (true, complement) clock pins
+    output: tuple = ()          # (true, complement) output pins read by the next cell
+
+    @property
+    def storage(self):
+        """(true, complement) nets of every copy of every held state."""
+        return tuple(dict.fromkeys(pair for state in self.held for pair in state.copies))
 
 
 SUPPLIES = (
@@ -82,7 +93,9 @@ TABLE = (
                         "CLK": ["vdd - 0.4", "vdd"], "CLK_N": ["vdd - 0.4", "vdd"],
                         "Q":   ["vdd - 0.3", "vdd - 0.1"], "Q_N": ["vdd - 0.3", "vdd - 0.1"]},
         },
-        storage=(("Q", "Q_N"), ("qb", "qb_n"), ("qc", "qc_n")),
+        held=(Held(clock=0, copies=(("qa", "qa_n"), ("qb", "qb_n"), ("qc", "qc_n"))),),
+        clock=("CLK", "CLK_N"),
+        output=("Q", "Q_N"),
     ),
 )
 

@@ -15,9 +15,20 @@ COPIES = "abc"
 # below copy A's pin tap. A bottom part gives the loop a larger swing than the
 # pins. own_length and other_length are the degeneration lengths (rppd, 1 um
 # wide) of a copy's own third and of the two thirds held by the other copies.
+#
+# output names the stage that drives Q and Q_N: "copy_a" takes them from copy
+# A's collectors, "voted" from a stage of three pairs of a third each, pair X
+# read from copy X's own hold followers and biased from copy X's VB node, on
+# one load pair. vb_networks is 1 for one isolated VB node a copy, or 3 for
+# one a third; decoupling is the side of each VB node's cmim. output_follower
+# is the (width, length) of the pull-downs of each copy's own hold followers,
+# which drive the voted output stage too, and output_length the degeneration
+# length of each third of that stage, whose tail stands on a diode where
+# output_diode is set.
 
 BASE = dict(load_top=2.815e-6, load_bottom=0.0, own_length=1.05e-6, other_length=1.05e-6,
-            hold_length=40e-6, clock_length=22.9e-6)
+            hold_length=40e-6, clock_length=22.9e-6, output="copy_a", vb_networks=1,
+            decoupling=8.2e-6, output_follower=(0.5e-6, 40e-6), output_length=1.05e-6, output_diode=True)
 
 VARIANTS = {
     "equal":      dict(BASE),
@@ -31,7 +42,17 @@ VARIANTS = {
     "own_heavy_b": dict(BASE, own_length=0.65e-6, other_length=1.22e-6),
     "own_heavy_c": dict(BASE, own_length=0.6e-6, other_length=1.35e-6),
 }
-DEFAULT = "own_heavy_b"
+# the VB strike on copy A, each from the cell's loop
+HEAVY = VARIANTS["own_heavy_b"]
+VARIANTS.update({
+    "cv_double":  dict(HEAVY, decoupling=11.6e-6),
+    "vb_thirds":  dict(HEAVY, vb_networks=3),
+    "voted_bare": dict(HEAVY, output="voted", output_diode=False),
+    "voted_slow": dict(HEAVY, output="voted"),
+    "voted_out":  dict(HEAVY, output="voted", output_follower=(1e-6, 22.9e-6)),
+    "voted_full": dict(HEAVY, output="voted", output_follower=(1e-6, 22.9e-6), output_length=0.96e-6),
+})
+DEFAULT = "voted_full"
 
 # fixed sizes
 FOLLOWER      = dict(w=1e-6, l=22.9e-6)      # data followers, as cml_buf_2
@@ -39,7 +60,6 @@ LOAD_WIDTH    = 2e-6
 DEGEN_WIDTH   = 1e-6
 HOLD_WIDTH    = 0.5e-6
 ISOLATION     = dict(w=0.5e-6, l=7.6e-6)     # about 4 kOhm
-DECOUPLING    = dict(w=8.2e-6, l=8.2e-6)     # about 100 fF of cmim
 RING          = dict(w=1.0222e-6, l=45.9978e-6)   # area and perimeter of a 16 x 9.51 um ring
 
 
@@ -57,7 +77,14 @@ def complement_net(copy, tapped):
 
 def devices(variant):
     """(name, symbol, nets, parameters) of every device, nets in pin order."""
-    tapped = variant["load_bottom"] > 0
+    voted = variant["output"] == "voted"
+    if variant["output"] not in ("copy_a", "voted") or variant["vb_networks"] not in (1, 3):
+        raise ValueError("unknown output stage %r or VB network count %r" % (variant["output"], variant["vb_networks"]))
+    # with a voted output stage copy A's collectors are inner nets, as with a tap
+    tapped = variant["load_bottom"] > 0 or voted
+    if voted and variant["load_bottom"] > 0:
+        raise ValueError("a voted output stage takes no load tap")
+    decoupling = dict(w=variant["decoupling"], l=variant["decoupling"])
     found = []
 
     def npn(name, collector, base, emitter, nx=1):
@@ -81,7 +108,7 @@ def devices(variant):
         true, complement = true_net(copy, tapped), complement_net(copy, tapped)
 
         # loads, copy A tapped for the pins
-        if tapped and copy == "a":
+        if tapped and copy == "a" and not voted:
             rppd("RLAP", "VCC", "Q", LOAD_WIDTH, variant["load_top"])
             rppd("RLAPB", "Q", true, LOAD_WIDTH, variant["load_bottom"])
             rppd("RLAN", "VCC", "Q_N", LOAD_WIDTH, variant["load_top"])
@@ -108,8 +135,13 @@ def devices(variant):
 
         # isolated tail bias; the cmim's top plate is VEE, so that it joins
         # the TopMetal1 rail
-        rppd(f"RV{big}", "VB", f"vb{copy}", **ISOLATION)
-        found.append((f"CV{big}", "cmim", ("VEE", f"vb{copy}"), dict(DECOUPLING)))
+        def vb_node(holder):
+            return f"vb{copy}{holder}" if variant["vb_networks"] == 3 else f"vb{copy}"
+
+        for node in dict.fromkeys(vb_node(holder) for holder in COPIES):
+            suffix = big + node[3:].upper()
+            rppd(f"RV{suffix}", "VB", node, **ISOLATION)
+            found.append((f"CV{suffix}", "cmim", ("VEE", node), dict(decoupling)))
 
         # data pair ring
         tap(f"TAP{big}D")
@@ -120,7 +152,7 @@ def devices(variant):
             name = f"{big}{holder.upper()}"
             npn(f"QCK{name}", f"e{copy}", f"c{copy}2", f"t{third}")
             npn(f"QCK{name}N", f"h{third}", f"c{copy}2_n", f"t{third}")
-            npn(f"QT{name}", f"t{third}", f"vb{copy}", f"r{third}")
+            npn(f"QT{name}", f"t{third}", vb_node(holder), f"r{third}")
             length = variant["own_length"] if holder == copy else variant["other_length"]
             rppd(f"RT{name}", f"r{third}", "VEE", DEGEN_WIDTH, length)
 
@@ -128,11 +160,30 @@ def devices(variant):
             npn(f"QH{name}P", true, f"f{third}_n", f"h{third}")
             tap(f"TAP{name}K")
             tap(f"TAP{name}H")
+            # the own pair also drives the voted output stage
+            width, length = HOLD_WIDTH, variant["hold_length"]
+            if voted and holder == copy:
+                width, length = variant["output_follower"]
             npn(f"QF{name}", "VCC", true_net(holder, tapped), f"f{third}")
-            rppd(f"RF{name}", f"f{third}", "VEE", HOLD_WIDTH, variant["hold_length"])
+            rppd(f"RF{name}", f"f{third}", "VEE", width, length)
             npn(f"QF{name}N", "VCC", complement_net(holder, tapped), f"f{third}_n")
-            rppd(f"RF{name}N", f"f{third}_n", "VEE", HOLD_WIDTH, variant["hold_length"])
+            rppd(f"RF{name}N", f"f{third}_n", "VEE", width, length)
 
+        # a third of the voted output stage, read from the copy's own hold
+        # followers and biased from its own VB node
+        if voted:
+            npn(f"QO{big}N", "Q_N", f"f{copy}{copy}", f"o{copy}")
+            npn(f"QO{big}P", "Q", f"f{copy}{copy}_n", f"o{copy}")
+            tail = f"to{copy}" if variant["output_diode"] else f"o{copy}"
+            if variant["output_diode"]:
+                npn(f"QDO{big}", f"o{copy}", f"o{copy}", tail)
+            npn(f"QTO{big}", tail, vb_node(copy), f"ro{copy}")
+            rppd(f"RTO{big}", f"ro{copy}", "VEE", DEGEN_WIDTH, variant["output_length"])
+            tap(f"TAPO{big}")
+
+    if voted:
+        rppd("RLOP", "VCC", "Q", LOAD_WIDTH, variant["load_top"])
+        rppd("RLON", "VCC", "Q_N", LOAD_WIDTH, variant["load_top"])
     return found
 
 

@@ -56,10 +56,30 @@ class Instance:
         return [bipolar for bipolar in self.bipolars if bipolar.base in nets]
 
     @property
+    def output_stage(self):
+        """Tails of a voted output stage: those whose pairs collect on the output
+        pins, where they take their bias from more than one copy."""
+        pins = {net for pair in self.outputs for net in pair}
+        emitters = {bipolar.emitter for bipolar in self.bipolars if bipolar.collector in pins}
+
+        # down through the diodes between a pair and its tail
+        diodes = [bipolar for bipolar in self.bipolars if bipolar.collector == bipolar.base]
+        while True:
+            below = {diode.emitter for diode in diodes if diode.collector in emitters} - emitters
+            if not below:
+                break
+            emitters |= below
+        found = [tail for tail in self.tails if tail.collector in emitters]
+        return found if len({tail.base for tail in found}) > 1 else []
+
+    @property
     def tail_groups(self):
-        """Tails grouped by their bias net, one group for each voted copy."""
-        groups = [[bipolar for bipolar in self.bipolars if bipolar.base == net] for net in self.bias_nets]
-        return [group for group in groups if group]
+        """Tails grouped by their bias net, one group for each voted copy, and a
+        voted output stage's tails as a group of their own."""
+        stage = self.output_stage
+        groups = [[bipolar for bipolar in self.bipolars if bipolar.base == net and bipolar not in stage]
+                  for net in self.bias_nets]
+        return [group for group in groups + [stage] if group]
 
     @property
     def outputs(self):

@@ -12,7 +12,7 @@ The table lists the cells of the cell table. A cell that is not drawn yet has it
 |---|---|---|---|---|
 | cml_bias | tail bias VB from the reference current IREF | | IREF, VB, VCC, VEE | 23.04 x 30.24 |
 | cml_buf_2 | buffer, Y = A | 1 mA | A A_N, Y Y_N, VB, VCC, VEE | 24.96 x 30.24 |
-| cml_latch_2 | D latch, transparent while CLK is high, triple current-voted | 3 x 1 mA | D D_N, CLK CLK_N, Q Q_N, VB, VCC, VEE | 372.48 x 30.24 |
+| cml_latch_2 | D latch, transparent while CLK is high, triple current-voted | 3 x 1 mA | D D_N, CLK CLK_N, Q Q_N, VB, VCC, VEE | 428.16 x 30.24 |
 
 The cell table in twinrail/cells.py lists each cell's function, ports with their directions, guard ring, benches and sign-off keys, and the Makefile, the tests and the sign-off configuration read their cells from it. A new cell is a row in that table with its own sources: the schematic and symbol (xschem/CELL.sch, xschem/CELL.sym), the layout generator (layout/CELL.py, once it is drawn, with drawn=True), the Verilog model (verilog/CELL.v) and its test cases (tests/cases/schematics/CELL.toml, tests/cases/benches/figures/CELL.toml).
 
