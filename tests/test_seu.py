@@ -15,8 +15,9 @@ from pathlib import Path
 import pytest
 from conftest import require
 
-from twinrail.benches import seu
+from twinrail.benches import agree, seu
 from twinrail.benches.spice import BenchError, Subcircuit, read_circuit, read_netlist
+from twinrail.cells import CELLS, Held
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests/cases/seu"
@@ -95,15 +96,54 @@ def latch():
     return read_netlist(CASES / "seu_latch.spice").subcircuits["seu_latch"]
 
 
+def latch_roles(copies=(("Q", "Q_N"),)):
+    return seu.roles(latch().ports, ("CLK", "CLK_N"), ("Q", "Q_N"), [Held(0, copies)])
+
+
 def test_latch_cases():
     cell = latch()
-    found = seu.cases(cell)
+    found = seu.cases(cell, latch_roles())
     assert seu.nets(cell) == ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VB"] + LATCH_INNER
     for case in found:
         assert case.sign in ((-1,) if case.net in LATCH_PULLED else (1, -1))
-        assert case.node == (case.net.lower() if case.net.isupper() else f"xdut.{case.net}")
+        assert case.node == ({"VB": "vb"}.get(case.net, case.net.lower()) if case.net.isupper() else f"xdut.{case.net}")
+        assert case.on_output == (case.net in ("Q", "Q_N"))
+        assert case.name.endswith(("pulled up", "pulled down")) and "clock" not in case.name
     assert len(found) == 2 * (len(LATCH_PULLED) + 2 * (7 + len(LATCH_INNER) - len(LATCH_PULLED)))
     assert [tail.name for tail in seu.tails(cell)] == ["XQT"]
+
+
+def test_cases_of_two_held_states_and_chosen_nets():
+    two = seu.roles(latch().ports, ("CLK", "CLK_N"), ("Q", "Q_N"), [Held(0, (("Q", "Q_N"),)), Held(1, (("q1", "q1n"),))])
+    found = seu.cases(latch(), two, {"c2", "q"})
+    assert {(case.net, case.state, case.clock, case.stored) for case in found} == {
+        (net, state, state, stored) for net in ("Q", "c2") for state in (0, 1) for stored in (1, 0)}
+    assert all(" clock " in case.name for case in found)
+
+
+def test_latch_roles():
+    found = latch_roles()
+    assert found.data == [("D", "D_N")] and found.clock == ("CLK", "CLK_N") and found.output == ("Q", "Q_N")
+
+
+@pytest.mark.parametrize("ports, clock, output, message", [
+    (["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE", "S"], ("CLK", "CLK_N"), ("Q", "Q_N"), "S have no complement"),
+    (["D", "CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE"], ("CLK", "CLK_N"), ("Q", "Q_N"), "D have no complement"),
+    (["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VCC", "VEE"], ("CLK", "CLK_N"), ("Q", "Q_N"), "no port VB"),
+    (["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VB", "VCC", "VEE"], ("CLK", "CLK_N"), ("Q", "Q_N"), "clock pins"),
+    (["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VB", "VCC", "VEE"], ("CLK", "CLK_N"), ("Q",), "output pins"),
+])
+def test_roles_that_cannot_be_driven(ports, clock, output, message):
+    with pytest.raises(BenchError, match=message):
+        seu.roles(ports, clock, output, [Held(0, (("Q", "Q_N"),))])
+
+
+def test_table_roles_of_the_voted_latch():
+    table = CELLS["cml_latch_2"]
+    found = seu.roles([port.name for port in table.ports], table.clock, table.output, table.held)
+    assert found.data == [("D", "D_N")]
+    assert found.held[0].clock == 0 and found.held[0].copies[0] == ("qa", "qa_n")
+    assert found.output not in found.held[0].copies
 
 
 @pytest.mark.parametrize("shunt, struck", [("1e12", False), ("0.99e12", True)])
@@ -145,7 +185,7 @@ XQFAR nt    vbt2  VEE   sub! npn13G2 Nx=1
 
 
 # ------------------------------------------------------------------------------
-# strike current and read time
+# strike current, read time and the next strike of a train
 # ------------------------------------------------------------------------------
 
 def test_strike_charge():
@@ -161,6 +201,7 @@ def test_read_time(charge):
     fall = seu.read_time(charge, tail) - seu.START - seu.SETTLE
     assert seu.pulse(charge, fall) == pytest.approx(seu.TAIL_SHARE * tail, rel=1e-6)
     assert seu.pulse(charge, fall * 1.01) < seu.TAIL_SHARE * tail < seu.pulse(charge, fall * 0.99)
+    assert seu.read_delay(charge, tail) == pytest.approx(seu.read_time(charge, tail) - seu.START)
 
 
 def test_read_time_of_a_small_pulse():
@@ -168,126 +209,164 @@ def test_read_time_of_a_small_pulse():
     assert seu.read_time(10, 1e-3) < seu.read_time(20, 1e-3) < seu.read_time(1280, 1e-3)
 
 
+def test_read_time_of_the_top_rung():
+    """About 540 ps after the strike for 1.28 pC and a third of 1 mA, past the 500 ps spacing."""
+    assert 520e-12 < seu.read_delay(1280, 1e-3 / 3) < 560e-12
+
+
+@pytest.mark.parametrize("start, read, expected", [
+    (0.0, 300e-12, 500e-12),             # a small strike: the spacing sets it
+    (0.0, 449.9e-12, 500e-12),           # just under the spacing less the gap
+    (0.0, 450.1e-12, 500.1e-12),         # just over: the gap sets it
+    (1e-9, 1.541e-9, 1.591e-9),          # the top rung, read 541 ps after its strike
+])
+def test_next_strike(start, read, expected):
+    assert seu.next_start(start, read) == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# judging a strike
+# ------------------------------------------------------------------------------
+
+MOMENTS = [index * 10e-12 for index in range(41)]
+STATIC  = {"copies": [0.40, 0.38, 0.42], "output": 0.44}
+
+
+def window(copies=(0.40, 0.38, 0.42), output=None, stored=1):
+    """Constant differentials, signed for the stored value unless output is a list."""
+    sign = 1 if stored else -1
+    if output is None:
+        output = [0.44] * len(MOMENTS)
+    return seu.Window(MOMENTS, [[sign * value] * len(MOMENTS) for value in copies], [sign * value for value in output])
+
+
+def test_held_strike():
+    verdict = seu.judge(window(), 1, STATIC, 50e-12, 350e-12, False)
+    assert not verdict.upset and not verdict.output
+    assert verdict.reads == pytest.approx([0.40, 0.38, 0.42]) and verdict.disturbance == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("stored", [1, 0])
+@pytest.mark.parametrize("wrong", [0, 1, 2])
+def test_one_copy_wrong_by_a_millivolt(stored, wrong):
+    copies = [0.40, 0.38, 0.42]
+    copies[wrong] = -0.001
+    verdict = seu.judge(window(copies, stored=stored), stored, STATIC, 50e-12, 350e-12, False)
+    assert verdict.upset and not verdict.output
+    copies[wrong] = 0.001
+    assert not seu.judge(window(copies, stored=stored), stored, STATIC, 50e-12, 350e-12, False).upset
+
+
+@pytest.mark.parametrize("stored", [1, 0])
+@pytest.mark.parametrize("static, read, upset", [
+    (0.44, 0.2201, False), (0.44, 0.2199, True),      # half of the larger static
+    (0.40, 0.2001, False), (0.40, 0.1999, True),      # and of the smaller one
+])
+def test_output_below_half_its_static_value(stored, static, read, upset):
+    output = [static] * 20 + [read] * 21
+    verdict = seu.judge(window(output=output, stored=stored), stored, {**STATIC, "output": static}, 50e-12, 350e-12, False)
+    assert verdict.output == upset and verdict.upset == upset
+
+
+@pytest.mark.parametrize("order", [(0.44, 0.40), (0.40, 0.44)])
+def test_half_rule_reads_its_own_state(order):
+    """Stored 1 and 0 with unequal static differentials, the same read judged against each."""
+    for stored, static in zip((1, 0), order):
+        output = [static] * 20 + [0.21] * 21
+        verdict = seu.judge(window(output=output, stored=stored), stored, {**STATIC, "output": static}, 50e-12, 350e-12, False)
+        assert verdict.output == (static == 0.44)
+
+
+@pytest.mark.parametrize("low, upset", [(4.9e-12, False), (5.1e-12, True)])
+def test_output_across_zero(low, upset):
+    """Dips below zero between 100 ps and 100 ps + low, linear edges of 2 ps each way."""
+    moments = [0.0, 98e-12, 100e-12, 100e-12 + low, 102e-12 + low, 350e-12]
+    output = [0.44, 0.44, 0.0, 0.0, 0.44, 0.44]
+    # the two zeros become a short negative stretch
+    output[2], output[3] = -1e-6, -1e-6
+    copies = [[value] * len(moments) for value in STATIC["copies"]]
+    verdict = seu.judge(seu.Window(moments, copies, output), 1, STATIC, 50e-12, 340e-12, False)
+    assert verdict.output == upset and verdict.upset == upset
+
+
+def test_strike_on_the_output_pair_is_its_own_figure():
+    output = [0.44] * 10 + [-0.3] * 10 + [0.44] * 21
+    verdict = seu.judge(window(output=output), 1, STATIC, 50e-12, 350e-12, True)
+    assert verdict.output and not verdict.upset
+
+
+def test_strike_before_the_window_start_is_not_counted():
+    output = [-0.3] * 5 + [0.44] * 36
+    assert not seu.judge(window(output=output), 1, STATIC, 50e-12, 350e-12, False).output
+
+
+@pytest.mark.parametrize("values, longest", [
+    ([1, 1, 1, 1], 0.0),
+    ([1, -1, -1, 1], 20e-12),              # crossings halfway: 5 ps to 25 ps
+    ([1, -1, 1, -1, -1], 15e-12),          # the later stretch is longer
+    ([-1, -1, 1, 1, 1], 15e-12),           # wrong from the start, counted from it
+])
+def test_longest_below(values, longest):
+    moments = [index * 10e-12 for index in range(len(values))]
+    assert seu.longest_below(moments, values, 0.0) == pytest.approx(longest)
+
+
+def test_median_disturbance():
+    copies = [[0.4] * 41, [0.4] * 20 + [0.1] * 21, [0.4] * 20 + [-0.2] * 21]
+    verdict = seu.judge(seu.Window(MOMENTS, copies, [0.44] * 41), 1, {"copies": [0.4, 0.4, 0.4], "output": 0.44},
+                        50e-12, 350e-12, False)
+    assert verdict.disturbance == pytest.approx(0.25) and verdict.upset
+
+
+def test_quiet_state_that_is_not_held_fails():
+    with pytest.raises(BenchError, match="do not all hold"):
+        seu.judge(window(), 1, {"copies": [0.4, -0.01, 0.4], "output": 0.44}, 50e-12, 350e-12, False)
+
+
+def test_read_past_the_window_fails():
+    with pytest.raises(BenchError, match="before"):
+        seu.judge(window(), 1, STATIC, 50e-12, 500e-12, False)
+
+
 # ------------------------------------------------------------------------------
 # ngspice answers
 # ------------------------------------------------------------------------------
 
-FINISHED = """\
-ngspice 21 -> tran 1e-12 3.0e-10 0 1e-12
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-
-The temperature limiting function received NaN.
-Note: Starting dynamic gmin stepping
-Warning: singular matrix:  check nodes q.xbias.xqf.qnpn13g2#collCI and xbias.xrpd.dt
-
-Warning: Dynamic gmin stepping failed
-Note: Starting true gmin stepping
-Note: True gmin stepping completed
-
-No. of Data Rows : 508
-ngspice 22 -> write strike.raw v(q) v(q_n)
-ASCII raw file "strike.raw"
-"""
-
 NOT_FINISHED = """\
-ngspice 56 -> tran 1e-12 3.0e-10 0 1e-12
+ngspice 56 -> resume
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 
-No. of Data Rows : 59
 doAnalyses: TRAN:  Timestep too small; time = 1.10362e-11, timestep = 1.25e-24: trouble with node "xdut.nx"
 
 tran simulation(s) aborted
-ngspice 57 -> write strike.raw v(q) v(q_n)
-ASCII raw file "strike.raw"
+"""
+
+STOPPED = """\
+ngspice 10003 -> tran 2e-12 1e-06 0 2e-12
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+1 : condition met: stop  when time > 4.5e-10
+doAnalyses: Too many iterations without convergence
+tran simulation interrupted
 """
 
 
-def write_raw(path, moments, columns):
-    """An ASCII raw file as ngspice's write makes it."""
-    names = ["time", *columns]
-    lines = ["Title: * seu", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-             f"No. Points: {len(moments)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point, moment in enumerate(moments):
-        lines.append(f" {point}\t{moment:.15e}")
-        lines += [f"\t{column[point]:.15e}" for column in columns.values()]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def test_failure_lines():
-    assert seu.failure(FINISHED) == ""
+    assert seu.failure(STOPPED) == ""
     assert "Timestep too small" in seu.failure(NOT_FINISHED)
     assert seu.failure("Error: no such vector v(xdut.qb)")
     assert seu.failure("Undefined parameter [nokit_ohms]")
+    assert seu.failure("       Vectors tw and tw have different lengths!")
 
 
-def test_verdict(tmp_path):
-    raw = tmp_path / "strike.raw"
-    moments = [index * 10e-12 for index in range(31)]
-    read = 290e-12
-    copies = [("q", "q_n")]
-
-    # held, dipped to a quarter
-    high = [3.6 - (0.3 if 5 <= index <= 8 else 0.0) for index in range(31)]
-    write_raw(raw, moments, {"v(q)": high, "v(q_n)": [3.2] * 31})
-    upset, disturbance, why = seu.verdict(FINISHED, raw, copies, 1, read)
-    assert (upset, why) == (False, "") and disturbance == pytest.approx(0.25)
-
-    # flipped, read from the complement's side
-    write_raw(raw, moments, {"v(q)": [3.2] * 5 + [3.6] * 26, "v(q_n)": [3.6] * 5 + [3.2] * 26})
-    upset, disturbance, why = seu.verdict(FINISHED, raw, copies, 0, read)
-    assert upset and why == "" and disturbance == pytest.approx(-1)
-
-    # a strike that ngspice did not finish is an upset, whatever the file holds
-    write_raw(raw, moments, {"v(q)": [3.6] * 31, "v(q_n)": [3.2] * 31})
-    upset, _, why = seu.verdict(NOT_FINISHED, raw, copies, 1, read)
-    assert upset and "Timestep too small" in why
-
-    # so is a run that stopped early or wrote nothing
-    upset, _, why = seu.verdict(FINISHED, raw, copies, 1, 400e-12)
-    assert upset and "stopped" in why
-    raw.unlink()
-    upset, _, why = seu.verdict(FINISHED, raw, copies, 1, read)
-    assert upset and why == "no output"
-
-
-def test_median_over_three_copies(tmp_path):
-    raw = tmp_path / "strike.raw"
-    write_raw(raw, [0, 1e-12], {"v(q)": [3.6, 3.2], "v(q_n)": [3.2, 3.6], "v(xdut.qb)": [3.6, 3.6], "v(xdut.qb_n)": [3.2, 3.2],
-                                "v(xdut.qc)": [3.6, 3.5], "v(xdut.qc_n)": [3.2, 3.3]})
-    moments, values = seu.margin(seu.read_raw(raw), [("q", "q_n"), ("xdut.qb", "xdut.qb_n"), ("xdut.qc", "xdut.qc_n")], 1)
-    assert values == pytest.approx([0.4, 0.2])
-
-
-THREE = [("q", "q_n"), ("xdut.qb", "xdut.qb_n"), ("xdut.qc", "xdut.qc_n")]
-
-
-@pytest.mark.parametrize("wrong", [0, 2])
-def test_one_copy_left_wrong_is_an_upset(tmp_path, wrong):
-    # the median stays on the stored side, but one copy has not come back
-    raw = tmp_path / "strike.raw"
-    moments = [index * 10e-12 for index in range(31)]
-    vectors = {}
-    for index, (true, complement) in enumerate(THREE):
-        late = 3.2 if index == wrong else 3.6
-        vectors[f"v({true})"] = [3.6] * 10 + [late] * 21
-        vectors[f"v({complement})"] = [3.2] * 10 + [6.8 - late] * 21
-    write_raw(raw, moments, vectors)
-    upset, disturbance, why = seu.verdict(FINISHED, raw, THREE, 1, 290e-12)
-    assert upset and why == ""
-    assert disturbance == pytest.approx(1.0)
-
-
-@pytest.mark.parametrize("late", [3.6 - 0.001, 3.6 + 0.001])
-def test_copy_just_either_side_of_zero_at_the_read_time(tmp_path, late):
-    raw = tmp_path / "strike.raw"
-    moments = [index * 10e-12 for index in range(31)]
-    vectors = {"v(q)": [3.6] * 31, "v(q_n)": [3.2] * 31, "v(xdut.qb)": [3.6] * 31, "v(xdut.qb_n)": [3.2] * 31,
-               "v(xdut.qc)": [3.6] * 31, "v(xdut.qc_n)": [3.2] * 10 + [late] * 21}
-    write_raw(raw, moments, vectors)
-    upset, _, _ = seu.verdict(FINISHED, raw, THREE, 1, 290e-12)
-    assert upset == (late > 3.6)
+def test_printed():
+    text = "ngspice 12 -> print v(q)[last] v(xdut.qb)[last]\nv(q)[last] = 3.599625e+00\nv(xdut.qb)[last] = 3.2e+00\n"
+    assert seu.printed(text, ["v(q)[last]", "v(xdut.qb)[last]"]) == [3.599625, 3.2]
+    with pytest.raises(BenchError, match="gives no value"):
+        seu.printed(text.replace("3.2e+00", "3.2#e+00"), ["v(q)[last]"])
+    with pytest.raises(BenchError, match="gives no value"):
+        seu.printed(text.replace("3.2e+00", "nan"), ["v(q)[last]"])
+    with pytest.raises(BenchError, match=r"no value of v\(xdut.qb\)"):
+        seu.printed(text.split("\nv(xdut.qb)")[0], ["v(q)[last]", "v(xdut.qb)[last]"])
 
 
 def test_currents():
@@ -297,14 +376,28 @@ def test_currents():
     assert seu.currents(text, devices) == [9.9121608703e-04, 5.0e-04]
     with pytest.raises(BenchError, match="gives no current"):
         seu.currents(text.replace("9.9121608703e-04", "9.91216#8703e-04"), devices)
-    with pytest.raises(BenchError, match="gives no current"):
-        seu.currents(text.replace("5.0e-04", "nan"), devices)
     with pytest.raises(BenchError, match="no current of @q.xdut.xqt2"):
         seu.currents(text.split("\n@q.xdut.xqt2")[0], devices)
 
 
+def test_read_window(tmp_path):
+    path = tmp_path / "window.txt"
+    path.write_text(" 1.0e-10  4.0e-01  3.9e-01 \n 1.02e-10  4.1e-01  3.8e-01 \n")
+    assert seu.read_window(path, 2) == ([1.0e-10, 1.02e-10], [[0.4, 0.41], [0.39, 0.38]])
+    for text, message in (("", "wrote no window"), (" 1.0e-10  4.0e-01\n 1.02e-10  4.1e-01\n", "does not hold time and 2"),
+                          (" 1.0e-10  4.0e-01  3.9e-01 \n", "fewer than two"),
+                          (" 1.0e-10  4.0e-01  3.9e-01 \n 1.02e-10  4.1e-01  nan \n", "does not hold"),
+                          (" 1.0e-10  4.0e-01  3.9e-01 \n 1.02e-10  4.1e-0x  3.8e-01 \n", "not a row of numbers")):
+        path.write_text(text)
+        with pytest.raises(BenchError, match=message):
+            seu.read_window(path, 2)
+    path.unlink()
+    with pytest.raises(BenchError, match="wrote no window"):
+        seu.read_window(path, 2)
+
+
 # ------------------------------------------------------------------------------
-# search
+# search and figures
 # ------------------------------------------------------------------------------
 
 def strike_below(threshold, unfinished=math.inf):
@@ -340,7 +433,8 @@ def test_search_no_upset():
     strike, charges = strike_below(math.inf)
     seu.search(case, strike)
     assert charges == list(map(float, seu.LADDER))
-    assert case.critical == seu.LADDER[-1] and not case.upset
+    assert case.critical is None and not case.upset
+    assert seu.charge_text(case.critical) == ">1280"
 
 
 def test_unfinished_strike_counts_as_upset():
@@ -360,10 +454,30 @@ def test_chosen_and_figures():
 
     searched[0].upsets.update({40.0: True, 30.0: True})
     searched[1].upsets.update({40.0: True, 20.0: False, 25.0: True})
-    lines, least = seu.figures(searched, 42, 1.5)
-    assert dict(lines) == {"qcrit_min_fc": 25, "qcrit_c_fc": 30, "qcrit_e_fc": 25, "qcrit_b_fc": 1280, "qcrit_d_fc": 1280,
-                           "seu_runs": 42, "seu_seconds": 1.5}
+    lines, least = seu.figures(searched, found, 42, 1.5)
+    assert dict(lines) == {"qcrit_min_fc": 25, "qcrit_c_fc": 30, "qcrit_e_fc": 25, "seu_runs": 42, "seu_seconds": 1.5}
     assert least.net == "e"
+
+
+@pytest.mark.parametrize("order", [(60.0, 75.0), (75.0, 60.0)])
+def test_output_figure_is_the_least_of_the_output_pair(order):
+    found = [seu.Case(net, net.lower(), f"istrike{index}", 1, -1, on_output=True) for index, net in enumerate(("Q", "Q_N"))]
+    for case, charge in zip(found, order):
+        case.outputs.update({charge: True, charge / 2: False})
+    held = seu.Case("c2", "xdut.c2", "istrike9", 1, 1)
+    held.upsets[100.0] = False
+    lines, least = seu.figures([held], found + [held], 12, 1.0)
+    assert dict(lines) == {"qout_min_fc": 60.0, "seu_runs": 12, "seu_seconds": 1.0}
+    assert least is None
+
+
+def test_nothing_upset_prints_no_charge():
+    """A cell whose searched cases all hold up to 1.28 pC has no qcrit figure at all, never 1280."""
+    held = seu.Case("c2", "xdut.c2", "istrike9", 1, 1)
+    for rung in seu.LADDER:
+        held.upsets[float(rung)] = False
+    lines, least = seu.figures([held], [held], 8, 1.0)
+    assert "qcrit_min_fc" not in dict(lines) and least is None
 
 
 # ------------------------------------------------------------------------------
@@ -409,8 +523,8 @@ done
 
 
 @pytest.mark.parametrize("trigger, reply, message", [
-    ("print", 'echo "@q.xdut.xqt.qnpn13g2[ic] = 9.91e-0#4"', "gives no current"),
-    ("print", 'echo "@q.xdut.xqt.qnpn13g2[ic]"', "gives no current"),
+    ("print", 'echo "v(d)[last] = 3.59#9"', "gives no value"),
+    ("print", 'echo "v(d)[last]"', "printed no value of v(d)[last]"),
     ("tran", "kill -SEGV $$", "ngspice stopped"),
 ])
 def test_garbled_or_crashed_ngspice(tmp_path, trigger, reply, message):
@@ -443,7 +557,7 @@ def test_latch_weakest_node(runs):
     assert least == pytest.approx(29.5, rel=0.2)
     assert least == outcome.figures["qcrit_c2_fc"] == min(value for name, value in outcome.figures.items() if name.startswith("qcrit_"))
     assert weakest(outcome).startswith("* weakest: c2, stored 1, pulled up, ")
-    assert outcome.figures["seu_runs"] > len(outcome.cases) == len(seu.cases(latch()))
+    assert outcome.figures["seu_runs"] > len(outcome.cases) == len(seu.cases(latch(), latch_roles()))
 
 
 def test_rc_node_against_hand_figure(runs):
@@ -482,34 +596,221 @@ def test_unfinished_strike_in_a_run(runs):
 
 
 # ------------------------------------------------------------------------------
-# a strike that ngspice stops once
+# trains, quiet runs and the solver, against a scripted ngspice
 # ------------------------------------------------------------------------------
 
-class FakeSim:
-    """Answers the bench's commands and writes a held strike.raw, stopping the first `stops` transients."""
+class Scripted:
+    """Stands in for ngspice in pipe mode: a held cell whose nets keep their
+    quiet values, but for a drift planted over a span of time, copy B wrong
+    from a planted time on, and quiet runs that fail or do not hold."""
 
-    def __init__(self, folder, stops):
-        self.folder, self.stops, self.steps = folder, stops, []
+    def __init__(self, folder, drift=(), wrong_from=math.inf, quiet_fails=False, quiet_flips=False):
+        self.folder, self.drift, self.wrong_from = Path(folder), drift, wrong_from
+        self.quiet_fails, self.quiet_flips = quiet_fails, quiet_flips
+        self.time, self.stop, self.stored, self.quiet = 0.0, None, 1, False
+        self.commands, self.log = [], type("Log", (), {"name": "ngspice.log"})()
+
+    def value(self, name):
+        true = name in ("v(q)[last]", "v(xdut.qa)[last]", "v(xdut.qb)[last]", "v(xdut.qc)[last]")
+        complement = name.replace("_n)", ")") != name and name.replace("_n)", ")") in (
+            "v(q)[last]", "v(xdut.qa)[last]", "v(xdut.qb)[last]", "v(xdut.qc)[last]")
+        high = (true and self.stored) or (complement and not self.stored)
+        if self.quiet and self.quiet_flips:
+            high = not high
+        value = 3.6 if high else 3.2 if (true or complement) else 2.0
+        start, end, size = self.drift or (0, 0, 0)
+        return value + (size if start <= self.time <= end and name == "v(xdut.c2)[last]" else 0.0)
+
+    def window(self, path, count):
+        sign = 1 if self.stored else -1
+        rows = []
+        for point in range(201):
+            moment = self.time - (200 - point) * 2e-12
+            copies = [0.4, -0.4 if moment >= self.wrong_from else 0.4, 0.4]
+            rows.append([moment] + [sign * value for value in copies[:count - 1]] + [sign * 0.44])
+        path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
 
     def ask(self, *commands):
-        if commands[0].startswith("tran"):
-            self.steps.append(float(commands[0].split()[1]))
-            moments = [index * 10e-12 for index in range(61)]
-            write_raw(self.folder / "strike.raw", moments, {"v(q)": [3.6] * 61, "v(q_n)": [3.2] * 61})
-            if len(self.steps) <= self.stops:
-                return NOT_FINISHED
-        return FINISHED
+        answer = []
+        for command in commands:
+            self.commands.append(command)
+            words = command.split()
+            if command.startswith("alterparam stored="):
+                self.stored = int(command.split("=")[1])
+            elif command.startswith("stop when time >"):
+                self.stop = float(words[-1])
+            elif command == "delete all":
+                self.stop = None
+            elif words[0] == "tran":
+                self.quiet = self.stop is None
+                if self.quiet and self.quiet_fails:
+                    answer.append("doAnalyses: TRAN:  Timestep too small; time = 1e-13, timestep = 1e-24")
+                    answer.append("tran simulation(s) aborted")
+                self.time = float(words[2]) if self.quiet else self.stop + 1e-15
+            elif command == "resume":
+                self.time = self.stop + 1e-15
+            elif command.startswith("print time[last]"):
+                answer.append(f"time[last] = {self.time:.9e}")
+            elif command.startswith("print length(time)"):
+                answer.append("length(time) = 300")
+            elif command.startswith("print @"):
+                answer += [f"{name} = 3.3e-04" for name in words[1:]]
+            elif command.startswith("print v("):
+                answer += [f"{name} = {self.value(name):.9e}" for name in words[1:]]
+            elif words[0] == "wrdata":
+                self.window(self.folder / words[1], len(words) - 2)
+            elif command == "echo plot $curplot":
+                answer.append("plot unknown1" if any(c == "setplot new" for c in self.commands[-12:]) else "plot tran1")
+        return "\n".join(answer)
 
     check = ask
 
+    def close(self):
+        pass
 
-@pytest.mark.parametrize("stops, upset, failed, retried", [(1, False, [], [100.0]), (2, True, [100.0], [])])
-def test_stopped_strike_is_run_again_at_a_finer_step(tmp_path, stops, upset, failed, retried):
-    bench = seu.Bench.__new__(seu.Bench)
-    bench.folder, bench.copies, bench.step, bench.stored = tmp_path, [("q", "q_n")], 1e-12, 1
-    bench.tail, bench.strikes, bench.vectors = {1: 1e-3}, 0, "v(q) v(q_n)"
-    sim = FakeSim(tmp_path, stops)
-    case = seu.Case("q", "q", "istrike0", 1, -1)
-    assert bench.strike(sim, case, 100.0)[0] == upset
-    assert sim.steps == [1e-12, 0.25e-12]
-    assert (case.failed, case.retried, bench.strikes) == (failed, retried, 2)
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        pass
+
+
+VOTED = """
+.subckt voted D D_N CLK CLK_N Q Q_N VB VCC VEE
+XQT   nt    VB    VEE   sub! npn13G2 Nx=1
+XQA   qa    c2    nt    sub! npn13G2 Nx=1
+XQAN  qa_n  c2    nt    sub! npn13G2 Nx=1
+XQB   qb    c2    nt    sub! npn13G2 Nx=1
+XQBN  qb_n  c2    nt    sub! npn13G2 Nx=1
+XQC   qc    c2    nt    sub! npn13G2 Nx=1
+XQCN  qc_n  c2    nt    sub! npn13G2 Nx=1
+XQO   Q     qa    nt    sub! npn13G2 Nx=1
+XQON  Q_N   qa_n  nt    sub! npn13G2 Nx=1
+XQD   VCC   D     c2    sub! npn13G2 Nx=1
+.ends
+"""
+VOTED_COPIES = (("qa", "qa_n"), ("qb", "qb_n"), ("qc", "qc_n"))
+
+
+def voted():
+    cell = read_circuit(VOTED).subcircuits["voted"]
+    return cell, seu.roles(cell.ports, ("CLK", "CLK_N"), ("Q", "Q_N"), [Held(0, VOTED_COPIES)])
+
+
+def scripted_bench(tmp_path, monkeypatch, **planted):
+    made = []
+
+    def start(deck, folder, log="ngspice.log"):
+        made.append((Path(deck).name, Scripted(folder, **planted.get(Path(deck).name, planted.get("any", {})))))
+        return made[-1][1]
+
+    monkeypatch.setattr(seu, "Ngspice", start)
+    cell, roles = voted()
+    bench = seu.open_state("voted", cell, roles, 0, [tmp_path / "header.spice"], tmp_path, 2e-12, True)
+    return bench, made
+
+
+def strike_all(bench, cell, roles, charge=100.0, stored=1):
+    found = [case for case in seu.cases(cell, roles) if case.stored == stored][:4]
+    return found, [bench.strike(case, charge) for case in found]
+
+
+def transients(sim):
+    return [command for command in sim.commands if command.startswith("tran ") and "1e-06" in command]
+
+
+def test_a_held_train_runs_in_one_transient(tmp_path, monkeypatch):
+    bench, made = scripted_bench(tmp_path, monkeypatch)
+    cell, roles = voted()
+    found, verdicts = strike_all(bench, cell, roles)
+    sim = made[-1][1]
+    assert [upset for upset, _ in verdicts] == [False] * 4
+    assert len(transients(sim)) == 1 and bench.trains_run == 1 and bench.strikes == 4
+    assert bench.solver == "klu" and [name for name, _ in made] == ["seu_0_klu.sp"]
+
+    # each strike armed 500 ps after the last, its read time first
+    stops = [float(command.split()[-1]) for command in sim.commands if command.startswith("stop when")]
+    read = seu.read_delay(100.0, 3.3e-4)
+    assert stops[0] == pytest.approx(seu.START + read)
+    assert stops[1:3] == pytest.approx([seu.START + seu.SPACING - 1e-12, seu.START + seu.SPACING + read])
+
+
+@pytest.mark.parametrize("size, split", [(1.9e-3, False), (2.1e-3, True)])
+def test_a_train_split_by_a_planted_residue(tmp_path, monkeypatch, size, split):
+    """c2 stands off its quiet value just before the third strike."""
+    third = seu.START + 2 * seu.SPACING
+    bench, made = scripted_bench(tmp_path, monkeypatch, any={"drift": (third - 5e-12, third, size)})
+    cell, roles = voted()
+    found, verdicts = strike_all(bench, cell, roles)
+    assert len(transients(made[-1][1])) == (2 if split else 1)
+    assert [upset for upset, _ in verdicts] == [False] * 4
+
+
+def test_a_train_ends_after_an_upset(tmp_path, monkeypatch):
+    """Copy B wrong after the second strike: that strike upsets, and the third begins a transient of its own."""
+    bench, made = scripted_bench(tmp_path, monkeypatch, any={"wrong_from": seu.START + seu.SPACING + 100e-12})
+    cell, roles = voted()
+    found, verdicts = strike_all(bench, cell, roles)
+    assert [upset for upset, _ in verdicts][:2] == [False, True]
+    assert len(transients(made[-1][1])) >= 2
+
+
+def test_a_failing_quiet_run_is_an_error(tmp_path, monkeypatch):
+    with pytest.raises(BenchError, match="stored 1 is not held"):
+        scripted_bench(tmp_path, monkeypatch, any={"quiet_flips": True})
+
+
+def test_klu_failure_falls_back_to_the_default_solver(tmp_path, monkeypatch):
+    bench, made = scripted_bench(tmp_path, monkeypatch, **{"seu_0_klu.sp": {"quiet_fails": True}})
+    assert bench.solver == "default" and [name for name, _ in made] == ["seu_0_klu.sp", "seu_0_default.sp"]
+    assert ".option klu" in (tmp_path / "seu_0_klu.sp").read_text()
+    assert ".option klu" not in (tmp_path / "seu_0_default.sp").read_text()
+    assert ".option gminfactor=3" in (tmp_path / "seu_0_default.sp").read_text()
+
+
+def test_no_solver_finds_the_operating_point(tmp_path, monkeypatch):
+    with pytest.raises(BenchError, match="no solver finds the operating point"):
+        scripted_bench(tmp_path, monkeypatch, any={"quiet_fails": True})
+
+
+def test_deck_drives_the_table_pins(tmp_path):
+    cell, roles = voted()
+    text = seu.deck_text("voted", roles, roles.held[0], [tmp_path / "h.spice"], {"istrike0": "xdut.c2"}, "klu", ["xdut.c2"])
+    assert "xdut       d d_n clk clk_n q q_n vb vcc 0  voted" in text
+    assert re.search(r"(?m)^vclock +vcc +clock0 +0.4$", text) and re.search(r"(?m)^vclock_n +vcc +clock0_n +0$", text)
+    assert re.search(r"(?m)^xload +q +q_n ", text)
+    assert "v(xdut.qa)={vdd - 0.4*(1 - stored)}" in text and ".save v(xdut.c2)" in text
+
+
+# ------------------------------------------------------------------------------
+# trains against single strikes
+# ------------------------------------------------------------------------------
+
+def pair(name, train_reads, single_reads, train_upset=False, single_upset=False):
+    return agree.Pair(name, 100.0, (train_upset, False, train_reads), (single_upset, False, single_reads))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_picks_the_largest_read_difference(order):
+    pairs = [pair("a", [0.400, 0.380], [0.401, 0.380]), pair("b", [0.400, 0.380], [0.400, 0.3849])][::order]
+    count, differs, largest, worst = agree.summary(pairs)
+    assert (count, differs, worst.name) == (2, 0, "b") and largest == pytest.approx(4.9e-3)
+
+
+@pytest.mark.parametrize("train_upset, single_upset", [(True, False), (False, True)])
+def test_agreement_counts_a_differing_decision(train_upset, single_upset):
+    pairs = [pair("a", [0.4], [0.4], train_upset, single_upset), pair("b", [0.4], [0.4])]
+    assert agree.summary(pairs)[1] == 1
+
+
+def test_agreement_of_garbled_runs_fails():
+    with pytest.raises(BenchError, match="read 2 and 1 copies"):
+        pair("a", [0.4, 0.4], [0.4]).read_difference
+    with pytest.raises(BenchError, match="no strike was made both ways"):
+        agree.summary([])
+    case = seu.Case("c2", "xdut.c2", "istrike9", 1, 1)
+    with pytest.raises(BenchError, match="was not struck at 100 fC"):
+        agree.outcome(case, 100.0)
+    case.upsets[100.0] = False
+    with pytest.raises(BenchError, match="was not struck in the single run"):
+        agree.compare([case], [], set(), 100.0)
