@@ -814,3 +814,21 @@ def test_agreement_of_garbled_runs_fails():
     case.upsets[100.0] = False
     with pytest.raises(BenchError, match="was not struck in the single run"):
         agree.compare([case], [], set(), 100.0)
+
+
+def test_agreement_strikes_the_named_cases():
+    """The single run takes the train run's picks, whatever its own screen would pick."""
+    found = [seu.Case(net, net, f"istrike{index}", 1, -1) for index, net in enumerate("abcd")]
+    struck = []
+
+    class Stub:
+        def strike(self, case, charge):
+            struck.append((case.net, charge))
+            case.upsets[charge] = False
+            return False, {"a": 0.1, "b": 0.9, "c": 0.5, "d": 0.3}[case.net]
+
+    picked = agree.strikes(Stub(), found, 100.0, {found[1].name})
+    assert [case.net for case in picked] == ["b"]
+    assert struck[4:] == [("b", 640.0), ("b", 1280.0)]
+    struck.clear()
+    assert [case.net for case in agree.strikes(Stub(), found, 100.0)] == ["a", "d", "c"]

@@ -78,7 +78,7 @@ TABLE = (
     Cell(
         name="cml_latch_2",
         function="D latch, transparent while CLK is high, triple current-voted",
-        tail="3 x 1 mA",
+        tail="3 x 1 mA, output 1 mA",
         ports=(Port("D", "INPUT", "SIGNAL"), Port("D_N", "INPUT", "SIGNAL"),
                Port("CLK", "INPUT", "SIGNAL"), Port("CLK_N", "INPUT", "SIGNAL"),
                Port("Q", "OUTPUT", "SIGNAL"), Port("Q_N", "OUTPUT", "SIGNAL"),

@@ -42,11 +42,12 @@ def outcome(case, charge):
     return case.upsets[charge], case.outputs.get(charge, False), case.reads.get(charge, [])
 
 
-def strikes(bench, found, screen):
-    """The screen of every case, then the top two rungs of the cases that the screen picks."""
+def strikes(bench, found, screen, names=None):
+    """The screen of every case, then the top two rungs of the cases that the
+    screen picks, or of the cases named, so that both runs strike the same."""
     for case in sorted(found, key=lambda case: -case.stored):
         case.disturbance = bench.strike(case, screen)[1]
-    picked = seu.chosen(found)
+    picked = seu.chosen(found) if names is None else [case for case in found if case.name in names]
     for case in sorted(picked, key=lambda case: -case.stored):
         for charge in RUNGS:
             bench.strike(case, charge)
@@ -81,7 +82,7 @@ def main(argv=None):
     try:
         setup = seu.prepare(arguments)
         cell, roles = setup.subcircuit, setup.roles
-        runs, timing = {}, {}
+        runs, timing, names = {}, {}, None
         for method, step, trains in (("train", TRAIN_STEP, True), ("single", SINGLE_STEP, False)):
             folder = setup.folder / method
             folder.mkdir(parents=True, exist_ok=True)
@@ -91,13 +92,14 @@ def main(argv=None):
                 mine = [case for case in seu.cases(cell, roles) if case.state == state]
                 bench = seu.open_state(setup.name, cell, roles, state, setup.includes, folder, number(step), trains)
                 with bench.sim:
-                    chosen = strikes(bench, mine, arguments.charges)
+                    chosen = strikes(bench, mine, arguments.charges, names)
                     bench.end()
                     count += bench.strikes
                 found += mine
                 picked += chosen
             runs[method] = (found, picked)
             timing[method] = (count, time.monotonic() - began)
+            names = {case.name for case in picked}
         trained, picked = runs["train"]
         pairs = compare(trained, runs["single"][0], {case.name for case in picked}, arguments.charges)
         count, differs, largest, worst = summary(pairs)

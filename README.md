@@ -12,7 +12,7 @@ The table lists the cells of the cell table. A cell that is not drawn yet has it
 |---|---|---|---|---|
 | cml_bias | tail bias VB from the reference current IREF | | IREF, VB, VCC, VEE | 23.04 x 30.24 |
 | cml_buf_2 | buffer, Y = A | 1 mA | A A_N, Y Y_N, VB, VCC, VEE | 24.96 x 30.24 |
-| cml_latch_2 | D latch, transparent while CLK is high, triple current-voted | 3 x 1 mA | D D_N, CLK CLK_N, Q Q_N, VB, VCC, VEE | 428.16 x 30.24 |
+| cml_latch_2 | D latch, transparent while CLK is high, triple current-voted | 3 x 1 mA, output 1 mA | D D_N, CLK CLK_N, Q Q_N, VB, VCC, VEE | 428.16 x 30.24 |
 
 The cell table in twinrail/cells.py lists each cell's function, ports with their directions, guard ring, benches and sign-off keys, and the Makefile, the tests and the sign-off configuration read their cells from it. A new cell is a row in that table with its own sources: the schematic and symbol (xschem/CELL.sch, xschem/CELL.sym), the layout generator (layout/CELL.py, once it is drawn, with drawn=True), the Verilog model (verilog/CELL.v) and its test cases (tests/cases/schematics/CELL.toml, tests/cases/benches/figures/CELL.toml).
 
@@ -38,7 +38,7 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 | xschem/ | schematics and symbols, the source of every circuit; a generator such as xschem/cml_latch_2.py writes the schematic of a cell too regular to draw by hand, and signoff's rebuilt check holds the committed one equal to its output |
 | layout/ | one klayout.db generator for each cell |
 | twinrail/ | the Python package: the cell and layer tables, template numbers and checker, drawing helpers and E2CL blocks, LEF writer, bench post-processing, kit LVS runner, current-density and output-pair checks |
-| benches/ | ngspice decks that signoff runs on the extracted netlists; twinrail/benches/seu.py is the charge-injection bench of the storage cells |
+| benches/ | ngspice decks that signoff runs on the extracted netlists; twinrail/benches/seu.py is the charge-injection bench of the storage cells, and twinrail/benches/agree.py compares its strike trains with single strikes |
 | lef/, verilog/ | committed views; lef/ is written by twinrail/lef.py and held equal to the rebuilt one |
 | signoff/ | the sign-off configuration, the locked limits and the pending list; signoff/cml_latch_2.toml holds the benches of the voted latch's design study (`signoff sim signoff/cml_latch_2.toml BENCH`) |
 | doc/ | datasheet sections and the design review table |
