@@ -14,8 +14,9 @@ specification without simulation, and each of its cases has since been
 decided by the shortest simulation on the drawn cells (Section 2). The plan's
 later findings DR-12 to DR-24 are in Section 3, the review of the revised
 row template as drawn in Section 4, the review of the voted latch's design in
-Section 5, and the plan's findings DR-25 to DR-34 on the voted latch as
-designed in Section 6.
+Section 5, the plan's findings DR-25 to DR-34 on the voted latch as
+designed in Section 6, and the review of the latch's voted output stage in
+Section 7.
 
 1. Findings of the first review
 -------------------------------
@@ -515,14 +516,16 @@ of signoff/cml_latch_2.toml.
        copy is A, Q and Q_N stay under half their swing for 1.2 ns to
        1.4 ns, against about 0.11 ns for 100 fC on Q itself.
      - serious
-     - None yet. The stored state returns and the seu bench follows the
-       plan's definition of an upset, so the case is listed rather than
-       gated. A faster bias network that keeps DR-23's protection, or an
-       output stage voted by all copies, would mend it.
-     - The vbstrike bench at tt_27 and ss_125, -40 C and 125 C, on the cell
-       (2026-12-20): copy A at 0.7 mV to 1.5 mV at the read time, Q under
-       half swing for 1202 ps to 1364 ps, against 113 ps to 123 ps for 100 fC
-       on Q. Pending row twinrail:latch:vb_dropout.
+     - Q and Q_N are now driven by an output stage voted by all three copies
+       (Section 7), so a copy whose tails stop takes one third of the
+       stage's current off the output.
+     - The vbstrike bench found copy A at 0.7 mV to 1.5 mV at the read time
+       and Q under half swing for 1202 ps to 1364 ps on the loop before the
+       change (tt_27 and ss_125, -40 C and 125 C). With the voted output
+       stage, Q keeps 59% of its static differential at the read time
+       (vbstrike, tt_27, 125 C, schematic), and the seu bench, which now
+       judges the output pair by half its static differential, holds each
+       VB node above 100 fC (doc/cells.md, Section 3.4).
    * - VL-3
      - The clock pins, driven by a 1 mA cml_buf_2, flip the latch at
        72.5 fC at both temperatures.
@@ -588,16 +591,22 @@ method, which are not built yet, and stand on the pending list.
        time, which the sign-only rule passes.
      - serious
      - The output pair is upset below half its static differential.
-     - Not built: pending rows twinrail:latch:vb_dropout and
-       twinrail:seu:method.
+     - The seu bench judges the output pair by half its static differential
+       at the read time and by 5 ps across zero (twinrail/benches/seu.py,
+       tests/test_seu.py), and Q and Q_N come from a voted output stage
+       (Section 7). The VB nodes' critical charges of every variant tried
+       are in doc/cells.md, Section 3.4.
    * - DR-28
      - KLU finds no operating point of a latch driven by two parallel clock
        buffers at -40 C.
      - moderate
      - A failed quiet run is an error; KLU falls back to the default solver.
      - The seu bench stops with an error when a stored state's quiet run
-       does not hold it (twinrail/benches/seu.py), which no test plants yet.
-       Not built: the fallback, pending row twinrail:seu:method.
+       does not hold it, runs a held state whose KLU operating point fails
+       with the default solver, and prints each held state's solver
+       (twinrail/benches/seu.py). tests/test_seu.py plants a quiet run that
+       does not hold, a KLU failure that falls back, and a state that no
+       solver finds, against a scripted ngspice.
    * - DR-29
      - A strike 15 ps before the clock edge holds one copy transparent into
        the hold phase.
@@ -609,14 +618,19 @@ method, which are not built yet, and stand on the pending list.
        its time.
      - serious
      - Strikes of a state as a train in one transient, with gminfactor=3.
-     - Measured: the seu bench of the extracted latch overruns the signoff
-       stage's budget on 2 cores (doc/budget.md). Not built: pending rows
-       twinrail:seu:reuse, twinrail:seu:method and twinrail:budget:signoff.
+     - The seu bench strikes in trains with gminfactor=3 and a 2 ps step
+       (twinrail/benches/seu.py), and prints its strikes, transients and
+       time at each temperature. The agreement with single strikes is in
+       doc/cells.md, Section 3.3, and the time on 2 cores in doc/budget.md.
    * - DR-31
      - Strikes 500 ps apart strike again before a large strike is read.
      - serious
      - Each strike 50 ps after the previous read time.
-     - Not built with the trains: pending row twinrail:seu:reuse.
+     - The next strike of a train starts 50 ps after the read time and never
+       sooner than 500 ps after the last strike (tests/test_seu.py, the
+       next-strike and train cases). The agreement run compares trains with
+       single strikes at the screen charge and at 640 fC and 1.28 pC
+       (doc/cells.md, Section 3.3).
    * - DR-32
      - One-to-one slave drive lets Q follow master copy A, and two copies
        2 um apart can both be struck.
@@ -625,9 +639,9 @@ method, which are not built yet, and stand on the pending list.
        from the others.
      - twinrail/templatecheck.py holds the drawn cells' domains 10 um apart
        (tests/test_template.py); cml_latch_2's copies stand at least
-       23.09 um apart. Not built: the hardening deck's third rule and its
-       fault (twinrail:hardening, twinrail:fault:copy_spacing) and the
-       output pair rule (twinrail:seu:method).
+       23.09 um apart. The seu bench judges the output pair by the rule of
+       the plan. Not built: the hardening deck's third rule and its fault
+       (twinrail:hardening, twinrail:fault:copy_spacing).
    * - DR-33
      - The demonstrator clocked its voted flip-flops from cml_ckbuf_2.
      - serious
@@ -640,3 +654,79 @@ method, which are not built yet, and stand on the pending list.
      - 2 mA cells split the tail into two halves on their own stacks.
      - Not built: pending rows twinrail:cell:cml_buf_4 and
        twinrail:cell:cml_ckbuf_4. ``make density`` holds every drawn cell.
+
+7. Review of the voted output stage
+-----------------------------------
+
+The strict output rule of the plan's charge-injection study (Section 9.2)
+judges Q and Q_N by half their static differential at the read time and by
+5 ps across zero. With Q and Q_N on copy A's collectors, 100 fC pulling copy
+A's VB node down left them 1.2 mV apart at the read time, and 100 fC pulling
+copy A's L2 clock node up drove them to -505 mV for 146 ps, because copy A
+alone goes transparent (tt, 125 C, schematic). Q and Q_N were therefore moved
+onto a stage of three pairs of a third each, pair X read from copy X's own
+hold followers and biased from copy X's VB node, on one load pair. A reviewer
+who had no part in the change worked cases on the schematic with the kit's
+models, given the specification, the plan and the change. Its findings are
+given in Table 7 (OS for output stage).
+
+.. list-table:: Table 7. Findings on the voted output stage
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OS-1
+     - The stage's tails stood two base-emitter drops below VCC, with no
+       diode between the pair and the tail, and ran at VCE 2.18 V at ss,
+       125 C and 3.78 V, over the 1.6 V rule, drawing about 20% of their
+       current from avalanche.
+     - serious
+     - A diode-connected npn13G2 between each pair and its tail, as in
+       cml_buf_2.
+     - The dc bench: the latch's worst VCE is 1.439 V at tt_27, 125 C and
+       3.78 V on the schematic (doc/cells.md, Section 3.2, and the CI run).
+   * - OS-2
+     - Two latches as a divide-by-two failed 30 GHz at every corner and
+       temperature, and below 20 GHz at ss, 125 C and 3.42 V, because the
+       output pairs were driven by the hold followers' 0.11 mA to 0.14 mA.
+     - serious
+     - Each copy's own hold follower pair, which drives the output pair,
+       runs at the data followers' size (rppd 1 um by 22.9 um). The divider
+       then divides 24 GHz and fails 26 GHz at ss_125 and 125 C, against
+       30 GHz for the loop without the stage. Not recovered: a cml_dff_2
+       drives its slave from the master's copies, so one output stage stands
+       in its loop, and the rate is that cell's design.
+     - The divider bench swept at ss_125 (doc/cells.md, Section 3.4).
+       Pending row cml:spec:toggle_fmax.
+   * - OS-3
+     - 200 fC pushing faa_n up lifted it above VCC and saturated QOAP, and
+       Q - Q_N crossed zero for 56 ps while every copy stayed right
+       (tt, 125 C); the output critical charge on that node lay between
+       150 fC and 200 fC.
+     - moderate
+     - Mended by the diode of OS-1 and the followers of OS-2 together,
+       with which the reviewer saw Q at +289 mV at 200 fC on faa_n.
+     - The seu bench strikes faa_n and faa both ways in every run and
+       searches it where it is upset or among the most disturbed.
+   * - OS-4
+     - The change claimed that about two thirds of the swing survive one
+       wrong copy, where one third of the stage steers against the other
+       two and leaves about one third (95.6 mV of 436 mV with ca2 pushed up
+       at 125 C).
+     - minor
+     - Corrected in doc/cells.md, Section 3. A copy that is still wrong at
+       the read time fails the half-differential rule.
+     - The seu bench's output pair rule.
+
+The reviewer found these sound on the schematic: the stage's levels and
+swing (391 mV to 490 mV) with its output pair's base-collector junction
+reversed; 100 fC on every node of copy A's share at tt, 125 C and -40 C,
+with no crossing of zero and Q at 59% of its static differential at the read
+time for vba pulled down; 100 fC on the stage's own emitter and degeneration
+nodes; and that no net of the stage reaches two copies' shares. It did not
+run the extracted netlist, copies B and C, the stored 0, the ss corner for
+strikes, or clocked strikes.

@@ -86,69 +86,76 @@ The extracted netlist gives 3.953 fF of wiring capacitance on Y and 4.012 fF on 
 
 ## 3 cml_latch_2
 
-cml_latch_2 is a series-gated D latch, transparent while CLK is high, built as three storage copies A, B and C that vote in current. The schematic is written by xschem/cml_latch_2.py, which also holds the variants of Section 3.4, and the layout by layout/cml_latch_2.py. The figures of Sections 3.2 and 3.3 are those of the extracted netlist, beside those of the schematic, and the design figures of Sections 3.4 and 3.5 are those of the schematic.
+cml_latch_2 is a series-gated D latch, transparent while CLK is high, built as three storage copies A, B and C that vote in current, with Q and Q_N driven by an output stage that all three copies vote on. The schematic is written by xschem/cml_latch_2.py, which also holds the variants of Section 3.4, and the layout by layout/cml_latch_2.py. The figures of Sections 3.2 and 3.3 are those of the extracted netlist, beside those of the schematic, and the design figures of Sections 3.4 and 3.5 are those of the schematic.
 
 Each copy has its own pair of 400 ohm rppd loads and 1 mA of tail current, split into three tails, one for each third of the copy. A third is a clock pair at L2 whose CLK side feeds the copy's data pair and whose CLK_N side feeds a hold pair of its own. The hold pair of third k in copy X takes its bases from a follower pair on copy k's collectors, so every copy is held one third by A, one by B and one by C, and a copy that is wrong in one of them is still restored by the other two. The three clock pairs of a copy share its one data pair, and the two data followers are shared by all copies, because a data pair carries no current in hold.
 
-The parts of each copy are listed below, with the currents of the dc bench in hold (xschem netlist, tt, 27 C, 3.78 V).
+The output stage has three pairs of a third each on one pair of 400 ohm loads. Pair X takes its bases from copy X's own hold followers and its tail bias from copy X's isolated VB node, and its tail stands on a diode below the pair, as in cml_buf_2. A strike that reaches only one copy's share therefore moves only one third of the stage's current. With one copy wrong, its third steers against the other two and Q keeps about one third of its static differential with the right sign, and with one copy's tails stopped Q keeps about two thirds. Q and Q_N themselves are a 1 mA output like that of cml_buf_2.
+
+The parts of each copy and of the output stage are listed below, with the currents of the dc bench with copy A held at 1 (`signoff sim signoff/cml.toml dc --schematic`, tt_27, 27 C, 3.78 V, 2026-12-20).
 
 | Part | Devices | Current |
 |---|---|---|
 | Loads | two rppd, 2 um by 2.815 um | 1 mA |
 | Data pair | two npn13G2, bases on the shared data followers | 1 mA while transparent |
 | Thirds | three clock pairs at L2, three hold pairs at L1 | |
-| Tails | three npn13G2 (Nx = 1), rppd degeneration 1 um wide | own third 0.65 um long, 0.421 mA; the two others 1.22 um, 0.294 mA each |
+| Tails | three npn13G2 (Nx = 1), rppd degeneration 1 um wide | own third 0.65 um long, 0.411 mA; the two others 1.22 um, 0.288 mA each |
 | Clock chain | followers at L1 and L2 on both rails, the L2 followers' collectors on a diode below VCC | 0.43 mA and 0.49 mA at L1, 0.29 mA and 0.35 mA at L2 |
-| Hold followers | six, one pair for each third, on the holding copy's collectors, rppd pull-downs 0.5 um by 40 um | 0.146 mA each |
+| Hold followers | six, one pair for each third, on the holding copy's collectors; rppd pull-downs 0.5 um by 40 um, or 1 um by 22.9 um for the copy's own pair, which also drives the output stage | 0.146 mA; the own pair 0.43 mA and 0.49 mA |
 | Bias isolation | rppd 0.5 um by 7.6 um (about 4 kohm) from VB, cmim 8.2 um by 8.2 um (about 100 fF) to VEE | base currents only |
-| Guard rings | a ptap1 ring around each of the seven pairs, 16 um by 9.51 um | |
+| Output third | a pair on the copy's own hold followers, a diode and a tail on the copy's VB node, rppd degeneration 1 um by 0.96 um | 0.332 mA |
+| Guard rings | a ptap1 ring around each of the eight pairs, 16 um by 9.51 um | |
 
-Q and Q_N are copy A's collectors. The copies' stored nets are Q and Q_N, qb and qb_n, and qc and qc_n.
+The copies' stored nets are qa and qa_n, qb and qb_n, and qc and qc_n. Q and Q_N are the output stage's collectors.
 
-A copy's own third carries more current than each of the two thirds that the other copies hold, 0.421 mA against 0.294 mA. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point. With one copy held wrong at 125 C the good copies settle at 155 mV and tip below 85 mV (between 40 mV and 85 mV at ss_125), against 129 mV and a tip near 90 mV with the lighter weights of own_heavy, and at -40 C they settle at 169 mV to 178 mV and tip below 35 mV (held bench, `signoff sim signoff/cml_latch_2.toml held --schematic`). The wrong copy is still restored, because the two good thirds carry more than its own. Section 3.4 gives the variants that were tried.
+A copy's own third carries more current than each of the two thirds that the other copies hold. When one copy has been flipped, each of the other two is then held by its own and the third good copy's share against the wrong copy's smaller share, and its differential stays further from the vote's tipping point. The wrong copy is still restored, because the two good thirds carry more than its own. The held bench (`signoff sim signoff/cml_latch_2.toml held --schematic`) gave the good copies' settling and tipping points on the loop before the output stage was added: 155 mV and below 85 mV at 125 C, and 169 mV to 178 mV and below 35 mV at -40 C. The stage reads the copies' followers and leaves the loop as it was. Section 3.4 gives the variants that were tried.
 
-The pins are listed below. Each pair stands on Metal2 tracks mirrored about the cell's centre line, the true rail on the left. The wiring capacitance is that of the extracted netlist, coupling counted on both nets (`signoff extract`, 2026-12-20).
+The pins are listed below. Each pair stands on Metal2 tracks mirrored about the cell's centre line, the true rail on the left. The wiring capacitance is that of the extracted netlist, coupling counted on both nets (`signoff extract signoff/cml.toml cml_latch_2` of the layout with the voted output stage, 2026-12-20).
 
 | Pin   | Direction | Use    | Layer                     | Track | Wiring (fF) | Function                      |
 |-------|-----------|--------|---------------------------|-------|-------------|-------------------------------|
 | D     | input     | signal | Metal2                    | 14    | 0.88        | true data input, level L0     |
-| D_N   | input     | signal | Metal2                    | 761   | 0.88        | complement data input         |
-| CLK   | input     | signal | Metal2                    | 8     | 30.87       | clock, transparent while high |
-| CLK_N | input     | signal | Metal2                    | 767   | 38.79       | complement clock              |
-| Q     | output    | signal | Metal2                    | 383   | 26.75       | true output, copy A           |
-| Q_N   | output    | signal | Metal2                    | 392   | 26.61       | complement output, copy A     |
+| D_N   | input     | signal | Metal2                    | 877   | 0.87        | complement data input         |
+| CLK   | input     | signal | Metal2                    | 8     | 37.25       | clock, transparent while high |
+| CLK_N | input     | signal | Metal2                    | 883   | 44.96       | complement clock              |
+| Q     | output    | signal | Metal2                    | 437   | 40.31       | true output, voted stage      |
+| Q_N   | output    | signal | Metal2                    | 454   | 40.46       | complement output, voted stage |
 | VB    | input     | analog | Metal5                    |       |             | tail bias from cml_bias       |
 | VCC   | inout     | power  | Metal1, Metal3, TopMetal1 |       |             | supply rail, top edge         |
 | VEE   | inout     | ground | Metal1, Metal3, TopMetal1 |       |             | ground rail, bottom edge      |
 
-The data pins drive only the shared data followers at the two ends of the cell, whose outputs cross the whole cell to the three data pairs, and the clock pins cross it to the three clock chains, each on a Metal5 track of its own with no track beside it. A neighbouring track along that length had put 88 fF on CLK and 114 fF on CLK_N (`signoff extract` of the first layout, 2026-12-20).
+The data pins drive only the shared data followers at the two ends of the cell, whose outputs cross the whole cell to the three data pairs, and the clock pins cross it to the three clock chains, each on a Metal5 track of its own with no track beside it. Q and Q_N collect the three output pairs from the three domains on two Metal5 tracks of their own. A neighbouring track along that length had put 88 fF on CLK and 114 fF on CLK_N (`signoff extract` of the first layout, 2026-12-20).
 
 ### 3.1 Layout
 
-The cell is 372.48 um by 30.24 um (194 sites). Each copy is drawn as a domain of its own, 114.2 um wide, with copy B on the left, copy A in the middle and copy C on the right. A domain holds, left to right, the pull-downs of the hold followers that drive the copy on its left, the copy's two clock chains with its bias isolation resistor and cmim under the chains' diode, its three thirds, its data column, and the pull-downs of the followers that drive the copy on its right. A third is one column of 17.28 um (9 sites): the tail and its degeneration at the bottom, the clock pair in its ring above, and the hold pair in its ring at the top, joined by short vertical wires. The data column holds the data pair in its ring under the copy's two loads, and three of the copy's six hold followers below it. The other three followers stand beside the tails. The shared data followers stand at the two ends of the cell beside the D and D_N pins.
+The cell is 428.16 um by 30.24 um (223 sites). Each copy is drawn as a domain of its own, with copy B on the left, copy A in the middle and copy C on the right, and the domains stand 136.32 um (71 sites) apart. A domain holds, left to right, the pull-downs of the hold followers that drive the copy on its left, the copy's two clock chains with its bias isolation resistor and cmim under the chains' diode, the third held by copy A, the copy's output column, the thirds held by copies B and C, its data column, the pull-downs of its own hold followers, and the pull-downs of the followers that drive the copy on its right. Every column is 17.28 um (9 sites) wide. A third holds the tail and its degeneration at the bottom, the clock pair in its ring above, and the hold pair in its ring at the top, joined by short vertical wires. The output column holds the copy's output pair in its ring at the clock pairs' height, with its bases on the copy's own hold followers. Below the ring stand the output tail with its degeneration and, on the tail's right, the diode QDO that sits between the pair's emitters and the tail to keep the tail's VCE under the 1.6 V limit. As in cml_buf_2, the diode's emitter meets the tail's collector on Metal3 and its collector rises on Metal2 to the pair's emitters. The data column holds the data pair in its ring under the copy's two loads, and three of the copy's six hold followers below it. The other three followers stand beside the tails of the thirds. The shared data followers stand at the two ends of the cell beside the D and D_N pins. The cell holds 24 guard rings, one around each pair.
 
-Only the follower emitters, the data followers' outputs and the clock cross between domains, on Metal5 tracks above and below the VB rail. A copy's stored nets run on two Metal3 buses over the tops of its rings, and the true and complement buses swap places between the second and third thirds, so that both see the same wires and neighbours. Q and Q_N leave copy A's buses on tracks mirrored about the cell's centre line, which falls between copy A's first two thirds. Each hold pull-down, 40 um long, is drawn as two 20 um halves side by side, joined at their tops, with their EXTBlock and SalBlock overlapping. The kit's LVS takes the two halves for one rppd and signoff's LVS joins them in series, while the extracted netlist keeps the node between them, named m and the name of the third (maa to mcc_n). Every branch of more than about 0.2 mA meets its rail on a site centre with a via stack under it, so that the load, degeneration, clock chain and data follower currents of two flipped rows do not run along the Metal1 and Metal3 rails.
+Only the follower emitters, the data followers' outputs, the clock and the outputs cross between domains, on Metal5 tracks above and below the VB rail. A copy's stored nets run on two Metal3 buses over the tops of its rings, and the true and complement buses swap places halfway along, over the third held by copy B, so that both see the same wires and neighbours. Copy A's output column stands on the cell's centre line. The output loads RLOP and RLON lie above its ring, and the Q and Q_N pins stand on the loads' drops on tracks 437 and 454, mirrored about the centre line. The output collectors of each copy rise on Metal4 to two Metal5 tracks of their own, 0.5 um wide at 24.1 um and 26.1 um, above the clock tracks. Q and Q_N swap tracks on the centre line, so that each runs half its length on either track. Their wiring capacitance is 40.305 fF on Q and 40.462 fF on Q_N, a mismatch of 0.4% against the 5% limit (`signoff extract signoff/cml.toml cml_latch_2`, then `python3 -m twinrail.outputs cml_latch_2 --extracted build/extracted`).
 
-The devices of different copies stand at least 23.09 um apart, TRANS edge to TRANS edge (QCA2 and QFBBN), against the 10 um of the architecture (Section 9.3). The spacing of each stored node's copies, read from the layout by `python3 -m twinrail.templatecheck --spacings cml_latch_2`, is given below, TRANS edge to TRANS edge between the collectors on the true or complement net of one copy and those of the other.
+A copy's own hold followers drive the output pair as well as the own third's hold pair, and their pull-downs are single rppd strips of 1 um by 22.9 um, the size of the data followers' pull-downs. The two strips stand 9.6 um and 11.52 um right of the data column's centre. Each follower feeds its strip directly, the complement follower on Metal2 and the true one on a Metal3 band under the data column, because the 0.25 um Metal5 tracks are too narrow for that current. The tracks of these followers carry base current only. Their collectors rise on 0.8 um Metal4 risers with at least three cuts a level and meet VCC on stacks of their own.
+
+Every other hold pull-down, 40 um long, is drawn as two 20 um halves side by side, joined at their tops, with their EXTBlock and SalBlock overlapping. The kit's LVS takes the two halves for one rppd and signoff's LVS joins them in series, while the extracted netlist keeps the node between them, named m and the name of the third (mab to mcb_n). Every branch of more than about 0.2 mA meets its rail on a site centre with a via stack under it, so that the load, degeneration, clock chain, data follower and own hold follower currents of two flipped rows do not run along the Metal1 and Metal3 rails. At tt_27, 125 C and 3.78 V each own hold follower carries 0.498 mA against the 0.6 mA of its strip, an output tail 0.329 mA, and the most loaded rail stack 2.091 mA against 2.8 mA (`make density`, in which all 1167 figures of the three cells meet their limits).
+
+The devices of different copies stand more than the 10 um of the architecture apart (Section 9.3), TRANS edge to TRANS edge, which the copies check of `python3 -m twinrail.templatecheck cml_latch_2` confirms. The spacing of each stored node's copies, read from the layout by `python3 -m twinrail.templatecheck cml_latch_2 --spacings`, is given below, TRANS edge to TRANS edge between the collectors on the true or complement net of one copy and those of the other.
 
 | Stored node's copies | Least spacing (um) |
 |----------------------|--------------------|
-| A and B (Q, Q_N and qb, qb_n) | 53.48 |
-| A and C (Q, Q_N and qc, qc_n) | 53.48 |
-| B and C (qb, qb_n and qc, qc_n) | 170.60 |
+| A and B (qa, qa_n and qb, qb_n) | 55.40 |
+| A and C (qa, qa_n and qc, qc_n) | 55.40 |
+| B and C (qb, qb_n and qc, qc_n) | 191.72 |
 
-The spacing of each stored net to the nearest device of another copy, and the net's critical charge at -40 C and 125 C, are given below. None of the stored nets was upset by 100 fC after extraction or on the schematic, and the charge is the bench's searched figure where it searched the case.
+The spacing of each stored net to the nearest device of another copy, from the same command, is given below.
 
-| Net  | Copy | Nearest device of another copy (um) | Critical charge after extraction | Critical charge on the schematic |
-|------|------|-------------------------------------|----------------------------------|----------------------------------|
-| Q    | A    | 24.29 | above 100 fC | above 100 fC |
-| Q_N  | A    | 31.19 | above 100 fC | above 100 fC |
-| qb   | B    | 24.29 | above 100 fC | above 100 fC |
-| qb_n | B    | 31.19 | above 100 fC | 540 fC at 125 C (stored 0, pulled down), above 100 fC at -40 C |
-| qc   | C    | 59.35 | above 100 fC | 760 fC at -40 C and 540 fC at 125 C (stored 1, pulled down) |
-| qc_n | C    | 52.47 | above 100 fC | 540 fC at 125 C (stored 0, pulled down), above 100 fC at -40 C |
+| Net  | Copy | Nearest device of another copy (um) |
+|------|------|-------------------------------------|
+| qa   | A    | 26.21 |
+| qa_n | A    | 33.11 |
+| qb   | B    | 26.21 |
+| qb_n | B    | 33.11 |
+| qc   | C    | 61.26 |
+| qc_n | C    | 54.38 |
 
-Whether 10 um or 24 um keeps one strike to one copy cannot be simulated in SPICE, which strikes one net at a time.
+Whether 10 um or 26 um keeps one strike to one copy cannot be simulated in SPICE, which strikes one net at a time.
 
 ### 3.2 DC figures
 

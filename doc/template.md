@@ -99,17 +99,17 @@ A rail segment between two stacks carries the taps that enter it, and two flippe
 | Stack          | the taps on a stack and every tap of both its segments, and at an outer stack the worst neighbour's edge, against the cut count of its weakest level |
 | Span           | the TopMetal1 rail beside a feed, for feeds 200 um apart, with the stacks of two rows within 100 um of the feed wherever the feed falls |
 
-A tap is where the metal of a terminal meets the rail band. Its current is split over the stack and the segments under it by length, and each cell of the two rows takes its own worst input state. In `make density` of the CI run on a clean clone of commit b06635b (2026-12-20) on the three cells, the worst figure of each kind is given below.
+A tap is where the metal of a terminal meets the rail band. Its current is split over the stack and the segments under it by length, and each cell of the two rows takes its own worst input state. In `make density` on the three cells with the latch's voted output stage drawn (2026-12-20), the worst figure of each kind is given below.
 
 | Figure    | Cell        | Item                                  | Current   | Limit     |
 |-----------|-------------|---------------------------------------|-----------|-----------|
-| Terminal  | cml_latch_2 | collector of QDAP                     | 0.990 mA  | 1.165 mA  |
+| Terminal  | cml_buf_2   | collector of QDS                      | 0.976 mA  | 1.165 mA  |
 | rppd      | cml_bias    | RER                                   | 0.501 mA  | 0.600 mA  |
-| Segment   | cml_buf_2   | VEE Metal1 between the stacks of RET  | 0.913 mA  | 1.000 mA  |
-| Stack     | cml_latch_2 | VCC stack at x = 221.76 um            | 2.414 mA  | 2.800 mA  |
-| Span      | cml_buf_2   | VEE TopMetal1                         | 16.91 mA  | 30.00 mA  |
+| Segment   | cml_buf_2   | VEE Metal1 between the stacks of RET  | 0.910 mA  | 1.000 mA  |
+| Stack     | cml_latch_2 | VCC stack at x = 206.40 um            | 2.091 mA  | 2.800 mA  |
+| Span      | cml_buf_2   | VEE TopMetal1                         | 16.89 mA  | 30.00 mA  |
 
-The voted latch spreads about 10 mA over 372 um, and its loads, degenerations, clock chain branches and data followers meet their rails on site centres with a stack under each, where the lighter hold-follower branches land between stacks. No current of the three cells crosses their side edges, so every edge segment reads zero. The check runs at the two CI corners. The same check on six further runs of the dc deck at 125 °C and 3.78 V, with the HBT and rppd models at bcs, typical and wcs in six combinations (ngspice on the extracted netlists outside signoff, 2026-12-20, not repeated in CI), gave at most 0.947 mA on the same segment and 2.195 mA on the same stack, both with HBT and rppd at bcs. The corner sweep of the datasheets will hold every corner.
+The voted latch spreads about 13 mA over 428 um, and its loads, degenerations, clock chain branches, data followers and own hold followers meet their rails on site centres with a stack under each, where the lighter hold-follower branches land between stacks. No current of the three cells crosses their side edges, so every edge segment reads zero. The check runs at the two CI corners. The same check on six further runs of the dc deck at 125 °C and 3.78 V, with the HBT and rppd models at bcs, typical and wcs in six combinations (ngspice on the extracted netlists outside signoff, 2026-12-20, with the latch as drawn before its output stage was added, and not repeated since), gave at most 0.947 mA on the buffer's segment and 2.195 mA on the latch's worst stack of that layout, both with HBT and rppd at bcs. The corner sweep of the datasheets will hold every corner.
 
 The check does not follow the current along signal wires beyond a terminal's own edges, and it counts every metal that continues past a terminal's edge as a way out, also where that metal narrows again or leads to a base. The widths and cut counts of those wires are sized by hand for their current, 1.2 um on Metal2 and Metal3 and at least six cuts at every via for the 1 mA outputs of `cml_buf_2`, and nothing measures them yet. The contact bars inside the kit's PCells (1.65 um on the collector of an Nx = 1 npn13G2 and 1.86 um on the head of a 2 um rppd, each carrying 1 mA) are not held to a limit either, because the process specification's rating of a bar contact has not been read.
 
