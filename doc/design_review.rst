@@ -272,9 +272,11 @@ redrawn on the revised template, on 2026-12-20.
      - Three copies, each holding in thirds from all three.
      - Built in cml_latch_2, three copies each held in thirds by all three,
        its rules checked by tests/test_voted.py and its copies' domains by
-       twinrail/templatecheck.py. The seu bench finds no node inside the cell
-       upset by 100 fC at -40 C or 125 C, on the schematic and after
-       extraction (doc/cells.md, Section 3.3).
+       twinrail/templatecheck.py. After extraction the seu bench finds no
+       node upset by 100 fC at -40 C or 125 C (doc/cells.md, Section 3.3).
+       On the schematic at -40 C each copy's own hold follower emitter,
+       which also drives the voted output stage, is upset at 100 fC when
+       pushed up (pending row twinrail:latch:output_follower).
    * - DR-17
      - A strike on the 1 mA clock driver's output flips every copy at 71 to
        100 fC.
@@ -284,7 +286,7 @@ redrawn on the revised template, on 2026-12-20.
      - The seu bench of cml_latch_2 drives CLK and CLK_N from a cml_buf_2
        and strikes them. On the schematic they are the weakest nodes, 72.5 fC
        at -40 C and 125 C. After extraction they hold 100 fC, because the
-       clock crosses the cell to the three copies with 30.9 fF and 38.8 fF of
+       clock crosses the cell to the three copies with 37.3 fF and 45.0 fF of
        wiring (doc/cells.md, Section 3.3), so the row qcrit_cml_latch_2 is met
        while a 1 mA cell clocks the latch. cml_ckbuf_4 is still to be drawn
        for the voted cells (twinrail:cell:cml_ckbuf_4).
@@ -525,7 +527,7 @@ of signoff/cml_latch_2.toml.
        stage, Q keeps 59% of its static differential at the read time
        (vbstrike, tt_27, 125 C, schematic), and the seu bench, which now
        judges the output pair by half its static differential, holds each
-       VB node above 100 fC (doc/cells.md, Section 3.4).
+       VB node above 100 fC (doc/cells.md, Section 3.5).
    * - VL-3
      - The clock pins, driven by a 1 mA cml_buf_2, flip the latch at
        72.5 fC at both temperatures.
@@ -584,7 +586,7 @@ method, which are not built yet, and stand on the pending list.
      - serious
      - cml_ckbuf_4 clocks the voted cells.
      - On the schematic the clock pins still hold 72.5 fC. After extraction
-       they hold 100 fC with their 30.9 fF and 38.8 fF of wiring, and the
+       they hold 100 fC with their 37.3 fF and 45.0 fF of wiring, and the
        row qcrit_cml_latch_2 is met. Not built: twinrail:cell:cml_ckbuf_4.
    * - DR-27
      - 100 fC on copy A's VB node leaves Q and Q_N 1.2 mV apart at the read
@@ -595,7 +597,7 @@ method, which are not built yet, and stand on the pending list.
        at the read time and by 5 ps across zero (twinrail/benches/seu.py,
        tests/test_seu.py), and Q and Q_N come from a voted output stage
        (Section 7). The VB nodes' critical charges of every variant tried
-       are in doc/cells.md, Section 3.4.
+       are in doc/cells.md, Section 3.5.
    * - DR-28
      - KLU finds no operating point of a latch driven by two parallel clock
        buffers at -40 C.
@@ -688,7 +690,7 @@ given in Table 7 (OS for output stage).
      - A diode-connected npn13G2 between each pair and its tail, as in
        cml_buf_2.
      - The dc bench: the latch's worst VCE is 1.439 V at tt_27, 125 C and
-       3.78 V on the schematic (doc/cells.md, Section 3.2, and the CI run).
+       3.78 V on the schematic and after extraction (doc/cells.md, Section 3.2).
    * - OS-2
      - Two latches as a divide-by-two failed 30 GHz at every corner and
        temperature, and below 20 GHz at ss, 125 C and 3.42 V, because the
@@ -700,7 +702,7 @@ given in Table 7 (OS for output stage).
        30 GHz for the loop without the stage. Not recovered: a cml_dff_2
        drives its slave from the master's copies, so one output stage stands
        in its loop, and the rate is that cell's design.
-     - The divider bench swept at ss_125 (doc/cells.md, Section 3.4).
+     - The divider bench swept at ss_125 (doc/cells.md, Section 3.5).
        Pending row cml:spec:toggle_fmax.
    * - OS-3
      - 200 fC pushing faa_n up lifted it above VCC and saturated QOAP, and

@@ -596,8 +596,7 @@ class Bench:
         self.train = None
 
         # differentials of the window, copies first
-        self.vectors = [f"v({true})-v({complement})" if complement != "0" else f"v({true})"
-                        for true, complement in [*self.copies, self.output]]
+        self.vectors = [f"v({true})-v({complement})" for true, complement in [*self.copies, self.output]]
 
     # ---- state ---------------------------------------------------------------
 
@@ -619,13 +618,13 @@ class Bench:
             self.sim.ask("destroy all")
             return why
         sign = 1 if stored else -1
-        values = self.last_values(self.nets)
-        self.quiet_values[stored] = dict(zip(self.nets, values))
-        copies = self.last_values([name for pair in self.copies for name in pair if name != "0"] + [name for name in self.output])
-        pairs = dict(zip([name for pair in self.copies for name in pair if name != "0"] + list(self.output), copies))
-        pairs["0"] = 0.0
-        self.static[stored] = {"copies": [sign * (pairs[true] - pairs[complement]) for true, complement in self.copies],
-                               "output": sign * (pairs[self.output[0]] - pairs[self.output[1]])}
+        values = dict(zip(self.nets, self.last_values(self.nets)))
+        self.quiet_values[stored] = values
+
+        def differential(pair):
+            return sign * (values[pair[0]] - values[pair[1]])
+
+        self.static[stored] = {"copies": [differential(pair) for pair in self.copies], "output": differential(self.output)}
         self.tail[stored] = min(currents(self.sim.check("print " + " ".join(self.devices)), self.devices))
         self.sim.check("destroy all")
         held = self.static[stored]

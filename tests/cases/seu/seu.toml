@@ -43,7 +43,7 @@ cell    = "seu_rc"
 
 [[bench]]
 name    = "seu_rc_half"
-command = "python3 -m twinrail.benches.seu --cell seu_rc --step 0.5p"
+command = "python3 -m twinrail.benches.seu --cell seu_rc --step 1p"
 cell    = "seu_rc"
 
 [[bench]]

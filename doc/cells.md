@@ -86,7 +86,7 @@ The extracted netlist gives 3.953 fF of wiring capacitance on Y and 4.012 fF on 
 
 ## 3 cml_latch_2
 
-cml_latch_2 is a series-gated D latch, transparent while CLK is high, built as three storage copies A, B and C that vote in current, with Q and Q_N driven by an output stage that all three copies vote on. The schematic is written by xschem/cml_latch_2.py, which also holds the variants of Section 3.4, and the layout by layout/cml_latch_2.py. The figures of Sections 3.2 and 3.3 are those of the extracted netlist, beside those of the schematic, and the design figures of Sections 3.4 and 3.5 are those of the schematic.
+cml_latch_2 is a series-gated D latch, transparent while CLK is high, built as three storage copies A, B and C that vote in current, with Q and Q_N driven by an output stage that all three copies vote on. The schematic is written by xschem/cml_latch_2.py, which also holds the variants of Section 3.4, and the layout by layout/cml_latch_2.py. The figures of Sections 3.2 and 3.3 are those of the extracted netlist, beside those of the schematic, and the design figures of Sections 3.4 to 3.6 are those of the schematic.
 
 Each copy has its own pair of 400 ohm rppd loads and 1 mA of tail current, split into three tails, one for each third of the copy. A third is a clock pair at L2 whose CLK side feeds the copy's data pair and whose CLK_N side feeds a hold pair of its own. The hold pair of third k in copy X takes its bases from a follower pair on copy k's collectors, so every copy is held one third by A, one by B and one by C, and a copy that is wrong in one of them is still restored by the other two. The three clock pairs of a copy share its one data pair, and the two data followers are shared by all copies, because a data pair carries no current in hold.
 
@@ -159,39 +159,57 @@ Whether 10 um or 26 um keeps one strike to one copy cannot be simulated in SPICE
 
 ### 3.2 DC figures
 
-The DC figures of the extracted netlist over the CI corners are given below, each the worst over the two transparent and the two held states (`signoff run signoff/cml.toml` in the CI run on a clean clone of commit b06635b, on 2 cores, 2026-12-20). The tail current is the least of the three copies. In the dc bench the latch shares one cml_bias with cml_buf_2 under test and five more buffers, which draws VB lower than in the schematic's own bench, and each held state sets every copy's stored nets by `.ic`, with D at the other value, and is read at the end of a 300 ps transient. The post script fails a run in which any copy stands less than 100 mV from its stored value.
+The DC figures of the extracted netlist over the CI corners are given below, each the worst over the two transparent and the two held states (`signoff run signoff/cml.toml` in the CI run on a clean clone of commit 602a159, on 2 cores, 2026-12-20). The tail current is given for the three copies and the output stage, each summed over its three thirds, from the least to the most of the four. In the dc bench the latch shares one cml_bias with cml_buf_2 under test and five more buffers, which draws VB lower than in a bench of its own, and each held state sets every copy's stored nets by `.ic`, with D at the other value, and is read at the end of a 300 ps transient. The post script fails a run in which any copy stands less than 100 mV from its stored value.
 
-| Corner | Temp (C) | VCC (V) | Swing (mV) | Tail per copy (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
-|--------|----------|---------|------------|--------------------|---------------|---------------|-----------------|-------------------|
-| tt_27  | -40      | 3.42    | 399.5      | 1006.7             | 1.417         | 1.273         | 0.241           | 0.283             |
-| tt_27  | -40      | 3.78    | 402.6      | 1014.3             | 1.419         | 1.283         | 0.038           | 0.081             |
-| tt_27  | 27       | 3.42    | 394.6      | 992.7              | 1.318         | 1.218         | 0.048           | 0.091             |
-| tt_27  | 27       | 3.78    | 397.7      | 1000.3             | 1.320         | 1.228         | 0.042           | 0.085             |
-| tt_27  | 125      | 3.42    | 391.1      | 975.8              | 1.156         | 1.132         | 0.056           | 0.099             |
-| tt_27  | 125      | 3.78    | 398.7      | 994.8              | 1.429         | 1.145         | 0.049           | 0.093             |
-| ss_125 | -40      | 3.42    | 420.8      | 973.2              | 1.415         | 1.309         | 0.274           | 0.320             |
-| ss_125 | -40      | 3.78    | 423.4      | 979.2              | 1.417         | 1.319         | 0.045           | 0.091             |
-| ss_125 | 27       | 3.42    | 407.1      | 940.2              | 1.326         | 1.250         | 0.054           | 0.099             |
-| ss_125 | 27       | 3.78    | 409.4      | 945.5              | 1.329         | 1.260         | 0.048           | 0.093             |
-| ss_125 | 125      | 3.42    | 391.8      | 898.6              | 1.177         | 1.161         | 0.059           | 0.103             |
-| ss_125 | 125      | 3.78    | 397.0      | 910.6              | 1.402         | 1.173         | 0.052           | 0.097             |
+| Corner | Temp (C) | VCC (V) | Swing (mV) | Tail, copies and output stage (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
+|--------|----------|---------|------------|------------------------------------|---------------|---------------|-----------------|-------------------|
+| tt_27  | -40      | 3.42    | 401.1      | 998.8 to 1010.0                    | 1.420         | 1.283         | 0.239           | 0.281             |
+| tt_27  | -40      | 3.78    | 404.2      | 1006.5 to 1017.5                   | 1.421         | 1.291         | 0.037           | 0.080             |
+| tt_27  | 27       | 3.42    | 394.0      | 978.7 to 990.4                     | 1.323         | 1.221         | 0.047           | 0.090             |
+| tt_27  | 27       | 3.78    | 397.0      | 986.2 to 997.6                     | 1.325         | 1.229         | 0.041           | 0.084             |
+| tt_27  | 125      | 3.42    | 387.9      | 954.4 to 966.3                     | 1.163         | 1.130         | 0.054           | 0.096             |
+| tt_27  | 125      | 3.78    | 396.9      | 976.6 to 988.0                     | 1.439         | 1.143         | 0.048           | 0.091             |
+| ss_125 | -40      | 3.42    | 420.4      | 960.8 to 972.6                     | 1.419         | 1.308         | 0.272           | 0.317             |
+| ss_125 | -40      | 3.78    | 422.9      | 966.5 to 978.7                     | 1.422         | 1.317         | 0.044           | 0.090             |
+| ss_125 | 27       | 3.42    | 403.1      | 918.7 to 928.6                     | 1.334         | 1.248         | 0.053           | 0.097             |
+| ss_125 | 27       | 3.78    | 405.3      | 923.8 to 933.8                     | 1.337         | 1.258         | 0.046           | 0.090             |
+| ss_125 | 125      | 3.42    | 383.7      | 866.2 to 877.2                     | 1.188         | 1.158         | 0.057           | 0.099             |
+| ss_125 | 125      | 3.78    | 389.9      | 880.1 to 890.8                     | 1.416         | 1.170         | 0.050           | 0.093             |
 
-Every figure meets its limit. The worst VCE, 1.429 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it, as for cml_buf_2. On the schematic, in the latch's earlier bench with a cml_bias of its own, the least tail per copy was 917.8 uA and the least swing 395.7 mV (`signoff sim signoff/cml_latch_2.toml dc --schematic`, 2026-12-20).
+Every figure meets its limit. The least tail, 866.2 uA at ss_125, 125 C and 3.42 V, is that of the copies, whose isolated VB nodes now also carry the base current of an output tail through their 4 kohm resistors, and it stands 1.9% above the 850 uA bound, where the loop before the output stage gave 898.6 uA in the same bench. The output stage's degeneration (0.96 um) was chosen so that the stage sits at the copies' current, 877.2 uA there. The worst VCE, 1.439 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it, as for cml_buf_2. The schematic gives the same least tail and swing (`signoff sim signoff/cml.toml dc --schematic`, 2026-12-20).
 
 ### 3.3 Critical charge
 
-The seu bench strikes every net of the cell that a device reaches, pins included, in both stored states, with the latch held (CLK low) and D at the other value. Collector nets are pulled towards VEE, every other net both ways. Every case is struck with 100 fC, and each case that was upset and the three most disturbed of the others are then searched on a ladder of 8 charges from 10 fC to 1.28 pC and 4 bisection steps. A case is upset when any copy is off its stored value 200 ps after the strike current has fallen below 10% of the smallest tail current. CLK and CLK_N are driven by a cml_buf_2, D and D_N by another, and VB by cml_bias. On the extracted netlist the bench leaves out the nodes that only capacitors reach, which are the bodies of the resistors in Magic's extraction, and strikes the node between the halves of each hold pull-down. The figures of the extracted netlist (`signoff sim signoff/cml.toml seu_cml_latch_2 --corner tt_27`) and of the schematic (the same with `--schematic`) are given below, from runs of 2026-12-20 on the layout as committed, one ngspice process for each temperature.
+The seu bench strikes every net of the cell that a device reaches, pins included, in both stored states, with the latch held (CLK low) and D at the other value. Collector nets are pulled towards VEE, every other net both ways. Every case is struck with 100 fC, and each case that was upset and the three most disturbed of the others are then searched on a ladder of 8 charges from 10 fC to 1.28 pC and 4 bisection steps. CLK and CLK_N are driven by a cml_buf_2, D and D_N by another, VB by cml_bias, and Q and Q_N drive a cml_buf_2. The bench reads the cell's pins, its held states and the copies' stored nets from the cell table (twinrail/cells.py).
 
-| Netlist   | Temp (C) | Least critical charge | Weakest case | Cases upset by 100 fC | Strikes | Time (s) |
-|-----------|----------|-----------------------|--------------|-----------------------|---------|----------|
-| extracted | -40      | 920 fC                | ca1 pulled up, stored 0 | none of 328 | 364 | 1233 |
-| extracted | 125      | above 1280 fC         | none         | none of 328           | 352     | 1131     |
-| schematic | -40      | 72.5 fC               | CLK pulled up, CLK_N pulled down | clock pins only | 316 | 681 |
-| schematic | 125      | 72.5 fC               | CLK pulled up, CLK_N pulled down | clock pins only | 321 | 656 |
+The state is read 200 ps after the strike current has fallen below 10% of the smallest tail current. An inner copy is judged by its sign alone, because the vote restores a copy near zero. Q and Q_N are read by other cells, so the output pair is upset when its differential at the read time is below half its static value, or when it stays across zero for 5 ps or more. A strike on Q or Q_N themselves is judged by the copies, and the least charge on them that drives the output across zero for 5 ps is printed apart as the cell's output figure, from a search of its own. A case that holds at 1.28 pC has no critical charge printed and is listed as above 1280 fC.
 
-After extraction no case is upset by 100 fC at either temperature, and the bench prints the least critical charge as 920 fC at -40 C and 1280 fC at 125 C, where no case was upset up to the top of the ladder. The clock pins, which the schematic's 1 mA driver loses at 72.5 fC, hold 100 fC after extraction because the clock crosses the whole cell to the three copies: CLK carries 30.9 fF and CLK_N 38.8 fF of wiring, which the strike must charge too and which the clock driver must drive at every edge. After extraction the least searched node is copy A's L1 clock node pulled up, 920 fC at -40 C, where the schematic's least searched inner case was qc pulled down at 760 fC. At 125 C no searched case is upset up to 1280 fC after extraction, against 540 fC for qb_n and qc pulled down on the schematic. The stored nets were not among the three most disturbed cases after extraction, so the bench did not search them, and each held 100 fC at both temperatures. The times are those of runs on six cores of this machine (`taskset -c 2-7`) while other work ran. doc/budget.md gives the same bench on 2 cores.
+The strikes of a stored state run as trains in one transient, with a 2 ps largest step and `gminfactor=3`. Each strike starts 50 ps after the previous strike's read time and never sooner than 500 ps after the previous strike, and the run stops at each read time to judge it. A train ends after an upset, or when any net of the cell stands more than 2 mV from its quiet value at the next strike's start, and the next strike then starts a new transient from the operating point. The floating emitters of the data pairs, which carry no current in hold, and the stored nets after a large strike end most trains. Each stored state first runs 1 ns with no strike, which must hold every copy and the output pair with the right sign or the bench stops with an error. A held state whose quiet run KLU cannot finish runs with ngspice's default solver, and the bench prints the solver of each held state. A strike that ngspice stops with a time step too small is run again alone at a quarter of the step, and counts as an upset if it stops again.
 
-The bench was compared with a single RC node that a 20 uA current restores, whose critical charge of 47.5 fC lies 16% above the hand figure C dV + I_T tau of 41 fC, and with a second run at half the time step, which gave the same charge (tests/test_seu.py).
+On the extracted netlist the bench leaves out the nodes that only capacitors reach, which are the bodies of the resistors in Magic's extraction, and strikes the node between the halves of each hold pull-down. The figures of the extracted netlist (`signoff run signoff/cml.toml`, the CI run on a clean clone of commit 602a159 on 2 cores) and of the schematic (`signoff sim signoff/cml.toml seu_cml_latch_2 --schematic --corner tt_27` on the same sources, beside other work) are given below, 2026-12-20, one ngspice process for each temperature.
+
+| Netlist   | Temp (C) | Nets struck | Least critical charge | Weakest case | Cases upset by 100 fC | Output figure | Strikes | Transients |
+|-----------|----------|-------------|-----------------------|--------------|-----------------------|---------------|---------|------------|
+| extracted | -40      | 102         | 560 fC                | cc2 pulled up, stored 0 | none of 332 | 105 fC        | 397     | 132        |
+| extracted | 125      | 102         | 440 fC                | ca2 pulled up, stored 1, and cc2 pulled up, stored 0 | none of 332 | 100 fC | 397 | 114 |
+| schematic | -40      | 90          | 72.5 fC               | CLK pulled up, CLK_N pulled down | 10 of 284: the clock pins, and each copy's own hold follower emitter on the low side pulled up | 70 fC | 436 | 162 |
+| schematic | 125      | 90          | 72.5 fC               | CLK pulled up, CLK_N pulled down | 4 of 284: the clock pins | 67.5 fC | 382 | 125 |
+
+After extraction no case is upset by 100 fC at either temperature, and the least critical charge is that of a copy's own clock chain, whose strike keeps the copy transparent until the others restore it. The row qcrit_cml_latch_2 is met with 440 fC. The clock pins, which the schematic's 1 mA driver loses at 72.5 fC, hold 100 fC after extraction because the clock crosses the whole cell to the three copies with 37.3 fF and 45.0 fF of wiring. The output figure is that of a 1 mA output with its wiring, against 55 fC to 57 fC on the unloaded output of cml_buf_2 (Section 2).
+
+On the schematic at -40 C, 100 fC pushing a copy's own hold follower emitter up on the side that stands low (faa_n with 1 stored, faa with 0 stored, and the same in copies B and C) drives the output pair upset while every copy holds its value, because the follower drives the output pair too. Its critical charge is 100 fC, at the target with no margin, and 95 fC holds. After extraction the same cases hold 100 fC at both temperatures, and at 125 C on the schematic too. The pending row twinrail:latch:output_follower lists the case.
+
+The trains were compared once with single strikes, each in a transient of its own from the operating point at a 1 ps step, on every screen case at 125 C and on the cases that the screen picks for the search at 640 fC and 1.28 pC (`signoff sim signoff/cml_latch_2.toml agree --schematic --corner tt_27 --at temp=125`, schematic of the cell, 2026-12-20). The results are given below, with the read differential of each copy compared between the two runs.
+
+| Charge | Strikes | Upset in both | Decisions that differ | Median read difference | Largest read difference | Above 5 mV |
+|---|---|---|---|---|---|---|
+| 100 fC | 284 | 4 | none | 0.13 mV | 36.0 mV | 6 |
+| 640 fC | 7 | 7 | none | 0.08 mV | 0.42 mV | none |
+| 1.28 pC | 7 | 7 | none | 4.02 mV | 9.03 mV | 2 |
+
+Every upset decision is equal. The six screen strikes above 5 mV pull a copy's VB node up, which drives that copy's differential to about 1.5 V, and the two at 1.28 pC pull CLK_N down. The difference is that of the time step, not of the trains: the same VB strikes alone at a 2 ps step read 1505.74 mV, as in the train, and at a 1 ps step 1469.78 mV (the seu bench with `--nets vba,vbb`, with and without `--single`, at 1 ps and 2 ps). The 5 mV bound of the comparison is therefore not met for 8 of 298 strikes, each more than 1.4 V from the sign that decides it, and the pending row twinrail:seu:agreement lists them. The trains took 472.8 s for 301 strikes and the single strikes 850.4 s for 298 in the same run, 56% of the time.
+
+The bench was compared with a single RC node that a 20 uA current restores, whose critical charge lies within 30% of the hand figure C dV + I_T tau of 41 fC, and with a second run at half the time step, 1 ps, which must give the same charge within 5% (tests/test_seu.py, both in trains).
 
 ### 3.4 Variants of the voted loop
 
@@ -212,18 +230,35 @@ With one copy wrong the two others hold on their own and the third good copy's s
 
 A lighter own third, which the architecture (Section 9.3) names among the remedies, made the loop weaker (own_light), and a faster hold follower did not help (hold_fast). A heavier own third holds every node inside the cell at 100 fC, because the two good copies stand further from the tipping point while the wrong copy is still restored by the larger sum of the other two thirds. A larger loop swing holds too, but costs the 30 GHz rate at ss_125 and 125 C. The heavy variants tie on the least critical charge, which the clock pins set. Under the kit's mismatch (strikes bench, 30 samples, 125 C) own_heavy still lost the vote in 2 to 3 samples at 100 fC on a copy's L2 clock node, while own_heavier (tt_27) and own_heavy_b and own_heavy_c (tt_27 and ss_125) held every sample there. own_heavy_b is the cell: it keeps the most swing at 30 GHz and the highest least tail of these three, where own_heavier leaves its tail 7 uA above the 850 uA bound. The seu bench's strikes of one temperature took 487 s to 1485 s in one process.
 
-### 3.5 What the vote costs
+### 3.5 The output stage and the VB strike
 
-The voted latch is set beside a plain 1 mA series-gated latch of the same devices (tests/cases/seu/seu_latch.spice, a bench case and not a cell), each with its own supply, data driver and cml_buf_2 load, in one run of the vote bench (`signoff sim signoff/cml_latch_2.toml vote --schematic --corner tt_27`, 27 C, 3.6 V, 2026-12-20). The critical charges are those of the seu bench on each at -40 C and 125 C (the plain latch by `signoff sim tests/cases/seu/seu.toml seu_latch --schematic`).
+Judged by the output pair rule of Section 3.3, the loop with Q and Q_N on copy A's collectors failed on two kinds of strike that stay inside copy A's share. 100 fC pulling copy A's isolated VB node down stops copy A's tails behind the 4 kohm and 100 fF network, so Q and Q_N stood 1.2 mV apart at the read time, and 100 fC pulling copy A's L2 clock node up keeps copy A transparent, so Q followed D to -505 mV for 146 ps (tt, 125 C, schematic). The variants below change each copy's VB network or move Q onto an output stage voted by the three copies. Each was run through the seu bench on the VB pin and the VB nodes of the copies with every case searched (`python3 -m twinrail.benches.seu ... --nets vb,vba,vbb,vbc --all`, tt, -40 C and 125 C), through the vote bench at tt_27 and 27 C (supply current and D to Q delay with one cml_buf_2 load) and through the divider bench at ss_125 and 125 C swept from 16 GHz to 34 GHz in steps of 2 GHz, each on its schematic from `python3 xschem/cml_latch_2.py --variant NAME` in a copy of the project (2026-12-20). The clock column gives the least Q - Q_N after 100 fC pulling ca2 up at tt and 125 C, from a deck of its own.
+
+| Variant | Change from the loop of Section 3.4 | VB pin, -40 C / 125 C | Copy A's VB nodes, -40 C / 125 C | Copies B and C, -40 C / 125 C | Q after 100 fC on ca2 | Supply | D to Q | Divides at ss_125, 125 C |
+|---|---|---|---|---|---|---|---|---|
+| own_heavy_b | none, Q on copy A's collectors | 290 / 300 fC | 15 / 16.9 fC | 230 / 250 fC | -505 mV | 10.48 mA | 8.81 ps | 30 GHz, not 32 |
+| cv_double | a cmim of 11.6 um by 11.6 um (about 200 fF) on each VB node | 400 / 460 fC | 22.5 / 25 fC | 540 / 540 fC | not run | 10.48 mA | 8.80 ps | 30 GHz, not 32 |
+| vb_thirds | a 4 kohm and 100 fF network for each third | 320 / 380 fC | 120 / 150 fC on the own third's node, 240 / 270 fC on the others | 420 / 460 fC | -476 mV | 10.55 mA | 8.82 ps | 30 GHz; at 32 GHz 295 mV of swing |
+| voted_bare | Q from the voted output stage, its tails with no diode, the copies' own followers at 0.5 um by 40 um | 310 / 360 fC | 190 / 230 fC | 190 / 230 fC | +95.6 mV | 11.51 mA | 19.13 ps | 18 GHz, not 20 |
+| voted_slow | and a diode under each output tail | 300 / 300 fC | 190 / 220 fC | 190 / 220 fC | not run | 11.39 mA | 19.06 ps | 18 GHz, not 20 |
+| voted_out | and each copy's own hold followers at 1 um by 22.9 um | 300 / 290 fC | 190 / 220 fC | 190 / 220 fC | not run | 13.21 mA | 13.95 ps | 24 GHz, not 26 |
+| voted_full, the cell | and the output degeneration at 0.96 um, which sets the stage at the copies' current | 300 / 290 fC | 190 / 220 fC | 190 / 220 fC | holds (seu bench, Section 3.3) | 13.26 mA | 13.92 ps | 24 GHz, not 26 |
+
+A stiffer or split VB network raises copy A's VB case only to 22.5 fC and 150 fC, because Q still follows copy A alone, and it leaves the clock chain's strike, which drives Q across zero, untouched. The voted output stage holds both, since a strike inside one copy's share moves one third of the stage's current. With the tails stopped, that third carries nothing and Q keeps about two thirds of its swing, and with the copy wrong, it steers against the other two and Q keeps about one third with the right sign. The first stage ran its tails at 2.18 V of VCE, over the 1.6 V rule, and was slow, because the hold followers that drive it carry 0.15 mA (design review, Section 7). The diode mends the first, and the own followers at the data followers' size bring the divider from 18 GHz to 24 GHz. voted_full is the cell. The stage costs 2.8 mA, 5.1 ps of D to Q delay and 6 GHz of the divider's rate at ss_125 and 125 C against the loop without it. In that divider each latch's output stage stands in the loop, where a cml_dff_2 that drives its slave from the master's copies has one (pending row cml:spec:toggle_fmax).
+
+### 3.6 What the vote costs
+
+The voted latch is set beside a plain 1 mA series-gated latch of the same devices (tests/cases/seu/seu_latch.spice, a bench case and not a cell), each with its own supply, data driver and cml_buf_2 load, in one run of the vote bench (`signoff sim signoff/cml_latch_2.toml vote --schematic --corner tt_27`, 27 C, 3.6 V, 2026-12-20). The critical charges are those of the seu bench on each at -40 C and 125 C under the output pair rule (the plain latch by `signoff sim tests/cases/seu/seu.toml seu_latch --schematic --corner tt_27 --at temp=-40,125`, whose output pair is its one copy).
 
 | Figure | Plain latch | cml_latch_2 | Ratio |
 |---|---|---|---|
-| Supply current, transparent | 4.15 mA | 10.48 mA | 2.5 |
-| D to Q delay, mean of both edges, one cml_buf_2 load | 4.61 ps | 8.81 ps | 1.9 |
+| Supply current, transparent | 4.15 mA | 13.26 mA | 3.2 |
+| D to Q delay, mean of both edges, one cml_buf_2 load | 4.61 ps | 13.92 ps | 3.0 |
 | Least critical charge, -40 C | 30 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.4 |
 | Least critical charge, 125 C | 32.5 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.2 |
-| Least critical charge inside the cell, -40 C and 125 C | 30 fC and 32.5 fC | no upset at 100 fC, least searched 760 fC and 540 fC | |
+| Least critical charge inside the cell, -40 C and 125 C | 30 fC and 32.5 fC | 100 fC (own hold follower pushed up) and 500 fC | |
+| Output figure, -40 C and 125 C | 42.5 fC and 38.75 fC | 70 fC and 67.5 fC | |
 
-The supply current is that of the latch's own VCC source. Summed by hand from the schematic's resistors at VBE = 0.85 V, the followers and tails of the voted latch draw 10.8 mA, 3% above the simulated figure. The delay runs at a 0.2 ps step, and a second run at 0.1 ps gave 8.812 ps and 4.607 ps. A voted latch divides a 30 GHz clock as a flip-flop of two at both CI corners and at -40 C and 125 C, with 316 mV of swing left at ss_125 and 125 C (`signoff sim signoff/cml_latch_2.toml divider --schematic`).
+The supply current is that of the latch's own VCC source. Summed by hand from the schematic's currents at tt_27, 27 C and 3.78 V (Section 3), the tails (3 x 1.0 mA and 1.0 mA), the clock chains (3 x 1.57 mA), the hold followers (3 x 0.58 mA and 3 x 0.92 mA for the own pairs) and the data followers (0.86 mA) draw 14.1 mA, 6% above the simulated figure at 3.6 V. The delay runs at a 0.2 ps step. Two voted latches divide a 24 GHz clock as a flip-flop at ss_125 and 125 C and fail at 26 GHz, where the loop without the output stage divided 30 GHz (Section 3.5).
 
-The drawn cell is 372.48 um by 30.24 um, 11,264 um2 or 14.9 times cml_buf_2, and its outputs carry 26.75 fF and 26.61 fF of wiring against 3.95 fF and 4.01 fF on the buffer's (`signoff extract`, 2026-12-20). Copy A's storage buses run 68 um over its four ring columns, and the base risers of the three hold follower pairs that it drives and the drops of its loads join them.
+The drawn cell is 428.16 um by 30.24 um, 12,948 um2 or 17.2 times cml_buf_2, and its outputs carry 40.31 fF and 40.46 fF of wiring against 3.95 fF and 4.01 fF on the buffer's (`signoff extract`, 2026-12-20), because Q and Q_N collect the three output pairs from the three domains.
