@@ -195,7 +195,7 @@ On the extracted netlist the bench leaves out the nodes that only capacitors rea
 | schematic | -40      | 90          | 72.5 fC               | CLK pulled up, CLK_N pulled down | 10 of 284: the clock pins, and each copy's own hold follower emitter on the low side pulled up | 70 fC | 436 | 162 |
 | schematic | 125      | 90          | 72.5 fC               | CLK pulled up, CLK_N pulled down | 4 of 284: the clock pins | 67.5 fC | 382 | 125 |
 
-After extraction no case is upset by 100 fC at either temperature, and the least critical charge is that of a copy's own clock chain, whose strike keeps the copy transparent until the others restore it. The row qcrit_cml_latch_2 is met with 440 fC. The clock pins, which the schematic's 1 mA driver loses at 72.5 fC, hold 100 fC after extraction because the clock crosses the whole cell to the three copies with 37.3 fF and 45.0 fF of wiring. The output figure is that of a 1 mA output with its wiring, against 55 fC to 57 fC on the unloaded output of cml_buf_2 (Section 2).
+After extraction no case is upset by 100 fC at either temperature, and the least critical charge is that of a copy's own clock chain, whose strike keeps the copy transparent until the others restore it. The row qcrit_cml_latch_2 is met with 440 fC. The clock pins, which the schematic's 1 mA driver loses at 72.5 fC, hold 100 fC after extraction because the clock crosses the whole cell to the three copies with 37.3 fF and 45.0 fF of wiring. The output figure is that of a 1 mA output with its wiring. On the schematic of cml_buf_2 at 27 C the same rule gave 55 fC to 57 fC (pending row twinrail:review:qcrit).
 
 On the schematic at -40 C, 100 fC pushing a copy's own hold follower emitter up on the side that stands low (faa_n with 1 stored, faa with 0 stored, and the same in copies B and C) drives the output pair upset while every copy holds its value, because the follower drives the output pair too. Its critical charge is 100 fC, at the target with no margin, and 95 fC holds. After extraction the same cases hold 100 fC at both temperatures, and at 125 C on the schematic too. The pending row twinrail:latch:output_follower lists the case.
 
@@ -207,13 +207,13 @@ The trains were compared once with single strikes, each in a transient of its ow
 | 640 fC | 7 | 7 | none | 0.08 mV | 0.42 mV | none |
 | 1.28 pC | 7 | 7 | none | 4.02 mV | 9.03 mV | 2 |
 
-Every upset decision is equal. The six screen strikes above 5 mV pull a copy's VB node up, which drives that copy's differential to about 1.5 V, and the two at 1.28 pC pull CLK_N down. The difference is that of the time step, not of the trains: the same VB strikes alone at a 2 ps step read 1505.74 mV, as in the train, and at a 1 ps step 1469.78 mV (the seu bench with `--nets vba,vbb`, with and without `--single`, at 1 ps and 2 ps). The 5 mV bound of the comparison is therefore not met for 8 of 298 strikes, each more than 1.4 V from the sign that decides it, and the pending row twinrail:seu:agreement lists them. The trains took 472.8 s for 301 strikes and the single strikes 850.4 s for 298 in the same run, 56% of the time.
+Every upset decision is equal. The six screen strikes above 5 mV pull a copy's VB node up, which drives that copy's differential to about 1.5 V, and the two at 1.28 pC pull CLK_N down. For the VB strikes the difference is that of the time step, not of the trains: the same strikes alone at a 2 ps step read 1505.74 mV, as in the train, and at a 1 ps step 1469.78 mV (the seu bench with `--nets vba,vbb`, with and without `--single`, at 1 ps and 2 ps). The two CLK_N strikes were not run again. The 5 mV bound of the comparison is therefore not met for 8 of 298 strikes, each of which decides the same way in both runs, and the pending row twinrail:seu:agreement lists them. The trains took 472.8 s for 301 strikes and the single strikes 850.4 s for 298 in the same run, 56% of the time.
 
 The bench was compared with a single RC node that a 20 uA current restores, whose critical charge lies within 30% of the hand figure C dV + I_T tau of 41 fC, and with a second run at half the time step, 1 ps, which must give the same charge within 5% (tests/test_seu.py, both in trains).
 
 ### 3.4 Variants of the voted loop
 
-With one copy wrong the two others hold on their own and the third good copy's share against the wrong copy's share, and at 125 C the vote's tipping point comes close. With equal thirds a strike on one copy's clock chain keeps that copy transparent long enough for it to take D, and the other two then follow it. The variants below change the weights of the thirds, the hold followers' current or the swing of the loop, the last with Q and Q_N taken from a tap of copy A's loads so that the pins keep 400 mV. Each was run through the seu bench at -40 C and 125 C, the divider bench at ss_125 and 125 C, the dc bench at every CI corner, temperature and supply, and the vote bench at tt_27 (schematic, 2026-12-20, each variant from `python3 xschem/cml_latch_2.py --variant NAME` in a copy of the project).
+With one copy wrong the two others hold on their own and the third good copy's share against the wrong copy's share, and at 125 C the vote's tipping point comes close. With equal thirds a strike on one copy's clock chain keeps that copy transparent long enough for it to take D, and the other two then follow it. The variants below change the weights of the thirds, the hold followers' current or the swing of the loop, the last with Q and Q_N taken from a tap of copy A's loads so that the pins keep 400 mV. Each was run through the seu bench at -40 C and 125 C, the divider bench at ss_125 and 125 C, the dc bench at every CI corner, temperature and supply, and the vote bench at tt_27 (schematic, 2026-12-20, each variant from `python3 xschem/cml_latch_2.py --variant NAME` in a copy of the project). These runs judged every copy by its sign, with Q on copy A's collectors and single strikes, before the output pair rule and the output stage of Section 3.5, and each of these variants has copy A's collectors as its outputs.
 
 | Variant | Change | Least critical charge, -40 C | Least critical charge, 125 C | Least searched inner node, 125 C | 30 GHz at ss_125, 125 C | Least tail per copy | Supply |
 |---|---|---|---|---|---|---|---|
