@@ -198,15 +198,14 @@ def test_strike_charge():
 @pytest.mark.parametrize("charge", [10, 100, 1280])
 def test_read_time(charge):
     tail = 1e-3
-    fall = seu.read_time(charge, tail) - seu.START - seu.SETTLE
+    fall = seu.read_delay(charge, tail) - seu.SETTLE
     assert seu.pulse(charge, fall) == pytest.approx(seu.TAIL_SHARE * tail, rel=1e-6)
     assert seu.pulse(charge, fall * 1.01) < seu.TAIL_SHARE * tail < seu.pulse(charge, fall * 0.99)
-    assert seu.read_delay(charge, tail) == pytest.approx(seu.read_time(charge, tail) - seu.START)
 
 
 def test_read_time_of_a_small_pulse():
-    assert seu.read_time(1, 1e-3) == pytest.approx(seu.START + seu.SETTLE)
-    assert seu.read_time(10, 1e-3) < seu.read_time(20, 1e-3) < seu.read_time(1280, 1e-3)
+    assert seu.read_delay(1, 1e-3) == pytest.approx(seu.SETTLE)
+    assert seu.read_delay(10, 1e-3) < seu.read_delay(20, 1e-3) < seu.read_delay(1280, 1e-3)
 
 
 def test_read_time_of_the_top_rung():

@@ -264,11 +264,6 @@ def read_delay(charge, tail):
     return fall + SETTLE
 
 
-def read_time(charge, tail):
-    """The read time of a strike at START."""
-    return START + read_delay(charge, tail)
-
-
 def next_start(start, read):
     """The next strike of a train: GAP after the read time, and never sooner than SPACING after the strike."""
     return max(read + GAP, start + SPACING)
