@@ -29,7 +29,7 @@ CELL_TOML  := build/config/cells.toml
 
 LAYOUT_PY  := twinrail/layout.py twinrail/blocks.py twinrail/layers.py twinrail/template.py
 
-.PHONY: all views generated gds lef config setup check test template lvs-kit density signoff extract clean
+.PHONY: all views generated gds lef config setup check test template lvs-kit density signoff extract dff-study clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -120,6 +120,35 @@ density: views
 
 extract: views
 	signoff extract signoff/cml.toml
+
+# ------------------------------------------------------------------------------
+# Study netlists of cml_dff_2
+# ------------------------------------------------------------------------------
+# One folder a variant of the generator, with (wired) and without (plain) the
+# wiring capacitance of the extracted cml_latch_2 on every net. They serve
+# `signoff sim signoff/cml_dff_2.toml BENCH --schematic -D dff=FOLDER` and are
+# never the cell's own netlist.
+
+DFF_VARIANTS := $(shell $(PYTHON) xschem/cml_dff_2.py --list)
+ifneq ($(.SHELLSTATUS),0)
+$(error xschem/cml_dff_2.py --list failed, so the flip-flop's variants are unknown)
+endif
+
+dff-study: $(foreach variant,$(DFF_VARIANTS),build/dff/$(variant)/plain/cml_dff_2.spice build/dff/$(variant)/wired/cml_dff_2.spice)
+
+build/extracted/cml_latch_2.spice: build/gds/cml_latch_2.gds
+	signoff extract signoff/cml.toml
+
+build/dff/%/plain/cml_dff_2.sch: xschem/cml_dff_2.py xschem/cml_latch_2.py
+	@mkdir -p $(@D)
+	$(PYTHON) xschem/cml_dff_2.py --variant $(word 3,$(subst /, ,$@)) --out $@
+
+build/dff/%/wired/cml_dff_2.sch: xschem/cml_dff_2.py xschem/cml_latch_2.py build/extracted/cml_latch_2.spice
+	@mkdir -p $(@D)
+	$(PYTHON) xschem/cml_dff_2.py --variant $(word 3,$(subst /, ,$@)) --wiring build/extracted/cml_latch_2.spice --out $@
+
+build/dff/%/cml_dff_2.spice: build/dff/%/cml_dff_2.sch xschem/cml_dff_2.sym $(XSCHEMRC)
+	$(call xschem_netlist,$(XSCHEM_SPICE_TCL),cml_dff_2)
 
 signoff: views
 	signoff run signoff/cml.toml

@@ -25,7 +25,7 @@ CASES      = ROOT / "tests/cases/benches"
 SCHEMATICS = [ROOT / f"build/spice/{cell}.spice" for cell in names()]
 
 # cells under test in the dc bench, and in the run captured in tests/cases/benches/dc
-DC_CELLS   = [cell.name for cell in TABLE if "dc" in cell.benches]
+DC_CELLS   = [cell.name for cell in TABLE if "dc" in cell.benches and cell.drawn]
 CAPTURED   = ["cml_bias", "cml_buf_2"]
 
 
@@ -177,8 +177,9 @@ def test_instances_map_ports_and_inner_nets(toy):
 
 
 @pytest.mark.parametrize("netlists, deck, cells", [([CASES / "dc/cells.spice"], CASES / "dc/dc.sp", CAPTURED),
-                                                   (SCHEMATICS, BENCHES / "dc.sp", DC_CELLS)],
-                         ids=["captured", "schematic"])
+                                                   (SCHEMATICS, BENCHES / "dc.sp", DC_CELLS),
+                                                   (SCHEMATICS, BENCHES / "dc_dff.sp", ["cml_bias", "cml_buf_2", "cml_dff_2"])],
+                         ids=["captured", "schematic", "flip-flop"])
 def test_instances_find_every_npn13g2_of_the_netlist(netlists, deck, cells):
     missing = [str(path) for path in netlists if not path.is_file()]
     assert not missing, "not built (make views): " + ", ".join(missing)
@@ -750,3 +751,103 @@ def test_settled_takes_the_last_point():
     plot = Plot(Path("hold.raw"), "Transient Analysis", {"v(q)": [3.2, 3.4, 3.59], "time": [0, 1e-10, 4e-10]})
     assert plot.settled().voltage("q") == 3.59
     assert plot.voltage("q") == 3.2
+
+
+# ------------------------------------------------------------------------------
+# held states at a clock level
+# ------------------------------------------------------------------------------
+
+STAND_IN_CELLS = """
+.subckt cml_latch_2 D D_N CLK CLK_N Q Q_N VB VCC VEE
+XRLOP VCC Q sub! rppd w=2e-6 l=2.815e-6 m=1 b=0
+.ends
+.subckt cml_dff_2 D D_N CLK CLK_N Q Q_N VB VCC VEE
+XSRLOP VCC Q sub! rppd w=2e-6 l=2.815e-6 m=1 b=0
+.ends
+"""
+
+
+def stand_in(deck, name):
+    found = headroom.instances(read_circuit((BENCHES / deck).read_text()), read_circuit(STAND_IN_CELLS))
+    return next(instance for instance in found if instance.name == name)
+
+
+def flipflop_plot(master, slave, stored):
+    """Copy differentials of the flip-flop under test, each signed towards the stored value."""
+    vectors = {}
+    for half, differences in (("m", master), ("s", slave)):
+        for copy, difference in zip("abc", differences):
+            vectors[f"v(xcml_dff_2.{half}q{copy})"] = [3.6]
+            vectors[f"v(xcml_dff_2.{half}q{copy}_n)"] = [3.6 - stored * difference]
+    return Plot(Path("hold.raw"), "Transient Analysis", vectors)
+
+
+@pytest.mark.parametrize("name, state", [
+    ("dc_hold_high", (1, None)),
+    ("dc_hold_low", (-1, None)),
+    ("dc_hold_high_clock_low_d_high", (1, 0)),
+    ("dc_hold_low_clock_high_d_low", (-1, 1)),
+    ("dc_hold_low_clock_high", (-1, 1)),
+    ("dc_hold_highest", None),
+    ("dc_hold", None),
+    ("dc_a_high", None),
+    ("xdc_hold_high", None),
+])
+def test_held_state_of_a_plot_name(name, state):
+    assert dc.held_state(name) == state
+
+
+def test_flipflop_deck_holds_both_values_at_both_clock_levels():
+    deck = read_circuit((BENCHES / "dc_dff.sp").read_text())
+    plots = [line.split()[1].removesuffix(".raw") for line in deck.control if line.startswith("write ")]
+    assert len(plots) == 8
+    states = [dc.held_state(name) for name in plots]
+    assert None not in states and set(states) == {(1, 0), (1, 1), (-1, 0), (-1, 1)}
+
+
+@pytest.mark.parametrize("stored", [1, -1])
+@pytest.mark.parametrize("clock, judged", [(0, "slave"), (1, "master")])
+@pytest.mark.parametrize("wrong", ["master", "slave"])
+def test_only_the_holding_half_is_judged(stored, clock, judged, wrong):
+    differences = {"master": [0.38, 0.38, 0.38], "slave": [0.38, 0.38, 0.38]}
+    differences[wrong][1] = -0.38
+    plot = flipflop_plot(differences["master"], differences["slave"], stored)
+    problems = dc.held_problems(plot, stand_in("dc_dff.sp", "xcml_dff_2"), stored, clock)
+    if wrong == judged:
+        assert len(problems) == 1 and problems[0].startswith(f"{wrong[0]}qb/{wrong[0]}qb_n at -0.380 V")
+    else:
+        assert problems == []
+
+
+@pytest.mark.parametrize("stored", [1, -1])
+@pytest.mark.parametrize("clock, judged", [(0, "slave"), (1, "master")])
+@pytest.mark.parametrize("margin, holds", [(dc.HELD_MARGIN + 0.001, True), (dc.HELD_MARGIN - 0.001, False)])
+def test_held_margin_at_a_clock_level(stored, clock, judged, margin, holds):
+    differences = {"master": [0.38, 0.38, 0.38], "slave": [0.38, 0.38, 0.38]}
+    differences[judged][2] = margin
+    plot = flipflop_plot(differences["master"], differences["slave"], stored)
+    problems = dc.held_problems(plot, stand_in("dc_dff.sp", "xcml_dff_2"), stored, clock)
+    assert problems == ([] if holds else [f"{judged[0]}qc/{judged[0]}qc_n at +{margin:.3f} V"])
+
+
+def test_holding_half_missing_from_the_plot_fails():
+    plot = flipflop_plot([0.38, 0.38, 0.38], [0.38, 0.38, 0.38], 1)
+    del plot.vectors["v(xcml_dff_2.sqa_n)"]
+    flipflop = stand_in("dc_dff.sp", "xcml_dff_2")
+    assert dc.held_problems(plot, flipflop, 1, 1) == []
+    with pytest.raises(BenchError, match=r"no vector v\(xcml_dff_2.sqa_n\)"):
+        dc.held_problems(plot, flipflop, 1, 0)
+
+
+def test_flipflop_without_a_clock_level_judges_both_halves():
+    plot = flipflop_plot([0.38, 0.38, -0.38], [-0.38, 0.38, 0.38], 1)
+    problems = dc.held_problems(plot, stand_in("dc_dff.sp", "xcml_dff_2"), 1)
+    assert [problem.split()[0] for problem in problems] == ["sqa/sqa_n", "mqc/mqc_n"]
+
+
+def test_latch_holds_nothing_with_the_clock_high():
+    latch = stand_in("dc.sp", "xcml_latch_2")
+    plot = latch_plot([0.38, 0.099, 0.38], 1)
+    assert len(dc.held_problems(plot, latch, 1, 0)) == 1
+    with pytest.raises(BenchError, match="cml_latch_2 holds nothing with the clock high"):
+        dc.held_problems(plot, latch, 1, 1)

@@ -358,17 +358,33 @@ def test_unread_readme_fails(damage):
 # ------------------------------------------------------------------------------
 
 def bench_problems(cell, benches=ROOT / "benches"):
+    """A bench holds the cell where one of its decks, in any configuration, instantiates it."""
     problems = []
     for bench in cell.benches:
-        deck = benches / f"{bench}.sp"
+        decks = deck_benches().get(bench, [benches / f"{bench}.sp"])
         if bench in command_benches():
             if command_benches()[bench] != cell.name:
                 problems.append(f"{cell.name}: the command bench {bench} is for {command_benches()[bench]}")
-        elif not deck.is_file():
-            problems.append(f"{cell.name}: no bench {deck}")
-        elif not any(element.model == cell.name for element in read_deck(deck).elements):
-            problems.append(f"{cell.name}: {deck} has no instance of it")
+            continue
+        missing = [deck for deck in decks if not deck.is_file()]
+        if missing:
+            problems += [f"{cell.name}: no bench {deck}" for deck in missing]
+        elif not any(element.model == cell.name for deck in decks for element in read_deck(deck).elements):
+            problems.append(f"{cell.name}: {', '.join(map(str, decks))} has no instance of it")
     return problems
+
+
+def deck_benches():
+    """Name to decks of the deck benches of the sign-off configurations."""
+    found = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        config = tomllib.loads(path.read_text())
+        for bench in config.get("bench", []):
+            if "deck" in bench:
+                found.setdefault(bench["name"], [])
+                if ROOT / bench["deck"] not in found[bench["name"]]:
+                    found[bench["name"]].append(ROOT / bench["deck"])
+    return found
 
 
 def command_benches():
@@ -391,7 +407,9 @@ def test_unknown_bench_fails():
 
 
 def test_bench_without_the_cell_fails():
-    assert bench_problems(made_up(benches=("dc",))) == [f"cml_nokit_9: {ROOT / 'benches' / 'dc.sp'} has no instance of it"]
+    decks = ", ".join(str(deck) for deck in deck_benches()["dc"])
+    assert str(ROOT / "benches" / "dc.sp") in decks
+    assert bench_problems(made_up(benches=("dc",))) == [f"cml_nokit_9: {decks} has no instance of it"]
 
 
 # ------------------------------------------------------------------------------

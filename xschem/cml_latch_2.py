@@ -24,7 +24,8 @@ COPIES = "abc"
 # is the (width, length) of the pull-downs of each copy's own hold followers,
 # which drive the voted output stage too, and output_length the degeneration
 # length of each third of that stage, whose tail stands on a diode where
-# output_diode is set.
+# output_diode is set. The master of a flip-flop has output "none": its own
+# hold followers drive the slave instead.
 
 BASE = dict(load_top=2.815e-6, load_bottom=0.0, own_length=1.05e-6, other_length=1.05e-6,
             hold_length=40e-6, clock_length=22.9e-6, output="copy_a", vb_networks=1,
@@ -52,6 +53,14 @@ VARIANTS.update({
     "voted_out":  dict(HEAVY, output="voted", output_follower=(1e-6, 22.9e-6)),
     "voted_full": dict(HEAVY, output="voted", output_follower=(1e-6, 22.9e-6), output_length=0.96e-6),
 })
+# voted feedback: tail_length is the full tail's degeneration (2 um wide, as
+# the buffer's), majority_length each majority third's, majority_load the
+# majority stage's loads and majority_follower the followers to the hold pair
+FULL = VARIANTS["voted_full"]
+VARIANTS.update({
+    "feedback": dict(FULL, loop="feedback", tail_length=0.5e-6, majority_length=0.96e-6,
+                     majority_load=2.815e-6, majority_follower=(1e-6, 22.9e-6)),
+})
 DEFAULT = "voted_full"
 
 # fixed sizes
@@ -75,15 +84,24 @@ def complement_net(copy, tapped):
     return "Q_N" if copy == "a" and not tapped else "q" + copy + "_n"
 
 
-def devices(variant):
-    """(name, symbol, nets, parameters) of every device, nets in pin order."""
+def devices(variant, data="shared"):
+    """(name, symbol, nets, parameters) of every device, nets in pin order.
+
+    data "shared" reads D and D_N through one follower pair for all copies.
+    "copy" gives copy X one data pair on the nets dxX and dxX_n, and "thirds"
+    gives each third its own data pair, on the nets of its holding copy. A
+    flip-flop joins those nets to its master's copies.
+    """
     voted = variant["output"] == "voted"
-    if variant["output"] not in ("copy_a", "voted") or variant["vb_networks"] not in (1, 3):
+    if variant["output"] not in ("copy_a", "voted", "none") or variant["vb_networks"] not in (1, 3):
         raise ValueError("unknown output stage %r or VB network count %r" % (variant["output"], variant["vb_networks"]))
+    if data not in ("shared", "copy", "thirds"):
+        raise ValueError("unknown data drive %r" % data)
     # with a voted output stage copy A's collectors are inner nets, as with a tap
-    tapped = variant["load_bottom"] > 0 or voted
-    if voted and variant["load_bottom"] > 0:
-        raise ValueError("a voted output stage takes no load tap")
+    tapped = variant["load_bottom"] > 0 or variant["output"] != "copy_a"
+    loop = variant.get("loop", "thirds")
+    if loop not in ("thirds", "feedback") or (loop == "feedback" and data == "thirds"):
+        raise ValueError("unknown loop %r, or data in thirds with one hold pair a copy" % loop)
     decoupling = dict(w=variant["decoupling"], l=variant["decoupling"])
     found = []
 
@@ -97,30 +115,76 @@ def devices(variant):
     def tap(name):
         found.append((name, "ptap1", ("VEE", "sub!"), dict(RING)))
 
+    # Voted feedback: one clock pair and one hold pair at full current, the
+    # hold pair driven through followers by the copy's own majority stage,
+    # which reads every copy's own follower pair in thirds.
+    def feedback(copy, true, complement, vb):
+        big = copy.upper()
+        npn(f"QCK{big}", f"e{copy}", f"c{copy}2", f"t{copy}")
+        npn(f"QCK{big}N", f"h{copy}", f"c{copy}2_n", f"t{copy}")
+        npn(f"QT{big}", f"t{copy}", vb, f"r{copy}", nx=2)
+        rppd(f"RT{big}", f"r{copy}", "VEE", LOAD_WIDTH, variant["tail_length"])
+        npn(f"QH{big}N", complement, f"g{copy}", f"h{copy}")
+        npn(f"QH{big}P", true, f"g{copy}_n", f"h{copy}")
+        tap(f"TAP{big}K")
+        tap(f"TAP{big}H")
+
+        # own follower pair, read by the three majority stages and the next stage
+        width, length = variant["output_follower"]
+        own = f"f{copy}{copy}"
+        npn(f"QF{big}{big}", "VCC", true, own)
+        rppd(f"RF{big}{big}", own, "VEE", width, length)
+        npn(f"QF{big}{big}N", "VCC", complement, own + "_n")
+        rppd(f"RF{big}{big}N", own + "_n", "VEE", width, length)
+
+        # majority stage, each third's tail on a diode
+        for reader in COPIES:
+            name = f"{big}{reader.upper()}"
+            pair = f"o{copy}{reader}"
+            npn(f"QM{name}N", f"m{copy}_n", f"f{reader}{reader}", pair)
+            npn(f"QM{name}P", f"m{copy}", f"f{reader}{reader}_n", pair)
+            npn(f"QDM{name}", pair, pair, f"u{copy}{reader}")
+            npn(f"QTM{name}", f"u{copy}{reader}", vb, f"w{copy}{reader}")
+            rppd(f"RTM{name}", f"w{copy}{reader}", "VEE", DEGEN_WIDTH, variant["majority_length"])
+            tap(f"TAPM{name}")
+        rppd(f"RM{big}P", "VCC", f"m{copy}", LOAD_WIDTH, variant["majority_load"])
+        rppd(f"RM{big}N", "VCC", f"m{copy}_n", LOAD_WIDTH, variant["majority_load"])
+
+        # followers to the hold pair
+        width, length = variant["majority_follower"]
+        npn(f"QG{big}", "VCC", f"m{copy}", f"g{copy}")
+        rppd(f"RG{big}", f"g{copy}", "VEE", width, length)
+        npn(f"QG{big}N", "VCC", f"m{copy}_n", f"g{copy}_n")
+        rppd(f"RG{big}N", f"g{copy}_n", "VEE", width, length)
+
     # shared data followers
-    npn("QFD", "VCC", "D", "dl")
-    rppd("RFD", "dl", "VEE", **FOLLOWER)
-    npn("QFDN", "VCC", "D_N", "dl_n")
-    rppd("RFDN", "dl_n", "VEE", **FOLLOWER)
+    if data == "shared":
+        data_follower = variant.get("data_follower", FOLLOWER)
+        npn("QFD", "VCC", "D", "dl")
+        rppd("RFD", "dl", "VEE", **data_follower)
+        npn("QFDN", "VCC", "D_N", "dl_n")
+        rppd("RFDN", "dl_n", "VEE", **data_follower)
 
     for copy in COPIES:
         big = copy.upper()
         true, complement = true_net(copy, tapped), complement_net(copy, tapped)
 
         # loads, copy A tapped for the pins
-        if tapped and copy == "a" and not voted:
+        if tapped and copy == "a" and variant["output"] == "copy_a":
             rppd("RLAP", "VCC", "Q", LOAD_WIDTH, variant["load_top"])
             rppd("RLAPB", "Q", true, LOAD_WIDTH, variant["load_bottom"])
             rppd("RLAN", "VCC", "Q_N", LOAD_WIDTH, variant["load_top"])
             rppd("RLANB", "Q_N", complement, LOAD_WIDTH, variant["load_bottom"])
         else:
-            length = variant["load_top"] + variant["load_bottom"]
+            length = variant.get("copy_load", variant["load_top"] + variant["load_bottom"])
             rppd(f"RL{big}P", "VCC", true, LOAD_WIDTH, length)
             rppd(f"RL{big}N", "VCC", complement, LOAD_WIDTH, length)
 
         # data pair, shared by the three clock pairs of the copy
-        npn(f"QD{big}N", complement, "dl", f"e{copy}")
-        npn(f"QD{big}P", true, "dl_n", f"e{copy}")
+        if data != "thirds":
+            base = "dl" if data == "shared" else f"dx{copy}"
+            npn(f"QD{big}N", complement, base, f"e{copy}")
+            npn(f"QD{big}P", true, base + "_n", f"e{copy}")
 
         # clock chain of the copy, L1 then L2
         npn(f"QC{big}1", "VCC", "CLK", f"c{copy}1")
@@ -146,11 +210,18 @@ def devices(variant):
         # data pair ring
         tap(f"TAP{big}D")
 
+        if loop == "feedback":
+            feedback(copy, true, complement, vb_node(copy))
+
         # thirds, each held by one copy through its own follower pair
-        for holder in COPIES:
+        for holder in COPIES if loop == "thirds" else ():
             third = f"{copy}{holder}"
             name = f"{big}{holder.upper()}"
-            npn(f"QCK{name}", f"e{copy}", f"c{copy}2", f"t{third}")
+            data_side = f"e{third}" if data == "thirds" else f"e{copy}"
+            if data == "thirds":
+                npn(f"QD{name}N", complement, f"dx{holder}", data_side)
+                npn(f"QD{name}P", true, f"dx{holder}_n", data_side)
+            npn(f"QCK{name}", data_side, f"c{copy}2", f"t{third}")
             npn(f"QCK{name}N", f"h{third}", f"c{copy}2_n", f"t{third}")
             npn(f"QT{name}", f"t{third}", vb_node(holder), f"r{third}")
             length = variant["own_length"] if holder == copy else variant["other_length"]
@@ -160,9 +231,9 @@ def devices(variant):
             npn(f"QH{name}P", true, f"f{third}_n", f"h{third}")
             tap(f"TAP{name}K")
             tap(f"TAP{name}H")
-            # the own pair also drives the voted output stage
+            # the own pair also drives the voted output stage, or the slave
             width, length = HOLD_WIDTH, variant["hold_length"]
-            if voted and holder == copy:
+            if variant["output"] != "copy_a" and holder == copy:
                 width, length = variant["output_follower"]
             npn(f"QF{name}", "VCC", true_net(holder, tapped), f"f{third}")
             rppd(f"RF{name}", f"f{third}", "VEE", width, length)

@@ -2,6 +2,7 @@
 # dc.py: swing, tail current and headroom of every cell
 # ==============================================================================
 
+import re
 import sys
 
 from twinrail.cells import CELLS
@@ -9,8 +10,9 @@ from twinrail.cells import CELLS
 from . import headroom, post
 from .spice import BenchError
 
-# plots of the deck in which a latch holds, and the value that it holds
-HELD = {"dc_hold_high": 1, "dc_hold_low": -1}
+# plots of the deck in which a storage cell holds: the value that it holds
+# and, for a cell that holds at both clock levels, the level
+HELD = re.compile(r"dc_hold_(high|low)(?:_clock_(low|high))?(?:_\w+)?")
 
 # a held copy must stand at least this far from its metastable point
 HELD_MARGIN = 0.1
@@ -24,13 +26,27 @@ def cells_under_test(run):
     return found
 
 
-def held_problems(plot, instance, value):
-    """Copies of a stored value that the operating point did not keep."""
+def held_state(name):
+    """(value, clock level or None) of a plot in which a cell holds, or None."""
+    match = HELD.fullmatch(name)
+    if not match:
+        return None
+    return (1 if match[1] == "high" else -1), (None if match[2] is None else int(match[2] == "high"))
+
+
+def held_problems(plot, instance, value, clock=None):
+    """Copies of a stored value that the operating point did not keep; at a
+    clock level, only the copies that hold at that level."""
     table = CELLS.get(instance.cell)
     if table is None or not table.storage:
         return []
+    copies = table.storage
+    if clock is not None:
+        copies = tuple(pair for state in table.held if state.clock == clock for pair in state.copies)
+        if not copies:
+            raise BenchError(f"{instance.cell} holds nothing with the clock {'high' if clock else 'low'}")
     problems = []
-    for true, complement in table.storage:
+    for true, complement in copies:
         nodes = [instance.ports.get(net.lower(), f"{instance.name}.{net.lower()}") for net in (true, complement)]
         difference = value * (plot.voltage(nodes[0]) - plot.voltage(nodes[1]))
         if difference < HELD_MARGIN:
@@ -40,9 +56,10 @@ def held_problems(plot, instance, value):
 
 def cell_figures(plots, deck, instance):
     cell = instance.cell
-    for state, value in HELD.items():
-        if state in plots:
-            problems = held_problems(plots[state], instance, value)
+    for state, plot in plots.items():
+        held = held_state(state)
+        if held:
+            problems = held_problems(plot, instance, *held)
             if problems:
                 raise BenchError(f"{instance.name} did not hold its value in {state}: {', '.join(problems)}")
     stresses = {state: headroom.stresses(plot, instance, intrinsic=True) for state, plot in plots.items()}

@@ -8,7 +8,7 @@ kind = "cells"
 kit  = "ihp-sg13g2"
 
 [library]
-cells     = ["seu_latch", "seu_rc", "seu_split_q", "seu_split_qn", "seu_stuck", "seu_broken"]
+cells     = ["seu_latch", "seu_rc", "seu_split_q", "seu_split_qn", "seu_stuck", "seu_broken", "plain_dff"]
 schematic = "tests/cases/seu/{cell}.spice"
 layout    = ""
 
@@ -65,3 +65,10 @@ cell    = "seu_stuck"
 name    = "seu_broken"
 command = "python3 -m twinrail.benches.seu --cell seu_broken"
 cell    = "seu_broken"
+
+# The plain flip-flop beside cml_dff_2 (signoff/cml_dff_2.toml), with the
+# slave holding while the clock is low, the one held state that --copies names.
+[[bench]]
+name    = "seu_plain_dff"
+command = "python3 -m twinrail.benches.seu --cell plain_dff"
+cell    = "plain_dff"

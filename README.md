@@ -13,6 +13,7 @@ The table lists the cells of the cell table. A cell that is not drawn yet has it
 | cml_bias | tail bias VB from the reference current IREF | | IREF, VB, VCC, VEE | 23.04 x 30.24 |
 | cml_buf_2 | buffer, Y = A | 1 mA | A A_N, Y Y_N, VB, VCC, VEE | 24.96 x 30.24 |
 | cml_latch_2 | D latch, transparent while CLK is high, triple current-voted | 3 x 1 mA, output 1 mA | D D_N, CLK CLK_N, Q Q_N, VB, VCC, VEE | 428.16 x 30.24 |
+| cml_dff_2 | D flip-flop, rising edge, of two triple current-voted latches | 6 x 1 mA, output 1 mA | D D_N, CLK CLK_N, Q Q_N, VB, VCC, VEE | not drawn |
 
 The cell table in twinrail/cells.py lists each cell's function, ports with their directions, guard ring, benches and sign-off keys, and the Makefile, the tests and the sign-off configuration read their cells from it. A new cell is a row in that table with its own sources: the schematic and symbol (xschem/CELL.sch, xschem/CELL.sym), the layout generator (layout/CELL.py, once it is drawn, with drawn=True), the Verilog model (verilog/CELL.v) and its test cases (tests/cases/schematics/CELL.toml, tests/cases/benches/figures/CELL.toml).
 
@@ -40,7 +41,8 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 | twinrail/ | the Python package: the cell and layer tables, template numbers and checker, drawing helpers and E2CL blocks, LEF writer, bench post-processing, kit LVS runner, current-density and output-pair checks |
 | benches/ | ngspice decks that signoff runs on the extracted netlists; twinrail/benches/seu.py is the charge-injection bench of the storage cells, and twinrail/benches/agree.py compares its strike trains with single strikes |
 | lef/, verilog/ | committed views; lef/ is written by twinrail/lef.py and held equal to the rebuilt one |
-| signoff/ | the sign-off configuration, the locked limits and the pending list; signoff/cml_latch_2.toml holds the benches of the voted latch's design study (`signoff sim signoff/cml_latch_2.toml BENCH`) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list; signoff/cml_latch_2.toml holds the benches of the voted latch's design study (`signoff sim signoff/cml_latch_2.toml BENCH`), and signoff/cml_dff_2.toml those of the voted flip-flop, which is not drawn yet and is simulated from its schematic (`signoff sim signoff/cml_dff_2.toml BENCH --schematic`) |
+| build/dff/ | study netlists of cml_dff_2 written by `make dff-study`: each variant of xschem/cml_dff_2.py as it is (plain) and with the wiring of the extracted cml_latch_2 on every net (wired), which `-D dff=build/dff/VARIANT/wired` puts in place of the cell's own netlist |
 | doc/ | datasheet sections and the design review table |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 
@@ -48,7 +50,7 @@ The tools are used where the machine has them: KLayout with the kit's PCells and
 
 | Document | Contents |
 |---|---|
-| doc/cells.md | function, pins and DC figures of each cell, and the voted latch's layout, critical charge and cost |
+| doc/cells.md | function, pins and DC figures of each cell, the voted latch's layout, critical charge and cost, and the voted flip-flop's variants, rate and critical charge on its schematic |
 | doc/template.md | the row template, its rails and via stacks, pins, rings and current-density limits and figures |
 | doc/design_review.rst | the findings of the plan's reviews and what covers each one |
 | doc/budget.md | the CI stages' times on 2 cores against their budgets, and the run counts of the seu bench |
