@@ -560,8 +560,8 @@ copy holds D.
 
 The plan's review of the voted latch as designed gave DR-25 to DR-34 (design
 review of the library plan, Section 5). Table 6 gives each with what covers
-it in the project. Most of them bind the voted flip-flop and the study's
-method, which are not built yet, and stand on the pending list.
+it in the project. The voted flip-flop is designed on its schematic and not
+drawn, and what it does not meet stands on the pending list.
 
 .. list-table:: Table 6. Findings on the voted latch as designed
    :header-rows: 1
@@ -578,16 +578,22 @@ method, which are not built yet, and stand on the pending list.
      - serious
      - The flip-flop designed with the extracted latch's wiring, and voted
        feedback among its variants.
-     - Not built: pending rows cml:spec:toggle_fmax and
-       twinrail:cell:cml_dff_2. The extracted latch's wiring is in
-       build/extracted/cml_latch_2.spice (doc/cells.md, Section 3).
+     - The toggle bench (benches/toggle.sp, twinrail/benches/toggle.py,
+       tests/test_toggle.py) on cml_dff_2's schematic with the drawn
+       latch's wiring on every net, at both CI corners and -40 C and 125 C,
+       for each variant of doc/cells.md, Section 4.3. No variant divides
+       30 GHz: the cell gives 11.25 GHz at ss_125 and 125 C, and the best
+       variant 14.5 GHz. Pending row cml:spec:toggle_fmax.
    * - DR-26
      - The clock pins hold 72.5 fC from one 1 mA driver.
      - serious
      - cml_ckbuf_4 clocks the voted cells.
      - On the schematic the clock pins still hold 72.5 fC. After extraction
        they hold 100 fC with their 37.3 fF and 45.0 fF of wiring, and the
-       row qcrit_cml_latch_2 is met. Not built: twinrail:cell:cml_ckbuf_4.
+       row qcrit_cml_latch_2 is met. seu_cml_dff_2 drives the flip-flop's
+       clock pins from one cml_buf_2 and lists their cases (doc/cells.md,
+       Section 4.4), and the toggle bench clocks it from two cml_buf_2 in
+       parallel. Not built: twinrail:cell:cml_ckbuf_4.
    * - DR-27
      - 100 fC on copy A's VB node leaves Q and Q_N 1.2 mV apart at the read
        time, which the sign-only rule passes.
@@ -614,7 +620,9 @@ method, which are not built yet, and stand on the pending list.
        the hold phase.
      - moderate
      - Clocked strikes in ``make seu-report``.
-     - Not built: pending row twinrail:seu.
+     - Not built: pending row twinrail:seu. seu_cml_dff_2 strikes the
+       flip-flop in both clock levels with the clock held, not while it
+       runs.
    * - DR-30
      - The operating point is found again for every strike, two thirds of
        its time.
@@ -642,13 +650,21 @@ method, which are not built yet, and stand on the pending list.
      - twinrail/templatecheck.py holds the drawn cells' domains 10 um apart
        (tests/test_template.py); cml_latch_2's copies stand at least
        23.09 um apart. The seu bench judges the output pair by the rule of
-       the plan. Not built: the hardening deck's third rule and its fault
-       (twinrail:hardening, twinrail:fault:copy_spacing).
+       the plan. cml_dff_2 drives its slave one to one and takes Q from the
+       voted output stage, and tests/test_dff.py holds every device of
+       copy X, master and slave, to copy X's nets. seu_cml_dff_2 strikes
+       every master copy's collectors (doc/cells.md, Section 4.4). Not
+       built: the flip-flop's layout, the hardening deck's third rule and
+       its fault (twinrail:cell:cml_dff_2, twinrail:hardening,
+       twinrail:fault:copy_spacing).
    * - DR-33
      - The demonstrator clocked its voted flip-flops from cml_ckbuf_2.
      - serious
      - cml_ckbuf_4 pairs and a cml_ckbuf_4 for the divider.
-     - Not built: pending row twinrail:demonstrator.
+     - Not built: pending row twinrail:demonstrator. The clock load of
+       cml_ckbuf_4 counts six clock follower chains on each clock pin of a
+       cml_dff_2 (doc/cells.md, Section 4), and the pending row
+       twinrail:cell:cml_ckbuf_4 names that load.
    * - DR-34
      - A 2 mA cell drawn like cml_buf_2 overloads a VEE stack and a Metal1
        segment.

@@ -29,6 +29,13 @@ The seu bench of cml_latch_2 strikes every net of the extracted netlist that a d
 
 A strike now costs 29% to 32% less, while the cell holds 5 more nets and the output figure adds its own searches. The trains average three strikes a transient, not the whole state's screen, because a train ends when any net stands more than 2 mV from its quiet value at the next strike. The data pairs' common emitters, which float in hold, and the stored nets after a large strike end most trains. In the agreement run on the schematic at 125 C (doc/cells.md, Section 3.3) the trains at 2 ps took 56% of the time of single strikes at 1 ps, 472.8 s for 301 strikes against 850.4 s for 298, where the architecture (Section 9.2) expected 27%.
 
-## 2 Estimate for the voted flip-flop
+## 2 The seu bench of the voted flip-flop
 
-A voted cml_dff_2 holds two latches' nets and is struck in both clock levels for each stored value, so its screen has up to four times the latch's cases, about 1,330 a temperature, and its search about twice the latch's, about 1,500 strikes. At the 2.0 s to 2.3 s a strike of the CI run above, that takes 50 to 58 minutes in each of the two processes, against the 26 minutes of the whole signoff stage, of which the latch already takes 15. The flip-flop's study does not fit the stage with the present trains, and the pending row twinrail:budget:signoff holds it.
+cml_dff_2 is not drawn yet, so its seu bench has run on the schematic only, with `taskset -c 0,1` standing in for 2 cores and the machine's other work on its other cores (`signoff sim signoff/cml_dff_2.toml seu_cml_dff_2 --schematic`, 2026-12-21). The bench strikes both held states, the slave holding with the clock low and the master with the clock high, in both stored values, one ngspice process for each temperature.
+
+| Netlist | Temp (C) | Screen cases | Strikes | Transients | Time (s) | Time a strike (s) |
+|---------|----------|--------------|---------|------------|----------|-------------------|
+| schematic, one_to_one | -40 | 1024 | 1294 | 468 | 5215 | 4.03 |
+| schematic, one_to_one | 125 | 1024 | 1216 | 478 | 4616 | 3.80 |
+
+The screen holds 3.6 times the 284 cases of the latch's schematic, within the four times that the architecture (Section 13) expected, and the search adds 270 and 192 strikes. A strike costs 1.7 to 1.9 times the extracted latch's, because the flip-flop's netlist carries twice the devices and its trains average 2.5 to 2.8 strikes a transient. The two processes took 87 minutes on 2 cores, against the 26 minutes of the whole signoff stage, of which the latch takes 15. The flip-flop's study does not fit the stage with the present trains, and the pending row twinrail:budget:signoff holds it. The extracted netlist will add its wiring capacitors, about 10% a strike by the architecture's estimate (Section 13).

@@ -262,3 +262,120 @@ The voted latch is set beside a plain 1 mA series-gated latch of the same device
 The supply current is that of the latch's own VCC source. Summed by hand from the schematic's currents at tt_27, 27 C and 3.78 V (Section 3), the tails (3 x 1.0 mA and 1.0 mA), the clock chains (3 x 1.57 mA), the hold followers (3 x 0.58 mA and 3 x 0.92 mA for the own pairs) and the data followers (0.86 mA) draw 14.1 mA, 6% above the simulated figure at 3.6 V. The delay runs at a 0.2 ps step. Two voted latches divide a 24 GHz clock as a flip-flop at ss_125 and 125 C and fail at 26 GHz, where the loop without the output stage divided 30 GHz (Section 3.5).
 
 The drawn cell is 428.16 um by 30.24 um, 12,948 um2 or 17.2 times cml_buf_2, and its outputs carry 40.31 fF and 40.46 fF of wiring against 3.95 fF and 4.01 fF on the buffer's (`signoff extract`, 2026-12-20), because Q and Q_N collect the three output pairs from the three domains.
+
+## 4 cml_dff_2
+
+cml_dff_2 is a rising-edge D flip-flop of two voted latches of Section 3, a master transparent while CLK is low and a slave transparent while CLK is high. It is not drawn yet. Its schematic is written by xschem/cml_dff_2.py from the latch's generator, which also holds the variants of Section 4.3, and its figures are those of the schematic through `signoff sim signoff/cml_dff_2.toml BENCH --schematic`.
+
+The master is the latch's loop with its clock pins swapped and no output stage. Its copies' own hold follower pairs, at the size that drives the latch's output stage, drive the slave instead. Slave copy X has one data pair, read from master copy X's own hold followers (one to one), and the slave drives Q and Q_N through the latch's voted output stage. A wrong master copy therefore writes only its own slave copy, which the slave's vote restores once the slave holds, and Q follows the three slave copies by their vote while the slave is transparent. Every device of copy X, in the master and the slave, with the hold followers on copy X's collectors and copy X's two clock chains, belongs to domain X. Each half of each copy has its own isolated VB node, so that the tail rows hold each copy's 1 mA and a strike on one node reaches one half-copy. The parts are listed below.
+
+| Part | Master | Slave |
+|---|---|---|
+| Copies | three, each a latch copy of Section 3: loads, data pair, three thirds, clock chain, six hold followers | the same |
+| Data drive | D and D_N through the shared data followers | copy X's data pair on master copy X's own hold followers |
+| Clock chain | one for each copy, CLK_N at the L1 followers where the latch has CLK | one for each copy, as the latch |
+| Isolated VB nodes | mvba, mvbb, mvbc | svba, svbb, svbc |
+| Output | none; the copies' own hold followers drive the slave | the voted output stage on Q and Q_N |
+| Stored nets | mqa and mqa_n, mqb and mqb_n, mqc and mqc_n | sqa and sqa_n, sqb and sqb_n, sqc and sqc_n |
+
+The cell holds 182 npn13G2, 103 rppd, 6 cmim and 45 ptap1 guard rings, and draws 24.7 mA from VCC with the slave holding (supply bench, tt_27, 27 C, 3.6 V, 2026-12-21). Two latches of Section 3 draw 2 x 13.26 mA, and without the master's output stage (1.0 mA) and the slave's data followers (0.86 mA, Section 3.6) that leaves 24.66 mA, against the 24.69 mA simulated. The clock buffer of the voted cells, cml_ckbuf_4, drives six clock follower chains on each clock pin of every cml_dff_2 it clocks.
+
+The pins are those of cml_latch_2, with the clock edge of a flip-flop.
+
+| Pin   | Direction | Use    | Function                          |
+|-------|-----------|--------|-----------------------------------|
+| D     | input     | signal | true data input, level L0         |
+| D_N   | input     | signal | complement data input             |
+| CLK   | input     | signal | clock, Q takes D at its rising edge |
+| CLK_N | input     | signal | complement clock                  |
+| Q     | output    | signal | true output, voted stage          |
+| Q_N   | output    | signal | complement output, voted stage    |
+| VB    | input     | analog | tail bias from cml_bias           |
+| VCC   | inout     | power  | supply                            |
+| VEE   | inout     | ground | ground                            |
+
+### 4.1 DC figures
+
+The dc bench holds the flip-flop in both clock levels with both stored values and both data values, eight states, each set by `.ic` on both halves and read at the end of a 400 ps transient (benches/dc_dff.sp). The figures below are the worst over those states (`signoff sim signoff/cml_dff_2.toml dc --schematic`, 2026-12-21), and every locked dc row of cml_dff_2 is met at every corner, supply and temperature. The tail is each copy's, and the output stage's as a group of its own.
+
+| Corner | Temp (C) | VCC (V) | Swing (mV) | Tail (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
+|--------|----------|---------|------------|-----------|---------------|---------------|-----------------|-------------------|
+| tt_27  | -40      | 3.42    | 401.1      | 998.7 to 1009.7 | 1.420   | 1.286         | 0.241           | 0.283             |
+| tt_27  | -40      | 3.78    | 404.2      | 1006.6 to 1017.5 | 1.421  | 1.294         | 0.037           | 0.080             |
+| tt_27  | 27       | 3.42    | 394.1      | 978.8 to 990.4 | 1.323    | 1.226         | 0.047           | 0.090             |
+| tt_27  | 27       | 3.78    | 397.1      | 986.4 to 998.1 | 1.325    | 1.235         | 0.041           | 0.084             |
+| tt_27  | 125      | 3.42    | 388.0      | 954.8 to 972.7 | 1.163    | 1.135         | 0.054           | 0.097             |
+| tt_27  | 125      | 3.78    | 397.6      | 978.2 to 993.5 | 1.439    | 1.150         | 0.048           | 0.092             |
+| ss_125 | -40      | 3.42    | 421.2      | 962.4 to 973.4 | 1.419    | 1.313         | 0.275           | 0.320             |
+| ss_125 | -40      | 3.78    | 423.9      | 968.6 to 979.8 | 1.422    | 1.321         | 0.044           | 0.090             |
+| ss_125 | 27       | 3.42    | 403.3      | 919.2 to 937.9 | 1.333    | 1.249         | 0.053           | 0.098             |
+| ss_125 | 27       | 3.78    | 405.7      | 924.6 to 943.6 | 1.337    | 1.259         | 0.046           | 0.091             |
+| ss_125 | 125      | 3.42    | 384.4      | 867.6 to 895.2 | 1.187    | 1.159         | 0.057           | 0.101             |
+| ss_125 | 125      | 3.78    | 390.9      | 882.3 to 908.4 | 1.416    | 1.172         | 0.050           | 0.094             |
+
+The least tail, 867.6 uA at ss_125, 125 C and 3.42 V, stands 2.1% over the 850 uA bound, as the latch's does. The worst VCE of 1.439 V is the latch's and misses the stretch row of 1.4 V.
+
+### 4.2 Toggle rate
+
+The toggle bench (benches/toggle.sp, run by twinrail/benches/toggle.py) feeds Q_N back to D and loads Q with one cml_buf_2. The clock is a sine between the L0 levels, squared by two cml_buf_2 in parallel, which stand for the 2 mA cml_ckbuf_4 until it is drawn. A clock passes when the output differential's rising edges come exactly two clock periods apart, within half a period, for 20 output cycles after 5 cycles of settling, and when Q and Q_N each swing at least the 300 mV of the swing row in every one of those cycles. The search steps up a ladder from 10 GHz in steps of 4 GHz to the first failing rung and then bisects four times, to 0.25 GHz. The found rate is then run again at 0.9 and 1.1 times, which must pass and fail. Each transient takes 25 steps a clock period at most, and the transient starts from KLU with gminfactor=3, or from the default solver where KLU finds no operating point.
+
+The wiring is that of the drawn latch. Each net of the flip-flop takes the capacitance that the extraction of cml_latch_2 gives its matching net, summed over the two halves, as a capacitor to VEE (`make dff-study`, from build/extracted/cml_latch_2.spice of 2026-12-20). A pin takes its net in both latches (CLK gets the latch's CLK and CLK_N, 82.2 fF), and a capacitor between two nets counts in full on each. A net of the voted feedback loop that the drawn latch lacks takes the latch net that stands for it in xschem/cml_dff_2.py. The netlists with the wiring are study netlists and never the cell's.
+
+### 4.3 Variants
+
+Each variant below was run through the toggle bench with the drawn latch's wiring at both CI corners and at -40 C and 125 C (`signoff sim signoff/cml_dff_2.toml toggle --schematic --corner CORNER --at temp=-40,125 -D dff=build/dff/VARIANT/wired`, 2026-12-21), and through the supply bench at tt_27 and 27 C. A rate marked d was found with the default solver, where KLU found no operating point. The least inner critical charge is that of the seu bench at tt and 125 C on the variant's schematic without the wiring (Section 4.4).
+
+| Variant | Change from the cell | tt_27, -40 C | tt_27, 125 C | ss_125, -40 C | ss_125, 125 C | Supply | Least inner critical charge, 125 C |
+|---|---|---|---|---|---|---|---|
+| one_to_one, the cell | slave copy X read from master copy X | 15.75 GHz d | 13.25 GHz | 13.25 GHz | 11.25 GHz | 24.69 mA | @@ |
+| thirds | each slave third read from its own master copy, three data pairs a slave copy | 14.5 GHz d | 12.5 GHz | 12.25 GHz | 10.5 GHz | 24.69 mA | @@ |
+| clock_x4 | clock followers at four times the current (rppd 1 um by 5.725 um) | @@ | 13.5 GHz | 13 GHz | 11.5 GHz | 47.96 mA | not run |
+| fast_x4 | and the hold followers at four times the current (0.5 um by 10 um) | @@ | 13.25 GHz | 13 GHz | 11.25 GHz | 56.67 mA | not run |
+| tails_up | degeneration 0.5 um (own third) and 1.0 um (the others) | 15.25 GHz d | 13.5 GHz | 12.75 GHz | 11.5 GHz | 25.34 mA | not run |
+| swing_up | 0.5 um more of each copy's load, a larger inner swing | 14.5 GHz d | 12.75 GHz | 12 GHz | 10.75 GHz | 24.59 mA | not run |
+| swing_down | each copy's load 2.1 um, about 300 mV of inner swing | 17.25 GHz d | 14.25 GHz | 14.5 GHz | 12.25 GHz | 24.84 mA | not run |
+| followers | own hold followers and data followers at twice the current (1 um by 11.45 um) | 18.75 GHz d | 15.5 GHz | 16 GHz | 13.25 GHz | 30.45 mA | @@ |
+| levers | clock_x4, tails_up, swing_down and followers together | 21 GHz d | 17 GHz | 17.75 GHz | 14.5 GHz | 54.57 mA | @@ |
+| feedback | voted feedback: one data pair and one hold pair a copy at 1 mA, the hold pair driven through followers by a majority stage of its own (three pairs of a third on 400 ohm loads, each tail on a diode) reading every copy's own follower pair | below 10 GHz | below 10 GHz | below 10 GHz | below 10 GHz | 31.93 mA | @@ |
+
+No variant divides 30 GHz at any corner. The same cell without the wiring divides @@ GHz, 35.5 GHz, 35.75 GHz and 28.75 GHz at the four points of the table, so the wiring of the drawn latch costs more than half the rate. A study that scales every wire of the cell (`python3 xschem/cml_dff_2.py --wiring ... --scale S`) divides 16.25 GHz at half the wiring and 20.5 GHz at a quarter, at ss_125 and 125 C. The loop carries three 400 ohm nodes in one clock period (the master's and the slave's collectors and the output stage's Q), each with 30 fF to 40 fF of wire, and three follower emitters with 37 fF to 52 fF that their pull-downs discharge at 0.43 mA to 0.49 mA. With only one group of the wiring kept in the wired netlist at a time (toggle bench, ss_125, 125 C, 2026-12-21), the collectors' wiring alone brings the cell to 15.25 GHz, the own hold followers' to 21.5 GHz, the data followers' and D's to 21.25 GHz, the clock chains' to 25.25 GHz, the tails' and emitters' to 26.5 GHz and the other copies' hold followers' to 32 GHz. Voted feedback lightens each collector to two collector devices and one follower base, but its copies' own followers reach all three majority stages and carry 124 fF, and it skips clock edges at 10 GHz at every corner, with 12 to 18 rising output edges in 54 clock periods, where a divide-by-two gives 27.
+
+The levers of the tail row and the followers gain 0.25 GHz to 2 GHz each at ss_125 and 125 C and 3.25 GHz together, for 2.2 times the current. The cell stays one_to_one, the loop of cml_latch_2, because no variant closes the gap that the wiring opens: the rate needs a floor plan whose collector, follower and Q nets carry a quarter or less of the drawn latch's wiring, and the loop without wiring reaches only 28.75 GHz at ss_125 and 125 C. The pending row cml:spec:toggle_fmax holds this table's figures.
+
+The collector node of one copy is itemised below for three variants, slave copy A's sqa with the slave holding 1 (nodecap bench, `signoff sim signoff/cml_dff_2.toml nodecap --schematic --corner tt_27 --at temp=125 -D dff=build/dff/VARIANT/wired`, 2026-12-21). A collector counts cbc, cbcx, cbep and cbcp of its VBIC model, and a follower base cbe, cbex, cbc, cbcx and cbep, which reads high because the emitter follows the base. ngspice does not report the model's overlap capacitances (about 0.59 fF on a collector and 0.80 fF on a base), and the check is an AC probe of the same node in the same run.
+
+| Item | one_to_one | thirds | feedback |
+|---|---|---|---|
+| Data pair collectors | 1 x 2.06 fF | 3 x 2.06 fF | 1 x 2.06 fF |
+| Hold pair collectors | 3 x 2.06 fF | 3 x 2.06 fF | 1 x 2.06 fF |
+| Follower bases | 7.03 fF (own), 2 x 5.00 fF | 7.03 fF (own), 2 x 5.00 fF | 7.04 fF (own) |
+| Devices | 25.28 fF | 29.39 fF | 11.16 fF |
+| Wire | 29.69 fF | 29.69 fF | 29.69 fF |
+| Total | 54.96 fF | 59.08 fF | 40.85 fF |
+| AC probe | 47.22 fF | 52.52 fF | 37.96 fF |
+
+### 4.4 Critical charge
+
+The seu bench strikes every net of the schematic in both held states, the slave holding with the clock low and the master holding with the clock high, with each stored value, D at the other value and the clock pins driven by one cml_buf_2 (`signoff sim signoff/cml_dff_2.toml seu_cml_dff_2 --schematic`, tt, 2026-12-21). Q and Q_N are judged by the output pair rule of Section 3.3 and the copies by their sign.
+
+| Temp | Least | Weakest | Upset by 100 fC | Least inside the cell | Output figure | Strikes / transients | Time on 2 cores |
+|---|---|---|---|---|---|---|---|
+| -40 C | 72.5 fC | CLK_N pulled down with the clock low, CLK pulled down with it high | 16 of 1024: the clock pins, VB pulled down with the clock low (95 fC), and the slave copies' own hold followers pushed up on their low side (100 fC) | 100 fC, sfaa_n and sfaa, and the same in copies B and C | 70 fC | 1294 / 468 | 5215 s |
+| 125 C | 72.5 fC | the clock pins, both ways | 8 of 1024, the clock pins | 480 fC, sqc_n pulled down | 67.5 fC | 1216 / 478 | 4616 s |
+
+The clock pins reach all six clock chains, so their charge is that of the one 1 mA driver, as on cml_latch_2's schematic. The VB pin reaches every half-copy's isolated node and the output stage, and a strike that pulls it down while the master is transparent lowers every slave copy's hold current at once, so the master's opposite value wins. The seu bench gives VB only its own cml_bias, with no rail capacitance, and at 125 C the case needs 110 fC. The slave's own hold followers also drive the output stage, and a strike that lifts one above VCC upsets Q while every copy holds, as on cml_latch_2's schematic (pending row twinrail:latch:output_follower). Every master copy's collector holds 100 fC pulled down under the output pair rule, and those that were searched need 520 fC to 720 fC, so one to one slave drive keeps Q inside that rule, as the architecture (Section 9.3) requires of it.
+
+Below, the least critical charge inside the cell at 125 C is given for the variants of Section 4.3 that were run through the seu bench on their schematics without the wiring (`-D dff=build/dff/VARIANT/plain --at temp=125`, 2026-12-21).
+
+### 4.5 What the vote costs
+
+The flip-flop is set beside a plain master-slave flip-flop of two plain 1 mA latches of Section 3.6 (tests/cases/seu/plain_dff.spice, a bench case and not a cell), in one run of the cost, toggle and toggle_plain benches (`signoff sim signoff/cml_dff_2.toml cost toggle toggle_plain --schematic --corner tt_27 --at temp=125`, 2026-12-21). In the cost bench each flip-flop has its own supply, data driver and cml_buf_2 load, and both take one clock from two cml_buf_2 in parallel with a 400 ps period. The rates are those of the toggle bench without the wiring. The critical charges are those of the seu bench, for cml_dff_2 from Section 4.4 and for the plain flip-flop from `signoff sim tests/cases/seu/seu.toml seu_plain_dff --schematic --corner tt_27 --at temp=-40,125` (2026-12-21), which strikes it with the slave holding only.
+
+| Figure | Plain flip-flop | cml_dff_2 | Ratio |
+|---|---|---|---|
+| Supply current, mean over a clock period | 8.42 mA | 24.95 mA | 3.0 |
+| Clock to Q, mean of both edges, one cml_buf_2 load | 8.98 ps | 21.52 ps | 2.4 |
+| Toggle rate, tt_27 and 125 C, no wiring | 66 GHz | 35.5 GHz | 0.54 |
+| Least critical charge, -40 C | 30 fC, the slave's L2 clock node | 72.5 fC, clock pins | 2.4 |
+| Least critical charge, 125 C | 32.5 fC, the slave's L2 clock node | 72.5 fC, clock pins | 2.2 |
+| Output figure, -40 C and 125 C | 42.5 fC and 38.75 fC | 70 fC and 67.5 fC | |
