@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from twinrail.benches import toggle
+from twinrail.benches import seu, toggle
 from twinrail.benches.spice import BenchError
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -543,7 +543,7 @@ def test_command_fails_on_a_cell_without_a_swing_row(command, capsys, tmp_path):
 
 
 def test_command_fails_without_a_fixture_netlist(command, capsys, monkeypatch, tmp_path):
-    monkeypatch.setattr(toggle, "ROOT", tmp_path)
+    monkeypatch.setattr(seu, "ROOT", tmp_path)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS.read_text().split(".subckt cml_bias")[0])
     code, made = command(up_to(31), netlist=netlist)

@@ -45,6 +45,20 @@ SUPPLIES = (
     Port("VEE", "INOUT", "GROUND"),
 )
 
+# ports and sign-off keys of the clocked cells
+CLOCKED_PORTS = (Port("D", "INPUT", "SIGNAL"), Port("D_N", "INPUT", "SIGNAL"),
+                 Port("CLK", "INPUT", "SIGNAL"), Port("CLK_N", "INPUT", "SIGNAL"),
+                 Port("Q", "OUTPUT", "SIGNAL"), Port("Q_N", "OUTPUT", "SIGNAL"),
+                 Port("VB", "INPUT", "ANALOG")) + SUPPLIES
+CLOCKED = {
+    "legal":   "(D ^ D_N) & (CLK ^ CLK_N)",
+    "bias":    {"VB": "open"},
+    "fixture": "xbias IREF VB VCC VEE cml_bias\niref VCC IREF 500u",
+    "levels":  {"D":   ["vdd - 0.4", "vdd"], "D_N":   ["vdd - 0.4", "vdd"],
+                "CLK": ["vdd - 0.4", "vdd"], "CLK_N": ["vdd - 0.4", "vdd"],
+                "Q":   ["vdd - 0.3", "vdd - 0.1"], "Q_N": ["vdd - 0.3", "vdd - 0.1"]},
+}
+
 TABLE = (
     Cell(
         name="cml_bias",
@@ -79,20 +93,10 @@ TABLE = (
         name="cml_latch_2",
         function="D latch, transparent while CLK is high, triple current-voted",
         tail="3 x 1 mA, output 1 mA",
-        ports=(Port("D", "INPUT", "SIGNAL"), Port("D_N", "INPUT", "SIGNAL"),
-               Port("CLK", "INPUT", "SIGNAL"), Port("CLK_N", "INPUT", "SIGNAL"),
-               Port("Q", "OUTPUT", "SIGNAL"), Port("Q_N", "OUTPUT", "SIGNAL"),
-               Port("VB", "INPUT", "ANALOG")) + SUPPLIES,
+        ports=CLOCKED_PORTS,
         ring=True,
         benches=("dc", "seu_cml_latch_2"),
-        signoff={
-            "legal":   "(D ^ D_N) & (CLK ^ CLK_N)",
-            "bias":    {"VB": "open"},
-            "fixture": "xbias IREF VB VCC VEE cml_bias\niref VCC IREF 500u",
-            "levels":  {"D":   ["vdd - 0.4", "vdd"], "D_N":   ["vdd - 0.4", "vdd"],
-                        "CLK": ["vdd - 0.4", "vdd"], "CLK_N": ["vdd - 0.4", "vdd"],
-                        "Q":   ["vdd - 0.3", "vdd - 0.1"], "Q_N": ["vdd - 0.3", "vdd - 0.1"]},
-        },
+        signoff=CLOCKED,
         held=(Held(clock=0, copies=(("qa", "qa_n"), ("qb", "qb_n"), ("qc", "qc_n"))),),
         clock=("CLK", "CLK_N"),
         output=("Q", "Q_N"),
@@ -101,20 +105,10 @@ TABLE = (
         name="cml_dff_2",
         function="D flip-flop, rising edge, of two triple current-voted latches",
         tail="6 x 1 mA, output 1 mA",
-        ports=(Port("D", "INPUT", "SIGNAL"), Port("D_N", "INPUT", "SIGNAL"),
-               Port("CLK", "INPUT", "SIGNAL"), Port("CLK_N", "INPUT", "SIGNAL"),
-               Port("Q", "OUTPUT", "SIGNAL"), Port("Q_N", "OUTPUT", "SIGNAL"),
-               Port("VB", "INPUT", "ANALOG")) + SUPPLIES,
+        ports=CLOCKED_PORTS,
         ring=True,
         benches=("dc", "toggle", "seu_cml_dff_2"),
-        signoff={
-            "legal":   "(D ^ D_N) & (CLK ^ CLK_N)",
-            "bias":    {"VB": "open"},
-            "fixture": "xbias IREF VB VCC VEE cml_bias\niref VCC IREF 500u",
-            "levels":  {"D":   ["vdd - 0.4", "vdd"], "D_N":   ["vdd - 0.4", "vdd"],
-                        "CLK": ["vdd - 0.4", "vdd"], "CLK_N": ["vdd - 0.4", "vdd"],
-                        "Q":   ["vdd - 0.3", "vdd - 0.1"], "Q_N": ["vdd - 0.3", "vdd - 0.1"]},
-        },
+        signoff=CLOCKED,
         drawn=False,
         held=(Held(clock=0, copies=(("sqa", "sqa_n"), ("sqb", "sqb_n"), ("sqc", "sqc_n"))),
               Held(clock=1, copies=(("mqa", "mqa_n"), ("mqb", "mqb_n"), ("mqc", "mqc_n")))),

@@ -171,35 +171,7 @@ E {}
 
 
 def schematic(variant, wires=()):
-    lines = [HEADER.rstrip("\n")]
-    label = 0
-
-    def pin_label(x, y, net):
-        nonlocal label
-        label += 1
-        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{label} sig_type=std_logic lab={net}}}")
-
-    for row, (port, kind) in enumerate(latch.PORTS):
-        lines.append(f"C {{{kind}.sym}} -400 {-1200 + 60 * row} 0 0 {{name=p{row} lab={port}}}")
-
-    # devices in rows of twelve, 200 apart
-    parts = devices(variant)
-    for index, (name, kind, nets, parameters) in enumerate(parts):
-        x = 200 * (index % 12)
-        y = -1200 + 160 * (index // 12)
-        lines.append(f"C {{{latch.SYMBOLS[kind]}}} {x} {y} 0 0 {latch.attributes(name, kind, parameters)}")
-        for (dx, dy), net in zip(latch.PINS[kind], nets):
-            pin_label(x + dx, y + dy, net)
-
-    # wiring estimate, to VEE, below the devices
-    start = len(parts) + 12
-    for index, (net, farads) in enumerate(wires):
-        x = 200 * ((start + index) % 12)
-        y = -1200 + 160 * ((start + index) // 12)
-        lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=CW{index} m=1 value={farads * 1e15:.3f}f}}")
-        pin_label(x, y - 30, net)
-        pin_label(x, y + 30, "VEE")
-    return "\n".join(lines) + "\n"
+    return latch.drawing(HEADER, devices(variant), wires)
 
 
 def main(argv=None):

@@ -317,8 +317,10 @@ def attributes(name, kind, parameters):
     return "{" + "\n".join(lines) + "\n}"
 
 
-def schematic(variant):
-    lines = [HEADER.rstrip("\n")]
+def drawing(header, parts, wires=()):
+    """xschem text of the devices, in rows of twelve, and of each (net, farads)
+    wire as a capacitor to VEE below them."""
+    lines = [header.rstrip("\n")]
     label = 0
 
     def pin_label(x, y, net):
@@ -332,13 +334,26 @@ def schematic(variant):
         lines.append(f"C {{{kind}.sym}} -400 {y} 0 0 {{name=p{row} lab={port}}}")
 
     # devices in rows of twelve, 200 apart
-    for index, (name, kind, nets, parameters) in enumerate(devices(variant)):
+    for index, (name, kind, nets, parameters) in enumerate(parts):
         x = 200 * (index % 12)
         y = -1200 + 160 * (index // 12)
         lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {attributes(name, kind, parameters)}")
         for (dx, dy), net in zip(PINS[kind], nets):
             pin_label(x + dx, y + dy, net)
+
+    # wiring, a row below the devices
+    start = len(parts) + 12
+    for index, (net, farads) in enumerate(wires):
+        x = 200 * ((start + index) % 12)
+        y = -1200 + 160 * ((start + index) // 12)
+        lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=CW{index} m=1 value={farads * 1e15:.3f}f}}")
+        pin_label(x, y - 30, net)
+        pin_label(x, y + 30, "VEE")
     return "\n".join(lines) + "\n"
+
+
+def schematic(variant):
+    return drawing(HEADER, devices(variant))
 
 
 def main(argv=None):

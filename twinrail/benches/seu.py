@@ -940,6 +940,18 @@ class Setup:
     known: set
 
 
+def fixtures(netlist):
+    """Netlists of the fixture cells that the simulated netlist lacks."""
+    found = []
+    for fixture in FIXTURES:
+        if fixture not in netlist.subcircuits:
+            path = ROOT / "build/spice" / f"{fixture}.spice"
+            if not path.is_file():
+                raise BenchError(f"{path}: no such netlist of the fixture cell {fixture} (make views)")
+            found.append(path)
+    return found
+
+
 def prepare(arguments):
     """The cell, its roles and the decks' includes, from the command line."""
     if bool(arguments.cell) == bool(arguments.other):
@@ -969,13 +981,7 @@ def prepare(arguments):
     if strange:
         raise BenchError(f"{name} has no net {', '.join(strange)}, which the stored copies name")
 
-    includes = [header, Path(arguments.netlist).resolve()]
-    for fixture in FIXTURES:
-        if fixture not in netlist.subcircuits:
-            path = ROOT / "build/spice" / f"{fixture}.spice"
-            if not path.is_file():
-                raise BenchError(f"{path}: no such netlist of the fixture cell {fixture} (make views)")
-            includes.append(path)
+    includes = [header, Path(arguments.netlist).resolve(), *fixtures(netlist)]
     folder.mkdir(parents=True, exist_ok=True)
     return Setup(name, subcircuit, found_roles, includes, folder, known)
 

@@ -10,7 +10,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from .seu import FIXTURES, Ngspice, read_window
+from .seu import Ngspice, fixtures, read_window
 from .spice import BenchError, read_netlist
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -184,13 +184,7 @@ def main(argv=None):
         netlist = read_netlist(arguments.netlist)
         if arguments.cell.lower() not in netlist.subcircuits:
             raise BenchError(f"{arguments.netlist}: no subcircuit {arguments.cell}")
-        includes = [Path(arguments.header).resolve(), Path(arguments.netlist).resolve()]
-        for fixture in FIXTURES:
-            if fixture not in netlist.subcircuits:
-                path = ROOT / "build/spice" / f"{fixture}.spice"
-                if not path.is_file():
-                    raise BenchError(f"{path}: no such netlist of the fixture cell {fixture} (make views)")
-                includes.append(path)
+        includes = [Path(arguments.header).resolve(), Path(arguments.netlist).resolve(), *fixtures(netlist)]
         folder = Path(arguments.dir).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         swing = least_swing(arguments.cell)
