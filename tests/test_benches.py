@@ -788,13 +788,18 @@ def flipflop_plot(master, slave, stored):
     ("dc_hold_high_clock_low_d_high", (1, 0)),
     ("dc_hold_low_clock_high_d_low", (-1, 1)),
     ("dc_hold_low_clock_high", (-1, 1)),
-    ("dc_hold_highest", None),
-    ("dc_hold", None),
     ("dc_a_high", None),
     ("xdc_hold_high", None),
 ])
 def test_held_state_of_a_plot_name(name, state):
     assert dc.held_state(name) == state
+
+
+@pytest.mark.parametrize("name", ["dc_hold_highest", "dc_hold", "dc_hold_high_clock_mid_d_high",
+                                  "dc_hold_high_clock_low_", "dc_hold_low_d_high_clock_high"])
+def test_garbled_held_plot_name_fails(name):
+    with pytest.raises(BenchError, match="not a held state"):
+        dc.held_state(name)
 
 
 def test_flipflop_deck_holds_both_values_at_both_clock_levels():

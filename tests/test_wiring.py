@@ -59,8 +59,9 @@ def test_zero_capacitor_is_kept(tmp_path):
     ("C1 qa qa_n", "is not a capacitor between two nets"),
     ("C1 qa qa_n 1.5#f", "'1.5#f' is not a number"),
     ("C1 qa qa_n c=1.5f", "is not a number"),
-    ("C1 qa qa_n -1.5f", "has a negative capacitance"),
-    ("C1 qa qa_n -0.001f", "has a negative capacitance"),
+    ("C1 qa qa_n -1.5f", "has a negative or infinite capacitance"),
+    ("C1 qa qa_n -0.001f", "has a negative or infinite capacitance"),
+    ("C1 qa qa_n 1e999f", "has a negative or infinite capacitance"),
 ])
 def test_bad_capacitor_line_fails(tmp_path, line, message):
     with pytest.raises(WiringError, match=message):

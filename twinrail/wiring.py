@@ -2,6 +2,8 @@
 # wiring.py: wiring capacitance of each net of an extracted cell
 # ==============================================================================
 
+import math
+
 from twinrail.benches.spice import BenchError, number, read_netlist
 
 
@@ -35,8 +37,8 @@ def capacitance(path, cell):
             value = number(words[3])
         except BenchError as error:
             raise WiringError(f"{path}: {error}") from None
-        if not value >= 0:
-            raise WiringError(f"{path}: {element.text!r} has a negative capacitance")
+        if not 0 <= value < math.inf:
+            raise WiringError(f"{path}: {element.text!r} has a negative or infinite capacitance")
         for net in dict.fromkeys(words[1:3]):
             found[net] = found.get(net, 0.0) + value
     if not found:

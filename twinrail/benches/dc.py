@@ -12,7 +12,7 @@ from .spice import BenchError
 
 # plots of the deck in which a storage cell holds: the value that it holds
 # and, for a cell that holds at both clock levels, the level
-HELD = re.compile(r"dc_hold_(high|low)(?:_clock_(low|high))?(?:_\w+)?")
+HELD = re.compile(r"dc_hold_(high|low)(?:_clock_(low|high))?(?:_d_(?:low|high))?")
 
 # a held copy must stand at least this far from its metastable point
 HELD_MARGIN = 0.1
@@ -27,9 +27,12 @@ def cells_under_test(run):
 
 
 def held_state(name):
-    """(value, clock level or None) of a plot in which a cell holds, or None."""
+    """(value, clock level or None) of a plot in which a cell holds, or None
+    for a plot in which nothing holds."""
     match = HELD.fullmatch(name)
     if not match:
+        if name.startswith("dc_hold"):
+            raise BenchError(f"plot {name}: not a held state (dc_hold_high or _low, then _clock_low or _high and _d_low or _high)")
         return None
     return (1 if match[1] == "high" else -1), (None if match[2] is None else int(match[2] == "high"))
 
