@@ -323,24 +323,24 @@ The wiring is that of the drawn latch. Each net of the flip-flop takes the capac
 
 ### 4.3 Variants
 
-Each variant below was run through the toggle bench with the drawn latch's wiring at both CI corners and at -40 C and 125 C (`signoff sim signoff/cml_dff_2.toml toggle --schematic --corner CORNER --at temp=-40,125 -D dff=build/dff/VARIANT/wired`, 2026-12-21), and through the supply bench at tt_27 and 27 C. A rate marked d was found with the default solver, where KLU found no operating point. The least inner critical charge is that of the seu bench at tt and 125 C on the variant's schematic without the wiring (Section 4.4).
+Each variant below was run through the toggle bench with the drawn latch's wiring at both CI corners and at -40 C and 125 C (`signoff sim signoff/cml_dff_2.toml toggle --schematic --corner CORNER --at temp=-40,125 -D dff=build/dff/VARIANT/wired`, 2026-12-21), and through the supply bench at tt_27 and 27 C. A rate marked d was found with the default solver, where KLU found no operating point. The runs of clock_x4 and fast_x4 at tt_27 and -40 C, which need the default solver, were stopped unfinished to free the machine for the seu runs. The least inner critical charge is that of the seu bench at tt and 125 C on the variant's schematic without the wiring, the clock and VB pins left out (`signoff sim signoff/cml_dff_2.toml seu_cml_dff_2 --schematic --corner tt_27 --at temp=125 -D dff=build/dff/VARIANT/plain`, 2026-12-21, and Section 4.4 for the cell).
 
 | Variant | Change from the cell | tt_27, -40 C | tt_27, 125 C | ss_125, -40 C | ss_125, 125 C | Supply | Least inner critical charge, 125 C |
 |---|---|---|---|---|---|---|---|
-| one_to_one, the cell | slave copy X read from master copy X | 15.75 GHz d | 13.25 GHz | 13.25 GHz | 11.25 GHz | 24.69 mA | @@ |
-| thirds | each slave third read from its own master copy, three data pairs a slave copy | 14.5 GHz d | 12.5 GHz | 12.25 GHz | 10.5 GHz | 24.69 mA | @@ |
-| clock_x4 | clock followers at four times the current (rppd 1 um by 5.725 um) | @@ | 13.5 GHz | 13 GHz | 11.5 GHz | 47.96 mA | not run |
-| fast_x4 | and the hold followers at four times the current (0.5 um by 10 um) | @@ | 13.25 GHz | 13 GHz | 11.25 GHz | 56.67 mA | not run |
+| one_to_one, the cell | slave copy X read from master copy X | 15.75 GHz d | 13.25 GHz | 13.25 GHz | 11.25 GHz | 24.69 mA | 480 fC, sqc_n pulled down |
+| thirds | each slave third read from its own master copy, three data pairs a slave copy | 14.5 GHz d | 12.5 GHz | 12.25 GHz | 10.5 GHz | 24.69 mA | 520 fC, mqb, mqb_n and mqc pulled down |
+| clock_x4 | clock followers at four times the current (rppd 1 um by 5.725 um) | not run | 13.5 GHz | 13 GHz | 11.5 GHz | 47.96 mA | not run |
+| fast_x4 | and the hold followers at four times the current (0.5 um by 10 um) | not run | 13.25 GHz | 13 GHz | 11.25 GHz | 56.67 mA | not run |
 | tails_up | degeneration 0.5 um (own third) and 1.0 um (the others) | 15.25 GHz d | 13.5 GHz | 12.75 GHz | 11.5 GHz | 25.34 mA | not run |
 | swing_up | 0.5 um more of each copy's load, a larger inner swing | 14.5 GHz d | 12.75 GHz | 12 GHz | 10.75 GHz | 24.59 mA | not run |
 | swing_down | each copy's load 2.1 um, about 300 mV of inner swing | 17.25 GHz d | 14.25 GHz | 14.5 GHz | 12.25 GHz | 24.84 mA | not run |
-| followers | own hold followers and data followers at twice the current (1 um by 11.45 um) | 18.75 GHz d | 15.5 GHz | 16 GHz | 13.25 GHz | 30.45 mA | @@ |
-| levers | clock_x4, tails_up, swing_down and followers together | 21 GHz d | 17 GHz | 17.75 GHz | 14.5 GHz | 54.57 mA | @@ |
-| feedback | voted feedback: one data pair and one hold pair a copy at 1 mA, the hold pair driven through followers by a majority stage of its own (three pairs of a third on 400 ohm loads, each tail on a diode) reading every copy's own follower pair | below 10 GHz | below 10 GHz | below 10 GHz | below 10 GHz | 31.93 mA | @@ |
+| followers | own hold followers and data followers at twice the current (1 um by 11.45 um) | 18.75 GHz d | 15.5 GHz | 16 GHz | 13.25 GHz | 30.45 mA | 480 fC, sqb_n pulled down |
+| levers | clock_x4, tails_up, swing_down and followers together | 21 GHz d | 17 GHz | 17.75 GHz | 14.5 GHz | 54.57 mA | 140 fC, sqa, sqa_n and sqc_n pulled down |
+| feedback | voted feedback: one data pair and one hold pair a copy at 1 mA, the hold pair driven through followers by a majority stage of its own (three pairs of a third on 400 ohm loads, each tail on a diode) reading every copy's own follower pair | below 10 GHz | below 10 GHz | below 10 GHz | below 10 GHz | 31.93 mA | not run |
 
-No variant divides 30 GHz at any corner. The same cell without the wiring divides @@ GHz, 35.5 GHz, 35.75 GHz and 28.75 GHz at the four points of the table, so the wiring of the drawn latch costs more than half the rate. A study that scales every wire of the cell (`python3 xschem/cml_dff_2.py --wiring ... --scale S`) divides 16.25 GHz at half the wiring and 20.5 GHz at a quarter, at ss_125 and 125 C. The loop carries three 400 ohm nodes in one clock period (the master's and the slave's collectors and the output stage's Q), each with 30 fF to 40 fF of wire, and three follower emitters with 37 fF to 52 fF that their pull-downs discharge at 0.43 mA to 0.49 mA. With only one group of the wiring kept in the wired netlist at a time (toggle bench, ss_125, 125 C, 2026-12-21), the collectors' wiring alone brings the cell to 15.25 GHz, the own hold followers' to 21.5 GHz, the data followers' and D's to 21.25 GHz, the clock chains' to 25.25 GHz, the tails' and emitters' to 26.5 GHz and the other copies' hold followers' to 32 GHz. Voted feedback lightens each collector to two collector devices and one follower base, but its copies' own followers reach all three majority stages and carry 124 fF, and it skips clock edges at 10 GHz at every corner, with 12 to 18 rising output edges in 54 clock periods, where a divide-by-two gives 27.
+No variant divides 30 GHz at any corner. The same cell without the wiring divides 35.5 GHz at tt_27 and 125 C, 35.75 GHz at ss_125 and -40 C and 28.75 GHz at ss_125 and 125 C, so the wiring of the drawn latch costs more than half the rate. A study that scales every wire of the cell (`python3 xschem/cml_dff_2.py --wiring ... --scale S`) divides 16.25 GHz at half the wiring and 20.5 GHz at a quarter, at ss_125 and 125 C. The loop carries three 400 ohm nodes in one clock period (the master's and the slave's collectors and the output stage's Q), each with 30 fF to 40 fF of wire, and three follower emitters with 37 fF to 52 fF that their pull-downs discharge at 0.43 mA to 0.49 mA. With only one group of the wiring kept in the wired netlist at a time (toggle bench, ss_125, 125 C, 2026-12-21), the collectors' wiring alone brings the cell to 15.25 GHz, the own hold followers' to 21.5 GHz, the data followers' and D's to 21.25 GHz, the clock chains' to 25.25 GHz, the tails' and emitters' to 26.5 GHz and the other copies' hold followers' to 32 GHz. Voted feedback lightens each collector to two collector devices and one follower base, but its copies' own followers reach all three majority stages and carry 124 fF, and it skips clock edges at 10 GHz at every corner, with 12 to 18 rising output edges in 54 clock periods, where a divide-by-two gives 27.
 
-The levers of the tail row and the followers gain 0.25 GHz to 2 GHz each at ss_125 and 125 C and 3.25 GHz together, for 2.2 times the current. The cell stays one_to_one, the loop of cml_latch_2, because no variant closes the gap that the wiring opens: the rate needs a floor plan whose collector, follower and Q nets carry a quarter or less of the drawn latch's wiring, and the loop without wiring reaches only 28.75 GHz at ss_125 and 125 C. The pending row cml:spec:toggle_fmax holds this table's figures.
+tails_up takes the copies' tails to the row's upper edge, 1144.8 uA at tt_27, -40 C and 3.78 V, and levers meets every dc row with 862.7 uA to 1141.2 uA of tail and a worst VCE of 1.515 V (dc bench at both CI corners, -40 C and 125 C, 3.42 V and 3.78 V, 2026-12-21). The levers of the tail row and the followers gain 0.25 GHz to 2 GHz each at ss_125 and 125 C and 3.25 GHz together, for 2.2 times the current, and levers, with its smaller inner swing, cuts the least inner critical charge at 125 C from 480 fC to 140 fC and the VB pin's from 110 fC to 95 fC. The cell stays one_to_one, the loop of cml_latch_2, because no variant closes the gap that the wiring opens: the rate needs a floor plan whose collector, follower and Q nets carry a quarter or less of the drawn latch's wiring, and the loop without wiring reaches only 28.75 GHz at ss_125 and 125 C. The pending row cml:spec:toggle_fmax holds this table's figures.
 
 The collector node of one copy is itemised below for three variants, slave copy A's sqa with the slave holding 1 (nodecap bench, `signoff sim signoff/cml_dff_2.toml nodecap --schematic --corner tt_27 --at temp=125 -D dff=build/dff/VARIANT/wired`, 2026-12-21). A collector counts cbc, cbcx, cbep and cbcp of its VBIC model, and a follower base cbe, cbex, cbc, cbcx and cbep, which reads high because the emitter follows the base. ngspice does not report the model's overlap capacitances (about 0.59 fF on a collector and 0.80 fF on a base), and the check is an AC probe of the same node in the same run.
 
@@ -363,9 +363,7 @@ The seu bench strikes every net of the schematic in both held states, the slave 
 | -40 C | 72.5 fC | CLK_N pulled down with the clock low, CLK pulled down with it high | 16 of 1024: the clock pins, VB pulled down with the clock low (95 fC), and the slave copies' own hold followers pushed up on their low side (100 fC) | 100 fC, sfaa_n and sfaa, and the same in copies B and C | 70 fC | 1294 / 468 | 5215 s |
 | 125 C | 72.5 fC | the clock pins, both ways | 8 of 1024, the clock pins | 480 fC, sqc_n pulled down | 67.5 fC | 1216 / 478 | 4616 s |
 
-The clock pins reach all six clock chains, so their charge is that of the one 1 mA driver, as on cml_latch_2's schematic. The VB pin reaches every half-copy's isolated node and the output stage, and a strike that pulls it down while the master is transparent lowers every slave copy's hold current at once, so the master's opposite value wins. The seu bench gives VB only its own cml_bias, with no rail capacitance, and at 125 C the case needs 110 fC. The slave's own hold followers also drive the output stage, and a strike that lifts one above VCC upsets Q while every copy holds, as on cml_latch_2's schematic (pending row twinrail:latch:output_follower). Every master copy's collector holds 100 fC pulled down under the output pair rule, and those that were searched need 520 fC to 720 fC, so one to one slave drive keeps Q inside that rule, as the architecture (Section 9.3) requires of it.
-
-Below, the least critical charge inside the cell at 125 C is given for the variants of Section 4.3 that were run through the seu bench on their schematics without the wiring (`-D dff=build/dff/VARIANT/plain --at temp=125`, 2026-12-21).
+The clock pins reach all six clock chains, so their charge is that of the one 1 mA driver, as on cml_latch_2's schematic. The VB pin reaches every half-copy's isolated node and the output stage, so a strike on it moves every copy's tails at once, beyond the vote's reach, and pulled down with the clock low it flipped the slave at 95 fC. The seu bench gives VB only its own cml_bias, with no rail capacitance, and at 125 C the case needs 110 fC. The slave's own hold followers also drive the output stage, and 100 fC that pushes one up on its low side upsets Q while every copy holds, as on cml_latch_2's schematic (pending row twinrail:latch:output_follower). Every master copy's collector holds 100 fC pulled down under the output pair rule, and those that were searched need 520 fC to 720 fC, so one to one slave drive keeps Q inside that rule, as the architecture (Section 9.3) requires of it.
 
 ### 4.5 What the vote costs
 
