@@ -63,6 +63,9 @@ build/xschem/%.sch: xschem/%.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< --out $@
 
+# the flip-flop's halves are the latch's loop
+build/xschem/cml_dff_2.sch: xschem/cml_latch_2.py
+
 # ------------------------------------------------------------------------------
 # Layouts and abstracts
 # ------------------------------------------------------------------------------

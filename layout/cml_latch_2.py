@@ -85,8 +85,8 @@ LOAD         = dict(w=2.0, l=2.815)
 CLOCK_PD     = dict(w=1.0, l=22.9)      # clock chains and data followers
 HOLD_HALF    = dict(w=0.5, l=20.0)
 ISOLATION    = dict(w=0.5, l=7.6)
-DEGENERATION = {"own": 0.65, "other": 1.22}
-OUT_DEGENERATION = 0.96
+DEGENERATION = {"own": 0.60, "other": 1.13}
+OUT_DEGENERATION = 0.89
 DECOUPLING   = {"w": "8.2u", "l": "8.2u"}
 
 RT_OFFSET  = (-5.93, -2.57)   # the foot's centre 7.68 um left of the column's

@@ -53,6 +53,9 @@ VARIANTS.update({
     "voted_out":  dict(HEAVY, output="voted", output_follower=(1e-6, 22.9e-6)),
     "voted_full": dict(HEAVY, output="voted", output_follower=(1e-6, 22.9e-6), output_length=0.96e-6),
 })
+# the cell: voted_full with every degeneration 7% shorter, for the base
+# current that the copy's tails draw through its isolation resistor
+VARIANTS["voted_rated"] = dict(VARIANTS["voted_full"], own_length=0.6e-6, other_length=1.13e-6, output_length=0.89e-6)
 # voted feedback: tail_length is the full tail's degeneration (2 um wide, as
 # the buffer's), majority_length each majority third's, majority_load the
 # majority stage's loads and majority_follower the followers to the hold pair
@@ -61,7 +64,7 @@ VARIANTS.update({
     "feedback": dict(FULL, loop="feedback", tail_length=0.5e-6, majority_length=0.96e-6,
                      majority_load=2.815e-6, majority_follower=(1e-6, 22.9e-6)),
 })
-DEFAULT = "voted_full"
+DEFAULT = "voted_rated"
 
 # fixed sizes
 FOLLOWER      = dict(w=1e-6, l=22.9e-6)      # data followers, as cml_buf_2

@@ -29,7 +29,7 @@ TAPMAD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l
 QMCKAA  = {model = "npn13G2", nodes = ["mea", "mca2", "mtaa"], params = {Nx = 1}}
 QMCKAAN = {model = "npn13G2", nodes = ["mhaa", "mca2_n", "mtaa"], params = {Nx = 1}}
 QMTAA   = {model = "npn13G2", nodes = ["mtaa", "mvba", "mraa"], params = {Nx = 1}}
-RMTAA   = {model = "rppd", nodes = ["mraa", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
+RMTAA   = {model = "rppd", nodes = ["mraa", "VEE"], params = {w = 1e-06, l = 6e-07, b = 0, m = 1}}
 QMHAAN  = {model = "npn13G2", nodes = ["mqa_n", "mfaa", "mhaa"], params = {Nx = 1}}
 QMHAAP  = {model = "npn13G2", nodes = ["mqa", "mfaa_n", "mhaa"], params = {Nx = 1}}
 TAPMAAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -41,7 +41,7 @@ RMFAAN  = {model = "rppd", nodes = ["mfaa_n", "VEE"], params = {w = 1e-06, l = 2
 QMCKAB  = {model = "npn13G2", nodes = ["mea", "mca2", "mtab"], params = {Nx = 1}}
 QMCKABN = {model = "npn13G2", nodes = ["mhab", "mca2_n", "mtab"], params = {Nx = 1}}
 QMTAB   = {model = "npn13G2", nodes = ["mtab", "mvba", "mrab"], params = {Nx = 1}}
-RMTAB   = {model = "rppd", nodes = ["mrab", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RMTAB   = {model = "rppd", nodes = ["mrab", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QMHABN  = {model = "npn13G2", nodes = ["mqa_n", "mfab", "mhab"], params = {Nx = 1}}
 QMHABP  = {model = "npn13G2", nodes = ["mqa", "mfab_n", "mhab"], params = {Nx = 1}}
 TAPMABK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -53,7 +53,7 @@ RMFABN  = {model = "rppd", nodes = ["mfab_n", "VEE"], params = {w = 5e-07, l = 4
 QMCKAC  = {model = "npn13G2", nodes = ["mea", "mca2", "mtac"], params = {Nx = 1}}
 QMCKACN = {model = "npn13G2", nodes = ["mhac", "mca2_n", "mtac"], params = {Nx = 1}}
 QMTAC   = {model = "npn13G2", nodes = ["mtac", "mvba", "mrac"], params = {Nx = 1}}
-RMTAC   = {model = "rppd", nodes = ["mrac", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RMTAC   = {model = "rppd", nodes = ["mrac", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QMHACN  = {model = "npn13G2", nodes = ["mqa_n", "mfac", "mhac"], params = {Nx = 1}}
 QMHACP  = {model = "npn13G2", nodes = ["mqa", "mfac_n", "mhac"], params = {Nx = 1}}
 TAPMACK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -81,7 +81,7 @@ TAPMBD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l
 QMCKBA  = {model = "npn13G2", nodes = ["meb", "mcb2", "mtba"], params = {Nx = 1}}
 QMCKBAN = {model = "npn13G2", nodes = ["mhba", "mcb2_n", "mtba"], params = {Nx = 1}}
 QMTBA   = {model = "npn13G2", nodes = ["mtba", "mvbb", "mrba"], params = {Nx = 1}}
-RMTBA   = {model = "rppd", nodes = ["mrba", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RMTBA   = {model = "rppd", nodes = ["mrba", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QMHBAN  = {model = "npn13G2", nodes = ["mqb_n", "mfba", "mhba"], params = {Nx = 1}}
 QMHBAP  = {model = "npn13G2", nodes = ["mqb", "mfba_n", "mhba"], params = {Nx = 1}}
 TAPMBAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -93,7 +93,7 @@ RMFBAN  = {model = "rppd", nodes = ["mfba_n", "VEE"], params = {w = 5e-07, l = 4
 QMCKBB  = {model = "npn13G2", nodes = ["meb", "mcb2", "mtbb"], params = {Nx = 1}}
 QMCKBBN = {model = "npn13G2", nodes = ["mhbb", "mcb2_n", "mtbb"], params = {Nx = 1}}
 QMTBB   = {model = "npn13G2", nodes = ["mtbb", "mvbb", "mrbb"], params = {Nx = 1}}
-RMTBB   = {model = "rppd", nodes = ["mrbb", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
+RMTBB   = {model = "rppd", nodes = ["mrbb", "VEE"], params = {w = 1e-06, l = 6e-07, b = 0, m = 1}}
 QMHBBN  = {model = "npn13G2", nodes = ["mqb_n", "mfbb", "mhbb"], params = {Nx = 1}}
 QMHBBP  = {model = "npn13G2", nodes = ["mqb", "mfbb_n", "mhbb"], params = {Nx = 1}}
 TAPMBBK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -105,7 +105,7 @@ RMFBBN  = {model = "rppd", nodes = ["mfbb_n", "VEE"], params = {w = 1e-06, l = 2
 QMCKBC  = {model = "npn13G2", nodes = ["meb", "mcb2", "mtbc"], params = {Nx = 1}}
 QMCKBCN = {model = "npn13G2", nodes = ["mhbc", "mcb2_n", "mtbc"], params = {Nx = 1}}
 QMTBC   = {model = "npn13G2", nodes = ["mtbc", "mvbb", "mrbc"], params = {Nx = 1}}
-RMTBC   = {model = "rppd", nodes = ["mrbc", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RMTBC   = {model = "rppd", nodes = ["mrbc", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QMHBCN  = {model = "npn13G2", nodes = ["mqb_n", "mfbc", "mhbc"], params = {Nx = 1}}
 QMHBCP  = {model = "npn13G2", nodes = ["mqb", "mfbc_n", "mhbc"], params = {Nx = 1}}
 TAPMBCK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -133,7 +133,7 @@ TAPMCD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l
 QMCKCA  = {model = "npn13G2", nodes = ["mec", "mcc2", "mtca"], params = {Nx = 1}}
 QMCKCAN = {model = "npn13G2", nodes = ["mhca", "mcc2_n", "mtca"], params = {Nx = 1}}
 QMTCA   = {model = "npn13G2", nodes = ["mtca", "mvbc", "mrca"], params = {Nx = 1}}
-RMTCA   = {model = "rppd", nodes = ["mrca", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RMTCA   = {model = "rppd", nodes = ["mrca", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QMHCAN  = {model = "npn13G2", nodes = ["mqc_n", "mfca", "mhca"], params = {Nx = 1}}
 QMHCAP  = {model = "npn13G2", nodes = ["mqc", "mfca_n", "mhca"], params = {Nx = 1}}
 TAPMCAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -145,7 +145,7 @@ RMFCAN  = {model = "rppd", nodes = ["mfca_n", "VEE"], params = {w = 5e-07, l = 4
 QMCKCB  = {model = "npn13G2", nodes = ["mec", "mcc2", "mtcb"], params = {Nx = 1}}
 QMCKCBN = {model = "npn13G2", nodes = ["mhcb", "mcc2_n", "mtcb"], params = {Nx = 1}}
 QMTCB   = {model = "npn13G2", nodes = ["mtcb", "mvbc", "mrcb"], params = {Nx = 1}}
-RMTCB   = {model = "rppd", nodes = ["mrcb", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RMTCB   = {model = "rppd", nodes = ["mrcb", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QMHCBN  = {model = "npn13G2", nodes = ["mqc_n", "mfcb", "mhcb"], params = {Nx = 1}}
 QMHCBP  = {model = "npn13G2", nodes = ["mqc", "mfcb_n", "mhcb"], params = {Nx = 1}}
 TAPMCBK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -157,7 +157,7 @@ RMFCBN  = {model = "rppd", nodes = ["mfcb_n", "VEE"], params = {w = 5e-07, l = 4
 QMCKCC  = {model = "npn13G2", nodes = ["mec", "mcc2", "mtcc"], params = {Nx = 1}}
 QMCKCCN = {model = "npn13G2", nodes = ["mhcc", "mcc2_n", "mtcc"], params = {Nx = 1}}
 QMTCC   = {model = "npn13G2", nodes = ["mtcc", "mvbc", "mrcc"], params = {Nx = 1}}
-RMTCC   = {model = "rppd", nodes = ["mrcc", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
+RMTCC   = {model = "rppd", nodes = ["mrcc", "VEE"], params = {w = 1e-06, l = 6e-07, b = 0, m = 1}}
 QMHCCN  = {model = "npn13G2", nodes = ["mqc_n", "mfcc", "mhcc"], params = {Nx = 1}}
 QMHCCP  = {model = "npn13G2", nodes = ["mqc", "mfcc_n", "mhcc"], params = {Nx = 1}}
 TAPMCCK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -185,7 +185,7 @@ TAPSAD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l
 QSCKAA  = {model = "npn13G2", nodes = ["sea", "sca2", "staa"], params = {Nx = 1}}
 QSCKAAN = {model = "npn13G2", nodes = ["shaa", "sca2_n", "staa"], params = {Nx = 1}}
 QSTAA   = {model = "npn13G2", nodes = ["staa", "svba", "sraa"], params = {Nx = 1}}
-RSTAA   = {model = "rppd", nodes = ["sraa", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
+RSTAA   = {model = "rppd", nodes = ["sraa", "VEE"], params = {w = 1e-06, l = 6e-07, b = 0, m = 1}}
 QSHAAN  = {model = "npn13G2", nodes = ["sqa_n", "sfaa", "shaa"], params = {Nx = 1}}
 QSHAAP  = {model = "npn13G2", nodes = ["sqa", "sfaa_n", "shaa"], params = {Nx = 1}}
 TAPSAAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -197,7 +197,7 @@ RSFAAN  = {model = "rppd", nodes = ["sfaa_n", "VEE"], params = {w = 1e-06, l = 2
 QSCKAB  = {model = "npn13G2", nodes = ["sea", "sca2", "stab"], params = {Nx = 1}}
 QSCKABN = {model = "npn13G2", nodes = ["shab", "sca2_n", "stab"], params = {Nx = 1}}
 QSTAB   = {model = "npn13G2", nodes = ["stab", "svba", "srab"], params = {Nx = 1}}
-RSTAB   = {model = "rppd", nodes = ["srab", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RSTAB   = {model = "rppd", nodes = ["srab", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QSHABN  = {model = "npn13G2", nodes = ["sqa_n", "sfab", "shab"], params = {Nx = 1}}
 QSHABP  = {model = "npn13G2", nodes = ["sqa", "sfab_n", "shab"], params = {Nx = 1}}
 TAPSABK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -209,7 +209,7 @@ RSFABN  = {model = "rppd", nodes = ["sfab_n", "VEE"], params = {w = 5e-07, l = 4
 QSCKAC  = {model = "npn13G2", nodes = ["sea", "sca2", "stac"], params = {Nx = 1}}
 QSCKACN = {model = "npn13G2", nodes = ["shac", "sca2_n", "stac"], params = {Nx = 1}}
 QSTAC   = {model = "npn13G2", nodes = ["stac", "svba", "srac"], params = {Nx = 1}}
-RSTAC   = {model = "rppd", nodes = ["srac", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RSTAC   = {model = "rppd", nodes = ["srac", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QSHACN  = {model = "npn13G2", nodes = ["sqa_n", "sfac", "shac"], params = {Nx = 1}}
 QSHACP  = {model = "npn13G2", nodes = ["sqa", "sfac_n", "shac"], params = {Nx = 1}}
 TAPSACK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -222,7 +222,7 @@ QSOAN   = {model = "npn13G2", nodes = ["Q_N", "sfaa", "soa"], params = {Nx = 1}}
 QSOAP   = {model = "npn13G2", nodes = ["Q", "sfaa_n", "soa"], params = {Nx = 1}}
 QSDOA   = {model = "npn13G2", nodes = ["soa", "soa", "stoa"], params = {Nx = 1}}
 QSTOA   = {model = "npn13G2", nodes = ["stoa", "svba", "sroa"], params = {Nx = 1}}
-RSTOA   = {model = "rppd", nodes = ["sroa", "VEE"], params = {w = 1e-06, l = 9.6e-07, b = 0, m = 1}}
+RSTOA   = {model = "rppd", nodes = ["sroa", "VEE"], params = {w = 1e-06, l = 8.9e-07, b = 0, m = 1}}
 TAPSOA  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 RSLBP   = {model = "rppd", nodes = ["VCC", "sqb"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
 RSLBN   = {model = "rppd", nodes = ["VCC", "sqb_n"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
@@ -243,7 +243,7 @@ TAPSBD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l
 QSCKBA  = {model = "npn13G2", nodes = ["seb", "scb2", "stba"], params = {Nx = 1}}
 QSCKBAN = {model = "npn13G2", nodes = ["shba", "scb2_n", "stba"], params = {Nx = 1}}
 QSTBA   = {model = "npn13G2", nodes = ["stba", "svbb", "srba"], params = {Nx = 1}}
-RSTBA   = {model = "rppd", nodes = ["srba", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RSTBA   = {model = "rppd", nodes = ["srba", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QSHBAN  = {model = "npn13G2", nodes = ["sqb_n", "sfba", "shba"], params = {Nx = 1}}
 QSHBAP  = {model = "npn13G2", nodes = ["sqb", "sfba_n", "shba"], params = {Nx = 1}}
 TAPSBAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -255,7 +255,7 @@ RSFBAN  = {model = "rppd", nodes = ["sfba_n", "VEE"], params = {w = 5e-07, l = 4
 QSCKBB  = {model = "npn13G2", nodes = ["seb", "scb2", "stbb"], params = {Nx = 1}}
 QSCKBBN = {model = "npn13G2", nodes = ["shbb", "scb2_n", "stbb"], params = {Nx = 1}}
 QSTBB   = {model = "npn13G2", nodes = ["stbb", "svbb", "srbb"], params = {Nx = 1}}
-RSTBB   = {model = "rppd", nodes = ["srbb", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
+RSTBB   = {model = "rppd", nodes = ["srbb", "VEE"], params = {w = 1e-06, l = 6e-07, b = 0, m = 1}}
 QSHBBN  = {model = "npn13G2", nodes = ["sqb_n", "sfbb", "shbb"], params = {Nx = 1}}
 QSHBBP  = {model = "npn13G2", nodes = ["sqb", "sfbb_n", "shbb"], params = {Nx = 1}}
 TAPSBBK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -267,7 +267,7 @@ RSFBBN  = {model = "rppd", nodes = ["sfbb_n", "VEE"], params = {w = 1e-06, l = 2
 QSCKBC  = {model = "npn13G2", nodes = ["seb", "scb2", "stbc"], params = {Nx = 1}}
 QSCKBCN = {model = "npn13G2", nodes = ["shbc", "scb2_n", "stbc"], params = {Nx = 1}}
 QSTBC   = {model = "npn13G2", nodes = ["stbc", "svbb", "srbc"], params = {Nx = 1}}
-RSTBC   = {model = "rppd", nodes = ["srbc", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RSTBC   = {model = "rppd", nodes = ["srbc", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QSHBCN  = {model = "npn13G2", nodes = ["sqb_n", "sfbc", "shbc"], params = {Nx = 1}}
 QSHBCP  = {model = "npn13G2", nodes = ["sqb", "sfbc_n", "shbc"], params = {Nx = 1}}
 TAPSBCK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -280,7 +280,7 @@ QSOBN   = {model = "npn13G2", nodes = ["Q_N", "sfbb", "sob"], params = {Nx = 1}}
 QSOBP   = {model = "npn13G2", nodes = ["Q", "sfbb_n", "sob"], params = {Nx = 1}}
 QSDOB   = {model = "npn13G2", nodes = ["sob", "sob", "stob"], params = {Nx = 1}}
 QSTOB   = {model = "npn13G2", nodes = ["stob", "svbb", "srob"], params = {Nx = 1}}
-RSTOB   = {model = "rppd", nodes = ["srob", "VEE"], params = {w = 1e-06, l = 9.6e-07, b = 0, m = 1}}
+RSTOB   = {model = "rppd", nodes = ["srob", "VEE"], params = {w = 1e-06, l = 8.9e-07, b = 0, m = 1}}
 TAPSOB  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 RSLCP   = {model = "rppd", nodes = ["VCC", "sqc"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
 RSLCN   = {model = "rppd", nodes = ["VCC", "sqc_n"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
@@ -301,7 +301,7 @@ TAPSCD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l
 QSCKCA  = {model = "npn13G2", nodes = ["sec", "scc2", "stca"], params = {Nx = 1}}
 QSCKCAN = {model = "npn13G2", nodes = ["shca", "scc2_n", "stca"], params = {Nx = 1}}
 QSTCA   = {model = "npn13G2", nodes = ["stca", "svbc", "srca"], params = {Nx = 1}}
-RSTCA   = {model = "rppd", nodes = ["srca", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RSTCA   = {model = "rppd", nodes = ["srca", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QSHCAN  = {model = "npn13G2", nodes = ["sqc_n", "sfca", "shca"], params = {Nx = 1}}
 QSHCAP  = {model = "npn13G2", nodes = ["sqc", "sfca_n", "shca"], params = {Nx = 1}}
 TAPSCAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -313,7 +313,7 @@ RSFCAN  = {model = "rppd", nodes = ["sfca_n", "VEE"], params = {w = 5e-07, l = 4
 QSCKCB  = {model = "npn13G2", nodes = ["sec", "scc2", "stcb"], params = {Nx = 1}}
 QSCKCBN = {model = "npn13G2", nodes = ["shcb", "scc2_n", "stcb"], params = {Nx = 1}}
 QSTCB   = {model = "npn13G2", nodes = ["stcb", "svbc", "srcb"], params = {Nx = 1}}
-RSTCB   = {model = "rppd", nodes = ["srcb", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RSTCB   = {model = "rppd", nodes = ["srcb", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QSHCBN  = {model = "npn13G2", nodes = ["sqc_n", "sfcb", "shcb"], params = {Nx = 1}}
 QSHCBP  = {model = "npn13G2", nodes = ["sqc", "sfcb_n", "shcb"], params = {Nx = 1}}
 TAPSCBK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -325,7 +325,7 @@ RSFCBN  = {model = "rppd", nodes = ["sfcb_n", "VEE"], params = {w = 5e-07, l = 4
 QSCKCC  = {model = "npn13G2", nodes = ["sec", "scc2", "stcc"], params = {Nx = 1}}
 QSCKCCN = {model = "npn13G2", nodes = ["shcc", "scc2_n", "stcc"], params = {Nx = 1}}
 QSTCC   = {model = "npn13G2", nodes = ["stcc", "svbc", "srcc"], params = {Nx = 1}}
-RSTCC   = {model = "rppd", nodes = ["srcc", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
+RSTCC   = {model = "rppd", nodes = ["srcc", "VEE"], params = {w = 1e-06, l = 6e-07, b = 0, m = 1}}
 QSHCCN  = {model = "npn13G2", nodes = ["sqc_n", "sfcc", "shcc"], params = {Nx = 1}}
 QSHCCP  = {model = "npn13G2", nodes = ["sqc", "sfcc_n", "shcc"], params = {Nx = 1}}
 TAPSCCK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -338,7 +338,7 @@ QSOCN   = {model = "npn13G2", nodes = ["Q_N", "sfcc", "soc"], params = {Nx = 1}}
 QSOCP   = {model = "npn13G2", nodes = ["Q", "sfcc_n", "soc"], params = {Nx = 1}}
 QSDOC   = {model = "npn13G2", nodes = ["soc", "soc", "stoc"], params = {Nx = 1}}
 QSTOC   = {model = "npn13G2", nodes = ["stoc", "svbc", "sroc"], params = {Nx = 1}}
-RSTOC   = {model = "rppd", nodes = ["sroc", "VEE"], params = {w = 1e-06, l = 9.6e-07, b = 0, m = 1}}
+RSTOC   = {model = "rppd", nodes = ["sroc", "VEE"], params = {w = 1e-06, l = 8.9e-07, b = 0, m = 1}}
 TAPSOC  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 RSLOP   = {model = "rppd", nodes = ["VCC", "Q"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
 RSLON   = {model = "rppd", nodes = ["VCC", "Q_N"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}

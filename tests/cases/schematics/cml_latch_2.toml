@@ -29,7 +29,7 @@ TAPAD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l 
 QCKAA  = {model = "npn13G2", nodes = ["ea", "ca2", "taa"], params = {Nx = 1}}
 QCKAAN = {model = "npn13G2", nodes = ["haa", "ca2_n", "taa"], params = {Nx = 1}}
 QTAA   = {model = "npn13G2", nodes = ["taa", "vba", "raa"], params = {Nx = 1}}
-RTAA   = {model = "rppd", nodes = ["raa", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
+RTAA   = {model = "rppd", nodes = ["raa", "VEE"], params = {w = 1e-06, l = 6e-07, b = 0, m = 1}}
 QHAAN  = {model = "npn13G2", nodes = ["qa_n", "faa", "haa"], params = {Nx = 1}}
 QHAAP  = {model = "npn13G2", nodes = ["qa", "faa_n", "haa"], params = {Nx = 1}}
 TAPAAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -41,7 +41,7 @@ RFAAN  = {model = "rppd", nodes = ["faa_n", "VEE"], params = {w = 1e-06, l = 2.2
 QCKAB  = {model = "npn13G2", nodes = ["ea", "ca2", "tab"], params = {Nx = 1}}
 QCKABN = {model = "npn13G2", nodes = ["hab", "ca2_n", "tab"], params = {Nx = 1}}
 QTAB   = {model = "npn13G2", nodes = ["tab", "vba", "rab"], params = {Nx = 1}}
-RTAB   = {model = "rppd", nodes = ["rab", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RTAB   = {model = "rppd", nodes = ["rab", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QHABN  = {model = "npn13G2", nodes = ["qa_n", "fab", "hab"], params = {Nx = 1}}
 QHABP  = {model = "npn13G2", nodes = ["qa", "fab_n", "hab"], params = {Nx = 1}}
 TAPABK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -53,7 +53,7 @@ RFABN  = {model = "rppd", nodes = ["fab_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKAC  = {model = "npn13G2", nodes = ["ea", "ca2", "tac"], params = {Nx = 1}}
 QCKACN = {model = "npn13G2", nodes = ["hac", "ca2_n", "tac"], params = {Nx = 1}}
 QTAC   = {model = "npn13G2", nodes = ["tac", "vba", "rac"], params = {Nx = 1}}
-RTAC   = {model = "rppd", nodes = ["rac", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RTAC   = {model = "rppd", nodes = ["rac", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QHACN  = {model = "npn13G2", nodes = ["qa_n", "fac", "hac"], params = {Nx = 1}}
 QHACP  = {model = "npn13G2", nodes = ["qa", "fac_n", "hac"], params = {Nx = 1}}
 TAPACK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -66,7 +66,7 @@ QOAN   = {model = "npn13G2", nodes = ["Q_N", "faa", "oa"], params = {Nx = 1}}
 QOAP   = {model = "npn13G2", nodes = ["Q", "faa_n", "oa"], params = {Nx = 1}}
 QDOA   = {model = "npn13G2", nodes = ["oa", "oa", "toa"], params = {Nx = 1}}
 QTOA   = {model = "npn13G2", nodes = ["toa", "vba", "roa"], params = {Nx = 1}}
-RTOA   = {model = "rppd", nodes = ["roa", "VEE"], params = {w = 1e-06, l = 9.6e-07, b = 0, m = 1}}
+RTOA   = {model = "rppd", nodes = ["roa", "VEE"], params = {w = 1e-06, l = 8.9e-07, b = 0, m = 1}}
 TAPOA  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 RLBP   = {model = "rppd", nodes = ["VCC", "qb"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
 RLBN   = {model = "rppd", nodes = ["VCC", "qb_n"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
@@ -87,7 +87,7 @@ TAPBD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l 
 QCKBA  = {model = "npn13G2", nodes = ["eb", "cb2", "tba"], params = {Nx = 1}}
 QCKBAN = {model = "npn13G2", nodes = ["hba", "cb2_n", "tba"], params = {Nx = 1}}
 QTBA   = {model = "npn13G2", nodes = ["tba", "vbb", "rba"], params = {Nx = 1}}
-RTBA   = {model = "rppd", nodes = ["rba", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RTBA   = {model = "rppd", nodes = ["rba", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QHBAN  = {model = "npn13G2", nodes = ["qb_n", "fba", "hba"], params = {Nx = 1}}
 QHBAP  = {model = "npn13G2", nodes = ["qb", "fba_n", "hba"], params = {Nx = 1}}
 TAPBAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -99,7 +99,7 @@ RFBAN  = {model = "rppd", nodes = ["fba_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKBB  = {model = "npn13G2", nodes = ["eb", "cb2", "tbb"], params = {Nx = 1}}
 QCKBBN = {model = "npn13G2", nodes = ["hbb", "cb2_n", "tbb"], params = {Nx = 1}}
 QTBB   = {model = "npn13G2", nodes = ["tbb", "vbb", "rbb"], params = {Nx = 1}}
-RTBB   = {model = "rppd", nodes = ["rbb", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
+RTBB   = {model = "rppd", nodes = ["rbb", "VEE"], params = {w = 1e-06, l = 6e-07, b = 0, m = 1}}
 QHBBN  = {model = "npn13G2", nodes = ["qb_n", "fbb", "hbb"], params = {Nx = 1}}
 QHBBP  = {model = "npn13G2", nodes = ["qb", "fbb_n", "hbb"], params = {Nx = 1}}
 TAPBBK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -111,7 +111,7 @@ RFBBN  = {model = "rppd", nodes = ["fbb_n", "VEE"], params = {w = 1e-06, l = 2.2
 QCKBC  = {model = "npn13G2", nodes = ["eb", "cb2", "tbc"], params = {Nx = 1}}
 QCKBCN = {model = "npn13G2", nodes = ["hbc", "cb2_n", "tbc"], params = {Nx = 1}}
 QTBC   = {model = "npn13G2", nodes = ["tbc", "vbb", "rbc"], params = {Nx = 1}}
-RTBC   = {model = "rppd", nodes = ["rbc", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RTBC   = {model = "rppd", nodes = ["rbc", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QHBCN  = {model = "npn13G2", nodes = ["qb_n", "fbc", "hbc"], params = {Nx = 1}}
 QHBCP  = {model = "npn13G2", nodes = ["qb", "fbc_n", "hbc"], params = {Nx = 1}}
 TAPBCK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -124,7 +124,7 @@ QOBN   = {model = "npn13G2", nodes = ["Q_N", "fbb", "ob"], params = {Nx = 1}}
 QOBP   = {model = "npn13G2", nodes = ["Q", "fbb_n", "ob"], params = {Nx = 1}}
 QDOB   = {model = "npn13G2", nodes = ["ob", "ob", "tob"], params = {Nx = 1}}
 QTOB   = {model = "npn13G2", nodes = ["tob", "vbb", "rob"], params = {Nx = 1}}
-RTOB   = {model = "rppd", nodes = ["rob", "VEE"], params = {w = 1e-06, l = 9.6e-07, b = 0, m = 1}}
+RTOB   = {model = "rppd", nodes = ["rob", "VEE"], params = {w = 1e-06, l = 8.9e-07, b = 0, m = 1}}
 TAPOB  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 RLCP   = {model = "rppd", nodes = ["VCC", "qc"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
 RLCN   = {model = "rppd", nodes = ["VCC", "qc_n"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
@@ -145,7 +145,7 @@ TAPCD  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l 
 QCKCA  = {model = "npn13G2", nodes = ["ec", "cc2", "tca"], params = {Nx = 1}}
 QCKCAN = {model = "npn13G2", nodes = ["hca", "cc2_n", "tca"], params = {Nx = 1}}
 QTCA   = {model = "npn13G2", nodes = ["tca", "vbc", "rca"], params = {Nx = 1}}
-RTCA   = {model = "rppd", nodes = ["rca", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RTCA   = {model = "rppd", nodes = ["rca", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QHCAN  = {model = "npn13G2", nodes = ["qc_n", "fca", "hca"], params = {Nx = 1}}
 QHCAP  = {model = "npn13G2", nodes = ["qc", "fca_n", "hca"], params = {Nx = 1}}
 TAPCAK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -157,7 +157,7 @@ RFCAN  = {model = "rppd", nodes = ["fca_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKCB  = {model = "npn13G2", nodes = ["ec", "cc2", "tcb"], params = {Nx = 1}}
 QCKCBN = {model = "npn13G2", nodes = ["hcb", "cc2_n", "tcb"], params = {Nx = 1}}
 QTCB   = {model = "npn13G2", nodes = ["tcb", "vbc", "rcb"], params = {Nx = 1}}
-RTCB   = {model = "rppd", nodes = ["rcb", "VEE"], params = {w = 1e-06, l = 1.22e-06, b = 0, m = 1}}
+RTCB   = {model = "rppd", nodes = ["rcb", "VEE"], params = {w = 1e-06, l = 1.13e-06, b = 0, m = 1}}
 QHCBN  = {model = "npn13G2", nodes = ["qc_n", "fcb", "hcb"], params = {Nx = 1}}
 QHCBP  = {model = "npn13G2", nodes = ["qc", "fcb_n", "hcb"], params = {Nx = 1}}
 TAPCBK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -169,7 +169,7 @@ RFCBN  = {model = "rppd", nodes = ["fcb_n", "VEE"], params = {w = 5e-07, l = 4e-
 QCKCC  = {model = "npn13G2", nodes = ["ec", "cc2", "tcc"], params = {Nx = 1}}
 QCKCCN = {model = "npn13G2", nodes = ["hcc", "cc2_n", "tcc"], params = {Nx = 1}}
 QTCC   = {model = "npn13G2", nodes = ["tcc", "vbc", "rcc"], params = {Nx = 1}}
-RTCC   = {model = "rppd", nodes = ["rcc", "VEE"], params = {w = 1e-06, l = 6.5e-07, b = 0, m = 1}}
+RTCC   = {model = "rppd", nodes = ["rcc", "VEE"], params = {w = 1e-06, l = 6e-07, b = 0, m = 1}}
 QHCCN  = {model = "npn13G2", nodes = ["qc_n", "fcc", "hcc"], params = {Nx = 1}}
 QHCCP  = {model = "npn13G2", nodes = ["qc", "fcc_n", "hcc"], params = {Nx = 1}}
 TAPCCK = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
@@ -182,7 +182,7 @@ QOCN   = {model = "npn13G2", nodes = ["Q_N", "fcc", "oc"], params = {Nx = 1}}
 QOCP   = {model = "npn13G2", nodes = ["Q", "fcc_n", "oc"], params = {Nx = 1}}
 QDOC   = {model = "npn13G2", nodes = ["oc", "oc", "toc"], params = {Nx = 1}}
 QTOC   = {model = "npn13G2", nodes = ["toc", "vbc", "roc"], params = {Nx = 1}}
-RTOC   = {model = "rppd", nodes = ["roc", "VEE"], params = {w = 1e-06, l = 9.6e-07, b = 0, m = 1}}
+RTOC   = {model = "rppd", nodes = ["roc", "VEE"], params = {w = 1e-06, l = 8.9e-07, b = 0, m = 1}}
 TAPOC  = {model = "ptap1", nodes = ["VEE", "sub!"], params = {w = 1.0222e-06, l = 4.59978e-05}}
 RLOP   = {model = "rppd", nodes = ["VCC", "Q"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
 RLON   = {model = "rppd", nodes = ["VCC", "Q_N"], params = {w = 2e-06, l = 2.815e-06, b = 0, m = 1}}
