@@ -2,9 +2,10 @@
 * ==============================================================================
 * dc.sp: static states, swing, tail current and headroom
 * ==============================================================================
-* Each cell under test is the instance named x and its cell's name, or that
-* name and _rated for the same cell on a cml_bias at its rated load. The post
-* script finds every npn13G2 of them in the netlist that signoff simulates.
+* Each cell under test is the instance named x and its cell's name. The post
+* script finds every npn13G2 of it in the netlist that signoff simulates.
+* cml_bias and cml_buf_2 share one cml_bias with 10 mA of tails. The latch
+* stands on a cml_bias of its own at its rated load.
 
 .option savecurrents
 
@@ -25,36 +26,36 @@ vck           vcc   ck0    {0.4*clock_low}
 vckn          vcc   ck0_n  {0.4 - 0.4*clock_low}
 xclock        ck0   ck0_n  ck     ck_n   vb     vcc    0      cml_buf_2
 
-* cells under test and their loads
+* cells under test and their loads; five more cml_buf_2 bring the tails on
+* VB to 10 mA
 xcml_buf_2    a     a_n    y      y_n    vb     vcc    0      cml_buf_2
 xload         y     y_n    z      z_n    vb     vcc    0      cml_buf_2
-xcml_latch_2  d     d_n    ck     ck_n   q      q_n    vb     vcc    0      cml_latch_2
-xlatch_load   q     q_n    w      w_n    vb     vcc    0      cml_buf_2
+xfill1        a0    a0_n   f1     f1_n   vb     vcc    0      cml_buf_2
+xfill2        a0    a0_n   f2     f2_n   vb     vcc    0      cml_buf_2
+xfill3        a0    a0_n   f3     f3_n   vb     vcc    0      cml_buf_2
+xfill4        a0    a0_n   f4     f4_n   vb     vcc    0      cml_buf_2
+xfill5        a0    a0_n   f5     f5_n   vb     vcc    0      cml_buf_2
 
-* The latch again, on a cml_bias at its rated load: tails of 16 mA in total,
-* the latch's 4 mA and twelve cml_buf_2 (its load and eleven more, fed from
-* the ideal levels), and 1 pF of VB rail. Its drivers stand on a cml_bias of
-* their own.
+* The latch on a cml_bias at its rated load: tails of 16 mA in total, the
+* latch's 4 mA and twelve cml_buf_2 (its load and eleven more, fed from the
+* ideal levels), and 1 pF of VB rail. Its data and clock drivers stand on VB
+* above.
 irated        vcc   irated 500u
 xbias_rated   irated vbr   vcc    0      cml_bias
 cvb_rated     vbr   0      1p
-idrivers      vcc   idrive 500u
-xbias_drivers idrive vbd   vcc    0      cml_bias
-xdata_rated   d0    d0_n   dr     dr_n   vbd    vcc    0      cml_buf_2
-xclock_rated  ck0   ck0_n  ckr    ckr_n  vbd    vcc    0      cml_buf_2
-xcml_latch_2_rated dr dr_n ckr    ckr_n  qr     qr_n   vbr    vcc    0      cml_latch_2
-xrated_load   qr    qr_n   wr     wr_n   vbr    vcc    0      cml_buf_2
-xfill1        a0    a0_n   f1     f1_n   vbr    vcc    0      cml_buf_2
-xfill2        a0    a0_n   f2     f2_n   vbr    vcc    0      cml_buf_2
-xfill3        a0    a0_n   f3     f3_n   vbr    vcc    0      cml_buf_2
-xfill4        a0    a0_n   f4     f4_n   vbr    vcc    0      cml_buf_2
-xfill5        a0    a0_n   f5     f5_n   vbr    vcc    0      cml_buf_2
-xfill6        a0    a0_n   f6     f6_n   vbr    vcc    0      cml_buf_2
-xfill7        a0    a0_n   f7     f7_n   vbr    vcc    0      cml_buf_2
-xfill8        a0    a0_n   f8     f8_n   vbr    vcc    0      cml_buf_2
-xfill9        a0    a0_n   f9     f9_n   vbr    vcc    0      cml_buf_2
-xfill10       a0    a0_n   f10    f10_n  vbr    vcc    0      cml_buf_2
-xfill11       a0    a0_n   f11    f11_n  vbr    vcc    0      cml_buf_2
+xcml_latch_2  d     d_n    ck     ck_n   q      q_n    vbr    vcc    0      cml_latch_2
+xlatch_load   q     q_n    w      w_n    vbr    vcc    0      cml_buf_2
+xrated1       a0    a0_n   r1     r1_n   vbr    vcc    0      cml_buf_2
+xrated2       a0    a0_n   r2     r2_n   vbr    vcc    0      cml_buf_2
+xrated3       a0    a0_n   r3     r3_n   vbr    vcc    0      cml_buf_2
+xrated4       a0    a0_n   r4     r4_n   vbr    vcc    0      cml_buf_2
+xrated5       a0    a0_n   r5     r5_n   vbr    vcc    0      cml_buf_2
+xrated6       a0    a0_n   r6     r6_n   vbr    vcc    0      cml_buf_2
+xrated7       a0    a0_n   r7     r7_n   vbr    vcc    0      cml_buf_2
+xrated8       a0    a0_n   r8     r8_n   vbr    vcc    0      cml_buf_2
+xrated9       a0    a0_n   r9     r9_n   vbr    vcc    0      cml_buf_2
+xrated10      a0    a0_n   r10    r10_n  vbr    vcc    0      cml_buf_2
+xrated11      a0    a0_n   r11    r11_n  vbr    vcc    0      cml_buf_2
 
 * A latch in hold has a metastable solution besides its two states. Each hold
 * state sets the stored value on every copy by .ic, with D at the other
@@ -62,9 +63,6 @@ xfill11       a0    a0_n   f11    f11_n  vbr    vcc    0      cml_buf_2
 .ic v(xcml_latch_2.qa)={vdd - 0.4*(1 - stored)} v(xcml_latch_2.qa_n)={vdd - 0.4*stored}
 +   v(xcml_latch_2.qb)={vdd - 0.4*(1 - stored)} v(xcml_latch_2.qb_n)={vdd - 0.4*stored}
 +   v(xcml_latch_2.qc)={vdd - 0.4*(1 - stored)} v(xcml_latch_2.qc_n)={vdd - 0.4*stored}
-+   v(xcml_latch_2_rated.qa)={vdd - 0.4*(1 - stored)} v(xcml_latch_2_rated.qa_n)={vdd - 0.4*stored}
-+   v(xcml_latch_2_rated.qb)={vdd - 0.4*(1 - stored)} v(xcml_latch_2_rated.qb_n)={vdd - 0.4*stored}
-+   v(xcml_latch_2_rated.qc)={vdd - 0.4*(1 - stored)} v(xcml_latch_2_rated.qc_n)={vdd - 0.4*stored}
 
 .control
 set filetype=ascii

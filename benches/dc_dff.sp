@@ -22,31 +22,33 @@ vck           vcc   ck0    {0.4*clock_low}
 vckn          vcc   ck0_n  {0.4 - 0.4*clock_low}
 xclock        ck0   ck0_n  ck     ck_n   vb     vcc    0      cml_buf_2
 
-* cell under test and its load
-xcml_dff_2    d     d_n    ck     ck_n   q      q_n    vb     vcc    0      cml_dff_2
-xdff_load     q     q_n    w      w_n    vb     vcc    0      cml_buf_2
+* eight more cml_buf_2 bring the tails on VB to 10 mA
+xfill1        d0    d0_n   f1     f1_n   vb     vcc    0      cml_buf_2
+xfill2        d0    d0_n   f2     f2_n   vb     vcc    0      cml_buf_2
+xfill3        d0    d0_n   f3     f3_n   vb     vcc    0      cml_buf_2
+xfill4        d0    d0_n   f4     f4_n   vb     vcc    0      cml_buf_2
+xfill5        d0    d0_n   f5     f5_n   vb     vcc    0      cml_buf_2
+xfill6        d0    d0_n   f6     f6_n   vb     vcc    0      cml_buf_2
+xfill7        d0    d0_n   f7     f7_n   vb     vcc    0      cml_buf_2
+xfill8        d0    d0_n   f8     f8_n   vb     vcc    0      cml_buf_2
 
-* The flip-flop again, on a cml_bias at its rated load: tails of 16 mA in
-* total, the flip-flop's 7 mA and nine cml_buf_2 (its load and eight more,
-* fed from the ideal data levels), and 1 pF of VB rail. Its drivers stand on
-* a cml_bias of their own.
+* The flip-flop on a cml_bias at its rated load: tails of 16 mA in total, the
+* flip-flop's 7 mA and nine cml_buf_2 (its load and eight more, fed from the
+* ideal levels), and 1 pF of VB rail. Its data and clock drivers stand on VB
+* above.
 irated        vcc   irated 500u
 xbias_rated   irated vbr   vcc    0      cml_bias
 cvb_rated     vbr   0      1p
-idrivers      vcc   idrive 500u
-xbias_drivers idrive vbd   vcc    0      cml_bias
-xdata_rated   d0    d0_n   dr     dr_n   vbd    vcc    0      cml_buf_2
-xclock_rated  ck0   ck0_n  ckr    ckr_n  vbd    vcc    0      cml_buf_2
-xcml_dff_2_rated dr dr_n   ckr    ckr_n  qr     qr_n   vbr    vcc    0      cml_dff_2
-xrated_load   qr    qr_n   wr     wr_n   vbr    vcc    0      cml_buf_2
-xfill1        d0    d0_n   f1     f1_n   vbr    vcc    0      cml_buf_2
-xfill2        d0    d0_n   f2     f2_n   vbr    vcc    0      cml_buf_2
-xfill3        d0    d0_n   f3     f3_n   vbr    vcc    0      cml_buf_2
-xfill4        d0    d0_n   f4     f4_n   vbr    vcc    0      cml_buf_2
-xfill5        d0    d0_n   f5     f5_n   vbr    vcc    0      cml_buf_2
-xfill6        d0    d0_n   f6     f6_n   vbr    vcc    0      cml_buf_2
-xfill7        d0    d0_n   f7     f7_n   vbr    vcc    0      cml_buf_2
-xfill8        d0    d0_n   f8     f8_n   vbr    vcc    0      cml_buf_2
+xcml_dff_2    d     d_n    ck     ck_n   q      q_n    vbr    vcc    0      cml_dff_2
+xdff_load     q     q_n    w      w_n    vbr    vcc    0      cml_buf_2
+xrated1       d0    d0_n   r1     r1_n   vbr    vcc    0      cml_buf_2
+xrated2       d0    d0_n   r2     r2_n   vbr    vcc    0      cml_buf_2
+xrated3       d0    d0_n   r3     r3_n   vbr    vcc    0      cml_buf_2
+xrated4       d0    d0_n   r4     r4_n   vbr    vcc    0      cml_buf_2
+xrated5       d0    d0_n   r5     r5_n   vbr    vcc    0      cml_buf_2
+xrated6       d0    d0_n   r6     r6_n   vbr    vcc    0      cml_buf_2
+xrated7       d0    d0_n   r7     r7_n   vbr    vcc    0      cml_buf_2
+xrated8       d0    d0_n   r8     r8_n   vbr    vcc    0      cml_buf_2
 
 * the stored value on both halves; the transparent one is then written
 .ic v(xcml_dff_2.sqa)={vdd - 0.4*(1 - stored)} v(xcml_dff_2.sqa_n)={vdd - 0.4*stored}
@@ -55,12 +57,6 @@ xfill8        d0    d0_n   f8     f8_n   vbr    vcc    0      cml_buf_2
 +   v(xcml_dff_2.mqa)={vdd - 0.4*(1 - stored)} v(xcml_dff_2.mqa_n)={vdd - 0.4*stored}
 +   v(xcml_dff_2.mqb)={vdd - 0.4*(1 - stored)} v(xcml_dff_2.mqb_n)={vdd - 0.4*stored}
 +   v(xcml_dff_2.mqc)={vdd - 0.4*(1 - stored)} v(xcml_dff_2.mqc_n)={vdd - 0.4*stored}
-+   v(xcml_dff_2_rated.sqa)={vdd - 0.4*(1 - stored)} v(xcml_dff_2_rated.sqa_n)={vdd - 0.4*stored}
-+   v(xcml_dff_2_rated.sqb)={vdd - 0.4*(1 - stored)} v(xcml_dff_2_rated.sqb_n)={vdd - 0.4*stored}
-+   v(xcml_dff_2_rated.sqc)={vdd - 0.4*(1 - stored)} v(xcml_dff_2_rated.sqc_n)={vdd - 0.4*stored}
-+   v(xcml_dff_2_rated.mqa)={vdd - 0.4*(1 - stored)} v(xcml_dff_2_rated.mqa_n)={vdd - 0.4*stored}
-+   v(xcml_dff_2_rated.mqb)={vdd - 0.4*(1 - stored)} v(xcml_dff_2_rated.mqb_n)={vdd - 0.4*stored}
-+   v(xcml_dff_2_rated.mqc)={vdd - 0.4*(1 - stored)} v(xcml_dff_2_rated.mqc_n)={vdd - 0.4*stored}
 
 .control
 set filetype=ascii

@@ -286,38 +286,6 @@ def test_dc_needs_a_cell_under_test(tmp_path):
         dc.cells_under_test(run)
 
 
-def rated_run(folder, plot, name="xtoy_rated"):
-    """The toy run with its second toy renamed `name`, as the same cell on a
-    cml_bias at its rated load."""
-    write_raw(folder / "one.raw", {vector.replace("xother", name): values for vector, values in plot.vectors.items()})
-    (folder / "deck.sp").write_text(TOY_DECK.replace("xother", name))
-    (folder / "cells.spice").write_text(TOY_NETLIST)
-    return post.Run(folder / "deck.sp", folder, folder / "cells.spice")
-
-
-@pytest.mark.parametrize("name, judged", [("xtoy_rated", True), ("xtoy_rated2", False), ("xtoyrated", False), ("xtoy_load", False)])
-def test_dc_judges_the_rated_instance_by_its_name(tmp_path, name, judged):
-    run = rated_run(tmp_path, toy_plot(), name)
-    found = [instance.name for instance in dc.cells_under_test(run)]
-    assert found == (["xtoybias", "xtoy", name] if judged else ["xtoybias", "xtoy"])
-
-
-def test_dc_fails_a_rated_instance_missing_from_the_run(tmp_path):
-    plot = toy_plot()
-    plot.vectors = {name: values for name, values in plot.vectors.items() if "xother" not in name}
-    run = rated_run(tmp_path, plot)
-    with pytest.raises(BenchError, match="xtoy_rated"):
-        list(dc.figures(run))
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_dc_gives_the_tails_of_both_loads(tmp_path, order):
-    currents = [1.0e-3, 0.83e-3][::order]
-    run = rated_run(tmp_path, toy_plot(amps={"xtoy.xqt": currents[0], "xother.xqt": currents[1]}))
-    tails = figure_map(dc.figures(run))["toy_tail_ua"]
-    assert sorted(tails) == [pytest.approx(830), pytest.approx(830), pytest.approx(1000), pytest.approx(1000)]
-
-
 # ------------------------------------------------------------------------------
 # bias, undriven and ripple figures
 # ------------------------------------------------------------------------------

@@ -18,20 +18,9 @@ HELD = re.compile(r"dc_hold_(high|low)(?:_clock_(low|high))?(?:_d_(?:low|high))?
 HELD_MARGIN = 0.1
 
 
-# an instance named x, its cell's name and this is the same cell on a
-# cml_bias at its rated load, judged by the same rows
-RATED = "_rated"
-
-
-def under_test(instance):
-    """Whether an instance is named after its cell (xcml_buf_2), alone or with RATED."""
-    name = "x" + instance.cell.lower()
-    return instance.name in (name, name + RATED)
-
-
 def cells_under_test(run):
-    """The instances named after their cell (xcml_buf_2, xcml_buf_2_rated); drivers and loads are not judged."""
-    found = [instance for instance in headroom.instances(run.deck, run.netlist) if under_test(instance)]
+    """The instances named x and their cell's name (xcml_buf_2); drivers and loads are not judged."""
+    found = [instance for instance in headroom.instances(run.deck, run.netlist) if instance.name == "x" + instance.cell.lower()]
     if not found:
         raise BenchError(f"{run.deck_path}: no instance is named after its cell (xcml_buf_2), so no cell is under test")
     return found
