@@ -274,9 +274,9 @@ redrawn on the revised template, on 2026-12-20.
        its rules checked by tests/test_voted.py and its copies' domains by
        twinrail/templatecheck.py. After extraction the seu bench finds no
        node upset by 100 fC at -40 C or 125 C (doc/cells.md, Section 3.3).
-       On the schematic at -40 C each copy's own hold follower emitter,
-       which also drives the voted output stage, is upset at 100 fC when
-       pushed up (pending row twinrail:latch:output_follower).
+       On the schematic each copy's own hold follower emitter, which also
+       drives the voted output stage, holds 240 fC pushed up at -40 C and
+       125 C (doc/cells.md, Section 3.3).
    * - DR-17
      - A strike on the 1 mA clock driver's output flips every copy at 71 to
        100 fC.
@@ -484,7 +484,7 @@ once by a reviewer who had no part in it, with the specification, the plan
 and the latch's datasheet section, who worked cases with the kit's models
 through ``signoff sim`` on the schematic. Its findings are given in Table 5
 (VL for voted latch). The cases are the benches held, vbstrike and strikes
-of signoff/cml_latch_2.toml.
+of signoff/cml_latch_2.toml. VL-5 was found later, outside that review.
 
 .. list-table:: Table 5. Findings on the voted latch design
    :header-rows: 1
@@ -544,6 +544,13 @@ of signoff/cml_latch_2.toml.
        155 mV with a tip below 85 mV. The L2 followers carry 0.29 mA and
        0.35 mA.
      - doc/cells.md, Section 3.
+   * - VL-5
+     - With the output stage added, a copy's tail fell to 832.6 uA at the
+       bias cell's rated load (ss_125, 125 C, 3.42 V).
+     - moderate
+     - Tail degenerations 7% shorter.
+     - The dc bench at the rated load (doc/cells.md, Sections 3.2 and
+       4.1).
 
 The reviewer worked on own_heavy, before the own third was made heavier.
 It found these sound on the schematic: a copy started wrong
@@ -705,8 +712,8 @@ given in Table 7 (OS for output stage).
      - serious
      - A diode-connected npn13G2 between each pair and its tail, as in
        cml_buf_2.
-     - The dc bench: the latch's worst VCE is 1.439 V at tt_27, 125 C and
-       3.78 V on the schematic and after extraction (doc/cells.md, Section 3.2).
+     - The dc bench: the latch's worst VCE is 1.443 V at tt_27, 125 C and
+       3.78 V after extraction (doc/cells.md, Section 3.2).
    * - OS-2
      - Two latches as a divide-by-two failed 30 GHz at every corner and
        temperature, and below 20 GHz at ss, 125 C and 3.42 V, because the

@@ -1,20 +1,20 @@
 # CI budget
 
-CI runs `make check` on a clean clone and must end within 60 minutes on a machine with 2 cores. The budget of each stage is that of the architecture (Section 13), and CI prints each stage's time and run count. The stages of three CI runs on clean clones are given against their budgets in the table below, each with `taskset -c 0,1` standing in for a 2-core machine: commit 602a159 (2026-12-20), with other work on the machine's other cores, commit 0e66aa4 (2026-12-21), with three seu runs of the flip-flop on them, and commit 1214c69 (2026-12-21), with one pytest run on two of them for part of the time.
+CI runs `make check` on a clean clone and must end within 60 minutes on a machine with 2 cores. The budget of each stage is that of the architecture (Section 13), and CI prints each stage's time and run count. The stages of four CI runs on clean clones are given against their budgets in the table below, each with `taskset -c 0,1` standing in for a 2-core machine: commit 602a159 (2026-12-20), with other work on the machine's other cores, commit 0e66aa4 (2026-12-21), with three seu runs of the flip-flop on them, commit 1214c69 (2026-12-21), with one pytest run on two of them for part of the time, and commit b667c58 (2026-12-21), with the flip-flop's seu and dc benches on the other six cores.
 
-| Stage                                         | Budget on 2 cores | 602a159            | 0e66aa4            | 1214c69            | Runs in 1214c69  |
-|-----------------------------------------------|-------------------|--------------------|--------------------|--------------------|------------------|
-| Install of tools and packages                 | 3 min             | 9 s                | 10 s               | 13 s               |                  |
-| Schematics, layouts, LEF, Verilog (views)     | 3 min             | 15 s               | 19 s               | 21 s               | 11 files         |
-| pytest                                        | 5 min             | 309 s              | 299 s              | 364 s              | 1030 tests       |
-| Extraction and the kit's KLayout LVS (lvs-kit)| 4 min             | 38 s               | 50 s               | 51 s               | 3 cells          |
-| Current density (density)                     | none of its own   | 125 s              | 127 s              | 135 s              | 2 dc runs        |
-| Characterisation, two corners                 | 12 min            | not built          | not built          | not built          |                  |
-| Routed block                                  | 5 min             | not built          | not built          | not built          |                  |
-| signoff run, whole, with the seu benches      | 26 min            | 1527 s (25.5 min)  | 1738 s (29.0 min)  | 1760 s (29.3 min)  | 53 bench runs    |
-| Whole CI run                                  | 60 min            | 2024 s (33.7 min)  | 2244 s (37.4 min)  | 2345 s (39.1 min)  |                  |
+| Stage                                         | Budget on 2 cores | 602a159            | 0e66aa4            | 1214c69            | b667c58            | Runs in b667c58  |
+|-----------------------------------------------|-------------------|--------------------|--------------------|--------------------|--------------------|------------------|
+| Install of tools and packages                 | 3 min             | 9 s                | 10 s               | 13 s               | 11 s               |                  |
+| Schematics, layouts, LEF, Verilog (views)     | 3 min             | 15 s               | 19 s               | 21 s               | 20 s               | 11 files         |
+| pytest                                        | 5 min             | 309 s              | 299 s              | 364 s              | 373 s              | 1030 tests       |
+| Extraction and the kit's KLayout LVS (lvs-kit)| 4 min             | 38 s               | 50 s               | 51 s               | 35 s               | 3 cells          |
+| Current density (density)                     | none of its own   | 125 s              | 127 s              | 135 s              | 305 s              | 2 dc runs        |
+| Characterisation, two corners                 | 12 min            | not built          | not built          | not built          | not built          |                  |
+| Routed block                                  | 5 min             | not built          | not built          | not built          | not built          |                  |
+| signoff run, whole, with the seu benches      | 26 min            | 1527 s (25.5 min)  | 1738 s (29.0 min)  | 1760 s (29.3 min)  | 2137 s (35.6 min)  | 53 bench runs    |
+| Whole CI run                                  | 60 min            | 2024 s (33.7 min)  | 2244 s (37.4 min)  | 2345 s (39.1 min)  | 2882 s (48.0 min)  |                  |
 
-The signoff stage holds the seu bench of cml_latch_2, one ngspice process for each temperature, which sets the stage's time. It ended 33 s inside its budget in the run of 602a159 and 178 s and 200 s over it in the runs of 0e66aa4 and 1214c69, whose seu bench took 1059 s and 934 s, and 1021 s and 863 s, for the same 397 strikes at each temperature that took 902 s and 792 s before. The cells and benches of that stage did not change between these runs, and its abutment check, which holds no seu bench, took 163 s and 228 s in the two later runs. The run before the strike trains (commit b06635b) took 1751 s. pytest ran 299 s for 1026 tests in the run of 0e66aa4 and 364 s for 1030 in the run of 1214c69, where a `pytest --durations` run of the same commit on two other cores took 361 s, 163.6 s of it in the setup of the seu bench's six test cells through signoff sim (pending row twinrail:budget:pytest).
+The signoff stage holds the seu bench of cml_latch_2, one ngspice process for each temperature, which sets the stage's time. It ended 33 s inside its budget in the run of 602a159 and 178 s and 200 s over it in the runs of 0e66aa4 and 1214c69, whose seu bench took 1059 s and 934 s, and 1021 s and 863 s, for the same 397 strikes at each temperature that took 902 s and 792 s before. The cells and benches of that stage did not change between these runs, and its abutment check, which holds no seu bench, took 163 s and 228 s in the two later runs. The run before the strike trains (commit b06635b) took 1751 s. pytest ran 299 s for 1026 tests in the run of 0e66aa4 and 364 s for 1030 in the run of 1214c69, where a `pytest --durations` run of the same commit on two other cores took 361 s, 163.6 s of it in the setup of the seu bench's six test cells through signoff sim (pending row twinrail:budget:pytest). In the run of b667c58 the stage ended 577 s over its budget. Its dc bench, which now holds cml_latch_2 on a cml_bias at its rated load, with eleven more cml_buf_2 on that rail and five more on the first (doc/cells.md, Section 3.2), ran from the 3rd to the 21st minute of the stage beside the DRC, abutment and logic checks, and the latch's seu bench took 843 s and 723 s after it. The same two dc runs made the density stage 305 s long, against 135 s before. In the run of commit 87d6ae4, whose dc bench held the latch both at 10 mA and at the rated load, the dc bench took 28 minutes and the whole run 3573 s.
 
 ## 1 The seu bench of the voted latch
 

@@ -1,6 +1,6 @@
 # Cells
 
-The figures in this section come from `signoff run signoff/cml.toml` on the netlists that `signoff extract` writes from the layouts, unless a row says otherwise. The bias figures of cml_bias are those of the run of 2026-12-20 on the cells as drawn from the E2CL blocks. The DC figures of cml_buf_2 and cml_latch_2 are those of the CI run on a clean clone of commit b06635b (2 cores, 2026-12-20), in which one cml_bias feeds both cells under test, their drivers and loads, six buffers in all and the latch's nine thirds. Each figure is the value of the dc or bias bench at the corner, temperature and supply named in its row.
+The figures in this section come from `signoff run signoff/cml.toml` on the netlists that `signoff extract` writes from the layouts, unless a row says otherwise. The bias figures of cml_bias, VB and the tail's ratio to IREF, are those of the run of 2026-12-20 on the cells as drawn from the E2CL blocks. Its headroom figures and the DC figures of cml_buf_2 and cml_latch_2 are those of `signoff sim signoff/cml.toml dc` on the extracted netlists (2026-12-21), in which one cml_bias carries 10 mA of tails, cml_bias and cml_buf_2 under test among them, and the latch stands on a cml_bias of its own at its rated load (Section 3.2). Each figure is the value of the dc or bias bench at the corner, temperature and supply named in its row.
 
 ## 1 cml_bias
 
@@ -19,18 +19,18 @@ The bias figures over the CI corners are given below. VB and the ratio of an Nx 
 
 | Corner | Temp (C) | VCC (V) | VB (V) | Tail / IREF | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
 |--------|----------|---------|--------|-------------|---------------|---------------|-----------------|-------------------|
-| tt_27  | -40      | 3.42    | 0.996  | 1.927       | 0.898         | 0.000         | 0.249           | 0.287             |
-| tt_27  | -40      | 3.78    | 0.996  | 1.951       | 1.002         | 0.113         | 0.009           | 0.060             |
-| tt_27  | 27       | 3.42    | 0.938  | 1.903       | 0.845         | 0.000         | 0.020           | 0.064             |
-| tt_27  | 27       | 3.78    | 0.938  | 1.925       | 1.172         | 0.341         | 0.014           | 0.066             |
-| tt_27  | 125      | 3.42    | 0.846  | 1.873       | 1.086         | 0.348         | 0.021           | 0.075             |
-| tt_27  | 125      | 3.78    | 0.846  | 1.901       | 1.446         | 0.709         | 0.023           | 0.076             |
-| ss_125 | -40      | 3.42    | 1.010  | 1.891       | 0.909         | 0.000         | 0.287           | 0.326             |
-| ss_125 | -40      | 3.78    | 1.010  | 1.911       | 0.971         | 0.074         | 0.013           | 0.068             |
-| ss_125 | 27       | 3.42    | 0.951  | 1.837       | 0.857         | 0.000         | 0.064           | 0.103             |
-| ss_125 | 27       | 3.78    | 0.951  | 1.855       | 1.137         | 0.297         | 0.017           | 0.074             |
-| ss_125 | 125      | 3.42    | 0.859  | 1.771       | 1.044         | 0.295         | 0.025           | 0.084             |
-| ss_125 | 125      | 3.78    | 0.859  | 1.791       | 1.403         | 0.656         | 0.026           | 0.085             |
+| tt_27  | -40      | 3.42    | 0.996  | 1.927       | 0.898         | 0.000         | 0.250           | 0.289             |
+| tt_27  | -40      | 3.78    | 0.996  | 1.951       | 1.001         | 0.111         | 0.009           | 0.059             |
+| tt_27  | 27       | 3.42    | 0.938  | 1.903       | 0.845         | 0.000         | 0.023           | 0.063             |
+| tt_27  | 27       | 3.78    | 0.938  | 1.925       | 1.170         | 0.338         | 0.013           | 0.065             |
+| tt_27  | 125      | 3.42    | 0.846  | 1.873       | 1.082         | 0.342         | 0.019           | 0.073             |
+| tt_27  | 125      | 3.78    | 0.846  | 1.901       | 1.442         | 0.703         | 0.021           | 0.074             |
+| ss_125 | -40      | 3.42    | 1.010  | 1.891       | 0.909         | 0.000         | 0.289           | 0.330             |
+| ss_125 | -40      | 3.78    | 1.010  | 1.911       | 0.969         | 0.072         | 0.012           | 0.067             |
+| ss_125 | 27       | 3.42    | 0.951  | 1.837       | 0.857         | 0.000         | 0.069           | 0.110             |
+| ss_125 | 27       | 3.78    | 0.951  | 1.855       | 1.133         | 0.292         | 0.015           | 0.073             |
+| ss_125 | 125      | 3.42    | 0.859  | 1.771       | 1.036         | 0.283         | 0.021           | 0.080             |
+| ss_125 | 125      | 3.78    | 0.859  | 1.791       | 1.396         | 0.645         | 0.022           | 0.081             |
 
 The project's limits are VB between 0.81 V and 1.04 V and a ratio between 1.7 and 2.3, the tail rows' 850 uA to 1150 uA over the ideal 500 uA reference. At 16 tails the base currents drop about 18 mV across RISO, so the lowest ratio, 1.771 at ss_125 and 125 C, lies 0.07 above its bound.
 
@@ -56,18 +56,18 @@ The DC figures over the CI corners are given below, each the worst over both inp
 
 | Corner | Temp (C) | VCC (V) | Swing (mV) | Tail (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
 |--------|----------|---------|------------|-----------|---------------|---------------|-----------------|-------------------|
-| tt_27  | -40      | 3.42    | 386.8      | 973.8     | 1.428         | 1.273         | 0.318           | 0.367             |
-| tt_27  | -40      | 3.78    | 391.7      | 986.2     | 1.428         | 1.283         | 0.000           | 0.100             |
-| tt_27  | 27       | 3.42    | 386.1      | 969.8     | 1.325         | 1.218         | 0.108           | 0.158             |
-| tt_27  | 27       | 3.78    | 390.9      | 982.0     | 1.326         | 1.228         | 0.000           | 0.102             |
-| tt_27  | 125      | 3.42    | 388.1      | 966.1     | 1.158         | 1.132         | 0.000           | 0.104             |
-| tt_27  | 125      | 3.78    | 394.3      | 981.3     | 1.333         | 1.145         | 0.000           | 0.105             |
-| ss_125 | -40      | 3.42    | 416.5      | 962.3     | 1.419         | 1.309         | 0.368           | 0.422             |
-| ss_125 | -40      | 3.78    | 421.2      | 973.1     | 1.420         | 1.319         | 0.014           | 0.108             |
-| ss_125 | 27       | 3.42    | 412.0      | 949.7     | 1.321         | 1.250         | 0.160           | 0.214             |
-| ss_125 | 27       | 3.78    | 416.5      | 960.0     | 1.323         | 1.260         | 0.000           | 0.110             |
-| ss_125 | 125      | 3.42    | 408.9      | 934.1     | 1.162         | 1.161         | 0.000           | 0.111             |
-| ss_125 | 125      | 3.78    | 414.0      | 945.7     | 1.290         | 1.173         | 0.000           | 0.112             |
+| tt_27  | -40      | 3.42    | 386.2      | 972.3     | 1.429         | 1.273         | 0.318           | 0.367             |
+| tt_27  | -40      | 3.78    | 391.1      | 984.7     | 1.429         | 1.282         | 0.000           | 0.100             |
+| tt_27  | 27       | 3.42    | 385.0      | 967.0     | 1.326         | 1.216         | 0.107           | 0.157             |
+| tt_27  | 27       | 3.78    | 389.7      | 979.0     | 1.327         | 1.227         | 0.000           | 0.102             |
+| tt_27  | 125      | 3.42    | 386.2      | 961.3     | 1.159         | 1.130         | 0.000           | 0.103             |
+| tt_27  | 125      | 3.78    | 391.7      | 975.1     | 1.335         | 1.142         | 0.000           | 0.105             |
+| ss_125 | -40      | 3.42    | 415.6      | 960.2     | 1.420         | 1.308         | 0.367           | 0.421             |
+| ss_125 | -40      | 3.78    | 420.2      | 970.8     | 1.420         | 1.317         | 0.013           | 0.108             |
+| ss_125 | 27       | 3.42    | 409.9      | 944.7     | 1.323         | 1.248         | 0.158           | 0.212             |
+| ss_125 | 27       | 3.78    | 414.2      | 954.7     | 1.325         | 1.258         | 0.000           | 0.110             |
+| ss_125 | 125      | 3.42    | 405.1      | 925.2     | 1.165         | 1.157         | 0.000           | 0.110             |
+| ss_125 | 125      | 3.78    | 409.6      | 935.6     | 1.293         | 1.169         | 0.000           | 0.111             |
 
 The limits are a swing of at least 300 mV, a tail of 850 uA to 1150 uA, a VCE of a conducting device of at most 1.6 V, a VCB of at most 3.0 V, a forward VBC of at most 0.4 V at the terminals and of at most 0.5 V at the model's intrinsic junction, inside the collector resistance. The intrinsic figure is read as the base terminal against the model's internal collector node, which the base current across the base resistance makes at most 0.47 mV too forward (schematic, every CI corner, temperature and supply). The worst VCE belongs to the conducting switch at -40 C, and it misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it. A forward VBC of zero is that of a diode-connected device, where base and collector are one node.
 
@@ -92,18 +92,18 @@ Each copy has its own pair of 400 ohm rppd loads and 1 mA of tail current, split
 
 The output stage has three pairs of a third each on one pair of 400 ohm loads. Pair X takes its bases from copy X's own hold followers and its tail bias from copy X's isolated VB node, and its tail stands on a diode below the pair, as in cml_buf_2. A strike that reaches only one copy's share therefore moves only one third of the stage's current. With one copy wrong, its third steers against the other two and Q keeps about one third of its static differential with the right sign, and with one copy's tails stopped Q keeps about two thirds. Q and Q_N themselves are a 1 mA output like that of cml_buf_2.
 
-The parts of each copy and of the output stage are listed below, with the currents of the dc bench with copy A held at 1 (`signoff sim signoff/cml.toml dc --schematic`, tt_27, 27 C, 3.78 V, 2026-12-20).
+The parts of each copy and of the output stage are listed below, with the currents of the dc bench with copy A held at 1 (`signoff sim signoff/cml.toml dc --schematic`, tt_27, 27 C, 3.78 V, the latch's cml_bias at its rated load, 2026-12-21).
 
 | Part | Devices | Current |
 |---|---|---|
 | Loads | two rppd, 2 um by 2.815 um | 1 mA |
 | Data pair | two npn13G2, bases on the shared data followers | 1 mA while transparent |
 | Thirds | three clock pairs at L2, three hold pairs at L1 | |
-| Tails | three npn13G2 (Nx = 1), rppd degeneration 1 um wide | own third 0.65 um long, 0.411 mA; the two others 1.22 um, 0.288 mA each |
+| Tails | three npn13G2 (Nx = 1), rppd degeneration 1 um wide | own third 0.60 um long, 0.420 mA; the two others 1.13 um, 0.296 mA each |
 | Clock chain | followers at L1 and L2 on both rails, the L2 followers' collectors on a diode below VCC | 0.43 mA and 0.49 mA at L1, 0.29 mA and 0.35 mA at L2 |
 | Hold followers | six, one pair for each third, on the holding copy's collectors; rppd pull-downs 0.5 um by 40 um, or 1 um by 22.9 um for the copy's own pair, which also drives the output stage | 0.146 mA; the own pair 0.43 mA and 0.49 mA |
 | Bias isolation | rppd 0.5 um by 7.6 um (about 4 kohm) from VB, cmim 8.2 um by 8.2 um (about 100 fF) to VEE | base currents only |
-| Output third | a pair on the copy's own hold followers, a diode and a tail on the copy's VB node, rppd degeneration 1 um by 0.96 um | 0.332 mA |
+| Output third | a pair on the copy's own hold followers, a diode and a tail on the copy's VB node, rppd degeneration 1 um by 0.89 um | 0.341 mA |
 | Guard rings | a ptap1 ring around each of the eight pairs, 16 um by 9.51 um | |
 
 The copies' stored nets are qa and qa_n, qb and qb_n, and qc and qc_n. Q and Q_N are the output stage's collectors.
@@ -159,24 +159,24 @@ Whether 10 um or 26 um keeps one strike to one copy cannot be simulated in SPICE
 
 ### 3.2 DC figures
 
-The DC figures of the extracted netlist over the CI corners are given below, each the worst over the two transparent and the two held states (`signoff run signoff/cml.toml` in the CI run on a clean clone of commit 602a159, on 2 cores, 2026-12-20). The tail current is given for the three copies and the output stage, each summed over its three thirds, from the least to the most of the four. In the dc bench the latch shares one cml_bias with cml_buf_2 under test and five more buffers, which draws VB lower than in a bench of its own, and each held state sets every copy's stored nets by `.ic`, with D at the other value, and is read at the end of a 300 ps transient. The post script fails a run in which any copy stands less than 100 mV from its stored value.
+The dc bench runs the extracted latch on a cml_bias at its rated load, which carries tails of 16 mA in total, the latch's 4 mA and twelve cml_buf_2, and 1 pF of VB rail, and the latch's drivers stand on a cml_bias of their own. Each held state sets every copy's stored nets by `.ic`, with D at the other value, and is read at the end of a 300 ps transient, and the post script fails a run in which any copy stands less than 100 mV from its stored value. The figures below are the worst over the two transparent and the two held states (`signoff sim signoff/cml.toml dc` on the extracted netlists, 2026-12-21). The tail current is given for the three copies and the output stage, each summed over its three thirds, from the least to the most of the four.
 
 | Corner | Temp (C) | VCC (V) | Swing (mV) | Tail, copies and output stage (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
 |--------|----------|---------|------------|------------------------------------|---------------|---------------|-----------------|-------------------|
-| tt_27  | -40      | 3.42    | 401.1      | 998.8 to 1010.0                    | 1.420         | 1.283         | 0.239           | 0.281             |
-| tt_27  | -40      | 3.78    | 404.2      | 1006.5 to 1017.5                   | 1.421         | 1.291         | 0.037           | 0.080             |
-| tt_27  | 27       | 3.42    | 394.0      | 978.7 to 990.4                     | 1.323         | 1.221         | 0.047           | 0.090             |
-| tt_27  | 27       | 3.78    | 397.0      | 986.2 to 997.6                     | 1.325         | 1.229         | 0.041           | 0.084             |
-| tt_27  | 125      | 3.42    | 387.9      | 954.4 to 966.3                     | 1.163         | 1.130         | 0.054           | 0.096             |
-| tt_27  | 125      | 3.78    | 396.9      | 976.6 to 988.0                     | 1.439         | 1.143         | 0.048           | 0.091             |
-| ss_125 | -40      | 3.42    | 420.4      | 960.8 to 972.6                     | 1.419         | 1.308         | 0.272           | 0.317             |
-| ss_125 | -40      | 3.78    | 422.9      | 966.5 to 978.7                     | 1.422         | 1.317         | 0.044           | 0.090             |
-| ss_125 | 27       | 3.42    | 403.1      | 918.7 to 928.6                     | 1.334         | 1.248         | 0.053           | 0.097             |
-| ss_125 | 27       | 3.78    | 405.3      | 923.8 to 933.8                     | 1.337         | 1.258         | 0.046           | 0.090             |
-| ss_125 | 125      | 3.42    | 383.7      | 866.2 to 877.2                     | 1.188         | 1.158         | 0.057           | 0.099             |
-| ss_125 | 125      | 3.78    | 389.9      | 880.1 to 890.8                     | 1.416         | 1.170         | 0.050           | 0.093             |
+| tt_27  | -40      | 3.42    | 414.7      | 1033.4 to 1044.8                   | 1.407         | 1.296         | 0.239           | 0.282             |
+| tt_27  | -40      | 3.78    | 417.8      | 1041.2 to 1052.8                   | 1.409         | 1.304         | 0.039           | 0.083             |
+| tt_27  | 27       | 3.42    | 404.0      | 1004.3 to 1014.6                   | 1.314         | 1.231         | 0.049           | 0.092             |
+| tt_27  | 27       | 3.78    | 407.0      | 1011.6 to 1022.2                   | 1.316         | 1.239         | 0.043           | 0.086             |
+| tt_27  | 125      | 3.42    | 393.2      | 968.0 to 978.7                     | 1.158         | 1.132         | 0.055           | 0.098             |
+| tt_27  | 125      | 3.78    | 403.0      | 992.3 to 1002.6                    | 1.443         | 1.149         | 0.049           | 0.093             |
+| ss_125 | -40      | 3.42    | 432.1      | 987.9 to 999.6                     | 1.409         | 1.320         | 0.270           | 0.316             |
+| ss_125 | -40      | 3.78    | 434.6      | 993.8 to 1005.6                    | 1.412         | 1.327         | 0.046           | 0.092             |
+| ss_125 | 27       | 3.42    | 408.2      | 931.0 to 940.6                     | 1.329         | 1.248         | 0.054           | 0.098             |
+| ss_125 | 27       | 3.78    | 410.3      | 935.8 to 945.6                     | 1.332         | 1.258         | 0.047           | 0.091             |
+| ss_125 | 125      | 3.42    | 381.9      | 862.6 to 872.5                     | 1.189         | 1.157         | 0.057           | 0.099             |
+| ss_125 | 125      | 3.78    | 388.5      | 877.4 to 887.2                     | 1.423         | 1.168         | 0.049           | 0.092             |
 
-Every figure meets its limit. The least tail, 866.2 uA at ss_125, 125 C and 3.42 V, is that of the copies, whose isolated VB nodes now also carry the base current of an output tail through their 4 kohm resistors, and it stands 1.9% above the 850 uA bound, where the loop before the output stage gave 898.6 uA in the same bench. The output stage's degeneration (0.96 um) was chosen so that the stage sits at the copies' current, 877.2 uA there. The worst VCE, 1.439 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it, as for cml_buf_2. The schematic gives the same least tail and swing (`signoff sim signoff/cml.toml dc --schematic`, 2026-12-20).
+Every figure meets its limit. The least tail, 862.6 uA at ss_125, 125 C and 3.42 V, is that of the copies, and it stands 1.5% above the 850 uA bound. Each copy's tails and its output third take VB through the copy's 4 kohm isolation resistor, whose drop of their base currents leaves them below a cml_buf_2 on the same rail, so every degeneration of the thirds and the output stage is 7% shorter than in voted_full of Section 3.5 (own third 0.60 um, the others 1.13 um, the output third 0.89 um): the generator's variant voted_rated. The output stage sits at the copies' current, 872.5 uA there. The most, 1052.8 uA at tt_27, -40 C and 3.78 V, stands 8.5% below the 1150 uA bound. The worst VCE, 1.443 V at tt_27, 125 C and 3.78 V, misses the 1.4 V process minimum of BVCEO, which the specification prints without binding it, as for cml_buf_2. The schematic gives the same least tail and swing, 862.5 uA and 381.9 mV (`signoff sim signoff/cml.toml dc --schematic --corner ss_125 --at temp=125 --at vdd=3.42`, 2026-12-21).
 
 ### 3.3 Critical charge
 
@@ -186,18 +186,18 @@ The state is read 200 ps after the strike current has fallen below 10% of the sm
 
 The strikes of a stored state run as trains in one transient, with a 2 ps largest step and `gminfactor=3`. Each strike starts 50 ps after the previous strike's read time and never sooner than 500 ps after the previous strike, and the run stops at each read time to judge it. A train ends after an upset, or when any net of the cell stands more than 2 mV from its quiet value at the next strike's start, and the next strike then starts a new transient from the operating point. The floating emitters of the data pairs, which carry no current in hold, and the stored nets after a large strike end most trains. Each stored state first runs 1 ns with no strike, which must hold every copy and the output pair with the right sign or the bench stops with an error. A held state whose quiet run KLU cannot finish runs with ngspice's default solver, and the bench prints the solver of each held state. A strike that ngspice stops with a time step too small is run again alone at a quarter of the step, and counts as an upset if it stops again.
 
-On the extracted netlist the bench leaves out the nodes that only capacitors reach, which are the bodies of the resistors in Magic's extraction, and strikes the node between the halves of each hold pull-down. The figures of the extracted netlist (`signoff run signoff/cml.toml`, the CI run on a clean clone of commit 602a159 on 2 cores) and of the schematic (`signoff sim signoff/cml.toml seu_cml_latch_2 --schematic --corner tt_27` on the same sources, beside other work) are given below, 2026-12-20, one ngspice process for each temperature.
+On the extracted netlist the bench leaves out the nodes that only capacitors reach, which are the bodies of the resistors in Magic's extraction, and strikes the node between the halves of each hold pull-down. The figures of the extracted netlist (`signoff sim signoff/cml.toml seu_cml_latch_2`) and of the schematic (the same with `--schematic`) are given below, 2026-12-21, one ngspice process for each temperature, beside other work.
 
 | Netlist   | Temp (C) | Nets struck | Least critical charge | Weakest case | Cases upset by 100 fC | Output figure | Strikes | Transients |
 |-----------|----------|-------------|-----------------------|--------------|-----------------------|---------------|---------|------------|
-| extracted | -40      | 102         | 560 fC                | cc2 pulled up, stored 0 | none of 332 | 105 fC        | 397     | 132        |
-| extracted | 125      | 102         | 440 fC                | ca2 pulled up, stored 1, and cc2 pulled up, stored 0 | none of 332 | 100 fC | 397 | 114 |
-| schematic | -40      | 90          | 72.5 fC               | CLK pulled up, CLK_N pulled down | 10 of 284: the clock pins, and each copy's own hold follower emitter on the low side pulled up | 70 fC | 436 | 162 |
-| schematic | 125      | 90          | 72.5 fC               | CLK pulled up, CLK_N pulled down | 4 of 284: the clock pins | 67.5 fC | 382 | 125 |
+| extracted | -40      | 102         | 560 fC                | cc2 pulled up, stored 0 | none of 332 | 110 fC        | 397     | 138        |
+| extracted | 125      | 102         | 440 fC                | cc2 pulled up, stored 0 | none of 332 | 105 fC | 397 | 117 |
+| schematic | -40      | 90          | 72.5 fC               | CLK pulled up, CLK_N pulled down | 4 of 284: the clock pins | 72.5 fC | 376 | 121 |
+| schematic | 125      | 90          | 72.5 fC               | CLK pulled up, CLK_N pulled down | 4 of 284: the clock pins | 70 fC | 383 | 125 |
 
 After extraction no case is upset by 100 fC at either temperature, and the least critical charge is that of a copy's own clock chain, whose strike keeps the copy transparent until the others restore it. The row qcrit_cml_latch_2 is met with 440 fC. The clock pins, which the schematic's 1 mA driver loses at 72.5 fC, hold 100 fC after extraction because the clock crosses the whole cell to the three copies with 37.3 fF and 45.0 fF of wiring. The output figure is that of a 1 mA output with its wiring. On the schematic of cml_buf_2 at 27 C the same rule gave 55 fC to 57 fC (pending row twinrail:review:qcrit).
 
-On the schematic at -40 C, 100 fC pushing a copy's own hold follower emitter up on the side that stands low (faa_n with 1 stored, faa with 0 stored, and the same in copies B and C) drives the output pair upset while every copy holds its value, because the follower drives the output pair too. Its critical charge is 100 fC, at the target with no margin, and 95 fC holds. After extraction the same cases hold 100 fC at both temperatures, and at 125 C on the schematic too. The pending row twinrail:latch:output_follower lists the case.
+A copy's own hold follower pair also drives the output stage, so pushing one of its emitters up can upset the output pair while every copy holds its value. On the schematic those cases need 250 fC to 270 fC at -40 C and 240 fC at 125 C, and the VB pin 290 fC and 300 fC (the seu bench with `--nets faa,faa_n,fbb,fbb_n,fcc,fcc_n,vb --all`, every case searched, 2026-12-21). After extraction they hold 100 fC at both temperatures.
 
 The trains were compared once with single strikes, each in a transient of its own from the operating point at a 1 ps step, on every screen case at 125 C and on the cases that the screen picks for the search at 640 fC and 1.28 pC (`signoff sim signoff/cml_latch_2.toml agree --schematic --corner tt_27 --at temp=125`, schematic of the cell, 2026-12-20). The results are given below, with the read differential of each copy compared between the two runs.
 
@@ -220,7 +220,7 @@ With one copy wrong the two others hold on their own and the third good copy's s
 | equal | thirds equal, degeneration 1.05 um | 72.5 fC, clock pins | 47.5 fC, ca2 pulled up (24 inner cases upset by 100 fC) | 47.5 fC | divides, 303 mV | 886 uA | 10.37 mA |
 | own_light | own third 1.45 um, the others 0.9 um | 72.5 fC, clock pins | 42.5 fC, ca1 pulled up (24 inner cases) | 42.5 fC | divides, 305 mV | 887 uA | 10.38 mA |
 | own_heavy | own third 0.8 um, the others 1.1 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 480 fC, qb and qc pulled down | divides, 315 mV | 914 uA | 10.47 mA |
-| own_heavy_b, the cell | own third 0.65 um, the others 1.22 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 540 fC, qb and qc pulled down | divides, 316 mV | 918 uA | 10.48 mA |
+| own_heavy_b | own third 0.65 um, the others 1.22 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 540 fC, qb and qc pulled down | divides, 316 mV | 918 uA | 10.48 mA |
 | own_heavy_c | own third 0.6 um, the others 1.35 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 560 fC, qb and qc pulled down | divides, 309 mV | 903 uA | 10.43 mA |
 | own_heavier | own third 0.7 um, the others 1.45 um | 72.5 fC, clock pins | 72.5 fC, clock pins | 540 fC, qb pulled down | divides, 288 mV | 857 uA | 10.28 mA |
 | hold_fast | equal thirds, hold followers at twice the current | 72.5 fC, clock pins | 45 fC, ca2 pulled up (24 inner cases) | 45 fC | divides, 323 mV | 886 uA | 12.60 mA |
@@ -228,7 +228,7 @@ With one copy wrong the two others hold on their own and the third good copy's s
 | swing550 | equal thirds, 1.0 um of load below Q's tap | 72.5 fC, clock pins; vba pulled up by 100 fC did not finish, counted as an upset | 75 fC, clock pins | 440 fC, qc pulled down | does not divide | 886 uA | 10.32 mA |
 | both | own_heavy and swing550 | 72.5 fC, clock pins | 75 fC, clock pins | 480 fC, qb pulled down | does not divide | 879 uA | 10.29 mA |
 
-A lighter own third, which the architecture (Section 9.3) names among the remedies, made the loop weaker (own_light), and a faster hold follower did not help (hold_fast). A heavier own third holds every node inside the cell at 100 fC, because the two good copies stand further from the tipping point while the wrong copy is still restored by the larger sum of the other two thirds. A larger loop swing holds too, but costs the 30 GHz rate at ss_125 and 125 C. The heavy variants tie on the least critical charge, which the clock pins set. Under the kit's mismatch (strikes bench, 30 samples, 125 C) own_heavy still lost the vote in 2 to 3 samples at 100 fC on a copy's L2 clock node, while own_heavier (tt_27) and own_heavy_b and own_heavy_c (tt_27 and ss_125) held every sample there. own_heavy_b is the cell: it keeps the most swing at 30 GHz and the highest least tail of these three, where own_heavier leaves its tail 7 uA above the 850 uA bound. The seu bench's strikes of one temperature took 487 s to 1485 s in one process.
+A lighter own third, which the architecture (Section 9.3) names among the remedies, made the loop weaker (own_light), and a faster hold follower did not help (hold_fast). A heavier own third holds every node inside the cell at 100 fC, because the two good copies stand further from the tipping point while the wrong copy is still restored by the larger sum of the other two thirds. A larger loop swing holds too, but costs the 30 GHz rate at ss_125 and 125 C. The heavy variants tie on the least critical charge, which the clock pins set. Under the kit's mismatch (strikes bench, 30 samples, 125 C) own_heavy still lost the vote in 2 to 3 samples at 100 fC on a copy's L2 clock node, while own_heavier (tt_27) and own_heavy_b and own_heavy_c (tt_27 and ss_125) held every sample there. own_heavy_b was chosen as the cell's loop: it keeps the most swing at 30 GHz and the highest least tail of these three, where own_heavier leaves its tail 7 uA above the 850 uA bound. The seu bench's strikes of one temperature took 487 s to 1485 s in one process.
 
 ### 3.5 The output stage and the VB strike
 
@@ -242,24 +242,24 @@ Judged by the output pair rule of Section 3.3, the loop with Q and Q_N on copy A
 | voted_bare | Q from the voted output stage, its tails with no diode, the copies' own followers at 0.5 um by 40 um | 310 / 360 fC | 190 / 230 fC | 190 / 230 fC | +95.6 mV | 11.51 mA | 19.13 ps | 18 GHz, not 20 |
 | voted_slow | and a diode under each output tail | 300 / 300 fC | 190 / 220 fC | 190 / 220 fC | not run | 11.39 mA | 19.06 ps | 18 GHz, not 20 |
 | voted_out | and each copy's own hold followers at 1 um by 22.9 um | 300 / 290 fC | 190 / 220 fC | 190 / 220 fC | not run | 13.21 mA | 13.95 ps | 24 GHz, not 26 |
-| voted_full, the cell | and the output degeneration at 0.96 um, which sets the stage at the copies' current | 300 / 290 fC | 190 / 220 fC | 190 / 220 fC | holds (seu bench, Section 3.3) | 13.26 mA | 13.92 ps | 24 GHz, not 26 |
+| voted_full | and the output degeneration at 0.96 um, which sets the stage at the copies' current | 300 / 290 fC | 190 / 220 fC | 190 / 220 fC | holds (seu bench, Section 3.3) | 13.26 mA | 13.92 ps | 24 GHz, not 26 |
 
-A stiffer or split VB network raises copy A's VB case only to 22.5 fC and 150 fC, because Q still follows copy A alone, and it leaves the clock chain's strike, which drives Q across zero, untouched. The voted output stage holds both, since a strike inside one copy's share moves one third of the stage's current. With the tails stopped, that third carries nothing and Q keeps about two thirds of its swing, and with the copy wrong, it steers against the other two and Q keeps about one third with the right sign. The first stage ran its tails at 2.18 V of VCE, over the 1.6 V rule, and was slow, because the hold followers that drive it carry 0.15 mA (design review, Section 7). The diode mends the first, and the own followers at the data followers' size bring the divider from 18 GHz to 24 GHz. voted_full is the cell. The stage costs 2.8 mA, 5.1 ps of D to Q delay and 6 GHz of the divider's rate at ss_125 and 125 C against the loop without it. In that divider each latch's output stage stands in the loop, where a cml_dff_2 that drives its slave from the master's copies has one (pending row cml:spec:toggle_fmax).
+A stiffer or split VB network raises copy A's VB case only to 22.5 fC and 150 fC, because Q still follows copy A alone, and it leaves the clock chain's strike, which drives Q across zero, untouched. The voted output stage holds both, since a strike inside one copy's share moves one third of the stage's current. With the tails stopped, that third carries nothing and Q keeps about two thirds of its swing, and with the copy wrong, it steers against the other two and Q keeps about one third with the right sign. The first stage ran its tails at 2.18 V of VCE, over the 1.6 V rule, and was slow, because the hold followers that drive it carry 0.15 mA (design review, Section 7). The diode mends the first, and the own followers at the data followers' size bring the divider from 18 GHz to 24 GHz. The cell is voted_full with every degeneration 7% shorter (voted_rated, Section 3.2). The stage costs 2.8 mA, 5.1 ps of D to Q delay and 6 GHz of the divider's rate at ss_125 and 125 C against the loop without it. In that divider each latch's output stage stands in the loop, where a cml_dff_2 that drives its slave from the master's copies has one (pending row cml:spec:toggle_fmax).
 
 ### 3.6 What the vote costs
 
-The voted latch is set beside a plain 1 mA series-gated latch of the same devices (tests/cases/seu/seu_latch.spice, a bench case and not a cell), each with its own supply, data driver and cml_buf_2 load, in one run of the vote bench (`signoff sim signoff/cml_latch_2.toml vote --schematic --corner tt_27`, 27 C, 3.6 V, 2026-12-20). The critical charges are those of the seu bench on each at -40 C and 125 C under the output pair rule (the plain latch by `signoff sim tests/cases/seu/seu.toml seu_latch --schematic --corner tt_27 --at temp=-40,125`, whose output pair is its one copy).
+The voted latch is set beside a plain 1 mA series-gated latch of the same devices (tests/cases/seu/seu_latch.spice, a bench case and not a cell), each with its own supply, data driver and cml_buf_2 load, in one run of the vote bench (`signoff sim signoff/cml_latch_2.toml vote --schematic --corner tt_27`, 27 C, 3.6 V, 2026-12-21). The critical charges are those of the seu bench on each at -40 C and 125 C under the output pair rule (the plain latch by `signoff sim tests/cases/seu/seu.toml seu_latch --schematic --corner tt_27 --at temp=-40,125`, whose output pair is its one copy).
 
 | Figure | Plain latch | cml_latch_2 | Ratio |
 |---|---|---|---|
-| Supply current, transparent | 4.15 mA | 13.26 mA | 3.2 |
-| D to Q delay, mean of both edges, one cml_buf_2 load | 4.61 ps | 13.92 ps | 3.0 |
+| Supply current, transparent | 4.15 mA | 13.41 mA | 3.2 |
+| D to Q delay, mean of both edges, one cml_buf_2 load | 4.61 ps | 13.96 ps | 3.0 |
 | Least critical charge, -40 C | 30 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.4 |
 | Least critical charge, 125 C | 32.5 fC, L2 clock node pulled up | 72.5 fC, clock pins | 2.2 |
-| Least critical charge inside the cell, -40 C and 125 C | 30 fC and 32.5 fC | 100 fC (own hold follower pushed up) and 500 fC | |
-| Output figure, -40 C and 125 C | 42.5 fC and 38.75 fC | 70 fC and 67.5 fC | |
+| Least critical charge inside the cell, -40 C and 125 C | 30 fC and 32.5 fC | 250 fC and 240 fC, own hold follower pushed up (Section 3.3) | |
+| Output figure, -40 C and 125 C | 42.5 fC and 38.75 fC | 72.5 fC and 70 fC | |
 
-The supply current is that of the latch's own VCC source. Summed by hand from the schematic's currents at tt_27, 27 C and 3.78 V (Section 3), the tails (3 x 1.0 mA and 1.0 mA), the clock chains (3 x 1.57 mA), the hold followers (3 x 0.58 mA and 3 x 0.92 mA for the own pairs) and the data followers (0.86 mA) draw 14.1 mA, 6% above the simulated figure at 3.6 V. The delay runs at a 0.2 ps step. Two voted latches divide a 24 GHz clock as a flip-flop at ss_125 and 125 C and fail at 26 GHz, where the loop without the output stage divided 30 GHz (Section 3.5).
+The supply current is that of the latch's own VCC source. Summed by hand from the schematic's currents at tt_27, 27 C and 3.78 V (Section 3), the tails (3 x 1.01 mA and 1.02 mA), the clock chains (3 x 1.57 mA), the hold followers (3 x 0.58 mA and 3 x 0.92 mA for the own pairs) and the data followers (0.86 mA) draw 14.1 mA, 5% above the simulated figure at 3.6 V. The delay runs at a 0.2 ps step. Two voted latches divide a 24 GHz clock as a flip-flop at ss_125 and 125 C and fail at 26 GHz, where the loop without the output stage divided 30 GHz (Section 3.5).
 
 The drawn cell is 428.16 um by 30.24 um, 12,948 um2 or 17.2 times cml_buf_2, and its outputs carry 40.31 fF and 40.46 fF of wiring against 3.95 fF and 4.01 fF on the buffer's (`signoff extract`, 2026-12-20), because Q and Q_N collect the three output pairs from the three domains.
 
@@ -278,7 +278,7 @@ The master is the latch's loop with its clock pins swapped and no output stage. 
 | Output | none; the copies' own hold followers drive the slave | the voted output stage on Q and Q_N |
 | Stored nets | mqa and mqa_n, mqb and mqb_n, mqc and mqc_n | sqa and sqa_n, sqb and sqb_n, sqc and sqc_n |
 
-The cell holds 182 npn13G2, 103 rppd, 6 cmim and 45 ptap1 guard rings, and draws 24.7 mA from VCC with the slave holding (supply bench, tt_27, 27 C, 3.6 V, 2026-12-21). Two latches of Section 3 draw 2 x 13.26 mA, and without the master's output stage (1.0 mA) and the slave's data followers (0.86 mA, Section 3.6) that leaves 24.66 mA, against the 24.69 mA simulated. The clock buffer of the voted cells, cml_ckbuf_4, drives six clock follower chains on each clock pin of every cml_dff_2 it clocks.
+The cell holds 182 npn13G2, 103 rppd, 6 cmim and 45 ptap1 guard rings, and draws 25.0 mA from VCC with the slave holding (supply bench, tt_27, 27 C, 3.6 V, 2026-12-21). Two latches of Section 3 draw 2 x 13.41 mA, and without the master's output stage (1.02 mA) and the slave's data followers (0.86 mA, Section 3.6) that leaves 24.94 mA, against the 24.96 mA simulated. The clock buffer of the voted cells, cml_ckbuf_4, drives six clock follower chains on each clock pin of every cml_dff_2 it clocks.
 
 The pins are those of cml_latch_2, with the clock edge of a flip-flop.
 
@@ -296,38 +296,38 @@ The pins are those of cml_latch_2, with the clock edge of a flip-flop.
 
 ### 4.1 DC figures
 
-The dc bench holds the flip-flop in both clock levels with both stored values and both data values, eight states, each set by `.ic` on both halves and read at the end of a 400 ps transient (benches/dc_dff.sp). The figures below are the worst over those states (`signoff sim signoff/cml_dff_2.toml dc --schematic`, 2026-12-21), and every locked dc row of cml_dff_2 is met at every corner, supply and temperature. The tail is each copy's, and the output stage's as a group of its own.
+The dc bench holds the flip-flop in both clock levels with both stored values and both data values, eight states, each set by `.ic` on both halves and read at the end of a 400 ps transient (benches/dc_dff.sp). The flip-flop stands on a cml_bias at its rated load, tails of 16 mA in total (the flip-flop's 7 mA and nine cml_buf_2) and 1 pF of VB rail, with its drivers on a cml_bias of their own. The figures below are the worst over those states (`signoff sim signoff/cml_dff_2.toml dc --schematic`, 2026-12-21), and every locked dc row of cml_dff_2 is met at every corner, supply and temperature. The tail is each copy's, and the output stage's as a group of its own.
 
-| Corner | Temp (C) | VCC (V) | Swing (mV) | Tail (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
-|--------|----------|---------|------------|-----------|---------------|---------------|-----------------|-------------------|
-| tt_27  | -40      | 3.42    | 401.1      | 998.7 to 1009.7 | 1.420   | 1.286         | 0.241           | 0.283             |
-| tt_27  | -40      | 3.78    | 404.2      | 1006.6 to 1017.5 | 1.421  | 1.294         | 0.037           | 0.080             |
-| tt_27  | 27       | 3.42    | 394.1      | 978.8 to 990.4 | 1.323    | 1.226         | 0.047           | 0.090             |
-| tt_27  | 27       | 3.78    | 397.1      | 986.4 to 998.1 | 1.325    | 1.235         | 0.041           | 0.084             |
-| tt_27  | 125      | 3.42    | 388.0      | 954.8 to 972.7 | 1.163    | 1.135         | 0.054           | 0.097             |
-| tt_27  | 125      | 3.78    | 397.6      | 978.2 to 993.5 | 1.439    | 1.150         | 0.048           | 0.092             |
-| ss_125 | -40      | 3.42    | 421.2      | 962.4 to 973.4 | 1.419    | 1.313         | 0.275           | 0.320             |
-| ss_125 | -40      | 3.78    | 423.9      | 968.6 to 979.8 | 1.422    | 1.321         | 0.044           | 0.090             |
-| ss_125 | 27       | 3.42    | 403.3      | 919.2 to 937.9 | 1.333    | 1.249         | 0.053           | 0.098             |
-| ss_125 | 27       | 3.78    | 405.7      | 924.6 to 943.6 | 1.337    | 1.259         | 0.046           | 0.091             |
-| ss_125 | 125      | 3.42    | 384.4      | 867.6 to 895.2 | 1.187    | 1.159         | 0.057           | 0.101             |
-| ss_125 | 125      | 3.78    | 390.9      | 882.3 to 908.4 | 1.416    | 1.172         | 0.050           | 0.094             |
+| Corner | Temp (C) | VCC (V) | Swing (mV) | Tail (uA)        | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
+|--------|----------|---------|------------|------------------|---------------|---------------|-----------------|-------------------|
+| tt_27  | -40      | 3.42    | 414.9      | 1033.9 to 1044.5 | 1.407         | 1.300         | 0.240           | 0.284             |
+| tt_27  | -40      | 3.78    | 418.1      | 1042.1 to 1052.7 | 1.409         | 1.308         | 0.039           | 0.083             |
+| tt_27  | 27       | 3.42    | 403.9      | 1004.0 to 1016.4 | 1.314         | 1.236         | 0.049           | 0.092             |
+| tt_27  | 27       | 3.78    | 407.0      | 1011.7 to 1024.3 | 1.316         | 1.245         | 0.042           | 0.086             |
+| tt_27  | 125      | 3.42    | 393.1      | 967.8 to 986.8   | 1.158         | 1.140         | 0.055           | 0.099             |
+| tt_27  | 125      | 3.78    | 403.5      | 993.4 to 1009.5  | 1.442         | 1.156         | 0.049           | 0.093             |
+| ss_125 | -40      | 3.42    | 432.7      | 989.4 to 1001.2  | 1.409         | 1.325         | 0.273           | 0.319             |
+| ss_125 | -40      | 3.78    | 435.3      | 995.5 to 1007.6  | 1.411         | 1.333         | 0.046           | 0.092             |
+| ss_125 | 27       | 3.42    | 408.3      | 931.2 to 951.0   | 1.329         | 1.250         | 0.054           | 0.099             |
+| ss_125 | 27       | 3.78    | 410.5      | 936.3 to 956.4   | 1.332         | 1.259         | 0.047           | 0.092             |
+| ss_125 | 125      | 3.42    | 382.2      | 863.1 to 891.5   | 1.189         | 1.157         | 0.057           | 0.100             |
+| ss_125 | 125      | 3.78    | 389.1      | 878.7 to 905.5   | 1.423         | 1.168         | 0.049           | 0.094             |
 
-The least tail, 867.6 uA at ss_125, 125 C and 3.42 V, stands 2.1% over the 850 uA bound, as the latch's does. The worst VCE of 1.439 V is the latch's and misses the stretch row of 1.4 V.
+The least tail, 863.1 uA at ss_125, 125 C and 3.42 V, stands 1.5% over the 850 uA bound, and the most, 1052.7 uA at tt_27, -40 C and 3.78 V, 8.5% under the 1150 uA bound, as the latch's do. The worst VCE of 1.442 V is the latch's and misses the stretch row of 1.4 V.
 
 ### 4.2 Toggle rate
 
 The toggle bench (benches/toggle.sp, run by twinrail/benches/toggle.py) feeds Q_N back to D and loads Q with one cml_buf_2. The clock is a sine between the L0 levels, squared by two cml_buf_2 in parallel, which stand for the 2 mA cml_ckbuf_4 until it is drawn. A clock passes when the output differential's rising edges come exactly two clock periods apart, within half a period, for 20 output cycles after 5 cycles of settling, and when Q and Q_N each swing at least the 300 mV of the swing row in every one of those cycles. The search steps up a ladder from 10 GHz in steps of 4 GHz to the first failing rung and then bisects four times, to 0.25 GHz. The found rate is then run again at 0.9 and 1.1 times, which must pass and fail. Each transient takes 25 steps a clock period at most, and the transient starts from KLU with gminfactor=3, or from the default solver where KLU finds no operating point.
 
-The wiring is that of the drawn latch. Each net of the flip-flop takes the capacitance that the extraction of cml_latch_2 gives its matching net, summed over the two halves, as a capacitor to VEE (`make dff-study`, from build/extracted/cml_latch_2.spice of 2026-12-20). A pin takes its net in both latches (CLK gets the latch's CLK and CLK_N, 82.2 fF), and a capacitor between two nets counts in full on each. A net of the voted feedback loop that the drawn latch lacks takes the latch net that stands for it in xschem/cml_dff_2.py. The netlists with the wiring are study netlists and never the cell's.
+The wiring is that of the drawn latch. Each net of the flip-flop takes the capacitance that the extraction of cml_latch_2 gives its matching net, summed over the two halves, as a capacitor to VEE (`make dff-study`, from build/extracted/cml_latch_2.spice of 2026-12-21). A pin takes its net in both latches (CLK gets the latch's CLK and CLK_N, 82.2 fF), and a capacitor between two nets counts in full on each. A net of the voted feedback loop that the drawn latch lacks takes the latch net that stands for it in xschem/cml_dff_2.py. The netlists with the wiring are study netlists and never the cell's.
 
 ### 4.3 Variants
 
-Each variant below was run through the toggle bench with the drawn latch's wiring at both CI corners and at -40 C and 125 C (`signoff sim signoff/cml_dff_2.toml toggle --schematic --corner CORNER --at temp=-40,125 -D dff=build/dff/VARIANT/wired`, 2026-12-21), and through the supply bench at tt_27 and 27 C. A rate marked d was found with the default solver, where KLU found no operating point. The runs of clock_x4 and fast_x4 at tt_27 and -40 C, which need the default solver, were stopped unfinished to free the machine for the seu runs. The least inner critical charge is that of the seu bench at tt and 125 C on the variant's schematic without the wiring, the clock and VB pins left out (`signoff sim signoff/cml_dff_2.toml seu_cml_dff_2 --schematic --corner tt_27 --at temp=125 -D dff=build/dff/VARIANT/plain`, 2026-12-21, and Section 4.4 for the cell).
+Each variant below was run through the toggle bench with the drawn latch's wiring at both CI corners and at -40 C and 125 C (`signoff sim signoff/cml_dff_2.toml toggle --schematic --corner CORNER --at temp=-40,125 -D dff=build/dff/VARIANT/wired`, 2026-12-21), and through the supply bench at tt_27 and 27 C. A rate marked d was found with the default solver, where KLU found no operating point. The runs of clock_x4 and fast_x4 at tt_27 and -40 C, which need the default solver, were stopped unfinished to free the machine for the seu runs. The least inner critical charge is that of the seu bench at tt and 125 C on the variant's schematic without the wiring, the clock and VB pins left out (`signoff sim signoff/cml_dff_2.toml seu_cml_dff_2 --schematic --corner tt_27 --at temp=125 -D dff=build/dff/VARIANT/plain`, 2026-12-21, and Section 4.4 for the cell). The cell's row is that of its loop with the degenerations of Section 3.2. The other variants were run on voted_full's degenerations, 7% longer, which the generator no longer gives them.
 
 | Variant | Change from the cell | tt_27, -40 C | tt_27, 125 C | ss_125, -40 C | ss_125, 125 C | Supply | Least inner critical charge, 125 C |
 |---|---|---|---|---|---|---|---|
-| one_to_one, the cell | slave copy X read from master copy X | 15.75 GHz d | 13.25 GHz | 13.25 GHz | 11.25 GHz | 24.69 mA | 480 fC, sqc_n pulled down |
+| one_to_one, the cell | slave copy X read from master copy X | 15.5 GHz d | 13.25 GHz | 13 GHz | 11.25 GHz | 24.96 mA | 500 fC, sqc_n pulled down; 140 fC, sfaa searched alone (Section 4.4) |
 | thirds | each slave third read from its own master copy, three data pairs a slave copy | 14.5 GHz d | 12.5 GHz | 12.25 GHz | 10.5 GHz | 24.69 mA | 520 fC, mqb, mqb_n and mqc pulled down |
 | clock_x4 | clock followers at four times the current (rppd 1 um by 5.725 um) | not run | 13.5 GHz | 13 GHz | 11.5 GHz | 47.96 mA | not run |
 | fast_x4 | and the hold followers at four times the current (0.5 um by 10 um) | not run | 13.25 GHz | 13 GHz | 11.25 GHz | 56.67 mA | not run |
@@ -338,9 +338,9 @@ Each variant below was run through the toggle bench with the drawn latch's wirin
 | levers | clock_x4, tails_up, swing_down and followers together | 21 GHz d | 17 GHz | 17.75 GHz | 14.5 GHz | 54.57 mA | 140 fC, sqa, sqa_n and sqc_n pulled down |
 | feedback | voted feedback: one data pair and one hold pair a copy at 1 mA, the hold pair driven through followers by a majority stage of its own (three pairs of a third on 400 ohm loads, each tail on a diode) reading every copy's own follower pair | below 10 GHz | below 10 GHz | below 10 GHz | below 10 GHz | 31.93 mA | not run |
 
-No variant divides 30 GHz at any corner. The same cell without the wiring divides 35.5 GHz at tt_27 and 125 C, 35.75 GHz at ss_125 and -40 C and 28.75 GHz at ss_125 and 125 C, so the wiring of the drawn latch costs more than half the rate. A study that scales every wire of the cell (`python3 xschem/cml_dff_2.py --wiring ... --scale S`) divides 16.25 GHz at half the wiring and 20.5 GHz at a quarter, at ss_125 and 125 C. The loop carries three 400 ohm nodes in one clock period (the master's and the slave's collectors and the output stage's Q), each with 30 fF to 40 fF of wire, and three follower emitters with 37 fF to 52 fF that their pull-downs discharge at 0.43 mA to 0.49 mA. With only one group of the wiring kept in the wired netlist at a time (toggle bench, ss_125, 125 C, 2026-12-21), the collectors' wiring alone brings the cell to 15.25 GHz, the own hold followers' to 21.5 GHz, the data followers' and D's to 21.25 GHz, the clock chains' to 25.25 GHz, the tails' and emitters' to 26.5 GHz and the other copies' hold followers' to 32 GHz. Voted feedback lightens each collector to two collector devices and one follower base, but its copies' own followers reach all three majority stages and carry 124 fF, and it skips clock edges at 10 GHz at every corner, with 12 to 18 rising output edges in 54 clock periods, where a divide-by-two gives 27.
+No variant divides 30 GHz at any corner. The same cell without the wiring divides 35.75 GHz at tt_27 and 125 C, 35.75 GHz at ss_125 and -40 C and 28.75 GHz at ss_125 and 125 C (toggle bench, 2026-12-21), so the wiring of the drawn latch costs more than half the rate. On voted_full's degenerations, a study that scales every wire of the cell (`python3 xschem/cml_dff_2.py --wiring ... --scale S`) divides 16.25 GHz at half the wiring and 20.5 GHz at a quarter, at ss_125 and 125 C. The loop carries three 400 ohm nodes in one clock period (the master's and the slave's collectors and the output stage's Q), each with 30 fF to 40 fF of wire, and three follower emitters with 37 fF to 52 fF that their pull-downs discharge at 0.43 mA to 0.49 mA. With only one group of the wiring kept in the wired netlist at a time (toggle bench, ss_125, 125 C, 2026-12-21, on voted_full's degenerations), the collectors' wiring alone brings the cell to 15.25 GHz, the own hold followers' to 21.5 GHz, the data followers' and D's to 21.25 GHz, the clock chains' to 25.25 GHz, the tails' and emitters' to 26.5 GHz and the other copies' hold followers' to 32 GHz. Voted feedback lightens each collector to two collector devices and one follower base, but its copies' own followers reach all three majority stages and carry 124 fF, and it skips clock edges at 10 GHz at every corner, with 12 to 18 rising output edges in 54 clock periods, where a divide-by-two gives 27.
 
-tails_up takes the copies' tails to the row's upper edge, 1144.8 uA at tt_27, -40 C and 3.78 V, and levers meets every dc row with 862.7 uA to 1141.2 uA of tail and a worst VCE of 1.515 V (dc bench at both CI corners, -40 C and 125 C, 3.42 V and 3.78 V, 2026-12-21). The levers of the tail row and the followers gain 0.25 GHz to 2 GHz each at ss_125 and 125 C and 3.25 GHz together, for 2.2 times the current, and levers, with its smaller inner swing, cuts the least inner critical charge at 125 C from 480 fC to 140 fC and the VB pin's from 110 fC to 95 fC. The cell stays one_to_one, the loop of cml_latch_2, because no variant closes the gap that the wiring opens: the rate needs a floor plan whose collector, follower and Q nets carry a quarter or less of the drawn latch's wiring, and the loop without wiring reaches only 28.75 GHz at ss_125 and 125 C. The pending row cml:spec:toggle_fmax holds this table's figures.
+tails_up takes the copies' tails to the row's upper edge, 1144.8 uA at tt_27, -40 C and 3.78 V, and levers meets every dc row with 862.7 uA to 1141.2 uA of tail and a worst VCE of 1.515 V (dc bench with 10 mA of tails on the flip-flop's cml_bias, at both CI corners, -40 C and 125 C, 3.42 V and 3.78 V, 2026-12-21). The levers of the tail row and the followers gain 0.25 GHz to 2 GHz each at ss_125 and 125 C and 3.25 GHz together, for 2.2 times the current, and levers, with its smaller inner swing, cuts the least inner critical charge at 125 C from 480 fC (the cell's loop on voted_full's degenerations) to 140 fC and the VB pin's from 110 fC to 95 fC. The cell stays one_to_one, the loop of cml_latch_2, because no variant closes the gap that the wiring opens: the rate needs a floor plan whose collector, follower and Q nets carry a quarter or less of the drawn latch's wiring, and the loop without wiring reaches only 28.75 GHz at ss_125 and 125 C. The pending row cml:spec:toggle_fmax holds this table's figures.
 
 The collector node of one copy is itemised below for three variants, slave copy A's sqa with the slave holding 1 (nodecap bench, `signoff sim signoff/cml_dff_2.toml nodecap --schematic --corner tt_27 --at temp=125 -D dff=build/dff/VARIANT/wired`, 2026-12-21). A collector counts cbc, cbcx, cbep and cbcp of its VBIC model, and a follower base cbe, cbex, cbc, cbcx and cbep, which reads high because the emitter follows the base. ngspice does not report the model's overlap capacitances (about 0.59 fF on a collector and 0.80 fF on a base), and the check is an AC probe of the same node in the same run.
 
@@ -356,24 +356,24 @@ The collector node of one copy is itemised below for three variants, slave copy 
 
 ### 4.4 Critical charge
 
-The seu bench strikes every net of the schematic in both held states, the slave holding with the clock low and the master holding with the clock high, with each stored value, D at the other value and the clock pins driven by one cml_buf_2 (`signoff sim signoff/cml_dff_2.toml seu_cml_dff_2 --schematic`, tt, 2026-12-21). Q and Q_N are judged by the output pair rule of Section 3.3 and the copies by their sign.
+The seu bench strikes every net of the schematic in both held states, the slave holding with the clock low and the master holding with the clock high, with each stored value, D at the other value and the clock pins driven by one cml_buf_2 (`signoff sim signoff/cml_dff_2.toml seu_cml_dff_2 --schematic`, tt, 2026-12-21, beside other work). Q and Q_N are judged by the output pair rule of Section 3.3 and the copies by their sign. The least inside the cell is that of the searched cases, and of slave copy A's own hold followers, which a run of their own searched in every case (the seu bench with `--nets vb,clk,clk_n,sfaa,sfaa_n --all`, 2026-12-21).
 
-| Temp | Least | Weakest | Upset by 100 fC | Least inside the cell | Output figure | Strikes / transients | Time on 2 cores |
+| Temp | Least | Weakest | Upset by 100 fC | Least inside the cell | Output figure | Strikes / transients | Time |
 |---|---|---|---|---|---|---|---|
-| -40 C | 72.5 fC | CLK_N pulled down with the clock low, CLK pulled down with it high | 16 of 1024: the clock pins, VB pulled down with the clock low (95 fC), and the slave copies' own hold followers pushed up on their low side (100 fC) | 100 fC, sfaa_n and sfaa, and the same in copies B and C | 70 fC | 1294 / 468 | 5215 s |
-| 125 C | 72.5 fC | the clock pins, both ways | 8 of 1024, the clock pins | 480 fC, sqc_n pulled down | 67.5 fC | 1216 / 478 | 4616 s |
+| -40 C | 72.5 fC | CLK_N pulled down with the clock low, CLK pulled down with it high | 10 of 1024: the clock pins, and VB pulled down with the clock low (95 fC) | 130 fC, sfaa and sfaa_n pushed up | 72.5 fC | 1234 / 428 | 4702 s |
+| 125 C | 70 fC | CLK pulled down with the clock high | 8 of 1024, the clock pins | 140 fC, sfaa and sfaa_n pushed up; 500 fC, sqc_n pulled down, of the cases searched | 70 fC | 1216 / 476 | 4360 s |
 
-The clock pins reach all six clock chains, so their charge is that of the one 1 mA driver, as on cml_latch_2's schematic. The VB pin reaches every half-copy's isolated node and the output stage, so a strike on it moves every copy's tails at once, beyond the vote's reach, and pulled down with the clock low it flipped the slave at 95 fC. The seu bench gives VB only its own cml_bias, with no rail capacitance, and at 125 C the case needs 110 fC. The slave's own hold followers also drive the output stage, and 100 fC that pushes one up on its low side upsets Q while every copy holds, as on cml_latch_2's schematic (pending row twinrail:latch:output_follower). Every master copy's collector holds 100 fC pulled down under the output pair rule, and those that were searched need 520 fC to 720 fC, so one to one slave drive keeps Q inside that rule, as the architecture (Section 9.3) requires of it.
+The clock pins reach all six clock chains, so their charge is that of the one 1 mA driver, as on cml_latch_2's schematic. The VB pin reaches every half-copy's isolated node and the output stage, so a strike on it moves every copy's tails at once, beyond the vote's reach, and pulled down with the clock low it flipped the slave at 95 fC. The seu bench gives VB only its own cml_bias, with no rail capacitance, and at 125 C the case needs 110 fC. The slave's own hold followers also drive the output stage, and pushed up they upset Q while every copy holds at 130 fC (-40 C) and 140 fC (125 C), above the target but nearer to it than on cml_latch_2's schematic (Section 3.3). Every master copy's collector holds 100 fC pulled down under the output pair rule, and those that were searched need 520 fC to 720 fC, so one to one slave drive keeps Q inside that rule, as the architecture (Section 9.3) requires of it.
 
 ### 4.5 What the vote costs
 
-The flip-flop is set beside a plain master-slave flip-flop of two plain 1 mA latches of Section 3.6 (tests/cases/seu/plain_dff.spice, a bench case and not a cell), in one run of the cost, toggle and toggle_plain benches (`signoff sim signoff/cml_dff_2.toml cost toggle toggle_plain --schematic --corner tt_27 --at temp=125`, 2026-12-21). In the cost bench each flip-flop has its own supply, data driver and cml_buf_2 load, and both take one clock from two cml_buf_2 in parallel with a 400 ps period. The rates are those of the toggle bench without the wiring. The critical charges are those of the seu bench, for cml_dff_2 from Section 4.4 and for the plain flip-flop from `signoff sim tests/cases/seu/seu.toml seu_plain_dff --schematic --corner tt_27 --at temp=-40,125` (2026-12-21), which strikes it with the slave holding only.
+The flip-flop is set beside a plain master-slave flip-flop of two plain 1 mA latches of Section 3.6 (tests/cases/seu/plain_dff.spice, a bench case and not a cell), in one run of the cost and toggle benches and one of the toggle_plain bench (`signoff sim signoff/cml_dff_2.toml cost toggle --schematic --corner tt_27 --at temp=125`, and the same with toggle_plain, 2026-12-21). In the cost bench each flip-flop has its own supply, data driver and cml_buf_2 load, and both take one clock from two cml_buf_2 in parallel with a 400 ps period. The rates are those of the toggle bench without the wiring. The critical charges are those of the seu bench, for cml_dff_2 from Section 4.4 and for the plain flip-flop from `signoff sim tests/cases/seu/seu.toml seu_plain_dff --schematic --corner tt_27 --at temp=-40,125` (2026-12-21), which strikes it with the slave holding only.
 
 | Figure | Plain flip-flop | cml_dff_2 | Ratio |
 |---|---|---|---|
-| Supply current, mean over a clock period | 8.42 mA | 24.95 mA | 3.0 |
-| Clock to Q, mean of both edges, one cml_buf_2 load | 8.98 ps | 21.52 ps | 2.4 |
-| Toggle rate, tt_27 and 125 C, no wiring | 66 GHz | 35.5 GHz | 0.54 |
+| Supply current, mean over a clock period | 8.41 mA | 25.18 mA | 3.0 |
+| Clock to Q, mean of both edges, one cml_buf_2 load | 8.98 ps | 21.36 ps | 2.4 |
+| Toggle rate, tt_27 and 125 C, no wiring | 66 GHz | 35.75 GHz | 0.54 |
 | Least critical charge, -40 C | 30 fC, the slave's L2 clock node | 72.5 fC, clock pins | 2.4 |
-| Least critical charge, 125 C | 32.5 fC, the slave's L2 clock node | 72.5 fC, clock pins | 2.2 |
-| Output figure, -40 C and 125 C | 42.5 fC and 38.75 fC | 70 fC and 67.5 fC | |
+| Least critical charge, 125 C | 32.5 fC, the slave's L2 clock node | 70 fC, clock pins | 2.2 |
+| Output figure, -40 C and 125 C | 42.5 fC and 38.75 fC | 72.5 fC and 70 fC | |

@@ -99,15 +99,15 @@ A rail segment between two stacks carries the taps that enter it, and two flippe
 | Stack          | the taps on a stack and every tap of both its segments, and at an outer stack the worst neighbour's edge, against the cut count of its weakest level |
 | Span           | the TopMetal1 rail beside a feed, for feeds 200 um apart, with the stacks of two rows within 100 um of the feed wherever the feed falls |
 
-A tap is where the metal of a terminal meets the rail band. Its current is split over the stack and the segments under it by length, and each cell of the two rows takes its own worst input state. In `make density` on the three cells with the latch's voted output stage drawn (2026-12-20), the worst figure of each kind is given below.
+A tap is where the metal of a terminal meets the rail band. Its current is split over the stack and the segments under it by length, and each cell of the two rows takes its own worst input state. In `make density` on the three cells in the CI run of commit b667c58 (2026-12-21), the worst figure of each kind is given below.
 
 | Figure    | Cell        | Item                                  | Current   | Limit     |
 |-----------|-------------|---------------------------------------|-----------|-----------|
-| Terminal  | cml_buf_2   | collector of QDS                      | 0.976 mA  | 1.165 mA  |
+| Terminal  | cml_latch_2 | collector of QDAN                     | 0.987 mA  | 1.165 mA  |
 | rppd      | cml_bias    | RER                                   | 0.501 mA  | 0.600 mA  |
-| Segment   | cml_buf_2   | VEE Metal1 between the stacks of RET  | 0.910 mA  | 1.000 mA  |
-| Stack     | cml_latch_2 | VCC stack at x = 206.40 um            | 2.091 mA  | 2.800 mA  |
-| Span      | cml_buf_2   | VEE TopMetal1                         | 16.89 mA  | 30.00 mA  |
+| Segment   | cml_buf_2   | VEE Metal1 between the stacks of RET  | 0.907 mA  | 1.000 mA  |
+| Stack     | cml_latch_2 | VCC stack at x = 206.40 um            | 2.121 mA  | 2.800 mA  |
+| Span      | cml_buf_2   | VEE TopMetal1                         | 16.86 mA  | 30.00 mA  |
 
 The voted latch spreads about 13 mA over 428 um, and its loads, degenerations, clock chain branches, data followers and own hold followers meet their rails on site centres with a stack under each, where the lighter hold-follower branches land between stacks. No current of the three cells crosses their side edges, so every edge segment reads zero. The check runs at the two CI corners. The same check on six further runs of the dc deck at 125 °C and 3.78 V, with the HBT and rppd models at bcs, typical and wcs in six combinations (ngspice on the extracted netlists outside signoff, 2026-12-20, with the latch as drawn before its output stage was added, and not repeated since), gave at most 0.947 mA on the buffer's segment and 2.195 mA on the latch's worst stack of that layout, both with HBT and rppd at bcs. The corner sweep of the datasheets will hold every corner.
 
