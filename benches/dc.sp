@@ -4,8 +4,8 @@
 * ==============================================================================
 * Each cell under test is the instance named x and its cell's name. The post
 * script finds every npn13G2 of it in the netlist that signoff simulates.
-* cml_bias and cml_buf_2 share one cml_bias with 10 mA of tails. The latch
-* stands on a cml_bias of its own at its rated load.
+* cml_bias under test carries cml_buf_2 under test among 10 mA of tails.
+* The latch stands on a cml_bias of its own at its rated load.
 
 .option savecurrents
 
