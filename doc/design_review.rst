@@ -57,7 +57,7 @@ is not built yet is held by its row on the pending list.
        peak-to-peak and does not decay.
      - serious
      - 300 ohm rppd between the follower and the VB rail, the replica's base on
-       the follower's side, a fan-out limit of 16 tails and 1 pF.
+       the follower's side, a fan-out limit of 16 mA of tails and 1 pF.
      - biasload bench, row bias_ripple. The ripple 2 ns after the kick is
        0.009 mV to 0.019 mV against 2 mV, at -40 C and 125 C.
    * - DR-4
@@ -296,7 +296,7 @@ redrawn on the revised template, on 2026-12-20.
      - serious
      - Fan-out stated as 16 mA of tails plus the isolation branches,
        cml_vbcut between VB domains, biasload with two voted flip-flops.
-     - The bias and biasload benches run at 16 tails and 1 pF. Not built:
+     - The bias and biasload benches run at 16 mA of tails and 1 pF. Not built:
        the voted load, pending rows twinrail:cell:cml_dff_2,
        twinrail:cell:cml_vbcut and cml:routed.
    * - DR-19

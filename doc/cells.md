@@ -4,7 +4,7 @@ The figures in this section come from `signoff run signoff/cml.toml` on the netl
 
 ## 1 cml_bias
 
-cml_bias turns the external reference current IREF into the tail bias VB. IREF flows through the diode QDR into the replica QR, an Nx = 1 copy of a tail at 0.5 mA per emitter with 200 ohm of degeneration. The follower QF, whose base sits on the IREF node, drives the replica's base and, through the 300 ohm rppd RISO, the VB rail. The follower's collector hangs two diode drops (QD1, QD2) below VCC and the replica's collector one drop below IREF, which keeps every device within the breakdown rule. One cml_bias may drive at most 16 tails and 1 pF of VB rail.
+cml_bias turns the external reference current IREF into the tail bias VB. IREF flows through the diode QDR into the replica QR, an Nx = 1 copy of a tail at 0.5 mA per emitter with 200 ohm of degeneration. The follower QF, whose base sits on the IREF node, drives the replica's base and, through the 300 ohm rppd RISO, the VB rail. The follower's collector hangs two diode drops (QD1, QD2) below VCC and the replica's collector one drop below IREF, which keeps every device within the breakdown rule. One cml_bias may drive tails of at most 16 mA in total (cml_latch_2 counts 4 mA and cml_dff_2 7 mA) and 1 pF of VB rail.
 
 The pins are listed below.
 
@@ -15,7 +15,7 @@ The pins are listed below.
 | VCC  | inout     | power  | Metal1, Metal3, TopMetal1 | supply rail, top edge             |
 | VEE  | inout     | ground | Metal1, Metal3, TopMetal1 | ground rail, bottom edge          |
 
-The bias figures over the CI corners are given below. VB and the ratio of an Nx = 2 tail's collector current to IREF are taken at 16 tails with 1 pF, the load that sets the value nearest a bound, and the headroom figures are the worst over the cell's devices.
+The bias figures over the CI corners are given below. VB and the ratio of an Nx = 2 tail's collector current to IREF are taken at the rated load, sixteen cml_buf_2, whose 1 mA tails make 16 mA, and 1 pF, the load that sets the value nearest a bound, and the headroom figures are the worst over the cell's devices.
 
 | Corner | Temp (C) | VCC (V) | VB (V) | Tail / IREF | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
 |--------|----------|---------|--------|-------------|---------------|---------------|-----------------|-------------------|
@@ -32,9 +32,9 @@ The bias figures over the CI corners are given below. VB and the ratio of an Nx 
 | ss_125 | 125      | 3.42    | 0.859  | 1.771       | 1.036         | 0.283         | 0.021           | 0.080             |
 | ss_125 | 125      | 3.78    | 0.859  | 1.791       | 1.396         | 0.645         | 0.022           | 0.081             |
 
-The project's limits are VB between 0.81 V and 1.04 V and a ratio between 1.7 and 2.3, the tail rows' 850 uA to 1150 uA over the ideal 500 uA reference. At 16 tails the base currents drop about 18 mV across RISO, so the lowest ratio, 1.771 at ss_125 and 125 C, lies 0.07 above its bound.
+The project's limits are VB between 0.81 V and 1.04 V and a ratio between 1.7 and 2.3, the tail rows' 850 uA to 1150 uA over the ideal 500 uA reference. At the rated load the base currents drop about 18 mV across RISO, so the lowest ratio, 1.771 at ss_125 and 125 C, lies 0.07 above its bound.
 
-The VB ripple 2 ns after a 0.2 mA, 20 ps kick into the rail at 16 tails and 1 pF is 0.013 mV and 0.009 mV at tt_27 (-40 C and 125 C) and 0.019 mV and 0.012 mV at ss_125, against a limit of 2 mV. The cell is 23.04 um by 30.24 um (12 sites) and draws 0.36 mA from VCC besides IREF (xschem netlist, 27 C, 3.6 V).
+The VB ripple 2 ns after a 0.2 mA, 20 ps kick into the rail at the rated load, sixteen cml_buf_2 and 1 pF, is 0.013 mV and 0.009 mV at tt_27 (-40 C and 125 C) and 0.019 mV and 0.012 mV at ss_125, against a limit of 2 mV. The cell is 23.04 um by 30.24 um (12 sites) and draws 0.36 mA from VCC besides IREF (xschem netlist, 27 C, 3.6 V).
 
 ## 2 cml_buf_2
 
