@@ -159,7 +159,7 @@ Whether 10 um or 26 um keeps one strike to one copy cannot be simulated in SPICE
 
 ### 3.2 DC figures
 
-The dc bench runs the extracted latch on a cml_bias at its rated load, which carries tails of 16 mA in total, the latch's 4 mA and twelve cml_buf_2, and 1 pF of VB rail, and the latch's drivers stand on a cml_bias of their own. Each held state sets every copy's stored nets by `.ic`, with D at the other value, and is read at the end of a 300 ps transient, and the post script fails a run in which any copy stands less than 100 mV from its stored value. The figures below are the worst over the two transparent and the two held states (`signoff sim signoff/cml.toml dc` on the extracted netlists, 2026-12-21). The tail current is given for the three copies and the output stage, each summed over its three thirds, from the least to the most of the four.
+The dc bench runs the extracted latch on a cml_bias at its rated load, which carries tails of 16 mA in total, the latch's 4 mA and twelve cml_buf_2, and 1 pF of VB rail, and the latch's data and clock drivers stand on the bench's first cml_bias, which carries 10 mA of tails. Each held state sets every copy's stored nets by `.ic`, with D at the other value, and is read at the end of a 300 ps transient, and the post script fails a run in which any copy stands less than 100 mV from its stored value. The figures below are the worst over the two transparent and the two held states (`signoff sim signoff/cml.toml dc` on the extracted netlists, 2026-12-21). The tail current is given for the three copies and the output stage, each summed over its three thirds, from the least to the most of the four.
 
 | Corner | Temp (C) | VCC (V) | Swing (mV) | Tail, copies and output stage (uA) | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
 |--------|----------|---------|------------|------------------------------------|---------------|---------------|-----------------|-------------------|
@@ -296,7 +296,7 @@ The pins are those of cml_latch_2, with the clock edge of a flip-flop.
 
 ### 4.1 DC figures
 
-The dc bench holds the flip-flop in both clock levels with both stored values and both data values, eight states, each set by `.ic` on both halves and read at the end of a 400 ps transient (benches/dc_dff.sp). The flip-flop stands on a cml_bias at its rated load, tails of 16 mA in total (the flip-flop's 7 mA and nine cml_buf_2) and 1 pF of VB rail, with its drivers on a cml_bias of their own. The figures below are the worst over those states (`signoff sim signoff/cml_dff_2.toml dc --schematic`, 2026-12-21), and every locked dc row of cml_dff_2 is met at every corner, supply and temperature. The tail is each copy's, and the output stage's as a group of its own.
+The dc bench holds the flip-flop in both clock levels with both stored values and both data values, eight states, each set by `.ic` on both halves and read at the end of a 400 ps transient (benches/dc_dff.sp). The flip-flop stands on a cml_bias at its rated load, tails of 16 mA in total (the flip-flop's 7 mA and nine cml_buf_2) and 1 pF of VB rail, with its data and clock drivers on the bench's first cml_bias, which carries 10 mA of tails. The figures below are the worst over those states (`signoff sim signoff/cml_dff_2.toml dc --schematic`, 2026-12-21), and every locked dc row of cml_dff_2 is met at every corner, supply and temperature. The tail is each copy's, and the output stage's as a group of its own.
 
 | Corner | Temp (C) | VCC (V) | Swing (mV) | Tail (uA)        | Worst VCE (V) | Worst VCB (V) | Forward VBC (V) | Intrinsic VBC (V) |
 |--------|----------|---------|------------|------------------|---------------|---------------|-----------------|-------------------|
